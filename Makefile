@@ -1,0 +1,77 @@
+# Satlink build
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+JOBS ?= $(shell nproc)
+
+CELLS := $(shell $(PYTHON) -m satlink.build cells)
+CORNERS := tt ss
+SOURCES := $(wildcard satlink/*.py satlink/cells/*.py satlink/writers/*.py satlink/char/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+LEF := build/lef/satlink.lef $(CELLS:%=build/lef/%.lef)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+PINCAP := $(foreach c,$(CELLS),$(CORNERS:%=build/char/$(c).%.json))
+LIBERTY := $(CORNERS:%=build/lib/satlink_%.lib)
+
+STAGE = @start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS)
+STAGE_END = ; echo "stage $@: $$(( $$(date +%s) - $$start )) s"
+
+.PHONY: all test unit views cells characterise signoff pending clean
+
+all: signoff
+
+cells:
+	$(STAGE) $(GDS) $(SPICE) $(LEF) $(VERILOG) $(STAGE_END)
+
+characterise: cells
+	$(STAGE) $(LIBERTY) $(STAGE_END)
+
+signoff: characterise
+	@start=$$(date +%s); $(SIGNOFF) run signoff/satlink.toml; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+
+unit:
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+
+test: unit
+	$(MAKE) --no-print-directory all
+
+views: characterise
+	$(PYTHON) -m satlink.build views
+
+pending:
+	@cat signoff/pending
+
+build/gds/%.gds: $(SOURCES)
+	$(KLAYOUT) -zz -r satlink/draw.py -rd cell=$* -rd out=$@
+
+build/spice/%.spice: $(SOURCES)
+	$(PYTHON) -m satlink.build spice $*
+
+build/lef/satlink.lef: $(SOURCES)
+	$(PYTHON) -m satlink.build site
+
+build/lef/%.lef: build/gds/%.gds
+	$(PYTHON) -m satlink.build lef $*
+
+build/verilog/%.v: $(SOURCES)
+	$(PYTHON) -m satlink.build verilog $*
+
+build/extracted/%.spice: build/gds/%.gds spice/%.spice
+	$(SIGNOFF) extract signoff/satlink.toml $*
+
+.SECONDEXPANSION:
+build/char/%.json: build/extracted/$$(basename $$*).spice
+	$(PYTHON) -m satlink.build pincap $(basename $*) $(subst .,,$(suffix $*))
+
+build/lib/satlink_%.lib: $(PINCAP) $(LEF)
+	$(PYTHON) -m satlink.build liberty $*
+
+clean:
+	rm -rf build

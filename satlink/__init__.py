@@ -1,0 +1,1 @@
+"""Satlink CML cell library for IHP SG13G2."""

@@ -1,0 +1,15 @@
+# Cell registry
+import importlib
+
+CELLS = ["satlink_buf_1"]
+MODULES = {"satlink_buf_1": "satlink.cells.buf"}
+
+
+def module(name):
+    if name not in MODULES:
+        raise KeyError(f"unknown cell '{name}'; the library has {', '.join(CELLS)}")
+    return importlib.import_module(MODULES[name])
+
+
+def circuit(name):
+    return module(name).CIRCUIT
