@@ -1,0 +1,89 @@
+Design review
+=============
+
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 and P2 are cases found while the buffer was designed. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - A stacked cell whose unselected branch pulls the other output swings (2s - 1) I R. At a target of 0.25 VDD with s = 85% it reaches 189 mV at ss, below the 250 mV limit.
+     - high
+     - Swing target of 0.28 VDD (302 mV at ss). Every stacked cell steers s >= 95% at every corner.
+     - Open. The swing rows of latch, mux2, and2 and xor2 at ss on extracted netlists come with those cells (todo:cell entries).
+   * - R2
+     - An NMOS source follower used as a level shift leaves the tail 0.0 to 0.1 V at ss, so its current falls to 98 to 114 uA.
+     - high
+     - No source followers. A stacked cell that needs a shift uses a pre-stage whose loads hang from one shared rppd resistor.
+     - Open. The DC steering and headroom bench of the latch at ss comes with satlink_latch_1.
+   * - R3
+     - A replica of a two-level stage sees a tail drain of 0.45 to 0.58 V, a stacked cell about 0.25 V, so stacked cells swing 234 to 241 mV at ss.
+     - high
+     - The replica copies a stacked cell's path, and two-level cells bring their tail drain to a stacked cell's.
+     - Open. The buffer's tail drain is not matched yet (todo:bias:tail_drain). The tail_ua and swing rows of buffer and latch with satlink_bias_1 come with the bias cell.
+   * - R4
+     - Delay and toggle rate at ss. The buffer leaves about 4 fF for wiring, and a 10 GHz square wave gave 140 to 191 mV.
+     - high
+     - fmax is defined as a square-wave frequency, with 5 fF of wiring a node at ss. The latch uses smaller hold pairs.
+     - Open, and not met by the buffer in a schematic estimate (row P1). The buffer bench is todo:bench:buf.
+   * - R5
+     - CI on 2 cores. About 900 ngspice runs of two threads came to about 161 minutes.
+     - high
+     - Budget set for 2 cores. One ngspice run an arc, one thread a run, fixed counts of steps.
+     - Each make stage prints its time, and .ci/run prints the total. The run under taskset -c 0,1 is recorded in doc/design.md (section CI time).
+   * - R6
+     - Writers wrote into the committed folders, so rebuilt compared each file with itself.
+     - medium
+     - Writers write only under build/. make views copies them over the committed copies.
+     - The rebuilt check passes on lef, spice, verilog and lib. The planted LEF edit that must fail rebuilt is todo:fault:rebuilt_lef_pin.
+   * - R7
+     - VBN declared as a logic input is driven to 0 V, and every output then sits at VDD.
+     - medium
+     - bias = {VBN = "open"}, with VBN driven by the fixture.
+     - signoff run, logic check of satlink_buf_1 at tt and ss, passes.
+   * - R8
+     - The termination draws 6 mA a side, 6.8 times a 0.44 um Metal1 rail's rating.
+     - medium
+     - satlink_term_1 is a block with P, N and VDD pins on Metal5.
+     - Open. Comes with satlink_term_1.
+   * - R9
+     - Kit fill and decap cells draw NWell 0.24 um past their sides, so Satlink n+ Activ and ptap1 near a side break NW.d and NW.f.
+     - medium
+     - Side margins of 0.55 um (n+ Activ) and 0.48 um (ptap1) between y = 1.44 and 6.12 um. The kit's fill and decap cells are named in library.abuts.
+     - The abutment check of satlink_buf_1 beside sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8 passes. The routed-block DRC and instance comparison come with the block.
+   * - R10
+     - Static current on the rails. A 5 mV rise of a gate's VSS cuts its tail by about 6%.
+     - medium
+     - Straps every rail at a pitch that keeps each segment within its rating and VSS within 2 mV.
+     - Open. The power-grid check comes with the block, and the buffer bench with VSS raised 2 mV is todo:bench:vss_rise.
+   * - S1
+     - The bias loop is checked only at the rated load of 32 tails. With one tail on VBN its dominant pole rises more than ten times, and the loop can ring.
+     - high
+     - The loop must be stable from one drive-1 tail with short wiring up to the rated load, and the settling and overshoot benches run at both ends against the same limits.
+     - Open. Comes with satlink_bias_1 (todo:case:bias_light_load).
+   * - S2
+     - and2 and xor2 delay and fmax can pass on the fast upper input alone, because the rows name no input.
+     - medium
+     - Delay of and2 and xor2 is the greatest over both inputs, both edges and each sensitising value. fmax of and2, xor2 and mux2 is the least over all inputs, select included.
+     - Open. Comes with the second-wave cells (todo:case:two_input_worst).
+   * - S3
+     - A 1 ns transient holds about one period of a divided output, so a free-running CML divider can pass a swing and edge count.
+     - high
+     - Every divider search simulates 20 output periods after settling and requires one output transition a clock period at a steady phase, with the swing in every period.
+     - Open. Comes with the latch's fmax, satlink_dff_1, satlink_div2_1 and the toggle study (todo:case:divider_periods).
+   * - P1
+     - Buffer fmax at ss. A schematic chain of four buffers at ss with 5 fF on each output node gave about 130 mV of single-ended swing at the third stage for a 10 GHz square wave, below the 200 mV that buf_fmax needs. The load's RC (1.65 kohm at wcs and about 18 fF) sets this.
+     - high
+     - None yet. The architecture's load and current fix the RC. A lower load with more tail current (up to the specification's 280 uA) is the next step, and it changes the architecture, so it gets a review first.
+     - Open. satlink:spec:buf_fmax and todo:bench:buf.
+   * - P2
+     - The nmos PCell draws a 2 um finger with its poly contact bar 0.18 um from the VDD rail, which breaks M1.e (0.22 um beside a wide rail), and its poly comes within 0.30 um of the tie's pSD (pSD.j).
+     - low
+     - Fingers of 1.8 um at most in a substrate band, starting 0.99 um above the cell's bottom. The pair and tail are 3.6 um wide.
+     - The drc check of satlink_buf_1 passes.
