@@ -23,7 +23,7 @@ LIBERTY := $(CORNERS:%=build/lib/satlink_%.lib)
 STAGE = @start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS)
 STAGE_END = ; echo "stage $@: $$(( $$(date +%s) - $$start )) s"
 
-.PHONY: all test unit views cells characterise signoff pending clean
+.PHONY: all test unit crosscheck views cells characterise signoff pending clean
 
 all: signoff
 
@@ -39,10 +39,19 @@ signoff: characterise
 unit:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
 
+# Unit tests, the main job, then the second checks of the figures that sign-off judged
 test: unit
 	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory crosscheck
 
-views: characterise
+crosscheck:
+	@start=$$(date +%s); $(PYTHON) -m satlink.benches.crosscheck satlink_buf_1; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+
+# Refresh the schematics first, because extraction matches the layout against the committed schematic
+views:
+	$(MAKE) --no-print-directory -j$(JOBS) $(SPICE)
+	cp $(SPICE) spice/
+	$(MAKE) --no-print-directory characterise
 	$(PYTHON) -m satlink.build views
 
 pending:

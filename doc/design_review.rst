@@ -31,7 +31,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Delay and toggle rate at ss. The buffer leaves about 4 fF for wiring, and a 10 GHz square wave gave 140 to 191 mV.
      - high
      - fmax is defined as a square-wave frequency, with 5 fF of wiring a node at ss. The latch uses smaller hold pairs.
-     - Open, and not met by the buffer in a schematic estimate (row P1). The buffer bench is todo:bench:buf.
+     - The buf bench on the extracted buffer meets the delay limit at ss (29.1 ps) and misses fmax (row P1).
    * - R5
      - CI on 2 cores. About 900 ngspice runs of two threads came to about 161 minutes.
      - high
@@ -78,10 +78,10 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Every divider search simulates 20 output periods after settling and requires one output transition a clock period at a steady phase, with the swing in every period.
      - Open. Comes with the latch's fmax, satlink_dff_1, satlink_div2_1 and the toggle study (todo:case:divider_periods).
    * - P1
-     - Buffer fmax at ss. A schematic chain of four buffers at ss with 5 fF on each output node gave about 130 mV of single-ended swing at the third stage for a 10 GHz square wave, below the 200 mV that buf_fmax needs. The load's RC (1.65 kohm at wcs and about 18 fF) sets this.
+     - Buffer fmax. After extraction, with 5 fF of wiring on each net, the buffer reaches 7.34 GHz at tt and 5.73 GHz at ss against 10 GHz. The load's RC (about 1.7 kohm at ss with the output node's capacitance) sets it, and a wider pair, which the swing at ss needs, lowers it further.
      - high
      - None yet. The architecture's load and current fix the RC. A lower load with more tail current (up to the specification's 280 uA) is the next step, and it changes the architecture, so it gets a review first.
-     - Open. satlink:spec:buf_fmax and todo:bench:buf.
+     - Open. The buf bench in signoff run measures it (satlink:spec:buf_fmax), and make crosscheck holds the figure against square waves at 0.9 and 1.1 fmax.
    * - P2
      - The nmos PCell draws a 2 um finger with its poly contact bar 0.18 um from the VDD rail, which breaks M1.e (0.22 um beside a wide rail), and its poly comes within 0.30 um of the tie's pSD (pSD.j).
      - low

@@ -30,8 +30,10 @@ CORNERS = {
 }
 
 # Fixed bias until satlink_bias_1 exists: a reference current into a diode-connected copy of the tail
-BIAS_CURRENT_UA = 224
-BIAS_DEVICE = "w=3.6u l=0.5u ng=2"
+FIXTURE = [
+    "iref VDD VBN 224u",
+    "xref VBN VBN VSS VSS sg13_lv_nmos w=3.6u l=0.5u ng=2",
+]
 
 
 def corner(name):

@@ -66,11 +66,13 @@ class LowerBand:
     def gate(self, mos):
         return self.canvas.gate_bar(mos.placed, mos.activ.y2 + 0.33)
 
-    def drain_line(self, mos, load_head, net, width=0.28):
-        """Take a drain up on Metal2 to a load's head and make it the pin."""
-        stripe = mos.drain[0]
+    def drain_line(self, mos, load_head, net, stripe, width=0.28):
+        """Join a MOS's drains on Metal2 and take them up to a load's head as the pin."""
         y1 = mos.activ.y2 - 0.30
-        self.canvas.via1(stripe.cx, y1, along="y")
+        for each in mos.drain:
+            self.canvas.via1(each.cx, y1, along="y")
+        if len(mos.drain) > 1:
+            self.canvas.box("Metal2", mos.drain[0].cx - 0.105, y1 - 0.145, mos.drain[-1].cx + 0.105, y1 + 0.145)
         self.canvas.via1(stripe.cx, load_head.cy, along="y")
         self.canvas.pin("Metal2", net, stripe.cx - width / 2, y1 - 0.145, stripe.cx + width / 2, load_head.cy + 0.145)
 

@@ -1,23 +1,24 @@
 # CML buffer, drive 1
 from satlink.circuit import Circuit, Mos, Rppd, Tap
 
-PAIR_W = 3.6
+PAIR_W = 4.6
+PAIR_FINGERS = 4
 TAIL_W = 3.6
 TAIL_L = 0.5
 LOAD_W = 0.5
 LOAD_L = 2.65
-PTAP_W = 5.5
+PTAP_W = 7.5
 NTAP_W = 1.0
 TAP_L = 0.3
-SITES = 14
+SITES = 18
 
 CIRCUIT = Circuit(
     name="satlink_buf_1",
     ports=["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"],
     outputs=["Y", "Y_N"],
     devices=[
-        Mos("M1", "nmos", d="Y_N", g="A", s="T", w=PAIR_W, l=0.13, ng=2),
-        Mos("M2", "nmos", d="Y", g="A_N", s="T", w=PAIR_W, l=0.13, ng=2),
+        Mos("M1", "nmos", d="Y_N", g="A", s="T", w=PAIR_W, l=0.13, ng=PAIR_FINGERS),
+        Mos("M2", "nmos", d="Y", g="A_N", s="T", w=PAIR_W, l=0.13, ng=PAIR_FINGERS),
         Mos("M3", "nmos", d="T", g="VBN", s="VSS", w=TAIL_W, l=TAIL_L, ng=2),
         Rppd("R1", a="VDD", b="Y_N", w=LOAD_W, l=LOAD_L),
         Rppd("R2", a="VDD", b="Y", w=LOAD_W, l=LOAD_L),
@@ -47,19 +48,19 @@ def draw(canvas):
     # Join the tail's drain and the pair's sources on Metal2
     band.strap(tail.drain + left.source + right.source, 1.15)
 
-    # Gates: VBN up to Metal3, A and A_N as Metal1 pins reaching towards the tail
+    # Gates: VBN up to Metal3, A and A_N as Metal1 pins reaching towards the tail, clear of its stripes
     vbn = band.gate(tail)
     place.vbn_pin(canvas, vbn)
     a = band.gate(left)
     a_n = band.gate(right)
-    canvas.pin("Metal1", "A", a.x1, a.y1, vbn.x1 - 0.20, a.y2)
-    canvas.pin("Metal1", "A_N", vbn.x2 + 0.20, a_n.y1, a_n.x2, a_n.y2)
+    canvas.pin("Metal1", "A", a.x1, a.y1, tail.activ.x1 - 0.25, a.y2)
+    canvas.pin("Metal1", "A_N", tail.activ.x2 + 0.25, a_n.y1, a_n.x2, a_n.y2)
 
     # Loads in the upper band, each from VDD to its drain's Metal2 line
     upper = place.UpperBand(canvas)
-    y_load = upper.rppd(CIRCUIT.device("R2"), right.drain[0].cx, 4.60, "right")
+    y_load = upper.rppd(CIRCUIT.device("R2"), right.drain[-1].cx, 4.60, "right")
     y_n_load = upper.rppd(CIRCUIT.device("R1"), left.drain[0].cx, 6.20, "left")
     upper.to_vdd(y_load)
     upper.to_vdd(y_n_load, "Metal2")
-    band.drain_line(left, y_n_load.signal, "Y_N")
-    band.drain_line(right, y_load.signal, "Y")
+    band.drain_line(left, y_n_load.signal, "Y_N", left.drain[0])
+    band.drain_line(right, y_load.signal, "Y", right.drain[-1])

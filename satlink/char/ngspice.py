@@ -1,4 +1,5 @@
 # ngspice runs
+import math
 import os
 import re
 import shutil
@@ -56,4 +57,6 @@ def values(output, names):
             found[name] = float(matches[0])
         except ValueError as error:
             raise SimulationError(f"{name} = {matches[0]} is not a number") from error
+        if not math.isfinite(found[name]):
+            raise SimulationError(f"{name} = {matches[0]} is not a finite number")
     return found

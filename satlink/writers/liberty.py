@@ -29,6 +29,8 @@ def read_caps(path, cell, corner, ports):
         caps = data["capacitance_ff"]
     except (ValueError, KeyError, TypeError) as error:
         raise LibertyError(f"{path} is not a pin capacitance file: {error}") from error
+    if not isinstance(caps, dict):
+        raise LibertyError(f"{path} is not a pin capacitance file: capacitance_ff is no table of pins")
     if data.get("cell") != cell or data.get("corner") != corner:
         raise LibertyError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell} at {corner}")
     missing = [port for port in ports if not isinstance(caps.get(port), (int, float))]

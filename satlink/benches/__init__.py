@@ -1,0 +1,1 @@
+"""Benches of Satlink cells, run by signoff on extracted netlists."""

@@ -1,0 +1,8 @@
+* deck with a syntax error
+v1 a 0 dc abc
+r1 a 0 1k
+.control
+op
+print v(a)
+.endc
+.end

@@ -1,0 +1,120 @@
+# Satlink
+
+Satlink is a library of current-mode logic (CML) cells for the IHP SG13G2 process. Each gate is a source-coupled pair of sg13_lv_nmos transistors with rppd load resistors to VDD, fed by an sg13_lv_nmos tail transistor whose gate is the bias net VBN, and the cells run at 1.2 V. Every cell is a double-height row cell, 7.56 um tall (two rows of the kit), drawn on the 0.48 um site `satlink_site`. Each cell comes with layout, schematic, LEF, Liberty and Verilog views.
+
+## Cells
+
+Only `satlink_buf_1` is built at present. It is a buffer (Y = A) with these ports:
+
+| Port | Direction | Layer | Function |
+|---|---|---|---|
+| A | input | Metal1 | true input |
+| A_N | input | Metal1 | complement of A |
+| Y | output | Metal2 | true output |
+| Y_N | output | Metal2 | complement of Y |
+| VBN | input | Metal3 | tail bias |
+| VDD | power | Metal1 | middle rail |
+| VSS | ground | Metal1 | bottom and top rails |
+
+The other cells of the Satlink architecture (section Cells) are not built yet, and they are listed in signoff/pending. The Liberty files give pin capacitances but hold no timing tables yet.
+
+The buffer's figures after extraction, from the sign-off run, are:
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| Single-ended swing | 294.6 mV | 264.9 mV | 250 to 400 mV |
+| Tail current | 209.0 uA | 182.2 uA | 140 to 280 uA |
+| Delay | 26.0 ps | 29.1 ps | 30 ps |
+| fmax | 7.34 GHz | 5.73 GHz | 10 GHz, not met |
+
+The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met.
+
+## Views
+
+The committed views are the files that you take into a design. CELL stands for a cell name such as `satlink_buf_1`.
+
+| View | Committed file |
+|---|---|
+| Schematic | spice/CELL.spice |
+| Site | lef/satlink.lef |
+| LEF abstract | lef/CELL.lef |
+| Liberty | lib/satlink_tt.lib (tt, 1.2 V, 25 C) and lib/satlink_ss.lib (ss, 1.08 V, 125 C) |
+| Verilog | verilog/CELL.v |
+
+The layout is not committed. `make` builds it as build/gds/CELL.gds. Each view is generated, and its first lines name the generator that wrote it.
+
+## Building and signing off
+
+All commands are run from the root of the repository. The main job is started with:
+
+```
+make
+```
+
+`make` builds all views of all cells. The layout is drawn with KLayout and the PCells of the kit. The schematic and Verilog views are written from the same cell description, and the LEF abstract from the layout. Each cell is then extracted with `signoff extract`, its pin capacitances are simulated with ngspice, and the Liberty files are written. Finally `signoff run signoff/satlink.toml` judges the result.
+
+The tests are run with:
+
+```
+make test
+```
+
+`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the buffer's figures at tt with a hand calculation or a second simulation.
+
+After a change to a cell or a writer, run `make views` to copy the built views over the committed ones, and commit them with the change. Sign-off compares each committed view with the copy just built, so a stale committed view fails its rebuilt check. `make pending` prints the open items.
+
+Each stage prints its time in seconds. PYTHON, KLAYOUT, SIGNOFF, PDK_ROOT and JOBS (the number of parallel jobs, by default the number of cores) can be set on the make command line.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off command. It is not part of this repository. |
+| KLayout with the PCell library of the kit | Layout generation. The Makefile sets KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout. |
+| ngspice with the OSDI models of the kit | Pin capacitances and the sign-off simulations |
+| Magic and Netgen | Extraction and LVS, run by `signoff` |
+| Yosys and OpenSTA | Liberty checks, run by `signoff` |
+| Python 3 with the `klayout` module | Cell generators and view writers, set by PYTHON (default $PYTHON_EXE) |
+| pytest | Unit tests |
+| GNU make | Build |
+| IHP SG13G2 PDK | Devices, models and rule decks, found under PDK_ROOT (default /opt/pdk) |
+
+The last line printed by `signoff run` decides the result. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that all checks that failed are listed in signoff/pending.
+
+The CI script `.ci/run` installs pytest from PyPI and make from Debian, and checks that the other tools are present.
+
+## Using Satlink in OpenROAD-flow-scripts
+
+Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-flow-scripts design on the ihp-sg13g2 platform. Set these variables in the design's config.mk, with paths into this repository:
+
+| Variable | Value |
+|---|---|
+| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef) |
+| ADDITIONAL_LIBS | lib/satlink_tt.lib, or lib/satlink_ss.lib for the slow corner |
+| ADDITIONAL_GDS | build/gds/*.gds, after you have run `make` |
+| ADDITIONAL_SITES | satlink_site |
+| SYNTH_NETLIST_FILES | your structural netlist |
+| DONT_BUFFER_PORTS | 1 |
+
+The design must be given as a structural netlist of Satlink and kit cells, because CML nets must not be synthesised or buffered. For the same reason, timing repair must not act on CML nets.
+
+Each Satlink cell spans one R0 row of the kit and the MX row above it, so the first Satlink row must be placed on an R0 row. The rails lie on the row boundaries of the kit, where the platform draws its Metal1 follow-pin straps:
+
+| Rail | Layer | Position in the cell |
+|---|---|---|
+| VSS | Metal1 | bottom edge (y = 0) and top edge (y = 7.56 um) |
+| VDD | Metal1 | middle (y = 3.78 um) |
+
+Each differential input pair (A and A_N) is two pins that always switch together. Connect A to the true output of the driving cell and A_N to its complement. The router treats the two as separate nets.
+
+VBN is an ordinary net, routed to the Metal3 pin of each cell. It is driven by the bias cell `satlink_bias_1`. Until that cell exists, you must drive VBN with a bias source of your own.
+
+Gaps between Satlink cells can be filled with the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8. The abutment check of sign-off places these cells beside each Satlink cell.
+
+The demonstration block of the Satlink architecture is not built yet, and this repository holds no routed design.
+
+## Electrical levels
+
+A CML output is high at VDD and low at VDD less the swing. The single-ended swing is 0.28 VDD, which is 336 mV at tt (1.2 V, 25 C) and 302 mV at ss (1.08 V, 125 C). Each output has a 1.5 kohm rppd load, and the tail current is set by VBN. The architecture's target is 224 uA at tt.
+
+Until `satlink_bias_1` exists, sign-off drives VBN from a fixture. The fixture forces the tail current into a diode-connected sg13_lv_nmos of the same size as the tail (w=3.6u l=0.5u ng=2), and the tail of the cell mirrors that current.
