@@ -11,6 +11,8 @@ from satlink.char import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
+from decks import control, instance, multiplied  # noqa: E402
+
 CELL = "satlink_buf_1"
 HEADER = "/signoff/run/tt/header.sp"
 NETLIST = "/signoff/run/tt/satlink_buf_1.extracted.spice"
@@ -44,18 +46,6 @@ def signoff_environment(monkeypatch, tmp_path):
     for name, value in ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
-
-
-def control(lines):
-    return lines[lines.index(".control") + 1:lines.index(".endc")]
-
-
-def instance(lines, name):
-    """Nets of an instance by the cell's port names."""
-    [line] = [line for line in lines if line.split()[:1] == [name]]
-    words = line.split()
-    assert words[-1] == CELL
-    return dict(zip(cells.circuit(CELL).ports, words[1:-1]))
 
 
 def replaced(text, name, value):
@@ -93,13 +83,10 @@ def test_deck_holds_bias_fixture(request, deck):
 
 @pytest.mark.parametrize("deck", ["dc_lines", "tran_lines"])
 def test_deck_instances_have_no_multiplier(request, deck):
-    lines = request.getfixturevalue(deck)
-
-    # Collect subcircuit instances
-    instances = [line for line in lines if line.lower().startswith("x")]
+    instances, with_multiplier = multiplied(request.getfixturevalue(deck))
 
     assert instances
-    assert [line for line in instances if re.search(r"\bm\s*=", line, re.I)] == []
+    assert with_multiplier == []
 
 
 @pytest.mark.parametrize("deck", ["dc_lines", "tran_lines"])

@@ -9,6 +9,8 @@ from satlink import cells, corners
 from satlink.benches import cml, crosscheck, measure
 from satlink.char import ngspice
 
+from decks import control, instance, multiplied  # noqa: E402
+
 CELL = "satlink_buf_1"
 HEADER = "/signoff/run/tt/header.sp"
 NETLIST = "/signoff/run/tt/satlink_buf_1.extracted.spice"
@@ -52,18 +54,6 @@ def ring_lines():
 @pytest.fixture
 def square_lines():
     return crosscheck.square_deck(CELL, HEADER, NETLIST, 1.2, [9.0, 11.0]).splitlines()
-
-
-def control(lines):
-    return lines[lines.index(".control") + 1:lines.index(".endc")]
-
-
-def instance(lines, name):
-    """Nets of an instance by the cell's port names."""
-    [line] = [line for line in lines if line.split()[:1] == [name]]
-    words = line.split()
-    assert words[-1] == CELL
-    return dict(zip(cells.circuit(CELL).ports, words[1:-1]))
 
 
 def stop_ns(lines):
@@ -200,13 +190,10 @@ def test_ring_deck_measures_one_period(ring_lines):
 
 @pytest.mark.parametrize("deck", ["ring_lines", "square_lines"])
 def test_crosscheck_deck_instances_have_no_multiplier(request, deck):
-    lines = request.getfixturevalue(deck)
-
-    # Collect subcircuit instances
-    instances = [line for line in lines if line.lower().startswith("x")]
+    instances, with_multiplier = multiplied(request.getfixturevalue(deck))
 
     assert instances
-    assert [line for line in instances if re.search(r"\bm\s*=", line, re.I)] == []
+    assert with_multiplier == []
 
 
 @pytest.mark.parametrize("deck", ["ring_lines", "square_lines"])

@@ -97,3 +97,14 @@ Sign-off drives VBN from a fixture, a 224 uA current into a diode-connected sg13
 ## Liberty and Verilog
 
 Each differential input pair is two Liberty input pins. The true pin carries `complementary_pin` naming its complement (`complementary_pin : "A_N"` on pin A), as the Liberty reference defines the attribute for the non-inverting pin of a differential input. VBN is an input pin with a capacitance and no arcs. The Verilog model gives the function only. Its `specify` block comes with the timing tables.
+
+## Rules for cells not built yet
+
+These rules come from a second review of the plan and bind the cells and benches that follow.
+
+| Part | Rule |
+|---|---|
+| satlink_bias_1 | The loop is stable with any load from one drive-1 tail with short wiring up to the rated load (32 tails and 200 um of Metal3). The settling and overshoot benches run at both ends of that range against the same limits. |
+| satlink_and2_1, satlink_xor2_1 | delay_ps is the greatest over both inputs, both edges and each value of the other input that lets the edge through. |
+| satlink_and2_1, satlink_xor2_1, satlink_mux2_1 | fmax_ghz is the least over all inputs, the select input included. |
+| Latch, flip-flop and divider fmax, toggle study | Every divider search simulates at least 20 output periods after settling, and requires one output transition a clock period, at a steady phase to the clock, with the swing limit met in every period. |
