@@ -6,11 +6,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
-JOBS ?= $(shell nproc)
+# Count the cores with OMP_NUM_THREADS unset, because nproc obeys it
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 CELLS := $(shell $(PYTHON) -m satlink.build cells)
 CORNERS := tt ss
-SOURCES := $(wildcard satlink/*.py satlink/cells/*.py satlink/writers/*.py satlink/char/*.py)
+SOURCES := $(wildcard satlink/*.py satlink/cells/*.py satlink/writers/*.py satlink/char/*.py satlink/taps/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -19,11 +20,12 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 PINCAP := $(foreach c,$(CELLS),$(CORNERS:%=build/char/$(c).%.json))
 LIBERTY := $(CORNERS:%=build/lib/satlink_%.lib)
+TAPS := build/doc/taps.md
 
 STAGE = @start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS)
 STAGE_END = ; echo "stage $@: $$(( $$(date +%s) - $$start )) s"
 
-.PHONY: all test unit crosscheck views cells characterise signoff pending clean
+.PHONY: all test unit crosscheck views cells characterise taps signoff pending clean
 
 all: signoff
 
@@ -33,7 +35,11 @@ cells:
 characterise: cells
 	$(STAGE) $(LIBERTY) $(STAGE_END)
 
-signoff: characterise
+# Kit LVS of every cell's taps, and the tap report
+taps: cells
+	@start=$$(date +%s); $(MAKE) --no-print-directory $(TAPS); status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+
+signoff: characterise taps
 	@start=$$(date +%s); $(SIGNOFF) run signoff/satlink.toml; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
 
 unit:
@@ -52,6 +58,7 @@ views:
 	$(MAKE) --no-print-directory -j$(JOBS) $(SPICE)
 	cp $(SPICE) spice/
 	$(MAKE) --no-print-directory characterise
+	$(MAKE) --no-print-directory taps
 	$(PYTHON) -m satlink.build views
 
 pending:
@@ -81,6 +88,10 @@ build/char/%.json: build/extracted/$$(basename $$*).spice
 
 build/lib/satlink_%.lib: $(PINCAP) $(LEF)
 	$(PYTHON) -m satlink.build liberty $*
+
+$(TAPS): $(GDS) $(CELLS:%=spice/%.spice) $(SOURCES)
+	$(PYTHON) -m satlink.taps lvs --jobs $(JOBS) $(CELLS)
+	$(PYTHON) -m satlink.taps report
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 and P2 are cases found while the buffer was designed. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P3 are cases found while the buffer and its checks were built. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Writers wrote into the committed folders, so rebuilt compared each file with itself.
      - medium
      - Writers write only under build/. make views copies them over the committed copies.
-     - The rebuilt check passes on lef, spice, verilog and lib. The planted LEF edit that must fail rebuilt is todo:fault:rebuilt_lef_pin.
+     - The rebuilt check passes on lef, spice, verilog, lib and doc/taps.md. The fault rebuilt_lef_pin moves one rectangle of pin A in the committed lef/satlink_buf_1.lef, and the faults check of signoff run shows rebuilt failing on it.
    * - R7
      - VBN declared as a logic input is driven to 0 V, and every output then sits at VDD.
      - medium
@@ -87,3 +87,8 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - low
      - Fingers of 1.8 um at most in a substrate band, starting 0.99 um above the cell's bottom. The pair and tail are 3.6 um wide.
      - The drc check of satlink_buf_1 passes.
+   * - P3
+     - The kit's run_lvs.py exits 0 when the netlists don't match, and it reads devices only from M and R lines, so it drops the X calls of the committed schematic. A tap check that trusts the exit status passes a cell whose ptap1 lost its sub! text or whose tie area changed.
+     - high
+     - The tap check rewrites the schematic into M and R lines, and decides from the kit's layout log and result database, which must both say match. A missing, truncated or unreadable result, a crash and a time-out fail.
+     - tests/test_taps.py, and the faults tap_label_removed and tap_area_changed, which the tap check catches in the faults check of signoff run.

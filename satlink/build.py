@@ -9,8 +9,8 @@ from satlink.char import pincap
 from satlink.writers import lef, liberty, spice, verilog
 
 # Committed copies refreshed by 'make views', with the build folder each comes from
-VIEWS = {"spice": "build/spice", "lef": "build/lef", "lib": "build/lib", "verilog": "build/verilog"}
-SUFFIXES = {"spice": ".spice", "lef": ".lef", "lib": ".lib", "verilog": ".v"}
+VIEWS = {"spice": "build/spice", "lef": "build/lef", "lib": "build/lib", "verilog": "build/verilog", "doc": "build/doc"}
+SUFFIXES = {"spice": ".spice", "lef": ".lef", "lib": ".lib", "verilog": ".v", "doc": ".md"}
 
 
 def refresh_views(root):

@@ -1,0 +1,226 @@
+# Kit LVS of the taps
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from satlink import tech
+
+KIT_LVS = tech.KLAYOUT_TECH / "tech" / "lvs" / "run_lvs.py"
+TAP_KINDS = ("ptap1", "ntap1")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
+# Guard only against a hung KLayout. A cell's run takes about 10 s.
+GUARD_SECONDS = 600
+
+# Find the verdict and the last line in the kit's layout log
+MATCHED = "Congratulations! Netlists match."
+DIFFERENT = "ERROR : Netlists don't match"
+FINISHED = "LVS Total Run time"
+
+
+class TapCheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class TapPair:
+    kind: str
+    name: str
+    status: str
+    schematic: dict = field(default_factory=dict)
+    layout: dict = field(default_factory=dict)
+
+    def describe(self):
+        if not self.layout:
+            return f"{self.kind} {self.name} has no layout device"
+        if not self.schematic:
+            return f"layout {self.kind} with A {self.layout['A']:g} P {self.layout['P']:g} has no schematic device"
+        text = f"{self.kind} {self.name} A {self.schematic['A']:g} P {self.schematic['P']:g}"
+        if self.status == "Match":
+            return text
+        return f"{text} against layout A {self.layout['A']:g} P {self.layout['P']:g} ({self.status})"
+
+
+@dataclass
+class Result:
+    cell: str
+    matched: bool
+    reason: str
+    taps: list = field(default_factory=list)
+    transistors: int = 0
+    mos_devices: int = 0
+
+    def line(self):
+        taps = ", ".join(tap.describe() for tap in self.taps) or "no taps compared"
+        verdict = "match" if self.matched else f"FAIL, {self.reason}"
+        return f"taps: {self.cell} {verdict}; {taps}"
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TapCheckError(f"no tap result {path}; run python -m satlink.taps lvs first")
+        try:
+            data = json.loads(path.read_text())
+            data["taps"] = [TapPair(**tap) for tap in data["taps"]]
+            return cls(**data)
+        except (ValueError, KeyError, TypeError) as error:
+            raise TapCheckError(f"{path} is no tap result ({error})") from error
+
+
+def kit_netlist(text, source="schematic"):
+    """Rewrite a schematic into the forms the kit's LVS reads: M and R lines, no X calls of device models."""
+    lines = []
+    for number, raw in joined_lines(text):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head in (".subckt", ".ends"):
+            lines.append(raw)
+        elif head.startswith("x") and len(words) >= 6 and words[5].lower() in MOS_MODELS:
+            lines.append(" ".join(["M" + words[0][1:]] + words[1:]))
+        elif head.startswith("x") and len(words) >= 5 and words[4].lower() in RESISTOR_MODELS:
+            lines.append(" ".join(["R" + words[0][1:]] + words[1:]))
+        elif head.startswith("r") and len(words) >= 4 and words[3].lower() in TAP_KINDS:
+            lines.append(raw)
+        else:
+            raise TapCheckError(f"{source}:{number}: unparsed line '{raw.strip()}'")
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise TapCheckError(f"{source}: no .subckt")
+    return "\n".join(lines) + "\n"
+
+
+def joined_lines(text):
+    """Lines with their continuations joined, each with its first line number."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not joined:
+                raise TapCheckError(f"line {number}: a continuation with no line before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def devices(netlist):
+    """MOS devices and their fingers in a kit-form netlist."""
+    count = fingers = 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("M"):
+            count += 1
+            found = re.search(r"\bng=(\d+)", line, re.I)
+            fingers += int(found.group(1)) if found else 1
+    return count, fingers
+
+
+def judge(cell, lvsdb, log):
+    """Decide from the kit's own comparison: its layout log and its cross-reference must both say match."""
+    lvsdb, log = Path(lvsdb), Path(log)
+    if not log.is_file():
+        raise TapCheckError(f"the kit's LVS wrote no log {log.name}")
+    text = log.read_text(errors="replace")
+    said_match = MATCHED in text
+    said_different = DIFFERENT in text
+    if FINISHED not in text or said_match == said_different:
+        raise TapCheckError(f"the kit's log {log.name} is truncated or garbled: it gives no single verdict and end line")
+    if not lvsdb.is_file():
+        raise TapCheckError(f"the kit's LVS wrote no result {lvsdb.name}")
+
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except RuntimeError as error:
+        raise TapCheckError(f"the kit's result {lvsdb.name} can't be read ({str(error).splitlines()[0]})") from error
+    xref = lvs.xref()
+    pairs = [pair for pair in xref.each_circuit_pair() if pair.first() and pair.first().name == cell]
+    if len(pairs) != 1:
+        raise TapCheckError(f"the kit's result {lvsdb.name} holds no comparison of {cell}")
+    [pair] = pairs
+
+    taps, others = [], []
+    for devices_pair in xref.each_device_pair(pair):
+        tap = tap_pair(devices_pair)
+        if tap:
+            taps.append(tap)
+        elif str(devices_pair.status()) != "Match":
+            others.append(devices_pair)
+    taps.sort(key=lambda tap: (tap.kind, tap.name))
+
+    circuit_status = str(pair.status())
+    matched = circuit_status == "Match" and not others and all(tap.status == "Match" for tap in taps)
+    if matched != said_match:
+        raise TapCheckError(f"the kit's log says {'match' if said_match else 'no match'} but its result says {circuit_status}")
+    reason = "" if matched else f"the kit's LVS finds the netlists different ({circuit_status}), although its script exits 0"
+    if not matched and others:
+        reason += f", and {len(others)} other device pairs differ"
+    return Result(cell, matched, reason, taps)
+
+
+def tap_pair(pair):
+    """A tap's schematic and layout devices, or None for a pair of other devices."""
+    layout, schematic = pair.first(), pair.second()
+    either = layout or schematic
+    kind = either.device_class().name.lower()
+    if kind not in TAP_KINDS:
+        return None
+
+    def parameters(device):
+        return {name: round(device.parameter(name), 6) for name in ("A", "P")} if device else {}
+
+    name = schematic.expanded_name() if schematic else (layout.expanded_name() if layout else "")
+    return TapPair(kind, name, str(pair.status()), parameters(schematic), parameters(layout))
+
+
+def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
+    """Run the kit's LVS on one cell in its own folder and judge the comparison."""
+    gds, schematic, folder = Path(gds), Path(schematic), Path(folder)
+    if not gds.is_file():
+        raise TapCheckError(f"no layout {gds}; run make cells first")
+    if not schematic.is_file():
+        raise TapCheckError(f"no schematic {schematic}")
+    if not Path(script).is_file():
+        raise TapCheckError(f"no kit LVS script {script}; is PDK_ROOT ({tech.PDK_ROOT}) the kit's root?")
+    netlist = kit_netlist(schematic.read_text(), str(schematic))
+
+    # Start from an empty run folder
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    cdl = folder / f"{cell}.cdl"
+    cdl.write_text(netlist)
+    results = folder / "kit"
+
+    mos_devices, transistors = devices(netlist)
+    command = [sys.executable, str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
+               f"--run_dir={results.resolve()}", f"--topcell={cell}"]
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "run_lvs.out", "w") as output:
+        try:
+            done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env, timeout=guard)
+        except subprocess.TimeoutExpired:
+            done = None
+    if done is None:
+        result = Result(cell, False, f"the kit's LVS did not finish within {guard} s (time-out)")
+    elif done.returncode != 0:
+        tail = (folder / "run_lvs.out").read_text(errors="replace").strip().splitlines()[-1:] or ["no output"]
+        result = Result(cell, False, f"the kit's LVS exited {done.returncode}: {tail[0].strip()}")
+    else:
+        try:
+            result = judge(cell, results / f"{gds.stem}.lvsdb", results / f"{gds.stem}.log")
+        except TapCheckError as error:
+            result = Result(cell, False, str(error))
+    result.mos_devices, result.transistors = mos_devices, transistors
+    result.save(folder / "taps.json")
+    return result

@@ -40,6 +40,7 @@ The committed views are the files that you take into a design. CELL stands for a
 | LEF abstract | lef/CELL.lef |
 | Liberty | lib/satlink_tt.lib (tt, 1.2 V, 25 C) and lib/satlink_ss.lib (ss, 1.08 V, 125 C) |
 | Verilog | verilog/CELL.v |
+| Tap report | doc/taps.md |
 
 The layout is not committed. `make` builds it as build/gds/CELL.gds. Each view is generated, and its first lines name the generator that wrote it.
 
@@ -51,7 +52,7 @@ All commands are run from the root of the repository. The main job is started wi
 make
 ```
 
-`make` builds all views of all cells. The layout is drawn with KLayout and the PCells of the kit. The schematic and Verilog views are written from the same cell description, and the LEF abstract from the layout. Each cell is then extracted with `signoff extract`, its pin capacitances are simulated with ngspice, and the Liberty files are written. Finally `signoff run signoff/satlink.toml` judges the result.
+`make` builds all views of all cells. The layout is drawn with KLayout and the PCells of the kit. The schematic and Verilog views are written from the same cell description, and the LEF abstract from the layout. Each cell is then extracted with `signoff extract`, its pin capacitances are simulated with ngspice, and the Liberty files are written. The taps of each cell are checked with the kit's LVS (section Taps), which writes the tap report. Finally `signoff run signoff/satlink.toml` judges the result.
 
 The tests are run with:
 
@@ -73,6 +74,7 @@ Each stage prints its time in seconds. PYTHON, KLAYOUT, SIGNOFF, PDK_ROOT and JO
 | KLayout with the PCell library of the kit | Layout generation. The Makefile sets KLAYOUT_PATH to $PDK_ROOT/ihp-sg13g2/libs.tech/klayout. |
 | ngspice with the OSDI models of the kit | Pin capacitances and the sign-off simulations |
 | Magic and Netgen | Extraction and LVS, run by `signoff` |
+| The kit's KLayout LVS (run_lvs.py) | The tap check, run by `make taps` |
 | Yosys and OpenSTA | Liberty checks, run by `signoff` |
 | Python 3 with the `klayout` module | Cell generators and view writers, set by PYTHON (default $PYTHON_EXE) |
 | pytest | Unit tests |
@@ -82,6 +84,18 @@ Each stage prints its time in seconds. PYTHON, KLAYOUT, SIGNOFF, PDK_ROOT and JO
 The last line printed by `signoff run` decides the result. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that all checks that failed are listed in signoff/pending.
 
 The CI script `.ci/run` installs pytest from PyPI and make from Debian, and checks that the other tools are present.
+
+## Taps
+
+Each cell ties its substrate with the kit's ptap1 device and its NWell with the kit's ntap1 device. `signoff` treats these ties as wires, so the project checks them with the kit's own KLayout LVS, which extracts each tie's area A and perimeter P from the layout and compares them with the schematic. You can run the check on some cells with:
+
+```
+python -m satlink.taps lvs satlink_buf_1
+```
+
+Each cell runs in its own folder under build/taps/, and as many cells run at once as there are cores. The command rewrites the committed schematic into the forms that the kit's LVS reads (M and R lines instead of X calls of device models) and passes it to run_lvs.py with the built GDS. The kit's script exits 0 even when the netlists don't match, so the command reads the comparison itself from the script's layout log and result database. It prints one line a cell with the taps compared, and exits 1 when a cell does not match, when a result is missing, truncated or unreadable, when the kit's script fails, or when it has not finished after 600 s.
+
+`make taps` runs the check on every cell and writes the tap report, build/doc/taps.md, which `make views` copies to doc/taps.md. The report gives each cell's ptap1 and ntap1 count, their A and P, and the transistors per tap.
 
 ## Using Satlink in OpenROAD-flow-scripts
 

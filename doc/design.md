@@ -94,6 +94,26 @@ The swing lies 6% under I R because the pair steers about 97% of the tail curren
 
 Sign-off drives VBN from a fixture, a 224 uA current into a diode-connected sg13_lv_nmos of the tail's size (w = 3.6 um, l = 0.5 um, 2 fingers). The same lines stand in signoff/satlink.toml and satlink/corners.py, and a unit test holds them equal. The fixture does not follow rppd over the corners as the replica will, and the buffer's tail drain is not yet brought to a stacked cell's, so both stay open in signoff/pending.
 
+## Taps
+
+`signoff` treats ntap1 and ptap1 as wires, so the ties are checked with the kit's own KLayout LVS, which compares each tie's area A and perimeter P with the schematic. The check is run by `make taps` on every cell, and the tap report gives its result. The README (section Taps) says how to run it on single cells.
+
+The kit's run_lvs.py exits 0 when the netlists don't match, and it reads devices only from M and R lines, dropping the X calls of device models that the committed schematics use. The check therefore rewrites each schematic into M and R lines in its run folder, and takes its verdict from the kit's layout log and from the cross-reference in the kit's result database, which must both say that the netlists match.
+
+The A and P that the check reports were compared with a hand calculation from the drawn geometry (the unit test of the tap check that draws the buffer). The buffer's ptap1 tie is drawn 7.5 um by 0.3 um, which gives A = 2.25 um2 and P = 15.6 um, and its ntap1 tie 1 um by 0.3 um, which gives A = 0.3 um2 and P = 2.6 um. The kit's LVS reported the same values.
+
+### Planted faults
+
+Each fault below is a [[fault]] entry of signoff/satlink.toml. The faults check of `signoff run` plants it in a copy of the project, and it must fail the named check. The tap faults are patches in tests/faults/ that change only the layout code of `satlink_buf_1`, and their check runs on that cell alone.
+
+| Fault | Change | Must fail | Seen in `signoff run signoff/satlink.toml --only faults,rebuilt` |
+|---|---|---|---|
+| tap_label_removed | the buffer's ptap1 is drawn without its sub! text | the tap check | caught, the check printed 'ptap1 T1 has no layout device' |
+| tap_area_changed | the buffer's ptap1 is drawn 0.33 um long instead of 0.3 um (10% more area), while the schematic keeps A = 2.25 um2 | the tap check | caught, the check printed 'ptap1 T1 A 2.25 P 15.6 against layout A 2.475' |
+| rebuilt_lef_pin | pin A of the committed lef/satlink_buf_1.lef moves 0.48 um along x | rebuilt | caught, lef/satlink_buf_1.lef differs from the LEF just built |
+
+A tap tied to the wrong supply is the third tap fault of the architecture. It comes with the tap rule decks, and it is listed in signoff/pending until then.
+
 ## Liberty and Verilog
 
 Each differential input pair is two Liberty input pins. The true pin carries `complementary_pin` naming its complement (`complementary_pin : "A_N"` on pin A), as the Liberty reference defines the attribute for the non-inverting pin of a differential input. VBN is an input pin with a capacitance and no arcs. The Verilog model gives the function only. Its `specify` block comes with the timing tables.
