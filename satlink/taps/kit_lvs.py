@@ -196,7 +196,8 @@ def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
     netlist = kit_netlist(schematic.read_text(), str(schematic))
 
     # Start from an empty run folder
-    shutil.rmtree(folder, ignore_errors=True)
+    if folder.exists():
+        shutil.rmtree(folder)
     folder.mkdir(parents=True)
     cdl = folder / f"{cell}.cdl"
     cdl.write_text(netlist)
