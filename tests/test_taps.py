@@ -40,7 +40,7 @@ def test_kit_netlist_rewrites_device_calls_and_keeps_taps():
 
 
 def test_kit_netlist_joins_continuations():
-    text = ".subckt c A VSS\nXM1 A A VSS sub! sg13_lv_nmos w=1u\n+ l=0.13u ng=2\n.ends c\n"
+    text = ".subckt c A VSS\nXM1 A A VSS sub! sg13_lv_nmos w=1u\n* length and fingers\n+ l=0.13u ng=2\n.ends c\n"
 
     assert "MM1 A A VSS sub! sg13_lv_nmos w=1u l=0.13u ng=2" in kit_lvs.kit_netlist(text)
 

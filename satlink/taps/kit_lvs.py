@@ -83,7 +83,7 @@ def kit_netlist(text, source="schematic"):
     lines = []
     for number, raw in joined_lines(text):
         words = raw.split()
-        if not words or words[0].startswith("*"):
+        if not words:
             continue
         head = words[0].lower()
         if head in (".subckt", ".ends"):
@@ -105,6 +105,9 @@ def joined_lines(text):
     """Lines with their continuations joined, each with its first line number."""
     joined = []
     for number, line in enumerate(text.splitlines(), 1):
+        # Drop comments first, because a continuation may follow one
+        if line.lstrip().startswith("*"):
+            continue
         if line.startswith("+"):
             if not joined:
                 raise TapCheckError(f"line {number}: a continuation with no line before it")
