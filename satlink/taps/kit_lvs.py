@@ -175,15 +175,14 @@ def judge(cell, lvsdb, log):
 def tap_pair(pair):
     """A tap's schematic and layout devices, or None for a pair of other devices."""
     layout, schematic = pair.first(), pair.second()
-    either = layout or schematic
-    kind = either.device_class().name.lower()
+    kind = (layout or schematic).device_class().name.lower()
     if kind not in TAP_KINDS:
         return None
 
     def parameters(device):
         return {name: round(device.parameter(name), 6) for name in ("A", "P")} if device else {}
 
-    name = schematic.expanded_name() if schematic else (layout.expanded_name() if layout else "")
+    name = (schematic or layout).expanded_name()
     return TapPair(kind, name, str(pair.status()), parameters(schematic), parameters(layout))
 
 

@@ -96,9 +96,7 @@ Sign-off drives VBN from a fixture, a 224 uA current into a diode-connected sg13
 
 ## Taps
 
-`signoff` treats ntap1 and ptap1 as wires, so the ties are checked with the kit's own KLayout LVS, which compares each tie's area A and perimeter P with the schematic. The check is run by `make taps` on every cell, and the tap report gives its result. The README (section Taps) says how to run it on single cells.
-
-The kit's run_lvs.py exits 0 when the netlists don't match, and it reads devices only from M and R lines, dropping the X calls of device models that the committed schematics use. The check therefore rewrites each schematic into M and R lines in its run folder, and takes its verdict from the kit's layout log and from the cross-reference in the kit's result database, which must both say that the netlists match.
+`signoff` treats ntap1 and ptap1 as wires, so `make taps` checks the ties of every cell with the kit's own KLayout LVS, and the tap report gives the result. The README (section Taps) says how the check reads the kit's result and how you run it on single cells.
 
 The A and P that the check reports were compared with a hand calculation from the drawn geometry (the unit test of the tap check that draws the buffer). The buffer's ptap1 tie is drawn 7.5 um by 0.3 um, which gives A = 2.25 um2 and P = 15.6 um, and its ntap1 tie 1 um by 0.3 um, which gives A = 0.3 um2 and P = 2.6 um. The kit's LVS reported the same values.
 
