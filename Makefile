@@ -64,8 +64,10 @@ views:
 pending:
 	@cat signoff/pending
 
+# Give each KLayout its own TMPDIR, because the kit's PCell library writes and deletes fixed files there
 build/gds/%.gds: $(SOURCES)
-	$(KLAYOUT) -zz -r satlink/draw.py -rd cell=$* -rd out=$@
+	mkdir -p build/tmp/draw.$*
+	TMPDIR=$(abspath build/tmp/draw.$*) $(KLAYOUT) -zz -r satlink/draw.py -rd cell=$* -rd out=$@
 
 build/spice/%.spice: $(SOURCES)
 	$(PYTHON) -m satlink.build spice $*

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P3 are cases found while the buffer and its checks were built. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P4 are cases found while the buffer and its checks were built. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,8 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - high
      - The tap check rewrites the schematic into M and R lines, and decides from the kit's layout log and result database, which must both say match. A missing, truncated or unreadable result, a crash and a time-out fail.
      - tests/test_taps.py, and the faults tap_label_removed and tap_area_changed, which the tap check catches in the faults check of signoff run.
+   * - P4
+     - Two KLayout layout runs that start together, as the faults check starts them and make -j will once the library has several cells, race on the kit's PCell library, which writes a preprocessed module to a fixed file in the temporary folder and deletes it. One run then stops with FileNotFoundError, and a fault's build fails.
+     - medium
+     - Each layout run gets its own TMPDIR under build/tmp.
+     - The faults check of signoff run in .ci/run, whose two tap faults redraw the buffer at the same time.

@@ -182,7 +182,7 @@ def test_reported_tap_area_and_perimeter_equal_the_drawn_tie(tmp_path):
 
     # Draw the buffer and run the kit's LVS on it
     layout = tmp_path / "satlink_buf_1.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH))
+    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH), TMPDIR=str(tmp_path))
     print("taps test: drawing satlink_buf_1")
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "satlink" / "draw.py"), "-rd", "cell=satlink_buf_1",
                     "-rd", f"out={layout}"], env=env, check=True, capture_output=True)
