@@ -10,8 +10,13 @@ export OMP_NUM_THREADS := 1
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 CELLS := $(shell $(PYTHON) -m satlink.build cells)
+ifeq ($(strip $(CELLS)),)
+$(error python -m satlink.build cells named no cell; is PYTHON ($(PYTHON)) a Python with the klayout module?)
+endif
 CORNERS := tt ss
 SOURCES := $(wildcard satlink/*.py satlink/cells/*.py satlink/writers/*.py satlink/char/*.py satlink/taps/*.py)
+# Schematics that extraction and the tap check compare with; 'make views' uses the ones just built
+SCHEMATICS ?= spice
 
 GDS := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -22,43 +27,41 @@ PINCAP := $(foreach c,$(CELLS),$(CORNERS:%=build/char/$(c).%.json))
 LIBERTY := $(CORNERS:%=build/lib/satlink_%.lib)
 TAPS := build/doc/taps.md
 
-STAGE = @start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS)
-STAGE_END = ; echo "stage $@: $$(( $$(date +%s) - $$start )) s"
+# Run one stage, print its time and exit with its own status
+STAGE = @start=$$(date +%s); status=0; $(1) || status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+SUBMAKE = $(MAKE) --no-print-directory
 
 .PHONY: all test unit crosscheck views cells characterise taps signoff pending clean
 
 all: signoff
 
 cells:
-	$(STAGE) $(GDS) $(SPICE) $(LEF) $(VERILOG) $(STAGE_END)
+	$(call STAGE,$(SUBMAKE) -j$(JOBS) $(GDS) $(SPICE) $(LEF) $(VERILOG))
 
 characterise: cells
-	$(STAGE) $(LIBERTY) $(STAGE_END)
+	$(call STAGE,$(SUBMAKE) -j$(JOBS) $(LIBERTY))
 
 # Kit LVS of every cell's taps, and the tap report
 taps: cells
-	@start=$$(date +%s); $(MAKE) --no-print-directory $(TAPS); status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+	$(call STAGE,$(SUBMAKE) $(TAPS))
 
 signoff: characterise taps
-	@start=$$(date +%s); $(SIGNOFF) run signoff/satlink.toml; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+	$(call STAGE,$(SIGNOFF) run signoff/satlink.toml)
 
 unit:
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+	$(call STAGE,$(PYTHON) -m pytest -q tests)
 
 # Unit tests, the main job, then the second checks of the figures that sign-off judged
 test: unit
-	$(MAKE) --no-print-directory all
-	$(MAKE) --no-print-directory crosscheck
+	$(SUBMAKE) all
+	$(SUBMAKE) crosscheck
 
 crosscheck:
-	@start=$$(date +%s); $(PYTHON) -m satlink.benches.crosscheck satlink_buf_1; status=$$?; echo "stage $@: $$(( $$(date +%s) - $$start )) s"; exit $$status
+	$(call STAGE,$(PYTHON) -m satlink.benches.crosscheck satlink_buf_1)
 
-# Refresh the schematics first, because extraction matches the layout against the committed schematic
+# Build and characterise against the schematics just built, and copy the views only when all of that passed
 views:
-	$(MAKE) --no-print-directory -j$(JOBS) $(SPICE)
-	cp $(SPICE) spice/
-	$(MAKE) --no-print-directory characterise
-	$(MAKE) --no-print-directory taps
+	$(SUBMAKE) characterise taps SCHEMATICS=build/spice
 	$(PYTHON) -m satlink.build views
 
 pending:
@@ -81,8 +84,8 @@ build/lef/%.lef: build/gds/%.gds
 build/verilog/%.v: $(SOURCES)
 	$(PYTHON) -m satlink.build verilog $*
 
-build/extracted/%.spice: build/gds/%.gds spice/%.spice
-	$(SIGNOFF) extract signoff/satlink.toml $*
+build/extracted/%.spice: build/gds/%.gds $(SCHEMATICS)/%.spice
+	$(SIGNOFF) extract -D schematics=$(SCHEMATICS) signoff/satlink.toml $*
 
 .SECONDEXPANSION:
 build/char/%.json: build/extracted/$$(basename $$*).spice
@@ -91,8 +94,8 @@ build/char/%.json: build/extracted/$$(basename $$*).spice
 build/lib/satlink_%.lib: $(PINCAP) $(LEF)
 	$(PYTHON) -m satlink.build liberty $*
 
-$(TAPS): $(GDS) $(CELLS:%=spice/%.spice) $(SOURCES)
-	$(PYTHON) -m satlink.taps lvs --jobs $(JOBS) $(CELLS)
+$(TAPS): $(GDS) $(CELLS:%=$(SCHEMATICS)/%.spice) $(SOURCES)
+	$(PYTHON) -m satlink.taps lvs --jobs $(JOBS) --schematics $(SCHEMATICS) $(CELLS)
 	$(PYTHON) -m satlink.taps report
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P4 are cases found while the buffer and its checks were built. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - CI on 2 cores. About 900 ngspice runs of two threads came to about 161 minutes.
      - high
      - Budget set for 2 cores. One ngspice run an arc, one thread a run, fixed counts of steps.
-     - Each make stage prints its time, and .ci/run prints the total. The run under taskset -c 0,1 is recorded in doc/design.md (section CI time).
+     - Each make stage prints its time, and .ci/run prints the total. The run of .ci/run under taskset -c 0,1 on a clean clone is recorded in the Satlink design notes, section CI time.
    * - R6
      - Writers wrote into the committed folders, so rebuilt compared each file with itself.
      - medium
@@ -85,7 +85,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
    * - P2
      - The nmos PCell draws a 2 um finger with its poly contact bar 0.18 um from the VDD rail, which breaks M1.e (0.22 um beside a wide rail), and its poly comes within 0.30 um of the tie's pSD (pSD.j).
      - low
-     - Fingers of 1.8 um at most in a substrate band, starting 0.99 um above the cell's bottom. The pair and tail are 3.6 um wide.
+     - Fingers of 1.89 um at most in a substrate band, starting 0.99 um above the cell's bottom. The pair fingers are 1.15 um and the tail fingers 1.8 um long.
      - The drc check of satlink_buf_1 passes.
    * - P3
      - The kit's run_lvs.py exits 0 when the netlists don't match, and it reads devices only from M and R lines, so it drops the X calls of the committed schematic. A tap check that trusts the exit status passes a cell whose ptap1 lost its sub! text or whose tie area changed.
@@ -97,3 +97,13 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - medium
      - Each layout run gets its own TMPDIR under build/tmp.
      - The faults check of signoff run in .ci/run, whose two tap faults redraw the buffer at the same time.
+   * - P5
+     - A failed middle stage was lost. The stage suffix of the Makefile dropped the sub-make's status, so make cells without a kit and make characterise on a garbled netlist exited 0, and make views copied whatever stood in build/ over the committed views.
+     - high
+     - Every stage exits with its own status. make views builds and characterises against the schematics just built, and copies the views only when all of that passed, and then only once every view is present.
+     - tests/test_make.py runs make cells, make characterise and make views on a copy of the project with PDK_ROOT on a folder that holds no kit or with a garbled netlist, and checks the exit status and that no committed file changed.
+   * - P6
+     - The bench read figures from any operating point. A floating input or an output pinned at a rail still gave a swing, and the failure showed only after the transient, if at all.
+     - medium
+     - The bench checks at the DC step that each input and output pair of the cell under test sits in a CML state that follows its drive, and fails in one line before any transient runs.
+     - tests/test_operating_point.py (limits, and DC runs of a buffer with a floating gate and one with Y shorted to VSS) and tests/test_commands.py, which runs the bench command on them.

@@ -1,16 +1,19 @@
 # Circuit of a cell
 from dataclasses import dataclass, field
 
+from satlink import SatlinkError
+
+# Name substrate and models
 SUBSTRATE = "sub!"
 MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
-# rppd model constants of the kit at typical (ohm/sq, ohm um, um)
+# Copy typical rppd values (ohm/sq, ohm um, um)
 RPPD_SHEET = 260.0
 RPPD_CONTACT = 35.0
 RPPD_WIDTH_GAIN = 0.006
 
 
-class CircuitError(ValueError):
+class CircuitError(SatlinkError, ValueError):
     pass
 
 
@@ -22,6 +25,7 @@ def number(value):
 
 @dataclass
 class Mos:
+    """A MOS transistor of the kit, w and l in um."""
     name: str
     kind: str
     d: str
@@ -51,6 +55,7 @@ class Mos:
 
 @dataclass
 class Rppd:
+    """An rppd resistor of the kit, w and l in um."""
     name: str
     a: str
     b: str
@@ -116,18 +121,20 @@ class Tap:
         return f"R{self.name} {self.net} {self.body} {self.kind} A={area}p P={perimeter}u"
 
 
+# Name the supply directions
 SUPPLIES = {"VDD": "power", "VSS": "ground"}
 
 
 @dataclass
 class Circuit:
+    """A cell's ports and devices."""
     name: str
     ports: list
     devices: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
 
     def direction(self, port):
-        """Direction of a port: power, ground, output or input."""
+        """Direction of a port, which is power, ground, output or input."""
         if port not in self.ports:
             raise CircuitError(f"{self.name}: no port {port}")
         if port in SUPPLIES:
@@ -135,33 +142,42 @@ class Circuit:
         return "output" if port in self.outputs else "input"
 
     def device(self, name):
+        """The device of a given name."""
         for each in self.devices:
             if each.name == name:
                 return each
         raise CircuitError(f"{self.name}: no device {name}")
 
     def check(self):
+        # Reject repeated names
         names = [each.name for each in self.devices]
         if len(set(names)) != len(names):
             raise CircuitError(f"{self.name}: device names repeat")
         if len(set(self.ports)) != len(self.ports):
             raise CircuitError(f"{self.name}: port names repeat")
+
+        # Check devices, collect nets
         used = set()
         for each in self.devices:
             each.check()
             used.update(each.nets)
+
+        # Check ports against devices
         stray = [port for port in self.outputs if port not in self.ports]
         if stray:
             raise CircuitError(f"{self.name}: outputs {stray} are not ports")
         missing = [port for port in self.ports if port not in used]
         if missing:
             raise CircuitError(f"{self.name}: ports {missing} reach no device")
+
+        # Require a substrate tie
         kinds = {each.kind for each in self.devices if isinstance(each, Tap)}
         if "ptap1" not in kinds:
             raise CircuitError(f"{self.name}: the substrate holds no ptap1")
         return self
 
     def spice(self, generator="satlink.writers.spice"):
+        """The cell's schematic as a SPICE subcircuit."""
         self.check()
         lines = [
             f"* {self.name} schematic",

@@ -1,6 +1,8 @@
 # Corners of the library
 from dataclasses import dataclass
 
+from satlink import UnknownName
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -38,5 +40,5 @@ FIXTURE = [
 
 def corner(name):
     if name not in CORNERS:
-        raise KeyError(f"unknown corner '{name}'; the library has {', '.join(CORNERS)}")
+        raise UnknownName(f"unknown corner '{name}'; the library has {', '.join(CORNERS)}")
     return CORNERS[name]

@@ -5,6 +5,23 @@ from satlink import tech
 
 LIBRARY = "SG13_dev"
 
+# Size and space the cuts
+CUTS = {
+    "Cont": (tech.RULES["Cnt_a"], tech.RULES["Cnt_b"]),
+    "Via1": (tech.RULES["V1_a"], tech.RULES["V1_b"]),
+    "Via2": (0.19, 0.22),
+}
+
+# Enclose vias at their sides
+VIA_SIDE = {"Via1": 0.01, "Via2": 0.005}
+# Use Via1's metal endcap for Via2 too, because the kit gives both 0.05 um
+VIA_ENDCAP = tech.RULES["V1_c1"]
+
+# Fit gate bars to contacts
+GATE_BAR = round(tech.RULES["Cnt_a"] + 2 * tech.RULES["Cnt_d"], 6)
+# Inset the bar's Metal1 so that it keeps just its endcap over the contacts
+GATE_METAL_INSET = round(tech.RULES["Cnt_d"] - tech.RULES["M1_c1"], 6)
+
 
 def um(value):
     return tech.to_dbu(value)
@@ -32,26 +49,27 @@ class Box:
         return f"Box({self.x1:.3f}, {self.y1:.3f}, {self.x2:.3f}, {self.y2:.3f})"
 
 
-class Placed:
-    """A PCell instance with its shapes in the top cell's um."""
+class Shapes:
+    """The boxes of a cell on each named layer, in um after a transformation."""
 
-    def __init__(self, layout, instance):
-        self.instance = instance
+    def __init__(self, layout, cell, trans):
+        self.name = cell.name
         self.shapes = {}
-        cell = instance.cell
-        for name, (number, datatype) in tech.LAYERS.items():
+        for layer, (number, datatype) in tech.LAYERS.items():
             index = layout.find_layer(number, datatype)
             if index is None:
                 continue
+
+            # Collect boxes of every level
             found = []
             shapes = cell.begin_shapes_rec(index)
             while not shapes.at_end():
                 shape = shapes.shape()
                 if not shape.is_text():
-                    found.append(Box.of(shape.bbox().transformed(shapes.trans()).transformed(instance.trans)))
+                    found.append(Box.of(shape.bbox().transformed(shapes.trans()).transformed(trans)))
                 shapes.next()
             if found:
-                self.shapes[name] = found
+                self.shapes[layer] = found
 
     def boxes(self, layer):
         return sorted(self.shapes.get(layer, []), key=lambda box: (box.x1, box.y1))
@@ -59,8 +77,16 @@ class Placed:
     def extent(self, layer):
         boxes = self.shapes.get(layer, [])
         if not boxes:
-            raise ValueError(f"no {layer} in {self.instance.cell.name}")
+            raise ValueError(f"no {layer} in {self.name}")
         return Box(min(b.x1 for b in boxes), min(b.y1 for b in boxes), max(b.x2 for b in boxes), max(b.y2 for b in boxes))
+
+
+class Placed(Shapes):
+    """A PCell instance with its shapes in the top cell's um."""
+
+    def __init__(self, layout, instance):
+        super().__init__(layout, instance.cell, instance.trans)
+        self.instance = instance
 
 
 class Canvas:
@@ -89,77 +115,93 @@ class Canvas:
         self.top.shapes(self.index(layer)).insert(pya.Text(string, pya.Trans(um(x), um(y))))
 
     def pin(self, metal, net, x1, y1, x2, y2):
-        """Draw a pin's metal; flatten() adds its pin shape and label."""
+        """Draw a pin's metal, to which flatten() adds the pin shape and label."""
         self.pins.append((metal, net, self.box(metal, x1, y1, x2, y2)))
 
-    def device(self, pcell, params, x, y, rotation=0):
-        """Place a kit PCell with its origin at x, y (um)."""
+    def variant(self, pcell, params):
+        """Create a variant of a kit PCell without placing it."""
         variant = self.layout.create_cell(pcell, LIBRARY, {key: str(value) for key, value in params.items()})
         if variant is None:
             raise RuntimeError(f"the kit's library {LIBRARY} has no PCell {pcell}")
+        return variant
+
+    def outline(self, variant, rotation=0):
+        """The shapes of a variant about its own origin, turned as it will be placed."""
+        return Shapes(self.layout, variant, pya.Trans(rotation, False, 0, 0))
+
+    def insert(self, variant, x, y, rotation=0):
+        """Place a variant with its origin at x, y (um)."""
         trans = pya.Trans(rotation, False, um(x), um(y))
         instance = self.top.insert(pya.CellInstArray(variant.cell_index(), trans))
         return Placed(self.layout, instance)
 
-    # Frame of every cell
+    def device(self, pcell, params, x, y, rotation=0):
+        """Place a kit PCell with its origin at x, y (um)."""
+        return self.insert(self.variant(pcell, params), x, y, rotation)
 
     def frame(self, vdd_half=tech.RAIL_HALF):
         """Draw the boundary, rails, edge implant and NWell band."""
         w, h = self.width, self.height
         self.box("prBoundary", 0, 0, w, h)
+
+        # Draw the rails as pins
         for y1, y2 in tech.VSS_RAILS:
             self.pin("Metal1", "VSS", 0, y1, w, y2)
         self.pin("Metal1", "VDD", 0, tech.ROW_HEIGHT - vdd_half, w, tech.ROW_HEIGHT + vdd_half)
+
+        # Cover VSS bands with pSD
         over = tech.PSD_EDGE_OVERHANG
         half = tech.PSD_EDGE_HALF
         self.box("pSD", -over, -half, w + over, half)
         self.box("pSD", -over, h - half, w + over, h + half)
+
+        # Draw the NWell band
         self.box("NWell", 0, tech.NWELL_BAND[0], w, tech.NWELL_BAND[1])
 
-    # Wiring
+    def contact_row(self, layer, x1, y1, x2, y2, along="x"):
+        """Fill a box with a centred row of contacts or vias, along x or y."""
+        size, space = CUTS[layer]
 
-    def contact_row(self, layer, x1, y1, x2, y2):
-        """Fill a box with a row of contacts or vias, centred."""
-        size, space = {"Cont": (0.16, 0.18), "Via1": (0.19, 0.22), "Via2": (0.19, 0.22)}[layer]
+        # Swap axes for a column
+        if along == "y":
+            x1, y1, x2, y2 = y1, x1, y2, x2
+
+        # Fit cuts into the box
         count = max(1, int((x2 - x1 + space) // (size + space)))
         span = count * size + (count - 1) * space
         start = tech.snap((x1 + x2 - span) / 2)
-        cy = (y1 + y2) / 2
-        for n in range(count):
-            left = start + n * (size + space)
-            self.box(layer, left, cy - size / 2, left + size, cy + size / 2)
+        middle = (y1 + y2) / 2
 
-    def contact_column(self, layer, x1, y1, x2, y2):
-        size, space = {"Cont": (0.16, 0.18), "Via1": (0.19, 0.22), "Via2": (0.19, 0.22)}[layer]
-        count = max(1, int((y2 - y1 + space) // (size + space)))
-        span = count * size + (count - 1) * space
-        start = tech.snap((y1 + y2 - span) / 2)
-        cx = (x1 + x2) / 2
+        # Draw each cut
         for n in range(count):
-            bottom = start + n * (size + space)
-            self.box(layer, cx - size / 2, bottom, cx + size / 2, bottom + size)
+            low = start + n * (size + space)
+            cut = (low, middle - size / 2, low + size, middle + size / 2)
+            if along == "y":
+                cut = (cut[1], cut[0], cut[3], cut[2])
+            self.box(layer, *cut)
 
     def via1(self, x, y, along="x", cuts=1):
         """Via1 centred at x, y with Metal1 and Metal2 pads."""
         return self._via("Via1", "Metal1", "Metal2", x, y, along, cuts)
 
     def via2(self, x, y, along="x", cuts=1):
+        """Via2 centred at x, y with Metal2 and Metal3 pads."""
         return self._via("Via2", "Metal2", "Metal3", x, y, along, cuts)
 
     def _via(self, cut, lower, upper, x, y, along, cuts):
-        size, space, end, side = 0.19, 0.22, 0.05, 0.01
+        size, space = CUTS[cut]
         span = cuts * size + (cuts - 1) * space
-        if along == "x":
-            half_x, half_y = span / 2, size / 2
-            pad = (half_x + end, half_y + side) if cut == "Via1" else (half_x + end, half_y + 0.005)
-        else:
-            half_x, half_y = size / 2, span / 2
-            pad = (half_x + side, half_y + end) if cut == "Via1" else (half_x + 0.005, half_y + end)
+
+        # Draw the cuts
         for n in range(cuts):
             offset = -span / 2 + size / 2 + n * (size + space)
             cx, cy = (x + offset, y) if along == "x" else (x, y + offset)
             self.box(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-        # Give both metals the endcap in the via's long direction
+
+        # Cap both metals lengthwise
+        along_half = span / 2 + VIA_ENDCAP
+        across_half = size / 2 + VIA_SIDE[cut]
+        pad = (along_half, across_half) if along == "x" else (across_half, along_half)
         self.box(lower, x - pad[0], y - pad[1], x + pad[0], y + pad[1])
         self.box(upper, x - pad[0], y - pad[1], x + pad[0], y + pad[1])
         return Box(x - pad[0], y - pad[1], x + pad[0], y + pad[1])
@@ -170,40 +212,55 @@ class Canvas:
         activ = placed.extent("Activ")
         x1 = min(f.x1 for f in fingers)
         x2 = max(f.x2 for f in fingers)
+
+        # Keep the bar off Activ
         above = y > activ.cy
-        height = 0.16 + 2 * 0.07
         if above:
-            y1 = max(y - height / 2, activ.y2 + tech.RULES["Gat_c"])
+            y1 = max(y - GATE_BAR / 2, activ.y2 + tech.RULES["Gat_c"])
         else:
-            y1 = min(y - height / 2, activ.y1 - tech.RULES["Gat_c"] - height)
-        y2 = y1 + height
-        # Widen the bar so that it holds at least one contact
-        if x2 - x1 < 0.30:
-            x1, x2 = (x1 + x2) / 2 - 0.15, (x1 + x2) / 2 + 0.15
+            y1 = min(y - GATE_BAR / 2, activ.y1 - tech.RULES["Gat_c"] - GATE_BAR)
+        y2 = y1 + GATE_BAR
+
+        # Widen narrow bars
+        if x2 - x1 < GATE_BAR:
+            x1, x2 = (x1 + x2) / 2 - GATE_BAR / 2, (x1 + x2) / 2 + GATE_BAR / 2
         self.box("GatPoly", x1, y1, x2, y2)
+
+        # Extend fingers to the bar
         for f in fingers:
             if above:
                 self.box("GatPoly", f.x1, f.y2 - 0.01, f.x2, y1 + 0.01)
             else:
                 self.box("GatPoly", f.x1, y2 - 0.01, f.x2, f.y1 + 0.01)
-        self.contact_row("Cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
-        return self.box("Metal1", x1 + 0.02, y1 + 0.02, x2 - 0.02, y2 - 0.02) if net_box else None
 
-    # Output
+        # Contact the bar
+        enclosure = tech.RULES["Cnt_d"]
+        self.contact_row("Cont", x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
+        if not net_box:
+            return None
+        inset = GATE_METAL_INSET
+        return self.box("Metal1", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
 
     def flatten(self):
         """Flatten the PCells, keeping only the tap labels and the cell's own pins."""
         self.top.flatten(-1, True)
+
+        # Clear the PCells' pin shapes
         pin_layers = [self.index(pin) for pin, _ in tech.METALS.values()] + [self.index("GatPoly.pin"), self.index("NWell.pin")]
         for index in pin_layers:
             self.top.shapes(index).clear()
+
         # Drop the ntap1 PCell's nBuLay, which no tie needs and which breaks NBL.a and NBL.e in a row cell
         self.top.shapes(self.index("nBuLay")).clear()
+
+        # Keep only the tap labels
         for index in self.layout.layer_indexes():
             texts = [shape for shape in self.top.shapes(index).each() if shape.is_text()]
             for shape in texts:
                 if shape.text_string not in ("sub!", "well"):
                     self.top.shapes(index).erase(shape)
+
+        # Add the cell's pins
         for metal, net, box in self.pins:
             pin_layer, text_layer = tech.METALS[metal]
             self.box(pin_layer, box.x1, box.y1, box.x2, box.y2)

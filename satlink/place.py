@@ -1,13 +1,18 @@
-# Placement in the bands of a double-height cell
+# Band placement
 from satlink import tech
-from satlink.layout import Box
+from satlink.layout import GATE_BAR, GATE_METAL_INSET
 
-# Bottom of the NMOS Activ in the lower band, 0.30 um from the tie's pSD (pSD.j)
+# Keep the NMOS Activ 0.30 um above the tie's pSD, the least pSD space to an NFET gate
 MOS_BOTTOM = 0.99
-# Highest Activ top that leaves the gate bar's Metal1 0.22 um from the VDD rail (M1.e)
-GATE_TOP = tech.VDD_RAIL[0] - 0.22 - 0.46
-# Tie row just above the lower VSS rail
+# Centre gate bars above Activ
+GATE_RISE = round(tech.RULES["Gat_c"] + GATE_BAR / 2, 6)
+# Keep the gate bar's Metal1 0.22 um off the VDD rail, because the rail counts as wide Metal1
+WIDE_METAL1_SPACE = 0.22
+GATE_TOP = round(tech.VDD_RAIL[0] - WIDE_METAL1_SPACE - (GATE_RISE + GATE_BAR / 2 - GATE_METAL_INSET), 6)
+# Start ties at the lowest Activ
 TIE_BOTTOM = tech.ACTIV_LOW
+# Lay resistors along x
+LYING = 1
 
 
 def frame(canvas):
@@ -21,6 +26,8 @@ class MosPlaced:
         self.placed = placed
         self.device = device
         self.activ = placed.extent("Activ")
+
+        # Split sources and drains
         stripes = sorted(placed.boxes("Metal1"), key=lambda box: box.x1)
         self.source = stripes[0::2]
         self.drain = stripes[1::2]
@@ -47,9 +54,11 @@ class LowerBand:
         implant = placed.extent("pSD")
         activ = placed.extent("Activ")
         metal = placed.extent("Metal1")
+
         # Merge the tie's implant with the edge band to avoid a pSD gap under 0.31 um
         self.canvas.box("pSD", implant.x1, tech.PSD_EDGE_HALF - 0.01, implant.x2, implant.y1 + 0.01)
-        # Join the tie's Metal1 to the VSS rail
+
+        # Join the tie to VSS
         placed.metal = self.canvas.box("Metal1", activ.x1, tech.RAIL_HALF - 0.01, activ.x2, metal.y2)
         return placed
 
@@ -57,24 +66,28 @@ class LowerBand:
         self.canvas.box("Metal1", stripe.x1, tie.metal.y2 - 0.01, stripe.x2, stripe.y1 + 0.01)
 
     def strap(self, stripes, y, height=0.30):
-        for stripe in stripes:
-            self.canvas.via1(stripe.cx, y, along="y")
-        x1 = min(stripe.cx for stripe in stripes) - 0.105
-        x2 = max(stripe.cx for stripe in stripes) + 0.105
+        """Join stripes on a Metal2 strap through a via each."""
+        pads = [self.canvas.via1(stripe.cx, y, along="y") for stripe in stripes]
+        x1 = min(pad.x1 for pad in pads)
+        x2 = max(pad.x2 for pad in pads)
         return self.canvas.box("Metal2", x1, y - height / 2, x2, y + height / 2)
 
     def gate(self, mos):
-        return self.canvas.gate_bar(mos.placed, mos.activ.y2 + 0.33)
+        return self.canvas.gate_bar(mos.placed, mos.activ.y2 + GATE_RISE)
 
     def drain_line(self, mos, load_head, net, stripe, width=0.28):
         """Join a MOS's drains on Metal2 and take them up to a load's head as the pin."""
-        y1 = mos.activ.y2 - 0.30
-        for each in mos.drain:
-            self.canvas.via1(each.cx, y1, along="y")
-        if len(mos.drain) > 1:
-            self.canvas.box("Metal2", mos.drain[0].cx - 0.105, y1 - 0.145, mos.drain[-1].cx + 0.105, y1 + 0.145)
-        self.canvas.via1(stripe.cx, load_head.cy, along="y")
-        self.canvas.pin("Metal2", net, stripe.cx - width / 2, y1 - 0.145, stripe.cx + width / 2, load_head.cy + 0.145)
+        # Drop a via per drain
+        y = mos.activ.y2 - 0.30
+        pads = [self.canvas.via1(each.cx, y, along="y") for each in mos.drain]
+
+        # Join the drains' pads
+        if len(pads) > 1:
+            self.canvas.box("Metal2", pads[0].x1, pads[0].y1, pads[-1].x2, pads[-1].y2)
+
+        # Reach the load's head
+        head = self.canvas.via1(stripe.cx, load_head.cy, along="y")
+        self.canvas.pin("Metal2", net, stripe.cx - width / 2, pads[0].y1, stripe.cx + width / 2, head.y2)
 
 
 class UpperBand:
@@ -85,11 +98,22 @@ class UpperBand:
 
     def rppd(self, device, signal_x, body_y, signal_side):
         """Place an rppd lying along x, its signal head centred on signal_x."""
-        head_offset = 0.28 if signal_side == "right" else -2.93
-        placed = self.canvas.device("rppd", {"w": f"{device.w}u", "l": f"{device.l}u", "b": "0"}, signal_x - head_offset, body_y, 1)
+        variant = self.canvas.variant("rppd", {"w": f"{device.w}u", "l": f"{device.l}u", "b": "0"})
+
+        # Find the heads in the variant's own turned frame before placing it, because how far
+        # the far head lies from the origin depends on the load's length
+        heads = sorted(self.canvas.outline(variant, LYING).boxes("Metal1"), key=lambda box: box.x1)
+        head = heads[-1] if signal_side == "right" else heads[0]
+
+        # Centre the signal head
+        placed = self.canvas.insert(variant, signal_x - head.cx, body_y, LYING)
+
+        # Keep pSD off the sides
         implant = placed.extent("pSD")
         if implant.x1 < tech.SIDE_PSD - 1e-9 or implant.x2 > self.canvas.width - tech.SIDE_PSD + 1e-9:
             raise ValueError(f"{device.name}: its pSD comes within {tech.SIDE_PSD} um of the cell's side")
+
+        # Name the placed heads
         heads = sorted(placed.boxes("Metal1"), key=lambda box: box.x1)
         placed.signal, placed.supply = (heads[-1], heads[0]) if signal_side == "right" else (heads[0], heads[-1])
         return placed
@@ -100,6 +124,8 @@ class UpperBand:
         if metal == "Metal1":
             self.canvas.box("Metal1", head.x1, tech.VDD_RAIL[1] - 0.01, head.x2, head.y1 + 0.01)
             return
+
+        # Reach VDD on Metal2
         top = self.canvas.via1(head.cx, head.cy, along="y")
         bottom = self.canvas.via1(head.cx, tech.ROW_HEIGHT, along="y")
         self.canvas.box("Metal2", bottom.x1, bottom.y1, top.x2, top.y2)
@@ -115,8 +141,12 @@ def vbn_pin(canvas, gate, half_width=0.62):
     """Stack Via1 and Via2 on a tail's gate bar and draw VBN on Metal3."""
     x, y = gate.cx, gate.cy
     canvas.via1(x, y)
+
+    # Widen the Metal2 between the vias to the least Metal2 area
     canvas.box("Metal2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
     canvas.via2(x, y)
+
+    # Keep VBN off the sides
     left = max(x - half_width, tech.VBN_SIDE)
     right = min(x + half_width, canvas.width - tech.VBN_SIDE)
     canvas.pin("Metal3", "VBN", left, y - 0.2, right, y + 0.2)

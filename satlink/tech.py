@@ -2,6 +2,8 @@
 import os
 from pathlib import Path
 
+from satlink import SatlinkError
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 KLAYOUT_TECH = KIT / "libs.tech" / "klayout"
@@ -102,6 +104,12 @@ RULES = {
 # Current-density rating of the tech LEF (mA per um of width)
 METAL_MA_PER_UM = 1.0
 RPPD_MA_PER_UM = 0.6
+
+
+def require_kit():
+    """Fail unless PDK_ROOT holds the IHP SG13G2 kit."""
+    if not (KIT / "libs.tech").is_dir():
+        raise SatlinkError(f"PDK_ROOT={PDK_ROOT} holds no IHP SG13G2 kit (no {KIT.name}/libs.tech)")
 
 
 def snap(value_um):

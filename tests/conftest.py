@@ -1,23 +1,47 @@
 # Shared fixtures of the Satlink tests
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
+from common import CASES, CELL, ROOT
 
 # Import satlink from this tree
 sys.path.insert(0, str(ROOT))
 
 from satlink import cells  # noqa: E402
+from satlink.benches import cml, crosscheck  # noqa: E402
+
+# Rewrite the helpers' asserts, so that a failure shows its values
+pytest.register_assert_rewrite("decks")
+
+from decks import HEADER, NETLIST  # noqa: E402
 
 
 @pytest.fixture
 def buffer():
-    return cells.circuit("satlink_buf_1")
+    return cells.circuit(CELL)
 
 
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture
+def dc_lines():
+    return cml.dc_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
+
+
+@pytest.fixture
+def tran_lines():
+    return cml.tran_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
+
+
+@pytest.fixture
+def ring_lines():
+    return crosscheck.ring_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
+
+
+@pytest.fixture
+def square_lines():
+    return crosscheck.square_deck(CELL, HEADER, NETLIST, 1.2, [9.0, 11.0]).splitlines()

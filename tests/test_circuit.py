@@ -49,11 +49,29 @@ def test_buffer_passes_check(buffer):
     assert buffer.check() is buffer
 
 
-def test_check_fails_on_repeated_device_names():
+@pytest.mark.parametrize("device, message", [
+    (Tap("T1", "ptap1", net="VSS", w=1.0, l=0.3), "device names repeat"),
+    (Tap("T2", "ntap1", net="VDD", w=0.5, l=0.3), "T2: an ntap1 must be at least 1 um wide")],
+    ids=["repeated_device_names", "ntap1_under_one_micron_wide"])
+def test_check_fails_on_added_device(device, message):
     circuit = small_circuit()
-    circuit.devices.append(Tap("T1", "ptap1", net="VSS", w=1.0, l=0.3))
+    circuit.devices.append(device)
 
-    with pytest.raises(CircuitError, match="device names repeat"):
+    with pytest.raises(CircuitError, match=message):
+        circuit.check()
+
+
+@pytest.mark.parametrize("index, device, message", [
+    (2, Tap("T1", "ntap1", net="VDD", w=1.0, l=0.3), "no ptap1"),
+    (0, Mos("M1", "nmos", d="Y", g="A", s="VSS", w=0.28, l=0.13, ng=2), "M1: finger width 0.140 um is under 0.15 um"),
+    (0, Mos("M1", "nokit", d="Y", g="A", s="VSS", w=1.0, l=0.13), "M1: unknown MOS kind 'nokit'"),
+    (1, Rppd("R1", a="VDD", b="Y", w=0.4, l=1.0), "R1: rppd w=0.4 l=1.0 is under 0.5 um")],
+    ids=["without_ptap1", "mos_finger_under_minimum_width", "unknown_mos_kind", "rppd_under_minimum_width"])
+def test_check_fails_on_changed_device(index, device, message):
+    circuit = small_circuit()
+    circuit.devices[index] = device
+
+    with pytest.raises(CircuitError, match=message):
         circuit.check()
 
 
@@ -68,46 +86,6 @@ def test_check_fails_on_output_that_is_no_port():
     circuit = small_circuit(outputs=["Y", "Z"])
 
     with pytest.raises(CircuitError, match=r"outputs \['Z'\] are not ports"):
-        circuit.check()
-
-
-def test_check_fails_without_ptap1():
-    circuit = small_circuit()
-    circuit.devices[2] = Tap("T1", "ntap1", net="VDD", w=1.0, l=0.3)
-
-    with pytest.raises(CircuitError, match="no ptap1"):
-        circuit.check()
-
-
-def test_check_fails_on_ntap1_under_one_micron_wide():
-    circuit = small_circuit()
-    circuit.devices.append(Tap("T2", "ntap1", net="VDD", w=0.5, l=0.3))
-
-    with pytest.raises(CircuitError, match="T2: an ntap1 must be at least 1 um wide"):
-        circuit.check()
-
-
-def test_check_fails_on_mos_finger_under_minimum_width():
-    circuit = small_circuit()
-    circuit.devices[0] = Mos("M1", "nmos", d="Y", g="A", s="VSS", w=0.28, l=0.13, ng=2)
-
-    with pytest.raises(CircuitError, match="M1: finger width 0.140 um is under 0.15 um"):
-        circuit.check()
-
-
-def test_check_fails_on_unknown_mos_kind():
-    circuit = small_circuit()
-    circuit.devices[0] = Mos("M1", "nokit", d="Y", g="A", s="VSS", w=1.0, l=0.13)
-
-    with pytest.raises(CircuitError, match="M1: unknown MOS kind 'nokit'"):
-        circuit.check()
-
-
-def test_check_fails_on_rppd_under_minimum_width():
-    circuit = small_circuit()
-    circuit.devices[1] = Rppd("R1", a="VDD", b="Y", w=0.4, l=1.0)
-
-    with pytest.raises(CircuitError, match="R1: rppd w=0.4 l=1.0 is under 0.5 um"):
         circuit.check()
 
 

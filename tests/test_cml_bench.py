@@ -1,34 +1,19 @@
 # Tests of the CML bench decks and figures
 import re
 import tomllib
-from pathlib import Path
 
 import pytest
 
-from satlink import cells, corners
+from satlink import corners
 from satlink.benches import cml, measure
 from satlink.char import ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
+from common import CELL, ROOT
+from decks import HEADER, NETLIST, check_square_chains, control, instance, replaced
 
-from decks import control, instance, multiplied  # noqa: E402
-
-CELL = "satlink_buf_1"
-HEADER = "/signoff/run/tt/header.sp"
-NETLIST = "/signoff/run/tt/satlink_buf_1.extracted.spice"
 # Expect fmax between 10 GHz, Y least, and 11 GHz, Y_N least
 FIGURES = {"swing_mv": [265.0], "tail_ua": [110.0, 112.0], "delay_ps": [15.0, 18.0], "fmax_ghz": [10.5]}
 ENVIRONMENT = {"SIGNOFF_HEADER": HEADER, "SIGNOFF_NETLIST": NETLIST, "SIGNOFF_VDD": "1.08"}
-
-
-@pytest.fixture
-def dc_lines():
-    return cml.dc_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
-
-
-@pytest.fixture
-def tran_lines():
-    return cml.tran_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
 
 
 @pytest.fixture
@@ -46,13 +31,6 @@ def signoff_environment(monkeypatch, tmp_path):
     for name, value in ENVIRONMENT.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
-
-
-def replaced(text, name, value):
-    """Output text with one printed value changed."""
-    text, count = re.subn(rf"^({re.escape(name)}\s*=\s*)\S+", rf"\g<1>{value}", text, flags=re.M)
-    assert count == 1
-    return text
 
 
 def without(text, name):
@@ -79,19 +57,6 @@ def test_deck_holds_bias_fixture(request, deck):
     lines = request.getfixturevalue(deck)
 
     assert all(line in lines for line in corners.FIXTURE)
-
-
-@pytest.mark.parametrize("deck", ["dc_lines", "tran_lines"])
-def test_deck_instances_have_no_multiplier(request, deck):
-    instances, with_multiplier = multiplied(request.getfixturevalue(deck))
-
-    assert instances
-    assert with_multiplier == []
-
-
-@pytest.mark.parametrize("deck", ["dc_lines", "tran_lines"])
-def test_deck_runs_on_one_thread(request, deck):
-    assert "set num_threads=1" in control(request.getfixturevalue(deck))
 
 
 @pytest.mark.parametrize("state", ["1", "0"])
@@ -130,19 +95,7 @@ def test_dc_deck_chains_driver_device_and_load(dc_lines):
 
 
 def test_tran_deck_holds_one_chain_per_frequency(tran_lines):
-    # Count the fmax chains
-    duts = [line for line in tran_lines if re.match(r"xdut_f\d+ ", line)]
-    assert len(duts) == len(cml.FMAX_GRID_GHZ)
-
-    # Match sources to frequencies
-    low, high = cml.levels(1.2)
-    for n, frequency in enumerate(cml.FMAX_GRID_GHZ):
-        a, a_n = cml.square(low, high, frequency)
-        driver = instance(tran_lines, f"xdrv_f{n}")
-        assert f"va_f{n} {driver['A']} 0 {a}" in tran_lines
-        assert f"van_f{n} {driver['A_N']} 0 {a_n}" in tran_lines
-        assert f"print f{n}y_pp" in control(tran_lines)
-        assert f"print f{n}yn_pp" in control(tran_lines)
+    check_square_chains(tran_lines, "f", cml.FMAX_GRID_GHZ)
 
 
 def test_square_wave_pair_is_complementary():

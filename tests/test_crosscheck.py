@@ -1,6 +1,5 @@
 # Tests of the bench cross-checks
 import math
-import re
 from pathlib import Path
 
 import pytest
@@ -9,11 +8,9 @@ from satlink import cells, corners
 from satlink.benches import cml, crosscheck, measure
 from satlink.char import ngspice
 
-from decks import control, instance, multiplied  # noqa: E402
+from common import CELL
+from decks import HEADER, NETLIST, check_square_chains, control, instance, replaced
 
-CELL = "satlink_buf_1"
-HEADER = "/signoff/run/tt/header.sp"
-NETLIST = "/signoff/run/tt/satlink_buf_1.extracted.spice"
 FIGURES = ["swing_mv", "tail_ua", "delay_ps", "fmax_ghz"]
 
 
@@ -46,26 +43,9 @@ def simulations(monkeypatch, outputs):
     return decks
 
 
-@pytest.fixture
-def ring_lines():
-    return crosscheck.ring_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
-
-
-@pytest.fixture
-def square_lines():
-    return crosscheck.square_deck(CELL, HEADER, NETLIST, 1.2, [9.0, 11.0]).splitlines()
-
-
 def stop_ns(lines):
     [line] = [line for line in control(lines) if line.startswith("tran ")]
     return float(line.split()[2].removesuffix("n"))
-
-
-def replaced(text, name, value):
-    """Output or values text with one line's value changed."""
-    text, count = re.subn(rf"^({re.escape(name)}\s*[=,]\s*)[^,\s]+", rf"\g<1>{value}", text, flags=re.M)
-    assert count == 1
-    return text
 
 
 def written(tmp_path, text):
@@ -188,32 +168,8 @@ def test_ring_deck_measures_one_period(ring_lines):
     assert "meas tran ring_t2 when ring=0 rise=4" in lines
 
 
-@pytest.mark.parametrize("deck", ["ring_lines", "square_lines"])
-def test_crosscheck_deck_instances_have_no_multiplier(request, deck):
-    instances, with_multiplier = multiplied(request.getfixturevalue(deck))
-
-    assert instances
-    assert with_multiplier == []
-
-
-@pytest.mark.parametrize("deck", ["ring_lines", "square_lines"])
-def test_crosscheck_deck_runs_on_one_thread(request, deck):
-    assert "set num_threads=1" in control(request.getfixturevalue(deck))
-
-
 def test_square_deck_drives_one_chain_per_frequency(square_lines):
-    duts = [line for line in square_lines if re.match(r"xdut_s\d+ ", line)]
-    assert len(duts) == 2
-
-    # Match sources to frequencies
-    low, high = cml.levels(1.2)
-    for n, frequency in enumerate([9.0, 11.0]):
-        a, a_n = cml.square(low, high, frequency)
-        driver = instance(square_lines, f"xdrv_s{n}")
-        assert f"va_s{n} {driver['A']} 0 {a}" in square_lines
-        assert f"van_s{n} {driver['A_N']} 0 {a_n}" in square_lines
-        assert f"print s{n}y_pp" in control(square_lines)
-        assert f"print s{n}yn_pp" in control(square_lines)
+    check_square_chains(square_lines, "s", [9.0, 11.0])
 
 
 @pytest.mark.parametrize("frequencies", [[9.0, 11.0], [11.0, 9.0]])

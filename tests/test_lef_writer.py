@@ -1,7 +1,6 @@
 # Tests of the LEF writer
 import os
 import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -9,8 +8,7 @@ import pytest
 from satlink import tech
 from satlink.writers import lef
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = "satlink_buf_1"
+from common import CELL, ROOT
 
 
 def um(value):

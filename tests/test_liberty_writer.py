@@ -6,7 +6,8 @@ import pytest
 
 from satlink.writers import liberty
 
-CELL = "satlink_buf_1"
+from common import CELL
+
 INPUTS = ["A", "A_N", "VBN"]
 
 

@@ -52,3 +52,55 @@ def test_run_of_deck_with_syntax_error_fails(cases, tmp_path):
 
     # Check the saved log
     assert "Error" in (tmp_path / "run" / "run.log").read_text()
+
+
+def test_failed_run_quotes_ngspice_complaint(cases, tmp_path):
+    deck = (cases / "syntax_error.sp").read_text()
+
+    with pytest.raises(ngspice.SimulationError) as failure:
+        ngspice.run(deck, tmp_path / "run")
+
+    complaint = ngspice.complaint((tmp_path / "run" / "run.log").read_text())
+    assert complaint.startswith("Error")
+    assert str(failure.value) == f"ngspice failed in {tmp_path / 'run'}: {complaint}"
+
+
+@pytest.mark.parametrize("output, said", [("Note: x\n  Error: first\nError: second\n", "Error: first"),
+                                          ("Note: x\nERROR:   fatal   error in ngspice\n", "ERROR: fatal error in ngspice"),
+                                          ("Note: x\nlast words\n\n", "last words"),
+                                          ("", "no output")])
+def test_complaint_is_first_error_line_or_last_line(output, said):
+    assert ngspice.complaint(output) == said
+
+
+def test_run_without_kit_names_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice.tech, "KIT", tmp_path / "nokit" / "ihp-sg13g2")
+    monkeypatch.setattr(ngspice.tech, "PDK_ROOT", tmp_path / "nokit")
+
+    with pytest.raises(ngspice.SatlinkError, match=f"PDK_ROOT={tmp_path / 'nokit'} holds no IHP SG13G2 kit"):
+        ngspice.run("* deck\n.end\n", tmp_path / "run")
+
+    assert not (tmp_path / "run").exists()
+
+
+def test_simulate_prints_start_and_end(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: "output")
+
+    assert ngspice.simulate("buf tt: transient 2 of 2", "* deck", tmp_path) == "output"
+
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "buf tt: transient 2 of 2 started"
+    assert lines[1].startswith("buf tt: transient 2 of 2 ended in ")
+    assert len(lines) == 2
+
+
+def test_simulate_prints_failure_and_raises(monkeypatch, capsys, tmp_path):
+    def run(deck, folder):
+        raise ngspice.SimulationError("ngspice failed in x: Error: y")
+
+    monkeypatch.setattr(ngspice, "run", run)
+
+    with pytest.raises(ngspice.SimulationError, match="Error: y"):
+        ngspice.simulate("buf tt: operating point 1 of 2", "* deck", tmp_path)
+
+    assert capsys.readouterr().out.splitlines()[-1].startswith("buf tt: operating point 1 of 2 failed after ")

@@ -5,11 +5,12 @@ import pytest
 
 from satlink.writers import spice
 
+from common import written_lines
+
 
 @pytest.fixture
 def lines(tmp_path):
-    path = spice.write("satlink_buf_1", tmp_path)
-    return path.read_text().splitlines()
+    return written_lines(spice, tmp_path)
 
 
 def test_subckt_line_lists_ports_in_order(lines):

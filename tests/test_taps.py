@@ -9,7 +9,8 @@ from satlink import tech
 from satlink.taps import __main__ as command
 from satlink.taps import kit_lvs, report
 
-ROOT = kit_lvs.Path(__file__).resolve().parent.parent
+from common import ROOT
+
 SCHEMATIC = ROOT / "spice" / "satlink_buf_1.spice"
 
 

@@ -3,11 +3,12 @@ import pytest
 
 from satlink.writers import verilog
 
+from common import written_lines
+
 
 @pytest.fixture
 def lines(tmp_path):
-    path = verilog.write("satlink_buf_1", tmp_path)
-    return path.read_text().splitlines()
+    return written_lines(verilog, tmp_path)
 
 
 def test_module_ports_leave_out_supplies(lines):

@@ -3,9 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from satlink import cells, corners
+from satlink import SatlinkError, cells, corners
 from satlink.benches import measure
 from satlink.char import ngspice
+from satlink.writers import liberty
 
 WIRING_FF = 5
 FMAX_GRID_GHZ = [float(f) for f in range(2, 21)]
@@ -68,9 +69,10 @@ def dc_deck(cell, header, netlist, vdd):
     prints = []
     for state, (a, a_n) in (("1", (high, low)), ("0", (low, high))):
         deck.lines.append(f"vmeas_{state} vssdut_{state} 0 0")
-        _, (y, y_n) = deck.chain(state, (a, a_n), f"vssdut_{state}")
-        prints += [f"let y_{state}_v = v({y})", f"let yn_{state}_v = v({y_n})", f"let tail_{state}_a = i(vmeas_{state})",
-                   f"print y_{state}_v yn_{state}_v tail_{state}_a"]
+        (b, b_n), (y, y_n) = deck.chain(state, (a, a_n), f"vssdut_{state}")
+        prints += [f"let b_{state}_v = v({b})", f"let bn_{state}_v = v({b_n})",
+                   f"let y_{state}_v = v({y})", f"let yn_{state}_v = v({y_n})", f"let tail_{state}_a = i(vmeas_{state})",
+                   f"print b_{state}_v bn_{state}_v y_{state}_v yn_{state}_v tail_{state}_a"]
     return deck.text(["op"] + prints)
 
 
@@ -91,6 +93,22 @@ def tran_deck(cell, header, netlist, vdd):
     return deck.text(control)
 
 
+def operating_point(cell, dc_output, vdd):
+    """Fail unless the device under test's inputs and outputs sit in CML states that follow the drive."""
+    sense = {"A": True, "!A": False}
+    function = liberty.FUNCTIONS[cell]["Y"]
+    if function not in sense:
+        raise measure.MeasureError(f"{cell}: the DC bench drives cells whose Y is A or !A, not {function}")
+    names = [f"{net}_{state}_v" for state in ("1", "0") for net in ("b", "bn", "y", "yn")]
+    dc = ngspice.values(dc_output, names)
+
+    # Expect the driver's outputs to follow A, and the output to follow the function
+    for state, driven in (("1", True), ("0", False)):
+        inputs = driven == sense[function]
+        measure.cml_state(f"state {state}, inputs A/A_N", dc[f"b_{state}_v"], dc[f"bn_{state}_v"], vdd, inputs)
+        measure.cml_state(f"state {state}, outputs Y/Y_N", dc[f"y_{state}_v"], dc[f"yn_{state}_v"], vdd, inputs == sense[function])
+
+
 def figures(dc_output, tran_output):
     """Swing, tail current, delay of each edge and fmax of a two-level cell."""
     dc = ngspice.values(dc_output, ["y_1_v", "yn_1_v", "tail_1_a", "y_0_v", "yn_0_v", "tail_0_a"])
@@ -107,10 +125,22 @@ def figures(dc_output, tran_output):
     }
 
 
-def run(cell, header, netlist, vdd, folder):
+def label(cell):
+    """Progress label of a bench: its short name, and the corner that signoff runs."""
+    name = cell.removeprefix("satlink_").removesuffix("_1")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    return f"{name} {corner}" if corner else name
+
+
+def run(cell, header, netlist, vdd, folder, title=None):
+    """Check the operating point, then simulate the transients."""
     folder = Path(folder)
-    dc = ngspice.run(dc_deck(cell, header, netlist, vdd), folder / "dc")
-    tran = ngspice.run(tran_deck(cell, header, netlist, vdd), folder / "tran")
+    title = title or label(cell)
+
+    # Print progress on stderr, because stdout carries the figures
+    dc = ngspice.simulate(f"{title}: operating point 1 of 2", dc_deck(cell, header, netlist, vdd), folder / "dc", sys.stderr)
+    operating_point(cell, dc, vdd)
+    tran = ngspice.simulate(f"{title}: transient 2 of 2", tran_deck(cell, header, netlist, vdd), folder / "tran", sys.stderr)
     return figures(dc, tran)
 
 
@@ -127,7 +157,7 @@ def main(cell):
         return 2
     try:
         found = run(cell, header, netlist, vdd, folder)
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+    except SatlinkError as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     for name, values in found.items():

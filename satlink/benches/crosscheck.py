@@ -1,10 +1,9 @@
 # Second checks of the bench figures
-import argparse
 import csv
 import sys
 from pathlib import Path
 
-from satlink import cells, corners
+from satlink import SatlinkError, cells, cli, corners
 from satlink.benches import cml, measure
 from satlink.char import ngspice
 
@@ -14,7 +13,11 @@ CHECK_PERIODS = 20
 TOLERANCE = 0.15
 
 
-class CrossCheckError(ValueError):
+PROG = "python -m satlink.benches.crosscheck"
+SIMULATIONS = 2
+
+
+class CrossCheckError(SatlinkError, ValueError):
     pass
 
 
@@ -116,7 +119,9 @@ def check(cell, corner_name, values_path, netlist, folder):
     results.append(("tail_ua", tail, f"fixture reference {reference:g} uA", ratio, ok))
 
     # Delay against a ring of like cells
-    output = ngspice.run(ring_deck(cell, header, netlist, corner.vdd), Path(folder) / "ring")
+    # Print progress on stderr, because stdout carries the comparisons
+    title = f"crosscheck {cell} {corner_name}"
+    output = ngspice.simulate(f"{title}: ring 1 of {SIMULATIONS}", ring_deck(cell, header, netlist, corner.vdd), Path(folder) / "ring", sys.stderr)
     times = ngspice.values(output, ["ring_t1", "ring_t2"])
     period = measure.delay(times["ring_t1"], times["ring_t2"], "ring period")
     stage = 1e12 * period / (2 * RING_STAGES)
@@ -125,7 +130,8 @@ def check(cell, corner_name, values_path, netlist, folder):
 
     # fmax against square waves 10% below and above it, over 20 periods
     frequencies = [0.9 * fmax, 1.1 * fmax]
-    output = ngspice.run(square_deck(cell, header, netlist, corner.vdd, frequencies), Path(folder) / "square")
+    deck = square_deck(cell, header, netlist, corner.vdd, frequencies)
+    output = ngspice.simulate(f"{title}: square waves 2 of {SIMULATIONS}", deck, Path(folder) / "square", sys.stderr)
     swings = ngspice.values(output, [f"s{n}{side}_pp" for n in range(2) for side in ("y", "yn")])
     below = 1000 * min(swings["s0y_pp"], swings["s0yn_pp"])
     above = 1000 * min(swings["s1y_pp"], swings["s1yn_pp"])
@@ -134,25 +140,30 @@ def check(cell, corner_name, values_path, netlist, folder):
     return results
 
 
+def report(cell, values, netlist, folder):
+    try:
+        cells.module(cell)
+        results = check(cell, "tt", values, netlist, folder)
+    except SatlinkError as error:
+        print(f"crosscheck: {cell}: {cli.first_line(error)}")
+        return 1
+    failed = 0
+    for figure, value, against, ratio, ok in results:
+        failed += not ok
+        print(f"crosscheck: {cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
+    print(f"crosscheck: {len(results) - failed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m satlink.benches.crosscheck")
+    parser = cli.Parser(prog=PROG)
     parser.add_argument("cell")
     parser.add_argument("--values", default="build/signoff/satlink/spec/values.csv")
     parser.add_argument("--netlist")
     parser.add_argument("--folder", default="build/crosscheck")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice").resolve()
-    try:
-        results = check(args.cell, "tt", args.values, netlist, Path(args.folder) / args.cell)
-    except (CrossCheckError, ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"crosscheck: {args.cell}: {error}")
-        return 1
-    failed = 0
-    for figure, value, against, ratio, ok in results:
-        failed += not ok
-        print(f"crosscheck: {args.cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
-    print(f"crosscheck: {len(results) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report(args.cell, args.values, netlist, Path(args.folder) / args.cell)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,15 @@
 # Figures from simulated values
 import math
 
+from satlink import SatlinkError
 
-class MeasureError(ValueError):
+# Bounds of a CML state at DC: the off side's load carries only leakage, the on side drops a clear swing
+HIGH_DROP_V = 0.05
+LEAST_SPLIT_V = 0.10
+LOWEST_OF_VDD = 0.5
+
+
+class MeasureError(SatlinkError, ValueError):
     pass
 
 
@@ -10,6 +17,25 @@ def finite(name, value):
     if not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} = {value!r} is not a finite number")
     return float(value)
+
+
+def cml_state(name, true, complement, vdd, true_high):
+    """Fail unless a differential pair's DC levels are a CML state with the true side high or low as given.
+
+    One side must lie within HIGH_DROP_V of VDD, the other at least LEAST_SPLIT_V lower and above half of VDD.
+    A floating input, a cell without tail current or an output pulled to a rail fails here.
+    """
+    true, complement = finite(f"{name} true side", true), finite(f"{name} complement", complement)
+    vdd = finite("vdd", vdd)
+    high, low = max(true, complement), min(true, complement)
+    if abs(high - vdd) > HIGH_DROP_V:
+        raise MeasureError(f"operating point is no CML state: {name} high side at {high:.3f} V, not within {1000 * HIGH_DROP_V:.0f} mV of VDD {vdd:g} V")
+    if high - low < LEAST_SPLIT_V:
+        raise MeasureError(f"operating point is no CML state: {name} sides {1000 * (high - low):.1f} mV apart, under {1000 * LEAST_SPLIT_V:.0f} mV")
+    if low < LOWEST_OF_VDD * vdd:
+        raise MeasureError(f"operating point is no CML state: {name} low side at {low:.3f} V, under half of VDD")
+    if (true > complement) != true_high:
+        raise MeasureError(f"operating point is no CML state: {name} true side is {'low' if true_high else 'high'} where its drive makes it {'high' if true_high else 'low'}")
 
 
 def least_swing(levels):

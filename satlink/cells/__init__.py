@@ -1,13 +1,15 @@
 # Cell registry
 import importlib
 
+from satlink import UnknownName
+
 CELLS = ["satlink_buf_1"]
 MODULES = {"satlink_buf_1": "satlink.cells.buf"}
 
 
 def module(name):
     if name not in MODULES:
-        raise KeyError(f"unknown cell '{name}'; the library has {', '.join(CELLS)}")
+        raise UnknownName(f"unknown cell '{name}'; the library has {', '.join(CELLS)}")
     return importlib.import_module(MODULES[name])
 
 

@@ -1,6 +1,7 @@
 # CML buffer, drive 1
 from satlink.circuit import Circuit, Mos, Rppd, Tap
 
+# Size the devices in um
 PAIR_W = 4.6
 PAIR_FINGERS = 4
 TAIL_W = 3.6
@@ -29,37 +30,42 @@ CIRCUIT = Circuit(
 
 
 def draw(canvas):
+    # Import the placement here
     from satlink import place
 
     place.frame(canvas)
     band = place.LowerBand(canvas)
 
-    # Place the pair around the tail, on one row above the tie
+    # Place pair, tail and ties
     left = band.mos(CIRCUIT.device("M1"), 0.55)
     tail = band.mos(CIRCUIT.device("M3"), left.right + 0.40)
     right = band.mos(CIRCUIT.device("M2"), tail.right + 0.40)
     tie = band.ptap(CIRCUIT.device("T1"), 0.55)
     place.ntap(canvas, CIRCUIT.device("T2"), 2.86)
 
-    # Tie the tail's sources to the tap
+    # Tie tail sources down
     for stripe in tail.source:
         band.down_to_tap(stripe, tie)
 
-    # Join the tail's drain and the pair's sources on Metal2
+    # Strap the common source
     band.strap(tail.drain + left.source + right.source, 1.15)
 
-    # Gates: VBN up to Metal3, A and A_N as Metal1 pins reaching towards the tail, clear of its stripes
+    # Take VBN up to Metal3
     vbn = band.gate(tail)
     place.vbn_pin(canvas, vbn)
+
+    # Stop the A and A_N pins 0.25 um short of the tail's Activ to keep them clear of its stripes
     a = band.gate(left)
     a_n = band.gate(right)
     canvas.pin("Metal1", "A", a.x1, a.y1, tail.activ.x1 - 0.25, a.y2)
     canvas.pin("Metal1", "A_N", tail.activ.x2 + 0.25, a_n.y1, a_n.x2, a_n.y2)
 
-    # Loads in the upper band, each from VDD to its drain's Metal2 line
+    # Place the loads
     upper = place.UpperBand(canvas)
     y_load = upper.rppd(CIRCUIT.device("R2"), right.drain[-1].cx, 4.60, "right")
     y_n_load = upper.rppd(CIRCUIT.device("R1"), left.drain[0].cx, 6.20, "left")
+
+    # Wire the loads
     upper.to_vdd(y_load)
     upper.to_vdd(y_n_load, "Metal2")
     band.drain_line(left, y_n_load.signal, "Y_N", left.drain[0])

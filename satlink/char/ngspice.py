@@ -4,16 +4,20 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
-from satlink import tech
+from satlink import SatlinkError, tech
 
 SPICEINIT = tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
 # Bound every run by a count of steps, with a wall-clock guard only against a hung process
 GUARD_SECONDS = 600
+FAILED = re.compile(r"^\s*(Error|error):", re.M)
+COMPLAINT = re.compile(r"^\s*(error\b.*)$", re.I | re.M)
 
 
-class SimulationError(RuntimeError):
+class SimulationError(SatlinkError, RuntimeError):
     pass
 
 
@@ -26,8 +30,18 @@ def header(corner):
     ]
 
 
+def complaint(output):
+    """ngspice's first error line, or else its last line."""
+    found = COMPLAINT.search(output)
+    if found:
+        return " ".join(found.group(1).split())
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
 def run(deck, folder):
     """Run one deck in its own folder on one thread and return its output."""
+    tech.require_kit()
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -41,8 +55,22 @@ def run(deck, folder):
         raise SimulationError(f"ngspice in {folder} did not finish") from error
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*(Error|error):", output, re.M):
-        raise SimulationError(f"ngspice failed in {folder} (see run.log)")
+    if done.returncode != 0 or FAILED.search(output):
+        raise SimulationError(f"ngspice failed in {folder}: {complaint(output)}")
+    return output
+
+
+def simulate(label, deck, folder, stream=None):
+    """Run one deck and print a line as it starts and as it ends."""
+    stream = stream or sys.stdout
+    print(f"{label} started", file=stream, flush=True)
+    start = time.monotonic()
+    try:
+        output = run(deck, folder)
+    except SimulationError:
+        print(f"{label} failed after {time.monotonic() - start:.1f} s", file=stream, flush=True)
+        raise
+    print(f"{label} ended in {time.monotonic() - start:.1f} s", file=stream, flush=True)
     return output
 
 

@@ -52,10 +52,11 @@ def deck(cell, corner, netlist):
 
 def measure(cell, corner_name, netlist, folder):
     corner = corners.corner(corner_name)
+    cells.circuit(cell)
     if not Path(netlist).is_file():
         raise ngspice.SimulationError(f"no extracted netlist {netlist}")
     text, ports = deck(cell, corner, netlist)
-    output = ngspice.run(text, folder)
+    output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, folder)
     found = ngspice.values(output, [f"cap_{port}" for port in ports])
     caps = {port: round(found[f"cap_{port}"], 4) for port in ports}
     bad = {port: value for port, value in caps.items() if not 0 < value < 1000}

@@ -1,4 +1,4 @@
-# Pair width of the buffer
+# Buffer pair width study
 import argparse
 import re
 import sys
@@ -10,14 +10,18 @@ from satlink import cells, corners
 from satlink.benches import cml
 from satlink.char import ngspice
 
+# Bracket the drawn width
 WIDTHS = [4.2, 4.6, 5.4]
 CELL = "satlink_buf_1"
 
 
 def schematic(width, fingers):
     """The buffer's schematic with another pair width, taps dropped and sub! on VSS, for ngspice."""
+    # Drop taps and sub!
     text = cells.circuit(CELL).spice().replace("sub!", "VSS")
     lines = [line for line in text.splitlines() if not line.startswith("R")]
+
+    # Resize both pair devices
     pattern = re.compile(r"^(XM[12] .*) w=\S+ l=0.13u ng=\d+$")
     if sum(bool(pattern.match(line)) for line in lines) != 2:
         raise ValueError("the schematic has not exactly two pair devices to resize")
@@ -26,23 +30,32 @@ def schematic(width, fingers):
 
 
 def one(width, corner_name, folder):
+    """Simulate one pair width at one corner in its own folder."""
     corner = corners.corner(corner_name)
     folder = Path(folder) / f"w{width}_{corner_name}"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Write netlist and header
     netlist = folder / "buffer.spice"
     netlist.write_text(schematic(width, 4))
     header = folder / "header.spice"
     header.write_text("\n".join(ngspice.header(corner)) + "\n")
-    return width, corner_name, cml.run(CELL, header.resolve(), netlist.resolve(), corner.vdd, folder)
+
+    # Run the CML bench
+    return width, corner_name, cml.run(CELL, header.resolve(), netlist.resolve(), corner.vdd, folder, f"pair width {width} um {corner_name}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m satlink.studies.pair_width")
     parser.add_argument("--folder", default="build/studies/pair_width")
     args = parser.parse_args(argv)
+
+    # Simulate widths and corners
     jobs = [(width, corner) for width in WIDTHS for corner in corners.CORNERS]
     with ThreadPoolExecutor(max_workers=max(1, cpu_count() or 1)) as pool:
         results = list(pool.map(lambda job: one(*job, args.folder), jobs))
+
+    # Print the table
     print("| Pair width | Corner | Swing (mV) | Tail (uA) | Delay (ps) | fmax (GHz) |")
     print("|---|---|---|---|---|---|")
     for width, corner, found in results:

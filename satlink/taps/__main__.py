@@ -1,28 +1,33 @@
 # Tap check commands
-import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from satlink import cells
+from satlink import SatlinkError, cells, cli, tech
 from satlink.taps import kit_lvs, report
 
+PROG = "python -m satlink.taps"
+
+# Place outputs under build
 RUNS = Path("build/taps")
 REPORT = Path("build/doc/taps.md")
 
 
 def workers():
+    """The number of cores this process may use."""
     return len(os.sched_getaffinity(0))
 
 
-def lvs(names, jobs):
-    """Run the kit's LVS on each cell, a run folder each, and print a line a cell."""
+def lvs(names, jobs, schematics):
+    """Run the kit's LVS on each cell in its own run folder and print one line per cell."""
     def one(cell):
-        return kit_lvs.run(cell, f"build/gds/{cell}.gds", f"spice/{cell}.spice", RUNS / cell)
+        return kit_lvs.run(cell, f"build/gds/{cell}.gds", Path(schematics) / f"{cell}.spice", RUNS / cell)
 
     count = min(jobs, len(names))
     print(f"taps: kit LVS on {len(names)} cells with {count} workers", flush=True)
+
+    # Run cells in parallel
     failed = 0
     with ThreadPoolExecutor(max_workers=count) as pool:
         for result in pool.map(one, names):
@@ -32,22 +37,27 @@ def lvs(names, jobs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m satlink.taps")
+    parser = cli.Parser(prog=PROG)
     parser.add_argument("step", choices=["lvs", "report"])
     parser.add_argument("names", nargs="*")
     parser.add_argument("--jobs", type=int, default=workers())
+    parser.add_argument("--schematics", default="spice", help="folder of the schematics to compare with")
     args = parser.parse_intermixed_args(argv)
     try:
         if args.step == "lvs":
+            # Check names first
             if not args.names:
                 raise kit_lvs.TapCheckError("name at least one cell")
             for name in args.names:
                 cells.module(name)
-            return lvs(args.names, max(1, args.jobs))
+            tech.require_kit()
+            return lvs(args.names, max(1, args.jobs), args.schematics)
+
+        # Write the report
         print(f"taps: wrote {report.write(cells.CELLS, RUNS, REPORT)}")
         return 0
-    except (KeyError, kit_lvs.TapCheckError) as error:
-        print(f"taps: {error.args[0]}", file=sys.stderr)
+    except SatlinkError as error:
+        print(f"taps: {cli.first_line(error)}", file=sys.stderr)
         return 1
 
 

@@ -10,27 +10,29 @@ from pathlib import Path
 
 import klayout.db as db
 
-from satlink import tech
+from satlink import SatlinkError, cli, tech
 
+# Name the script and models
 KIT_LVS = tech.KLAYOUT_TECH / "tech" / "lvs" / "run_lvs.py"
 TAP_KINDS = ("ptap1", "ntap1")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
-# Guard only against a hung KLayout. A cell's run takes about 10 s.
+# Stop a run only when KLayout hangs, because a cell's run takes about 10 s
 GUARD_SECONDS = 600
 
-# Find the verdict and the last line in the kit's layout log
+# Match the kit's log lines
 MATCHED = "Congratulations! Netlists match."
 DIFFERENT = "ERROR : Netlists don't match"
 FINISHED = "LVS Total Run time"
 
 
-class TapCheckError(RuntimeError):
+class TapCheckError(SatlinkError, RuntimeError):
     pass
 
 
 @dataclass
 class TapPair:
+    """A tap's schematic and layout parameters and their comparison."""
     kind: str
     name: str
     status: str
@@ -38,6 +40,7 @@ class TapPair:
     layout: dict = field(default_factory=dict)
 
     def describe(self):
+        """One tap in words, with the layout's values where they differ."""
         if not self.layout:
             return f"{self.kind} {self.name} has no layout device"
         if not self.schematic:
@@ -50,6 +53,7 @@ class TapPair:
 
 @dataclass
 class Result:
+    """The kit's LVS verdict on one cell and its taps."""
     cell: str
     matched: bool
     reason: str
@@ -58,6 +62,7 @@ class Result:
     mos_devices: int = 0
 
     def line(self):
+        """The cell's progress line."""
         taps = ", ".join(tap.describe() for tap in self.taps) or "no taps compared"
         verdict = "match" if self.matched else f"FAIL, {self.reason}"
         return f"taps: {self.cell} {verdict}; {taps}"
@@ -79,7 +84,8 @@ class Result:
 
 
 def kit_netlist(text, source="schematic"):
-    """Rewrite a schematic into the forms the kit's LVS reads: M and R lines, no X calls of device models."""
+    """Rewrite a schematic for the kit's LVS, with M and R lines in place of X calls of device models."""
+    # Rewrite device calls
     lines = []
     for number, raw in joined_lines(text):
         words = raw.split()
@@ -96,6 +102,8 @@ def kit_netlist(text, source="schematic"):
             lines.append(raw)
         else:
             raise TapCheckError(f"{source}:{number}: unparsed line '{raw.strip()}'")
+
+    # Require a subcircuit
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise TapCheckError(f"{source}: no .subckt")
     return "\n".join(lines) + "\n"
@@ -130,7 +138,8 @@ def devices(netlist):
 
 
 def judge(cell, lvsdb, log):
-    """Decide from the kit's own comparison: its layout log and its cross-reference must both say match."""
+    """Judge a cell by the kit's own comparison, whose layout log and cross-reference must both say match."""
+    # Read the verdict in the log
     lvsdb, log = Path(lvsdb), Path(log)
     if not log.is_file():
         raise TapCheckError(f"the kit's LVS wrote no log {log.name}")
@@ -142,17 +151,16 @@ def judge(cell, lvsdb, log):
     if not lvsdb.is_file():
         raise TapCheckError(f"the kit's LVS wrote no result {lvsdb.name}")
 
+    # Find the cell's comparison
     lvs = db.LayoutVsSchematic()
-    try:
-        lvs.read(str(lvsdb))
-    except RuntimeError as error:
-        raise TapCheckError(f"the kit's result {lvsdb.name} can't be read ({str(error).splitlines()[0]})") from error
+    cli.read_file(lvs.read, lvsdb, TapCheckError, f"the kit's result {lvsdb.name} can't be read")
     xref = lvs.xref()
     pairs = [pair for pair in xref.each_circuit_pair() if pair.first() and pair.first().name == cell]
     if len(pairs) != 1:
         raise TapCheckError(f"the kit's result {lvsdb.name} holds no comparison of {cell}")
     [pair] = pairs
 
+    # Sort taps from others
     taps, others = [], []
     for devices_pair in xref.each_device_pair(pair):
         tap = tap_pair(devices_pair)
@@ -162,6 +170,7 @@ def judge(cell, lvsdb, log):
             others.append(devices_pair)
     taps.sort(key=lambda tap: (tap.kind, tap.name))
 
+    # Cross-check log and result
     circuit_status = str(pair.status())
     matched = circuit_status == "Match" and not others and all(tap.status == "Match" for tap in taps)
     if matched != said_match:
@@ -175,6 +184,8 @@ def judge(cell, lvsdb, log):
 def tap_pair(pair):
     """A tap's schematic and layout devices, or None for a pair of other devices."""
     layout, schematic = pair.first(), pair.second()
+
+    # Skip devices other than taps
     kind = (layout or schematic).device_class().name.lower()
     if kind not in TAP_KINDS:
         return None
@@ -182,12 +193,14 @@ def tap_pair(pair):
     def parameters(device):
         return {name: round(device.parameter(name), 6) for name in ("A", "P")} if device else {}
 
+    # Prefer the schematic's name
     name = (schematic or layout).expanded_name()
     return TapPair(kind, name, str(pair.status()), parameters(schematic), parameters(layout))
 
 
 def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
     """Run the kit's LVS on one cell in its own folder and judge the comparison."""
+    # Check and convert inputs
     gds, schematic, folder = Path(gds), Path(schematic), Path(folder)
     if not gds.is_file():
         raise TapCheckError(f"no layout {gds}; run make cells first")
@@ -197,15 +210,20 @@ def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
         raise TapCheckError(f"no kit LVS script {script}; is PDK_ROOT ({tech.PDK_ROOT}) the kit's root?")
     netlist = kit_netlist(schematic.read_text(), str(schematic))
 
-    # Start from an empty run folder
+    # Empty the run folder
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+
+    # Write the kit-form schematic
     cdl = folder / f"{cell}.cdl"
     cdl.write_text(netlist)
     results = folder / "kit"
 
+    # Count devices and fingers
     mos_devices, transistors = devices(netlist)
+
+    # Run the kit's script
     command = [sys.executable, str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
                f"--run_dir={results.resolve()}", f"--topcell={cell}"]
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -214,6 +232,8 @@ def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
             done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env, timeout=guard)
         except subprocess.TimeoutExpired:
             done = None
+
+    # Judge and save
     if done is None:
         result = Result(cell, False, f"the kit's LVS did not finish within {guard} s (time-out)")
     elif done.returncode != 0:

@@ -3,14 +3,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from satlink import cells, tech
+from satlink import SatlinkError, cells, cli, tech
 
 GENERATOR = "satlink.writers.lef"
 HEADER = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
 USES = {"power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"), "input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL")}
 
 
-class LefError(ValueError):
+class LefError(SatlinkError, ValueError):
     pass
 
 
@@ -34,7 +34,7 @@ def read_cell(gds, name):
     if not Path(gds).is_file():
         raise LefError(f"no layout {gds}")
     layout = db.Layout()
-    layout.read(str(gds))
+    cli.read_file(layout.read, gds, LefError, f"{gds} is not a GDS file")
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} has no cell {name}")

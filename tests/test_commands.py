@@ -1,0 +1,196 @@
+# One-line failures of the project's commands, each run on a copy of the project
+import shutil
+import sys
+
+import pytest
+
+from satlink import corners
+from satlink.char import ngspice
+
+from common import CASES
+from project import NETLISTS, copy_project, digest, environment, failure_line, run
+
+BUILD = [sys.executable, "-m", "satlink.build"]
+BENCH = [sys.executable, "-m", "satlink.benches.buf"]
+CROSSCHECK = [sys.executable, "-m", "satlink.benches.crosscheck"]
+EXTRACTED = "build/extracted/satlink_buf_1.spice"
+
+
+@pytest.fixture
+def project(tmp_path):
+    return copy_project(tmp_path)
+
+
+def place(project, source, target):
+    path = project / target
+    path.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source, path)
+
+
+def failed(project, command, prefix, kit=True, stream="stderr", **extra):
+    """Run a command on the copy and return its one failure line; no committed file may change."""
+    before = digest(project)
+    done = run(project, command, environment(project, kit, **extra))
+    line = failure_line(done, prefix, stream)
+    assert digest(project) == before
+    return done.returncode, line
+
+
+@pytest.mark.parametrize("arguments, said", [
+    (["spice", "nosuch"], "unknown cell 'nosuch'; the library has satlink_buf_1"),
+    (["lef", "nosuch"], "unknown cell 'nosuch'"),
+    (["liberty", "nokit"], "unknown corner 'nokit'; the library has tt, ss"),
+    (["pincap", "satlink_buf_1", "nokit"], "unknown corner 'nokit'"),
+    (["pincap", "satlink_buf_1"], "give a cell and a corner, not satlink_buf_1"),
+    (["spice"], "name at least one cell"),
+    (["liberty"], "give one corner, not nothing"),
+    (["lef", "satlink_buf_1"], "no layout build/gds/satlink_buf_1.gds"),
+    (["pincap", "satlink_buf_1", "tt"], f"no extracted netlist {EXTRACTED}"),
+    (["views"], "nothing built in build/spice; run make first"),
+])
+def test_build_step_fails_in_one_line(project, arguments, said):
+    status, line = failed(project, BUILD + arguments, "python -m satlink.build: ")
+
+    assert status == 1
+    assert said in line
+
+
+def test_build_without_step_fails_in_one_line(project):
+    status, line = failed(project, BUILD, "python -m satlink.build: ")
+
+    assert status == 2
+    assert "the following arguments are required: step" in line
+
+
+def test_lef_of_file_that_is_no_gds_fails(project):
+    place(project, NETLISTS / "garbled.spice", "build/gds/satlink_buf_1.gds")
+
+    _, line = failed(project, BUILD + ["lef", "satlink_buf_1"], "python -m satlink.build: ")
+
+    assert "build/gds/satlink_buf_1.gds is not a GDS file (Stream has unknown format" in line
+
+
+@pytest.mark.parametrize("netlist, said", [("garbled.spice", "Error: unknown subckt: x1 a a_n y y_n vbn vdd vss satlink_buf_1"),
+                                           ("truncated.spice", "Error: Mismatch of .subckt ... .ends statements!")])
+def test_pincap_of_broken_netlist_quotes_ngspice(project, netlist, said):
+    place(project, NETLISTS / netlist, EXTRACTED)
+
+    _, line = failed(project, BUILD + ["pincap", "satlink_buf_1", "tt"], "python -m satlink.build: ")
+
+    assert line.startswith("python -m satlink.build: ngspice failed in build/char/runs/pincap.satlink_buf_1.tt: ")
+    assert line.endswith(said)
+
+
+def test_pincap_without_kit_names_pdk_root(project):
+    place(project, NETLISTS / "buffer.spice", EXTRACTED)
+
+    _, line = failed(project, BUILD + ["pincap", "satlink_buf_1", "tt"], "python -m satlink.build: ", kit=False)
+
+    assert line == f"python -m satlink.build: PDK_ROOT={project.parent / 'nokit'} holds no IHP SG13G2 kit (no ihp-sg13g2/libs.tech)"
+
+
+def draw(cell=None, out=None):
+    command = ["klayout", "-zz", "-r", "satlink/draw.py"]
+    for name, value in (("cell", cell), ("out", out)):
+        if value:
+            command += ["-rd", f"{name}={value}"]
+    return command
+
+
+@pytest.mark.parametrize("command, kit, said", [
+    (draw("nosuch", "build/gds/nosuch.gds"), True, "draw: unknown cell 'nosuch'"),
+    (draw("satlink_buf_1"), True, "draw: give -rd cell=NAME and -rd out=PATH"),
+    (draw(out="build/gds/x.gds"), True, "draw: give -rd cell=NAME and -rd out=PATH"),
+    (draw("satlink_buf_1", "build/gds/satlink_buf_1.gds"), False, "draw: PDK_ROOT="),
+])
+def test_layout_script_fails_in_one_line(project, command, kit, said):
+    status, line = failed(project, command, "draw: ", kit, TMPDIR=str(project.parent))
+
+    assert status == 1
+    assert line.startswith(said)
+    assert not (project / "build" / "gds").exists()
+
+
+@pytest.fixture
+def bench_environment(project):
+    """The variables that signoff sets for a bench at tt, with the header written into the copy."""
+    header = project / "build" / "header.spice"
+    header.parent.mkdir(parents=True)
+    header.write_text("\n".join(ngspice.header(corners.corner("tt"))) + "\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(project / EXTRACTED), "SIGNOFF_VDD": "1.2",
+            "SIGNOFF_DIR": str(project / "build" / "bench"), "SIGNOFF_CORNER": "tt"}
+
+
+@pytest.mark.parametrize("netlist, kit, said", [
+    (None, True, "Error: Could not find include file"),
+    ("garbled.spice", True, "Error: unknown subckt"),
+    ("truncated.spice", True, "Error: Mismatch of .subckt ... .ends statements!"),
+    ("buffer.spice", False, "holds no IHP SG13G2 kit"),
+    ("floating_input.spice", True, "operating point is no CML state: state 1, inputs A/A_N true side is low"),
+    ("pinned_output.spice", True, "operating point is no CML state: state 1, inputs A/A_N high side at"),
+])
+def test_bench_fails_in_one_line_before_any_transient(project, bench_environment, netlist, kit, said):
+    if netlist:
+        place(project, NETLISTS / netlist, EXTRACTED)
+
+    status, line = failed(project, BENCH, "bench: ", kit, **bench_environment)
+
+    assert status == 1
+    assert said in line
+    assert not (project / "build" / "bench" / "tran").exists()
+
+
+def test_bench_prints_progress_of_its_first_step(project, bench_environment):
+    place(project, NETLISTS / "pinned_output.spice", EXTRACTED)
+
+    done = run(project, BENCH, environment(project, **bench_environment))
+
+    lines = done.stderr.splitlines()
+    assert lines[0] == "buf tt: operating point 1 of 2 started"
+    assert lines[1].startswith("buf tt: operating point 1 of 2 ended in ")
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR"])
+def test_bench_without_variable_fails(project, bench_environment, unset):
+    del bench_environment[unset]
+
+    status, line = failed(project, BENCH, "bench: ", **bench_environment)
+
+    assert status == 2
+    assert line == f"bench: {unset} is not set; signoff sets it"
+
+
+def crosscheck(netlist=None):
+    command = CROSSCHECK + ["satlink_buf_1", "--values", str(CASES / "crosscheck" / "values_signoff_run.csv")]
+    return command + ["--netlist", netlist] if netlist else command
+
+
+@pytest.mark.parametrize("netlist, kit, said", [
+    (None, True, "Error: Could not find include file"),
+    ("garbled.spice", True, "Error: unknown subckt"),
+    ("truncated.spice", True, "Error: Mismatch of .subckt ... .ends statements!"),
+    ("buffer.spice", False, "holds no IHP SG13G2 kit"),
+])
+def test_crosscheck_fails_in_one_line(project, netlist, kit, said):
+    if netlist:
+        place(project, NETLISTS / netlist, EXTRACTED)
+
+    status, line = failed(project, crosscheck(), "crosscheck: ", kit, stream="stdout")
+
+    assert status == 1
+    assert said in line
+
+
+def test_crosscheck_of_unknown_cell_fails(project):
+    command = CROSSCHECK + ["nosuch", "--values", str(CASES / "crosscheck" / "values_signoff_run.csv")]
+
+    _, line = failed(project, command, "crosscheck: ", stream="stdout")
+
+    assert line.startswith("crosscheck: nosuch: unknown cell 'nosuch'")
+
+
+def test_crosscheck_without_cell_fails(project):
+    status, line = failed(project, CROSSCHECK, "python -m satlink.benches.crosscheck: ")
+
+    assert status == 2
+    assert "the following arguments are required: cell" in line

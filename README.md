@@ -62,9 +62,17 @@ make test
 
 `make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the buffer's figures at tt with a hand calculation or a second simulation.
 
-After a change to a cell or a writer, run `make views` to copy the built views over the committed ones, and commit them with the change. Sign-off compares each committed view with the copy just built, so a stale committed view fails its rebuilt check. `make pending` prints the open items.
+After a change to a cell or a writer, run `make views` and commit the refreshed views with the change. `make views` builds, extracts, characterises and checks the taps of every cell against the schematics just built in build/spice, and only when all of that has passed does it copy every built view over its committed copy. When any step fails, no committed file is touched. Sign-off compares each committed view with the copy just built, so a stale committed view fails its rebuilt check. `make pending` prints the open items.
 
-Each stage prints its time in seconds. PYTHON, KLAYOUT, SIGNOFF, PDK_ROOT and JOBS (the number of parallel jobs, by default the number of cores) can be set on the make command line.
+Each stage (cells, characterise, taps, signoff, unit, crosscheck) prints its time in seconds and exits with its own status, so `make` stops at the first stage that fails. PYTHON, KLAYOUT, SIGNOFF, PDK_ROOT and JOBS (the number of parallel jobs, by default the number of cores) can be set on the make command line.
+
+### Progress and failures
+
+Every ngspice run prints a line as it starts and as it ends, with its place in the command's count (for example `buf ss: transient 2 of 2 started`). The benches print these lines on stderr, because their stdout carries the figures for `signoff`.
+
+Each of the project's commands (`python -m satlink.build STEP`, the layout script satlink/draw.py, the benches, `python -m satlink.benches.crosscheck` and `python -m satlink.taps`) reports a failure in one line that starts with the command's name, and exits non-zero. Such a line names an unknown cell or corner, a missing argument, a missing or unreadable GDS, a netlist that does not exist, or a PDK_ROOT that holds no kit. When ngspice fails, the line quotes ngspice's own first error line, and the whole output stays in run.log of the run's folder. A failing command writes nothing outside build/.
+
+The commands that read the kit (the layout script, pin capacitance, the benches, the crosscheck and the tap check) fail when PDK_ROOT holds no ihp-sg13g2 folder. Before its transient, the bench checks the operating point. Each input and output pair of the buffer under test must sit in a CML state that follows its drive, with one side within 50 mV of VDD and the other at least 100 mV lower but above half of VDD. A floating input or an output pinned at a rail therefore fails at the DC step.
 
 ## Tools
 
@@ -129,6 +137,8 @@ The demonstration block of the Satlink architecture is not built yet, and this r
 
 ## Electrical levels
 
-A CML output is high at VDD and low at VDD less the swing. The single-ended swing is 0.28 VDD, which is 336 mV at tt (1.2 V, 25 C) and 302 mV at ss (1.08 V, 125 C). Each output has a 1.5 kohm rppd load, and the tail current is set by VBN. The architecture's target is 224 uA at tt.
+A CML output is high at VDD and low at VDD less its swing. The benches drive the inputs at CML levels whose high level is VDD and whose low level is VDD less 0.28 VDD, which is 0.72 VDD. The sign-off configuration gives A and A_N the same levels.
 
-Until `satlink_bias_1` exists, sign-off drives VBN from a fixture. The fixture forces the tail current into a diode-connected sg13_lv_nmos of the same size as the tail (w=3.6u l=0.5u ng=2), and the tail of the cell mirrors that current.
+Each output has a 1.5 kohm rppd load (1502 ohm typical), and VBN sets the tail current. The target tail current is 224 uA at tt. The buffer's measured swing and tail current after extraction, from the sign-off run, are given in the figure table of section Cells with the specification's limits. At both corners the measured swing is smaller than the swing of the input levels, and at ss it is 0.245 VDD. The measured tail current is smaller than the target. The Satlink design notes (section Second checks) compare the measured swing with the tail current times the load, and the measured tail current with the target.
+
+Until `satlink_bias_1` exists, sign-off drives VBN from a fixture. The fixture forces the target current into a diode-connected sg13_lv_nmos of the same size as the tail (w=3.6u l=0.5u ng=2), and the tail of the cell mirrors that current.
