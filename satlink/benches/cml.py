@@ -18,7 +18,7 @@ EDGE_PS = 10
 
 
 def levels(vdd):
-    """CML low and high levels: the high level is VDD, the swing 0.28 VDD."""
+    """Low and high CML input levels, with the high level at VDD and a swing of 0.28 VDD."""
     return round(0.72 * vdd, 6), vdd
 
 
@@ -41,7 +41,7 @@ class Deck:
             self.lines.append(f"cw_{net} {net} 0 {WIRING_FF}f")
 
     def chain(self, tag, source, vss="VSS"):
-        """Source pair, driver, device under test and load; returns the DUT's input and output nets."""
+        """Chain a source pair, a driver, the device under test and a load, and return the DUT's input and output nets."""
         a, a_n = f"a_{tag}", f"an_{tag}"
         self.lines.append(f"va_{tag} {a} 0 {source[0]}")
         self.lines.append(f"van_{tag} {a_n} 0 {source[1]}")
@@ -126,7 +126,7 @@ def figures(dc_output, tran_output):
 
 
 def label(cell):
-    """Progress label of a bench: its short name, and the corner that signoff runs."""
+    """Name a bench's progress by its short name and the corner that signoff runs."""
     name = cell.removeprefix("satlink_").removesuffix("_1")
     corner = os.environ.get("SIGNOFF_CORNER")
     return f"{name} {corner}" if corner else name
@@ -145,7 +145,7 @@ def run(cell, header, netlist, vdd, folder, title=None):
 
 
 def main(cell):
-    """Run as a signoff bench command: print each figure as 'name = number'."""
+    """Run as a signoff bench command and print each figure as 'name = number'."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, folder = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]

@@ -3,7 +3,7 @@ import math
 
 from satlink import SatlinkError
 
-# Bounds of a CML state at DC: the off side's load carries only leakage, the on side drops a clear swing
+# Bound a CML state at DC, where the off side's load carries only leakage and the on side drops a clear swing
 HIGH_DROP_V = 0.05
 LEAST_SPLIT_V = 0.10
 LOWEST_OF_VDD = 0.5
@@ -41,7 +41,7 @@ def cml_state(name, true, complement, vdd, true_high):
 def least_swing(levels):
     """Single-ended swing of each output between two input states, and the least of them.
 
-    levels maps each state to {output: volts}; each output's swing is its highest level less its lowest.
+    levels maps each state to {output: volts}. Each output's swing is its highest level less its lowest.
     """
     if len(levels) < 2:
         raise MeasureError(f"a swing needs two input states, got {len(levels)}")
@@ -57,7 +57,7 @@ def least_swing(levels):
 
 
 def delay(t_in, t_out, name):
-    """Delay from one crossing to the next; a negative or missing one fails."""
+    """Delay from one crossing to the next, which fails when it is negative or missing."""
     t_in, t_out = finite(f"{name} input crossing", t_in), finite(f"{name} output crossing", t_out)
     if t_out <= t_in:
         raise MeasureError(f"{name}: the output crosses {1e12 * (t_in - t_out):.1f} ps before the input")

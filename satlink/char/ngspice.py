@@ -75,7 +75,7 @@ def simulate(label, deck, folder, stream=None):
 
 
 def values(output, names):
-    """Read 'name = number' lines; every name must be there once and be a number."""
+    """Read 'name = number' lines, each name printed once as a finite number."""
     found = {}
     for name in names:
         matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output, re.M | re.I)

@@ -137,8 +137,8 @@ The demonstration block of the Satlink architecture is not built yet, and this r
 
 ## Electrical levels
 
-A CML output is high at VDD and low at VDD less its swing. The benches drive the inputs at CML levels whose high level is VDD and whose low level is VDD less 0.28 VDD, which is 0.72 VDD. The sign-off configuration gives A and A_N the same levels.
+A CML output is high at VDD and low at VDD less its swing. The architecture targets a single-ended swing of 0.30 VDD at a chain's fixed point (360 mV at tt and 324 mV at ss) and a tail current of at most 265 uA. The specification's limits are 250 to 400 mV and 140 to 280 uA.
 
-Each output has a 1.5 kohm rppd load (1502 ohm typical), and VBN sets the tail current. The target tail current is 224 uA at tt. The buffer's measured swing and tail current after extraction, from the sign-off run, are given in the figure table of section Cells with the specification's limits. At both corners the measured swing is smaller than the swing of the input levels, and at ss it is 0.245 VDD. The measured tail current is smaller than the target. The Satlink design notes (section Second checks) compare the measured swing with the tail current times the load, and the measured tail current with the target.
+The present buffer does not reach the swing target. Its measured swing and tail current are those of the figure table in section Cells. They are taken after one driving buffer with a fixed reference current, not at a chain's fixed point, and the swing at ss is 0.245 VDD. The benches drive the first cell of each chain at CML levels from 0.72 VDD to VDD, and sign-off gives A and A_N the same levels.
 
-Until `satlink_bias_1` exists, sign-off drives VBN from a fixture. The fixture forces the target current into a diode-connected sg13_lv_nmos of the same size as the tail (w=3.6u l=0.5u ng=2), and the tail of the cell mirrors that current.
+Each output has a 1.5 kohm rppd load (1502 ohm typical), and VBN sets the tail current. Until `satlink_bias_1` exists, sign-off drives VBN from a fixture that forces 224 uA into a diode-connected sg13_lv_nmos of the same size as the tail (w=3.6u l=0.5u ng=2), and the tail of the cell mirrors that current. The architecture replaces this fixture with an ideal replica loop that holds the swing at 0.30 VDD, and signoff/pending lists it until then.

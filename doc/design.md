@@ -47,7 +47,7 @@ The cell is 18 sites wide (8.64 um). The pair sits on both sides of the tail in 
 
 ### Pair width
 
-A narrow pair does not steer its whole tail current with an input of 0.28 VDD, and the chained swing falls as a result. A wide pair loads the stage before it. The pair width was chosen with the pair-width study. You can run it with `python3 -m satlink.studies.pair_width`, which runs the buffer bench on the schematic at both corners and prints the table below. The schematic has no layout parasitics, but the bench adds 5 fF of wiring on every node.
+A narrow pair does not steer its whole tail current with an input of 0.28 VDD, and the chained swing falls as a result. A wide pair loads the stage before it. The pair width was chosen with the pair-width study. You can run it with `python3 -m satlink.studies.pair_width`, which runs the buffer bench on the schematic at both corners and prints the table below. The schematic has no layout parasitics, but the bench adds 5 fF of wiring on each net between the driver, the buffer under test and the load.
 
 | Pair width | Corner | Swing (mV) | Tail (uA) | Delay (ps) | fmax (GHz) |
 |---|---|---|---|---|---|
@@ -138,3 +138,25 @@ These rules come from a second review of the plan (the design review, rows S1 to
 | satlink_and2_1, satlink_xor2_1 | delay_ps is the greatest over both inputs, both edges and each value of the other input that lets the edge through. |
 | satlink_and2_1, satlink_xor2_1, satlink_mux2_1 | fmax_ghz is the least over all inputs, the select input included. |
 | Latch, flip-flop and divider fmax, toggle study | Every divider search simulates at least 20 output periods after settling, and requires one output transition a clock period, at a steady phase to the clock, with the swing limit met in every period. |
+
+## CI time
+
+The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from one run of .ci/run on a clean clone of commit 4ced78c, with an empty HOME, under `taskset -c 0,1`. The run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
+
+| Stage | Time (s) |
+|---|---|
+| install | 7 |
+| unit | 64 |
+| cells | 5 |
+| characterise | 60 |
+| taps | 8 |
+| signoff | 220 |
+| crosscheck | 13 |
+| total | 377 |
+
+Within the signoff stage, the spec check (the buffer bench at tt and ss) and the arcs, logic, DRC and abutment checks run side by side and take most of the time. You can run the same measurement with:
+
+```
+taskset -c 0,1 bash .ci/run
+```
+
