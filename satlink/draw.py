@@ -7,14 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import pya  # noqa: E402
 
 from satlink import SatlinkError, cells, cli, tech  # noqa: E402
-from satlink.layout import LIBRARY  # noqa: E402
+from satlink.layout import LIBRARY, Canvas  # noqa: E402
 
 PROG = "draw"
 
 
 def draw(cell, out):
-    from satlink.layout import Canvas
-
     if not cell or not out:
         raise SatlinkError("give -rd cell=NAME and -rd out=PATH")
     module = cells.module(cell)

@@ -118,9 +118,10 @@ def check(cell, corner_name, values_path, netlist, folder):
     ok, ratio = agree(tail, reference)
     results.append(("tail_ua", tail, f"fixture reference {reference:g} uA", ratio, ok))
 
-    # Delay against a ring of like cells
     # Print progress on stderr, because stdout carries the comparisons
     title = f"crosscheck {cell} {corner_name}"
+
+    # Delay against a ring of like cells
     output = ngspice.simulate(f"{title}: ring 1 of {SIMULATIONS}", ring_deck(cell, header, netlist, corner.vdd), Path(folder) / "ring", sys.stderr)
     times = ngspice.values(output, ["ring_t1", "ring_t2"])
     period = measure.delay(times["ring_t1"], times["ring_t2"], "ring period")
