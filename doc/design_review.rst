@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,33 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - medium
      - The bench checks at the DC step that each input and output pair of the cell under test sits in a CML state that follows its drive, and fails in one line before any transient runs.
      - tests/test_operating_point.py (limits, and DC runs of a buffer with a floating gate and one with Y shorted to VSS) and tests/test_commands.py, which runs the bench command on them.
+   * - T1
+     - A cell measured right after one driver flatters itself. At ss the first buffer swung 265 mV after one driver and 246 mV after eight, and toggled at 5.7 GHz after one driver and 2.14 GHz deep in a chain. A 16-cell chain still reads up to 0.23 GHz high.
+     - high
+     - The cell under test is the 24th cell of a chain of like cells, loaded by one like cell that drives a further cell, with 5 fF on every net between cells. The bench fails when the last two stages differ by 1% or more at DC or at the reported fmax.
+     - The buf bench in signoff run at tt and ss. tests/test_cml_bench.py and tests/test_measure.py (a chain just past 1%, a period just under 200 mV). make crosscheck runs a 32-cell chain at 0.95 and 1.05 times fmax.
+   * - T2
+     - A cross-coupled replica has a balanced and a mirror solution besides the intended one, on which the loop sets twice the current or runs VBN to a rail.
+     - high
+     - The fixture's replica is the buffer's stage with one gate at VDD and the other at VDD less 0.30 VDD, not cross-coupled, and the loop regulates its differential output. Every bench fails when that output lies more than 1% from 0.30 VDD at the end of a run.
+     - tests/test_fixture.py starts the loop from VBN = 0 V at tt and ss and checks its output within 1%, and shows a stuck amplifier failing. The bias cell's settle bench at both load ends is open (todo:cell:satlink_bias_1, todo:case:bias_light_load).
+   * - T3
+     - The revised gate misses the locked fmax rows by about two times. A 10 GHz square wave at ss leaves 50 ps to reach 200 of 324 mV.
+     - high
+     - No limit is changed. The speed study maximises fmax at ss within the other limits, and every fmax row that it cannot meet stays open with its measured figure.
+     - Open. The buf bench measures fmax at the fixed point (satlink:spec:buf_fmax in signoff/pending, with the figures of the run). The speed study on extracted netlists is todo:study:gate_speed.
+   * - T4
+     - Fixed-point chains and 20-period counts make each fmax run several times longer than a short bench, and the CI budget assumed transients of about 1 ns.
+     - medium
+     - The fmax search simulates a grid of frequencies as chains in decks of two, spread over the workers, and refines once. The step is 2 ps, which the 10 ps edges need, and the settling time is counted per cell.
+     - The stage times of .ci/run under taskset -c 0,1 and the time of one chain run, recorded in the Satlink design notes, section CI time. The divider runs come with the latch.
+   * - T5
+     - With the replica at 270 uA and every cell within 5% of it, a cell may carry 283.5 uA against the specification's 280 uA.
+     - medium
+     - The replica's tail is capped at 265 uA at every corner, so that a cell within 5% of it stays at 278 uA or less.
+     - The project rows buf_replica_tail (at most 265 uA) and buf_tail_replica (0.95 to 1.05 of the replica's) in signoff run at tt and ss.
+   * - T6
+     - An amplifier without dynamics left a 24-cell DC chain at 467 mV at tt and 235 mV at ss in the transient, while its own operating point was right. A replica that pulls only its low output to a reference set VBN lower at ss.
+     - high
+     - The fixture's amplifier is clamped between 0 V and VDD by a tanh and has a dominant pole (5 kohm and 100 pF). Every bench checks the replica at the end of each run.
+     - tests/test_fixture.py, and the replica check at the end of every DC and transient run of the buf bench in signoff run. The gate study's steering and tail margin is todo:study:gate_speed.

@@ -3,6 +3,9 @@ from dataclasses import dataclass
 
 from satlink import UnknownName
 
+# Swing of the library's CML levels, which the replica bias holds at a chain's fixed point
+SWING_OF_VDD = 0.30
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -22,20 +25,14 @@ class Corner:
 
     @property
     def low(self):
-        """Low level of a CML signal: VDD less the swing of 0.28 VDD."""
-        return round(0.72 * self.vdd, 6)
+        """Low level of a CML signal: VDD less the swing of 0.30 VDD."""
+        return round((1 - SWING_OF_VDD) * self.vdd, 6)
 
 
 CORNERS = {
     "tt": Corner("tt", "tt", 1.2, 25, "typ"),
     "ss": Corner("ss", "ss", 1.08, 125, "wcs"),
 }
-
-# Fixed bias until satlink_bias_1 exists: a reference current into a diode-connected copy of the tail
-FIXTURE = [
-    "iref VDD VBN 224u",
-    "xref VBN VBN VSS VSS sg13_lv_nmos w=3.6u l=0.5u ng=2",
-]
 
 
 def corner(name):

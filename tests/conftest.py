@@ -33,8 +33,8 @@ def dc_lines():
 
 
 @pytest.fixture
-def tran_lines():
-    return cml.tran_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
+def square_lines():
+    return cml.square_deck(CELL, HEADER, NETLIST, 1.2, [9.0, 11.0]).splitlines()
 
 
 @pytest.fixture
@@ -43,5 +43,5 @@ def ring_lines():
 
 
 @pytest.fixture
-def square_lines():
-    return crosscheck.square_deck(CELL, HEADER, NETLIST, 1.2, [9.0, 11.0]).splitlines()
+def replica_lines():
+    return crosscheck.replica_deck(1.2, HEADER).splitlines()

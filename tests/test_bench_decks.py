@@ -3,7 +3,7 @@ import pytest
 
 from decks import control, multiplied
 
-DECKS = ["dc_lines", "tran_lines", "ring_lines", "square_lines"]
+DECKS = ["dc_lines", "square_lines", "ring_lines", "replica_lines"]
 
 
 @pytest.mark.parametrize("deck", DECKS)

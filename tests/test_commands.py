@@ -127,7 +127,7 @@ def bench_environment(project):
     ("truncated.spice", True, "Error: Mismatch of .subckt ... .ends statements!"),
     ("buffer.spice", False, "holds no IHP SG13G2 kit"),
     ("floating_input.spice", True, "operating point is no CML state: state 1, inputs A/A_N true side is low"),
-    ("pinned_output.spice", True, "operating point is no CML state: state 1, inputs A/A_N high side at"),
+    ("pinned_output.spice", True, "operating point is no CML state: state 1, inputs A/A_N low side at 0.001 V"),
 ])
 def test_bench_fails_in_one_line_before_any_transient(project, bench_environment, netlist, kit, said):
     if netlist:
@@ -137,7 +137,7 @@ def test_bench_fails_in_one_line_before_any_transient(project, bench_environment
 
     assert status == 1
     assert said in line
-    assert not (project / "build" / "bench" / "tran").exists()
+    assert not (project / "build" / "bench" / "grid1").exists()
 
 
 def test_bench_prints_progress_of_its_first_step(project, bench_environment):
@@ -146,8 +146,8 @@ def test_bench_prints_progress_of_its_first_step(project, bench_environment):
     done = run(project, BENCH, environment(project, **bench_environment))
 
     lines = done.stderr.splitlines()
-    assert lines[0] == "buf tt: operating point 1 of 2 started"
-    assert lines[1].startswith("buf tt: operating point 1 of 2 ended in ")
+    assert lines[0] == "buf tt: fixed point at DC started"
+    assert lines[1].startswith("buf tt: fixed point at DC ended in ")
 
 
 @pytest.mark.parametrize("unset", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR"])
@@ -158,6 +158,15 @@ def test_bench_without_variable_fails(project, bench_environment, unset):
 
     assert status == 2
     assert line == f"bench: {unset} is not set; signoff sets it"
+
+
+@pytest.mark.parametrize("arguments", [["fmax"], ["mismatch", "tt"]])
+def test_bench_with_unknown_argument_fails_with_usage(project, bench_environment, arguments):
+    status, line = failed(project, BENCH + arguments, "bench: ", **bench_environment)
+
+    assert status == 2
+    assert line == "bench: usage: python3 -m satlink.benches.buf [mismatch]"
+    assert not (project / "build" / "bench").exists()
 
 
 def crosscheck(netlist=None):

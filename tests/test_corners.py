@@ -9,9 +9,9 @@ def test_unknown_corner_fails():
         corners.corner("nokit")
 
 
-@pytest.mark.parametrize("name, low", [("tt", 0.864), ("ss", 0.7776)])
-def test_cml_low_level_is_072_vdd(name, low):
+@pytest.mark.parametrize("name, low", [("tt", 0.84), ("ss", 0.756)])
+def test_cml_low_level_is_070_vdd(name, low):
     corner = corners.corner(name)
 
-    assert corner.low == pytest.approx(0.72 * corner.vdd)
+    assert corner.low == pytest.approx(0.70 * corner.vdd)
     assert corner.low == pytest.approx(low)

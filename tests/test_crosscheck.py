@@ -4,14 +4,17 @@ from pathlib import Path
 
 import pytest
 
-from satlink import cells, corners
+from satlink import cells, corners, fixture
 from satlink.benches import cml, crosscheck, measure
 from satlink.char import ngspice
 
 from common import CELL
-from decks import HEADER, NETLIST, check_square_chains, control, instance, replaced
+from decks import HEADER, NETLIST, check_square_chains, control, instance, replaced, write_waves
 
 FIGURES = ["swing_mv", "tail_ua", "delay_ps", "fmax_ghz"]
+FMAX = 5.2336
+# Swing of the long chain's last two stages at 0.95 and 1.05 fmax, in mV
+PASSING = [(231.0, 230.0), (178.0, 176.0)]
 
 
 @pytest.fixture
@@ -27,25 +30,31 @@ def values_path(crosscheck_cases):
 
 @pytest.fixture
 def outputs(crosscheck_cases):
-    return {name: (crosscheck_cases / f"{name}.out").read_text() for name in ("ring", "square")}
+    return {name: (crosscheck_cases / f"{name}.out").read_text() for name in ("ring", "replica")}
 
 
 @pytest.fixture
-def simulations(monkeypatch, outputs):
-    """Answer each ngspice run with the canned output named by its folder; record the decks."""
+def chain_swings():
+    return list(PASSING)
+
+
+@pytest.fixture
+def simulations(monkeypatch, outputs, chain_swings):
+    """Answer each ngspice run with the canned output named by its folder, or write the chains' waves; record the decks."""
     decks = {}
 
     def run(deck, folder):
-        decks[Path(folder).name] = deck
-        return outputs[Path(folder).name]
+        folder = Path(folder)
+        decks[folder.name] = deck
+        if folder.name == "chains":
+            folder.mkdir(parents=True, exist_ok=True)
+            frequencies = [round((1 - crosscheck.FMAX_MARGIN) * FMAX, 4), round((1 + crosscheck.FMAX_MARGIN) * FMAX, 4)]
+            write_waves(folder / "waves.txt", frequencies, chain_swings, crosscheck.LONG_CHAIN)
+            return ""
+        return outputs[folder.name]
 
     monkeypatch.setattr(ngspice, "run", run)
     return decks
-
-
-def stop_ns(lines):
-    [line] = [line for line in control(lines) if line.startswith("tran ")]
-    return float(line.split()[2].removesuffix("n"))
 
 
 def written(tmp_path, text):
@@ -59,10 +68,14 @@ def failing(results):
 
 
 def test_read_values_returns_rows_of_asked_corner(values_path):
-    assert crosscheck.read_values(values_path, "tt") == {
-        "buf_swing": [294.6], "buf_tail": [209.0], "buf_delay": [25.98, 25.95], "buf_fmax": [7.338]}
-    assert crosscheck.read_values(values_path, "ss") == {
-        "buf_swing": [264.9], "buf_tail": [182.2], "buf_delay": [29.13], "buf_fmax": [5.729]}
+    tt = crosscheck.read_values(values_path, "tt")
+    assert tt["buf_swing"] == [359.2196]
+    assert tt["buf_delay"] == [24.28335, 24.27599]
+    assert tt["buf_steering"] == [98.87879]
+
+    # Leave out the mismatch samples, whose where is not the corner alone
+    assert "buf_swing_mismatch" not in tt
+    assert crosscheck.read_values(values_path, "ss")["buf_fmax"] == [3.2034]
 
 
 def test_read_values_of_missing_file_fails(tmp_path):
@@ -77,11 +90,11 @@ def test_read_values_without_columns_fails(tmp_path, text):
         crosscheck.read_values(written(tmp_path, text), "tt")
 
 
-@pytest.mark.parametrize("line", ["buf_swing,tt,n/a,mV,layout", "buf_swing,tt,,mV,layout", 'buf_swing,tt,"294,6",mV,layout', "buf_swing,tt"],
+@pytest.mark.parametrize("line", ["buf_swing,tt,n/a,mV,layout", "buf_swing,tt,,mV,layout", 'buf_swing,tt,"359,2",mV,layout', "buf_swing,tt"],
                          ids=["word", "empty", "decimal_comma", "cut_short"])
 def test_read_values_with_value_that_is_no_number_fails(values_path, tmp_path, line):
     # Garble the swing at tt
-    text = values_path.read_text().replace("buf_swing,tt,294.6,mV,layout", line)
+    text = values_path.read_text().replace("buf_swing,tt,359.2196,mV,layout", line)
 
     with pytest.raises(crosscheck.CrossCheckError, match="buf_swing = .* is not a number"):
         crosscheck.read_values(written(tmp_path, text), "tt")
@@ -131,7 +144,7 @@ def test_agree_with_nan_fails(measured, expected):
 def test_ring_deck_starts_with_title_and_includes(ring_lines):
     assert ring_lines[0] == f"* ring of 5 {CELL}"
     assert ring_lines[1:3] == [f".include {HEADER}", f".include {NETLIST}"]
-    assert all(line in ring_lines for line in corners.FIXTURE)
+    assert all(line in ring_lines for line in fixture.LINES)
 
 
 def test_ring_deck_chains_five_stages_and_crosses_last(ring_lines):
@@ -147,7 +160,6 @@ def test_ring_deck_chains_five_stages_and_crosses_last(ring_lines):
     first, last = instance(ring_lines, "xring0"), instance(ring_lines, "xring4")
     assert (first["A"], first["A_N"]) == ("r0", "rn0")
     assert (last["Y"], last["Y_N"]) == ("rn0", "r0")
-    assert "xring4 r4 rn4 rn0 r0 VBN VDD VSS satlink_buf_1" in ring_lines
 
 
 def test_ring_deck_loads_each_net_with_wiring(ring_lines):
@@ -157,7 +169,7 @@ def test_ring_deck_loads_each_net_with_wiring(ring_lines):
 
 
 def test_ring_deck_starts_ring_from_cml_levels(ring_lines):
-    assert ".ic v(r0)=1.2 v(rn0)=0.864" in ring_lines
+    assert ".ic v(r0)=1.2 v(rn0)=0.84" in ring_lines
 
 
 def test_ring_deck_measures_one_period(ring_lines):
@@ -168,20 +180,12 @@ def test_ring_deck_measures_one_period(ring_lines):
     assert "meas tran ring_t2 when ring=0 rise=4" in lines
 
 
-def test_square_deck_drives_one_chain_per_frequency(square_lines):
-    check_square_chains(square_lines, "s", [9.0, 11.0])
-
-
-@pytest.mark.parametrize("frequencies", [[9.0, 11.0], [11.0, 9.0]])
-def test_square_deck_runs_twenty_periods_of_slowest_after_settling(frequencies):
-    lines = crosscheck.square_deck(CELL, HEADER, NETLIST, 1.2, frequencies).splitlines()
-
-    assert stop_ns(lines) == pytest.approx(cml.SETTLE_NS + 20 / 9.0, abs=1e-4)
-
-    # Measure from settling to the stop
-    window = [line for line in control(lines) if line.startswith("meas tran ")]
-    assert len(window) == 8
-    assert all(line.endswith(f"from={cml.SETTLE_NS}n to={stop_ns(lines):.4f}n") for line in window)
+def test_replica_deck_holds_loop_alone(replica_lines):
+    assert replica_lines[0] == "* replica loop alone"
+    assert f".include {HEADER}" in replica_lines
+    assert all(line in replica_lines for line in fixture.LINES)
+    assert not [line for line in replica_lines if line.endswith(CELL)]
+    assert "print replica_difference replica_tail" in control(replica_lines)
 
 
 def test_check_of_good_set_passes(simulations, values_path, tmp_path):
@@ -190,24 +194,22 @@ def test_check_of_good_set_passes(simulations, values_path, tmp_path):
     assert [figure for figure, *_ in results] == FIGURES
     assert failing(results) == []
 
-    # Compare with each row's worst
-    assert [value for _, value, *_ in results] == [294.6, 209.0, 25.98, 7.338]
+    # Compare with each row's worst and its second value
+    assert [value for _, value, *_ in results] == [359.2196, 247.357, 24.28335, FMAX]
     ohms = cells.circuit(CELL).device("R1").ohms
-    assert [ratio for _, _, _, ratio, _ in results] == pytest.approx(
-        [294.6 / (209 * ohms / 1000), 209 / 224, 25.98 / 25.0, 265 / 200])
+    swing = (2 * 0.9887879 - 1) * 247.357e-3 * ohms
+    assert [ratio for _, _, _, ratio, _ in results] == pytest.approx([359.2196 / swing, 247.357 / 247.7206, 24.28335 / 25.0, 230 / 200])
 
 
-def test_check_simulates_ring_and_square_waves_around_fmax(simulations, values_path, tmp_path):
+def test_check_simulates_replica_ring_and_long_chains_around_fmax(simulations, values_path, tmp_path):
     crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
 
-    assert simulations.keys() == {"ring", "square"}
+    assert list(simulations) == ["replica", "ring", "chains"]
     assert simulations["ring"].startswith("* ring of 5 ")
 
-    # Find both square-wave sources
-    low, high = cml.levels(1.2)
-    lines = simulations["square"].splitlines()
-    for n, frequency in enumerate([0.9 * 7.338, 1.1 * 7.338]):
-        assert f"va_s{n} a_s{n} 0 {cml.square(low, high, frequency)[0]}" in lines
+    # Find both long chains at 0.95 and 1.05 fmax
+    lines = simulations["chains"].splitlines()
+    check_square_chains(lines, [round(0.95 * FMAX, 4), round(1.05 * FMAX, 4)], crosscheck.LONG_CHAIN)
 
     # Check the corner header
     header = tmp_path / "header.spice"
@@ -215,39 +217,49 @@ def test_check_simulates_ring_and_square_waves_around_fmax(simulations, values_p
     assert header.read_text().splitlines() == ngspice.header(corners.corner("tt"))
 
 
-@pytest.mark.parametrize("output, changes, figure", [
-    ("ring", {"ring_t2": "7.420000e-10"}, "delay_ps"),
-    ("square", {"s1y_pp": "2.000000e-01", "s1yn_pp": "2.100000e-01"}, "fmax_ghz"),
-    ("square", {"s0yn_pp": "1.999000e-01"}, "fmax_ghz")],
-    ids=["stage_delay_half_bench_delay", "swing_at_1.1_fmax_reaches_limit", "swing_at_0.9_fmax_under_limit"])
-def test_check_with_simulation_disagreeing_fails_its_figure(simulations, outputs, values_path, tmp_path, output, changes, figure):
-    for name, value in changes.items():
-        outputs[output] = replaced(outputs[output], name, value)
+@pytest.mark.parametrize("swings, ok", [
+    ([(201.0, 200.1), (199.9, 199.8)], True),
+    ([(200.5, 199.9), (150.0, 149.0)], False),
+    ([(231.0, 230.0), (201.0, 200.1)], False),
+    ([(200.5, 199.9), (201.0, 200.1)], False)],
+    ids=["limit_met_below_missed_above", "just_under_below", "limit_reached_above", "both_wrong"])
+def test_check_of_long_chain_needs_limit_below_and_not_above(simulations, chain_swings, values_path, tmp_path, swings, ok):
+    chain_swings[:] = swings
 
     results = crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
 
-    assert failing(results) == [figure]
+    assert failing(results) == ([] if ok else ["fmax_ghz"])
 
 
-def test_check_with_swing_at_limit_below_fmax_passes(simulations, outputs, values_path, tmp_path):
-    outputs["square"] = replaced(outputs["square"], "s0yn_pp", "2.000000e-01")
+def test_check_of_long_chain_with_replica_off_fails(simulations, values_path, tmp_path, monkeypatch):
+    # Shift the replica's output in the written waves by 2%
+    original = crosscheck.cml.read_waves
 
-    results = crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+    def read_waves(folder, frequencies, vdd, cells_in_chain):
+        write_waves(Path(folder) / "waves.txt", frequencies, PASSING, cells_in_chain, replica_mv=1.02 * 360)
+        return original(folder, frequencies, vdd, cells_in_chain)
 
-    assert failing(results) == []
+    monkeypatch.setattr(crosscheck.cml, "read_waves", read_waves)
+
+    with pytest.raises(fixture.FixtureError, match="replica output at the end of chains is 367.2 mV"):
+        crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
 
 
 def test_check_with_stage_delay_half_bench_delay_gives_ratio_two(simulations, outputs, values_path, tmp_path):
-    # Shorten the ring period
-    outputs["ring"] = replaced(outputs["ring"], "ring_t2", "7.420000e-10")
+    # Halve the ring period
+    times = ngspice.values(outputs["ring"], ["ring_t1", "ring_t2"])
+    half = times["ring_t1"] + (times["ring_t2"] - times["ring_t1"]) / 2
+    outputs["ring"] = replaced(outputs["ring"], "ring_t2", f"{half:.6e}")
 
     results = crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
 
-    assert results[2][3] == pytest.approx(2.0, rel=0.01)
+    assert failing(results) == ["delay_ps"]
+    assert results[2][3] == pytest.approx(2 * 24.28335 / 25.0, rel=0.001)
 
 
-def test_check_with_swing_twice_tail_times_load_fails(simulations, values_path, tmp_path):
-    swing = 2 * 209e-6 * cells.circuit(CELL).device("R1").ohms * 1e3
+def test_check_with_swing_twice_hand_value_fails(simulations, values_path, tmp_path):
+    ohms = cells.circuit(CELL).device("R1").ohms
+    swing = 2 * (2 * 0.9887879 - 1) * 247.357e-3 * ohms
     text = replaced(values_path.read_text(), "buf_swing,tt", f"{swing:.1f}")
 
     results = crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
@@ -256,14 +268,48 @@ def test_check_with_swing_twice_tail_times_load_fails(simulations, values_path, 
     assert results[0][3] == pytest.approx(2.0, rel=0.001)
 
 
-def test_check_with_tail_half_reference_fails(simulations, values_path, tmp_path):
-    # Halve tail and swing together
-    text = replaced(values_path.read_text(), "buf_tail,tt", "112")
-    text = replaced(text, "buf_swing,tt", "147.3")
+def test_check_with_steering_that_halves_hand_value_fails(simulations, values_path, tmp_path):
+    text = replaced(values_path.read_text(), "buf_steering,tt", "74.4")
 
     results = crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
 
-    assert failing(results) == ["tail_ua"]
+    assert failing(results) == ["swing_mv"]
+    assert results[0][3] == pytest.approx(2.0, rel=0.01)
+
+
+def test_check_with_steering_of_one_half_fails(simulations, values_path, tmp_path):
+    text = replaced(values_path.read_text(), "buf_steering,tt", "50")
+
+    with pytest.raises(crosscheck.CrossCheckError, match="expected value 0.0 is not positive"):
+        crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+
+
+@pytest.mark.parametrize("tail, ok", [(1.0499 * 247.7206, True), (1.0501 * 247.7206, False), (0.9501 * 247.7206, True),
+                                      (0.9499 * 247.7206, False)])
+def test_check_holds_tail_within_five_percent_of_replica(simulations, values_path, tmp_path, tail, ok):
+    # Move the swing with the tail, so that only the tail disagrees
+    text = replaced(values_path.read_text(), "buf_tail,tt", f"{tail:.4f}")
+    text = replaced(text, "buf_swing,tt", f"{359.2196 * tail / 247.357:.4f}")
+
+    results = crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+
+    assert failing(results) == ([] if ok else ["tail_ua"])
+
+
+def test_check_with_replica_alone_off_target_fails(simulations, outputs, values_path, tmp_path):
+    outputs["replica"] = replaced(outputs["replica"], "replica_difference", "3.500000e-01")
+
+    with pytest.raises(fixture.FixtureError, match="replica output alone is 350.0 mV"):
+        crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+
+
+def test_check_without_steering_row_fails(simulations, values_path, tmp_path):
+    text = "\n".join(line for line in values_path.read_text().splitlines() if not line.startswith("buf_steering,")) + "\n"
+
+    with pytest.raises(crosscheck.CrossCheckError, match="no buf_steering figure"):
+        crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+
+    assert simulations == {}
 
 
 def test_check_at_ss_fails(simulations, values_path, tmp_path):
@@ -293,14 +339,14 @@ def test_main_prints_each_figure_and_passes(simulations, values_path, tmp_path, 
     assert lines[-1] == "crosscheck: 4 passed, 0 failed"
 
 
-def test_main_with_one_figure_disagreeing_fails(simulations, outputs, values_path, tmp_path, capsys):
-    outputs["ring"] = replaced(outputs["ring"], "ring_t2", "7.420000e-10")
+def test_main_with_one_figure_disagreeing_fails(simulations, chain_swings, values_path, tmp_path, capsys):
+    chain_swings[:] = [(231.0, 230.0), (201.0, 200.1)]
 
     assert crosscheck.main([CELL, "--values", str(values_path), "--folder", str(tmp_path)]) == 1
 
     lines = capsys.readouterr().out.splitlines()
-    assert lines[2].startswith(f"crosscheck: {CELL} tt delay_ps = 25.98 against ring period / 10 (13.0 ps): ratio 1.998")
-    assert lines[2].endswith(", DISAGREES")
+    assert lines[3].startswith(f"crosscheck: {CELL} tt fmax_ghz = 5.2336 against 230 mV at 4.9719 GHz, 200 mV at 5.4953 GHz, 32 cells")
+    assert lines[3].endswith(", DISAGREES")
     assert lines[-1] == "crosscheck: 3 passed, 1 failed"
 
 

@@ -104,3 +104,71 @@ def test_simulate_prints_failure_and_raises(monkeypatch, capsys, tmp_path):
         ngspice.simulate("buf tt: operating point 1 of 2", "* deck", tmp_path)
 
     assert capsys.readouterr().out.splitlines()[-1].startswith("buf tt: operating point 1 of 2 failed after ")
+
+
+HEADER = " time           v(a)           v(b)          \n"
+ROW = " 0.0000000e+00  1.2000000e+00  8.4000000e-01 \n"
+
+
+def written(tmp_path, text):
+    """A waveform file of the given text."""
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    return path
+
+
+def test_table_reads_named_columns(cases):
+    table = ngspice.table(cases / "waves" / "rc.txt", ["time", "v(b)"])
+
+    assert table == {"time": [0.0, 5e-15, 1e-14, 2e-14, 4e-14, 8e-14],
+                     "v(b)": [0.0, 2.9985007e-07, 8.9940037e-07, 2.6976019e-06, 9.8850193e-06, 3.8588073e-05]}
+
+
+def test_table_of_missing_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no waveform file"):
+        ngspice.table(tmp_path / "waves.txt", ["time"])
+
+
+def test_table_of_empty_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="waves.txt is empty"):
+        ngspice.table(written(tmp_path, ""), ["time"])
+
+
+def test_table_of_name_missing_from_header_fails(tmp_path):
+    path = written(tmp_path, HEADER + ROW + ROW)
+
+    with pytest.raises(ngspice.SimulationError, match=r"v\(c\) heads 0 columns, not one"):
+        ngspice.table(path, ["time", "v(c)"])
+
+
+def test_table_of_name_heading_two_columns_fails(tmp_path):
+    path = written(tmp_path, HEADER.replace("v(b)", "v(a)") + ROW + ROW)
+
+    with pytest.raises(ngspice.SimulationError, match=r"v\(a\) heads 2 columns, not one"):
+        ngspice.table(path, ["time", "v(a)"])
+
+
+def test_table_of_garbled_row_names_its_line(tmp_path):
+    path = written(tmp_path, HEADER + ROW + ROW.replace("1.2000000e+00", "garbage") + ROW)
+
+    with pytest.raises(ngspice.SimulationError, match="waves.txt line 3 is not numbers: 0.0000000e"):
+        ngspice.table(path, ["time", "v(a)"])
+
+
+def test_table_of_short_row_fails(tmp_path):
+    path = written(tmp_path, HEADER + ROW + " 1.0000000e-12  1.2000000e+00\n")
+
+    with pytest.raises(ngspice.SimulationError, match="line 3 holds 2 values, not 3 finite ones"):
+        ngspice.table(path, ["time", "v(a)"])
+
+
+def test_table_of_nan_row_fails(tmp_path):
+    path = written(tmp_path, HEADER + ROW + " 1.0000000e-12  nan  8.4000000e-01\n")
+
+    with pytest.raises(ngspice.SimulationError, match="line 3 holds 3 values, not 3 finite ones"):
+        ngspice.table(path, ["time", "v(a)"])
+
+
+def test_table_of_one_row_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="holds 1 rows of values"):
+        ngspice.table(written(tmp_path, HEADER + ROW), ["time", "v(a)"])

@@ -6,7 +6,7 @@ from satlink.benches import cml, measure
 from satlink.char import ngspice
 
 from common import CASES, CELL
-from decks import replaced
+from decks import dc_values, replaced
 
 VDD = 1.2
 
@@ -60,30 +60,36 @@ def test_cml_state_fails_on_garbled_level(value):
         measure.cml_state("pair", value, 0.9, VDD, True)
 
 
-def test_operating_point_of_canned_buffer_passes(cases):
-    cml.operating_point(CELL, (cases / "bench" / "buf_dc.out").read_text(), VDD)
+@pytest.fixture
+def dc_output(cases):
+    return (cases / "bench" / "buf_dc.out").read_text()
 
 
-@pytest.mark.parametrize("changes, said", [({"y_0_v": "1.19"}, "state 0, outputs Y/Y_N sides 5.0 mV apart"),
-                                           ({"bn_1_v": "1.2"}, "state 1, inputs A/A_N sides 8.0 mV apart"),
-                                           ({"b_0_v": "1.193", "bn_0_v": "0.925"}, "state 0, inputs A/A_N true side is high")])
-def test_operating_point_names_the_pair_and_state(cases, changes, said):
-    text = (cases / "bench" / "buf_dc.out").read_text()
+def test_operating_point_of_canned_buffer_passes(dc_output):
+    cml.operating_point(CELL, dc_values(dc_output), VDD)
+
+
+@pytest.mark.parametrize("changes, said", [({"y_0_24": "1.19"}, r"state 0, outputs Y/Y_N sides 5\.9 mV apart"),
+                                           ({"yn_1_23": "1.188"}, r"state 1, inputs A/A_N sides 7\.9 mV apart"),
+                                           ({"y_0_23": "1.193", "yn_0_23": "0.925"}, "state 0, inputs A/A_N true side is high"),
+                                           ({"y_1_24": "0.925", "yn_1_24": "1.193"}, "state 1, outputs Y/Y_N true side is low")])
+def test_operating_point_names_the_pair_and_state(dc_output, changes, said):
     for name, value in changes.items():
-        text = replaced(text, name, value)
+        dc_output = replaced(dc_output, name, value)
 
     with pytest.raises(measure.MeasureError, match=said):
-        cml.operating_point(CELL, text, VDD)
+        cml.operating_point(CELL, dc_values(dc_output), VDD)
 
 
-def test_operating_point_without_input_level_fails(cases):
-    text = (cases / "bench" / "buf_dc.out").read_text().replace("bn_0_v = 1.193000e+00\n", "")
+def test_dc_figures_check_operating_point(dc_output):
+    # Pull one output to a rail
+    text = replaced(dc_output, "yn_1_24", "1.000000e-03")
 
-    with pytest.raises(ngspice.SimulationError, match="bn_0_v printed 0 times"):
-        cml.operating_point(CELL, text, VDD)
+    with pytest.raises(measure.MeasureError, match="state 1, outputs Y/Y_N low side at 0.001 V, under half of VDD"):
+        cml.dc_figures(CELL, text, VDD)
 
 
-def dc_output(netlist, folder):
+def dc_output_of(netlist, folder):
     """Simulate the bench's DC deck on a netlist of tests/cases/netlists at ss."""
     corner = corners.corner("ss")
     header = folder / "header.spice"
@@ -94,16 +100,16 @@ def dc_output(netlist, folder):
 
 
 def test_operating_point_of_simulated_buffer_passes(tmp_path):
-    output, vdd = dc_output("buffer.spice", tmp_path)
+    output, vdd = dc_output_of("buffer.spice", tmp_path)
 
-    cml.operating_point(CELL, output, vdd)
+    cml.operating_point(CELL, dc_values(output), vdd)
 
 
 @pytest.mark.parametrize("netlist, said", [
     ("floating_input.spice", "state 1, inputs A/A_N true side is low where its drive makes it high"),
-    ("pinned_output.spice", "state 1, inputs A/A_N high side at 0.502 V")])
+    ("pinned_output.spice", "state 1, inputs A/A_N low side at 0.001 V, under half of VDD")])
 def test_operating_point_of_broken_buffer_fails(tmp_path, netlist, said):
-    output, vdd = dc_output(netlist, tmp_path)
+    output, vdd = dc_output_of(netlist, tmp_path)
 
     with pytest.raises(measure.MeasureError, match=said):
-        cml.operating_point(CELL, output, vdd)
+        cml.operating_point(CELL, dc_values(output), vdd)

@@ -3,18 +3,21 @@ import csv
 import sys
 from pathlib import Path
 
-from satlink import SatlinkError, cells, cli, corners
+from satlink import SatlinkError, cells, cli, corners, fixture
 from satlink.benches import cml, measure
 from satlink.char import ngspice
 
 RING_STAGES = 5
 RING_NS = 3.0
-CHECK_PERIODS = 20
 TOLERANCE = 0.15
-
+# Hold every tail within 5% of the replica's
+TAIL_TOLERANCE = 0.05
+# Check fmax in a longer chain, 5% below and above it
+LONG_CHAIN = 32
+FMAX_MARGIN = 0.05
 
 PROG = "python -m satlink.benches.crosscheck"
-SIMULATIONS = 2
+SIMULATIONS = 3
 
 
 class CrossCheckError(SatlinkError, ValueError):
@@ -77,19 +80,12 @@ def ring_deck(cell, header, netlist, vdd):
     return deck.text(control)
 
 
-def square_deck(cell, header, netlist, vdd, frequencies):
-    low, high = cml.levels(vdd)
-    deck = cml.Deck(f"square waves into {cell}", cell, header, netlist, vdd)
-    slowest = min(frequencies)
-    stop = cml.SETTLE_NS + CHECK_PERIODS / slowest
-    control = [f"tran {cml.STEP_PS}p {stop:.4f}n 0 {cml.STEP_PS}p"]
-    for n, frequency in enumerate(frequencies):
-        _, (y, y_n) = deck.chain(f"s{n}", cml.square(low, high, frequency))
-        for net, name in ((y, f"s{n}y"), (y_n, f"s{n}yn")):
-            control += [f"meas tran {name}_hi max v({net}) from={cml.SETTLE_NS}n to={stop:.4f}n",
-                        f"meas tran {name}_lo min v({net}) from={cml.SETTLE_NS}n to={stop:.4f}n",
-                        f"let {name}_pp = {name}_hi - {name}_lo", f"print {name}_pp"]
-    return deck.text(control)
+def replica_deck(vdd, header):
+    """The fixture's loop alone, with nothing else on VBN."""
+    lines = ["* replica loop alone", f".include {header}", f"vdd VDD 0 {vdd}", "vss VSS 0 0"] + fixture.LINES + [fixture.nodeset(vdd)]
+    control = ["op", f"let replica_difference = {fixture.DIFFERENCE}", f"let replica_tail = {fixture.TAIL}",
+               "print replica_difference replica_tail"]
+    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
 
 
 def check(cell, corner_name, values_path, netlist, folder):
@@ -101,6 +97,7 @@ def check(cell, corner_name, values_path, netlist, folder):
     prefix = cell.removeprefix("satlink_").removesuffix("_1")
     swing = worst(rows, f"{prefix}_swing", min)
     tail = worst(rows, f"{prefix}_tail", min)
+    steering = worst(rows, f"{prefix}_steering", min)
     delay = worst(rows, f"{prefix}_delay", max)
     fmax = worst(rows, f"{prefix}_fmax", min)
     header = (Path(folder) / "header.spice").resolve()
@@ -108,36 +105,42 @@ def check(cell, corner_name, values_path, netlist, folder):
     header.write_text("\n".join(ngspice.header(corner)) + "\n")
     results = []
 
-    # Swing against the tail current times the load's typical resistance
+    # Swing against (2s - 1) I R, with the load's typical resistance
     load = next(device for device in cells.circuit(cell).devices if device.name == "R1")
-    ok, ratio = agree(swing, tail * 1e-6 * load.ohms * 1e3)
-    results.append(("swing_mv", swing, f"tail_ua x R1 ({load.ohms:.0f} ohm)", ratio, ok))
-
-    # Tail current against the fixture's reference, mirrored one to one
-    reference = float(corners.FIXTURE[0].split()[-1].removesuffix("u"))
-    ok, ratio = agree(tail, reference)
-    results.append(("tail_ua", tail, f"fixture reference {reference:g} uA", ratio, ok))
+    expected = (2 * steering / 100 - 1) * tail * 1e-6 * load.ohms * 1e3
+    ok, ratio = agree(swing, expected)
+    results.append(("swing_mv", swing, f"(2s - 1) I R with s = {steering:.2f}% and R1 = {load.ohms:.0f} ohm ({expected:.1f} mV)", ratio, ok))
 
     # Print progress on stderr, because stdout carries the comparisons
     title = f"crosscheck {cell} {corner_name}"
 
+    # Tail current against the replica's, simulated alone
+    output = ngspice.simulate(f"{title}: replica 1 of {SIMULATIONS}", replica_deck(corner.vdd, header), Path(folder) / "replica", sys.stderr)
+    replica = ngspice.values(output, ["replica_difference", "replica_tail"])
+    fixture.check(replica["replica_difference"], corner.vdd, "alone")
+    reference = 1e6 * abs(replica["replica_tail"])
+    ok, ratio = agree(tail, reference, TAIL_TOLERANCE)
+    results.append(("tail_ua", tail, f"the replica's tail alone ({reference:.1f} uA)", ratio, ok))
+
     # Delay against a ring of like cells
-    output = ngspice.simulate(f"{title}: ring 1 of {SIMULATIONS}", ring_deck(cell, header, netlist, corner.vdd), Path(folder) / "ring", sys.stderr)
+    output = ngspice.simulate(f"{title}: ring 2 of {SIMULATIONS}", ring_deck(cell, header, netlist, corner.vdd), Path(folder) / "ring", sys.stderr)
     times = ngspice.values(output, ["ring_t1", "ring_t2"])
     period = measure.delay(times["ring_t1"], times["ring_t2"], "ring period")
     stage = 1e12 * period / (2 * RING_STAGES)
     ok, ratio = agree(delay, stage)
     results.append(("delay_ps", delay, f"ring period / {2 * RING_STAGES} ({stage:.1f} ps)", ratio, ok))
 
-    # fmax against square waves 10% below and above it, over 20 periods
-    frequencies = [0.9 * fmax, 1.1 * fmax]
-    deck = square_deck(cell, header, netlist, corner.vdd, frequencies)
-    output = ngspice.simulate(f"{title}: square waves 2 of {SIMULATIONS}", deck, Path(folder) / "square", sys.stderr)
-    swings = ngspice.values(output, [f"s{n}{side}_pp" for n in range(2) for side in ("y", "yn")])
-    below = 1000 * min(swings["s0y_pp"], swings["s0yn_pp"])
-    above = 1000 * min(swings["s1y_pp"], swings["s1yn_pp"])
+    # fmax against a longer chain 5% below and above it, over the bench's count of periods
+    frequencies = [round((1 - FMAX_MARGIN) * fmax, 4), round((1 + FMAX_MARGIN) * fmax, 4)]
+    chains = Path(folder) / "chains"
+    (chains / "waves.txt").unlink(missing_ok=True)
+    deck = cml.square_deck(cell, header, netlist, corner.vdd, frequencies, LONG_CHAIN)
+    ngspice.simulate(f"{title}: {LONG_CHAIN}-cell chains 3 of {SIMULATIONS}", deck, chains, sys.stderr)
+    _, swings = cml.read_waves(chains, frequencies, corner.vdd, LONG_CHAIN)
+    below, above = swings[frequencies[0]][-1], swings[frequencies[1]][-1]
     ok = below >= cml.FMAX_LIMIT_MV > above
-    results.append(("fmax_ghz", fmax, f"{below:.0f} mV at 0.9 fmax, {above:.0f} mV at 1.1 fmax", below / cml.FMAX_LIMIT_MV, ok))
+    results.append(("fmax_ghz", fmax, f"{below:.0f} mV at {frequencies[0]:g} GHz, {above:.0f} mV at {frequencies[1]:g} GHz, "
+                    f"{LONG_CHAIN} cells", below / cml.FMAX_LIMIT_MV, ok))
     return results
 
 

@@ -1,4 +1,5 @@
 # Figures from simulated values
+import bisect
 import math
 
 from satlink import SatlinkError
@@ -7,6 +8,8 @@ from satlink import SatlinkError
 HIGH_DROP_V = 0.05
 LEAST_SPLIT_V = 0.10
 LOWEST_OF_VDD = 0.5
+# Take a chain as converged when its last two stages differ by less than this share
+CONVERGED = 0.01
 
 
 class MeasureError(SatlinkError, ValueError):
@@ -64,12 +67,70 @@ def delay(t_in, t_out, name):
     return t_out - t_in
 
 
-def fmax(grid, limit):
-    """Highest frequency of a square wave whose output still swings at least limit.
+def steering(vdd, true, complement):
+    """Share of the tail current in the on device, from the two load drops, which share one resistance."""
+    vdd = finite("vdd", vdd)
+    low, high = sorted((finite("true side", true), finite("complement", complement)))
+    on, off = vdd - low, vdd - high
+    if on <= 0 or off < -LEAST_SPLIT_V:
+        raise MeasureError(f"outputs at {low:.3f} and {high:.3f} V against VDD {vdd:g} V carry no load current")
+    return on / (on + max(off, 0.0))
 
-    grid maps frequency to swing. The figure lies between the last passing point below the first failing one
-    and that failing point, found by linear interpolation. The lowest point must pass and the highest must fail,
-    or the search has not bracketed fmax and fails.
+
+def converged(name, before, last, tolerance=CONVERGED):
+    """Fail unless a chain's last two stages differ by less than the tolerance, relative to the last."""
+    before, last = finite(f"{name}, stage before last", before), finite(f"{name}, last stage", last)
+    if last <= 0:
+        raise MeasureError(f"{name}: the last stage swings {last:g}")
+    change = abs(last - before) / last
+    if change >= tolerance:
+        raise MeasureError(f"{name}: the last two stages differ by {100 * change:.2f}% ({before:.1f} and {last:.1f}), "
+                           f"not under {100 * tolerance:g}%, so the chain has not reached its fixed point")
+    return change
+
+
+def period_swings(time, values, start, period, count):
+    """Highest less lowest value in each of count periods from start."""
+    start, period = finite("start", start), finite("period", period)
+    if period <= 0 or count < 1:
+        raise MeasureError(f"{count} periods of {period:g} s is no window")
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError(f"a waveform of {len(time)} times and {len(values)} values")
+    end = start + count * period
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"the run ends at {1e9 * time[-1]:.4f} ns, before period {count} ends at {1e9 * end:.4f} ns")
+    swings = []
+    first = bisect.bisect_left(time, start)
+    for k in range(count):
+        stop = bisect.bisect_right(time, start + (k + 1) * period, lo=first)
+        window = values[first:stop]
+        if len(window) < 2:
+            raise MeasureError(f"period {k + 1} from {1e9 * (start + k * period):.4f} ns holds {len(window)} points")
+        swings.append(max(window) - min(window))
+        first = stop
+    return swings
+
+
+def crossing(time, values, after, edge):
+    """Time of the first zero crossing in the given sense after a time, by linear interpolation."""
+    rising = {"rising": True, "falling": False}[edge]
+    for i in range(1, len(time)):
+        if time[i] <= after:
+            continue
+        a, b = values[i - 1], values[i]
+        if (a < 0 <= b) if rising else (a > 0 >= b):
+            found = time[i - 1] + (time[i] - time[i - 1]) * (0 - a) / (b - a)
+            # Skip a crossing early in the step that straddles the given time
+            if found > after:
+                return found
+    raise MeasureError(f"no {edge} crossing after {1e9 * after:.4f} ns")
+
+
+def bracket(grid, limit):
+    """The last frequency that still swings at least limit below the first that does not, and that first one.
+
+    grid maps frequency to swing. The lowest point must pass and the highest must fail, or the grid has not
+    bracketed fmax and the search fails.
     """
     if len(grid) < 2:
         raise MeasureError("an fmax search needs at least two frequencies")
@@ -78,7 +139,19 @@ def fmax(grid, limit):
         raise MeasureError(f"the swing is {points[0][1]:.1f} at the lowest frequency {points[0][0]:g}, under {limit}")
     if points[-1][1] >= limit:
         raise MeasureError(f"the swing is {points[-1][1]:.1f} at the highest frequency {points[-1][0]:g}, so fmax lies above the grid")
-    for (f1, s1), (f2, s2) in zip(points, points[1:]):
+    for (f1, _), (f2, s2) in zip(points, points[1:]):
         if s2 < limit:
-            return f1 + (f2 - f1) * (s1 - limit) / (s1 - s2)
+            return f1, f2
     raise MeasureError("no failing point follows a passing one")
+
+
+def between(low, high, count):
+    """count frequencies spaced evenly by ratio strictly between low and high."""
+    low, high = finite("low frequency", low), finite("high frequency", high)
+    if not 0 < low < high or count < 1:
+        raise MeasureError(f"no {count} points lie between {low:g} and {high:g}")
+    ratio = (high / low) ** (1 / (count + 1))
+    points = [round(low * ratio ** k, 4) for k in range(1, count + 1)]
+    if not (low < points[0] and points[-1] < high) or len(set(points)) < count:
+        raise MeasureError(f"{count} points between {low:g} and {high:g} do not stay apart at 4 decimals")
+    return points

@@ -26,6 +26,7 @@ def header(corner):
         f".lib cornerMOSlv.lib {corner.mos_lib}",
         f".lib cornerRES.lib {corner.res_lib}",
         f".temp {corner.temp}",
+        f".param vdd={corner.vdd}",
         ".option method=gear",
     ]
 
@@ -88,3 +89,32 @@ def values(output, names):
         if not math.isfinite(found[name]):
             raise SimulationError(f"{name} = {matches[0]} is not a finite number")
     return found
+
+
+def table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, each name once, every value finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    heads = lines[0].split()
+    columns = {}
+    for name in names:
+        if heads.count(name) != 1:
+            raise SimulationError(f"{path}: {name} heads {heads.count(name)} columns, not one")
+        columns[name] = heads.index(name)
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError as error:
+            raise SimulationError(f"{path} line {number} is not numbers: {line.strip()[:60]}") from error
+        if len(row) != len(heads) or not all(math.isfinite(value) for value in row):
+            raise SimulationError(f"{path} line {number} holds {len(row)} values, not {len(heads)} finite ones")
+        rows.append(row)
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds {len(rows)} rows of values")
+    return {name: [row[column] for row in rows] for name, column in columns.items()}

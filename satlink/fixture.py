@@ -1,0 +1,102 @@
+# Ideal replica bias
+import math
+
+from satlink import SatlinkError
+from satlink.cells import buf
+from satlink.char import ngspice
+from satlink.corners import SWING_OF_VDD
+
+# Fail a run whose replica output lies further than this share from its target
+TOLERANCE = 0.01
+
+# Set the loop's crossover near 1 GHz, far below the replica's own poles
+GAIN = 2000
+POLE_OHMS = "5k"
+POLE_FARADS = "100p"
+
+# Let the loop start from VBN = 0 V within 2 us; its RC of 0.5 us charges VBN in about 1 us
+STARTUP_NS = 2000
+STARTUP_STEP_NS = 1
+
+# Probes of the replica
+DIFFERENCE = "v(rep_y) - v(rep_y_n)"
+TAIL = "i(vrep_tail)"
+
+NETS = {"A": "VDD", "A_N": "rep_a_n", "Y": "rep_y", "Y_N": "rep_y_n", "T": "rep_t", "VSS": "rep_s",
+        "VBN": "VBN", "VDD": "VDD", "sub!": "VSS"}
+
+
+class FixtureError(SatlinkError, ValueError):
+    pass
+
+
+def replica():
+    """The buffer's stage with its pair and tail devices and loads, renamed into the fixture."""
+    lines = []
+    for name in ("M1", "M2", "M3", "R1", "R2"):
+        device = buf.CIRCUIT.device(name)
+        words = device.spice().split()
+        count = len(device.nets)
+        nets = [NETS[net] for net in words[1:1 + count]]
+        lines.append(" ".join([f"Xrep_{name}"] + nets + words[1 + count:]))
+    return lines
+
+
+def lines():
+    """SPICE lines of the loop, with {vdd} left for the deck's parameter."""
+    target = f"{SWING_OF_VDD:.2f}*{{vdd}}"
+    return [
+        f"vrep_a_n rep_a_n 0 {{{1 - SWING_OF_VDD:.2f}*vdd}}",
+        *replica(),
+        "vrep_tail rep_s VSS 0",
+        # Clamp the amplifier between 0 V and VDD with a smooth limit, so that Newton steps converge
+        f"brep_amp rep_amp 0 v={{vdd}}*(0.5+0.5*tanh({GAIN}*({target}-v(rep_y)+v(rep_y_n))/{{vdd}}))",
+        f"rrep_pole rep_amp VBN {POLE_OHMS}",
+        f"crep_pole VBN 0 {POLE_FARADS}",
+    ]
+
+
+LINES = lines()
+
+
+def nodeset(vdd):
+    """A first guess of the loop's state for a deck's operating point."""
+    low = round((1 - SWING_OF_VDD) * vdd, 6)
+    return f".nodeset v(VBN)={low} v(rep_amp)={low} v(rep_y)={vdd} v(rep_y_n)={low}"
+
+
+def target(vdd):
+    return SWING_OF_VDD * vdd
+
+
+def check(difference, vdd, when):
+    """Fail unless the replica's differential output lies within 1% of its target."""
+    aim = target(vdd)
+    if isinstance(difference, bool) or not isinstance(difference, (int, float)) or not math.isfinite(difference):
+        raise FixtureError(f"replica output {when} is {difference!r}, not a number")
+    error = (difference - aim) / aim
+    if abs(error) > TOLERANCE:
+        raise FixtureError(f"replica output {when} is {1000 * difference:.1f} mV, {100 * error:+.2f}% from its target {1000 * aim:.1f} mV")
+    return difference
+
+
+def startup_deck(corner):
+    """The loop alone, held at VBN = 0 V for its operating point and then let go."""
+    lines = [f"* replica loop started from VBN = 0 V at {corner.name}"] + ngspice.header(corner)
+    lines += [f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0"] + LINES + [".ic v(VBN)=0"]
+    control = [f"tran {STARTUP_STEP_NS}n {STARTUP_NS}n",
+               "meas tran vbn_start find v(VBN) at=0",
+               f"let difference = {DIFFERENCE}",
+               f"meas tran difference_end find difference at={STARTUP_NS}n",
+               f"meas tran vbn_end find v(VBN) at={STARTUP_NS}n"]
+    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+
+
+def startup(corner, folder):
+    """Start the loop from VBN = 0 V and return VBN at the start and the replica's output at the end, checked."""
+    output = ngspice.simulate(f"replica {corner.name}: start from VBN = 0 V", startup_deck(corner), folder)
+    found = ngspice.values(output, ["vbn_start", "difference_end", "vbn_end"])
+    if abs(found["vbn_start"]) > 1e-3:
+        raise FixtureError(f"the loop starts from VBN = {found['vbn_start']:.3f} V, not 0 V")
+    check(found["difference_end"], corner.vdd, f"{STARTUP_NS:g} ns after starting from VBN = 0 V")
+    return found

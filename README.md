@@ -18,14 +18,14 @@ Only `satlink_buf_1` is built at present. It is a buffer (Y = A) with these port
 
 The other cells of the Satlink architecture (section Cells) are not built yet, and they are listed in signoff/pending. The Liberty files give pin capacitances but hold no timing tables yet.
 
-The buffer's figures after extraction, from the sign-off run, are:
+The buffer's figures after extraction, at the fixed point of a chain of 24 like cells with VBN from an ideal replica loop, from the sign-off run, are:
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Single-ended swing | 294.6 mV | 264.9 mV | 250 to 400 mV |
-| Tail current | 209.0 uA | 182.2 uA | 140 to 280 uA |
-| Delay | 26.0 ps | 29.1 ps | 30 ps |
-| fmax | 7.34 GHz | 5.73 GHz | 10 GHz, not met |
+| Single-ended swing | 359.2 mV | 316.6 mV | 250 to 400 mV |
+| Tail current | 247.4 uA | 209.7 uA | 140 to 280 uA |
+| Delay | 24.3 ps | 28.3 ps | 30 ps |
+| fmax | 5.23 GHz | 3.20 GHz | 10 GHz, not met |
 
 The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met.
 
@@ -68,11 +68,11 @@ Each stage (cells, characterise, taps, signoff, unit, crosscheck) prints its tim
 
 ### Progress and failures
 
-Every ngspice run prints a line as it starts and as it ends, with its place in the command's count (for example `buf ss: transient 2 of 2 started`). The benches print these lines on stderr, because their stdout carries the figures for `signoff`.
+Every ngspice run prints a line as it starts and as it ends, with its place in the command's count (for example `buf ss: grid 1 of 5 (1.5, 1.875 GHz) started`). The benches print these lines on stderr, because their stdout carries the figures for `signoff`.
 
 Each of the project's commands (`python -m satlink.build STEP`, the layout script satlink/draw.py, the benches, `python -m satlink.benches.crosscheck` and `python -m satlink.taps`) reports a failure in one line that starts with the command's name, and exits non-zero. Such a line names an unknown cell or corner, a missing argument, a missing or unreadable GDS, a netlist that does not exist, or a PDK_ROOT that holds no kit. When ngspice fails, the line quotes ngspice's own first error line, and the whole output stays in run.log of the run's folder. A failing command writes nothing outside build/.
 
-The commands that read the kit (the layout script, pin capacitance, the benches, the crosscheck and the tap check) fail when PDK_ROOT holds no ihp-sg13g2 folder. Before its transient, the bench checks the operating point. Each input and output pair of the buffer under test must sit in a CML state that follows its drive, with one side within 50 mV of VDD and the other at least 100 mV lower but above half of VDD. A floating input or an output pinned at a rail therefore fails at the DC step.
+The commands that read the kit (the layout script, pin capacitance, the benches, the crosscheck and the tap check) fail when PDK_ROOT holds no ihp-sg13g2 folder. Before its transients, the bench checks the operating point. Each input and output pair of the buffer under test must sit in a CML state that follows its drive, with one side within 50 mV of VDD and the other at least 100 mV lower but above half of VDD. A floating input or an output pinned at a rail therefore fails at the DC step.
 
 ## Tools
 
@@ -139,6 +139,6 @@ The demonstration block of the Satlink architecture is not built yet, and this r
 
 A CML output is high at VDD and low at VDD less its swing. The architecture targets a single-ended swing of 0.30 VDD at a chain's fixed point (360 mV at tt and 324 mV at ss) and a tail current of at most 265 uA. The specification's limits are 250 to 400 mV and 140 to 280 uA.
 
-The present buffer does not reach the swing target. Its measured swing and tail current are those of the figure table in section Cells. They are taken after one driving buffer with a fixed reference current, not at a chain's fixed point, and the swing at ss is 0.245 VDD. The benches drive the first cell of each chain at CML levels from 0.72 VDD to VDD, and sign-off gives A and A_N the same levels.
+The benches and sign-off drive inputs at CML levels from 0.70 VDD to VDD. The present buffer swings 359.2 mV at tt and 316.6 mV at ss at a chain's fixed point, so it stays 7 mV under the target at ss, where it steers 96.1% of its tail current.
 
-Each output has a 1.5 kohm rppd load (1502 ohm typical), and VBN sets the tail current. Until `satlink_bias_1` exists, sign-off drives VBN from a fixture that forces 224 uA into a diode-connected sg13_lv_nmos of the same size as the tail (w=3.6u l=0.5u ng=2), and the tail of the cell mirrors that current. The architecture replaces this fixture with an ideal replica loop that holds the swing at 0.30 VDD, and signoff/pending lists it until then.
+Each output has a 1.5 kohm rppd load (1502 ohm typical), and VBN sets the tail current. Until `satlink_bias_1` exists, sign-off and the benches drive VBN from an ideal replica loop, a copy of the buffer's stage whose differential output a behavioural amplifier holds at 0.30 VDD. signoff/pending lists it until the bias cell replaces it. In a block of your own, you must drive VBN with a bias source that holds the same swing.

@@ -47,7 +47,7 @@ The cell is 18 sites wide (8.64 um). The pair sits on both sides of the tail in 
 
 ### Pair width
 
-A narrow pair does not steer its whole tail current with an input of 0.28 VDD, and the chained swing falls as a result. A wide pair loads the stage before it. The pair width was chosen with the pair-width study. You can run it with `python3 -m satlink.studies.pair_width`, which runs the buffer bench on the schematic at both corners and prints the table below. The schematic has no layout parasitics, but the bench adds 5 fF of wiring on each net between the driver, the buffer under test and the load.
+A narrow pair does not steer its whole tail current, and the chained swing falls as a result. A wide pair loads the stage before it. The pair width of 4.6 um was chosen with the pair-width study (`python3 -m satlink.studies.pair_width`), which runs the buffer bench on the schematic at both corners. Its table was made with the earlier bench, which drove the buffer through one driver from CML levels of 0.72 VDD to VDD, with VBN from a fixed reference current of 224 uA, so it does not show figures at a chain's fixed point.
 
 | Pair width | Corner | Swing (mV) | Tail (uA) | Delay (ps) | fmax (GHz) |
 |---|---|---|---|---|---|
@@ -58,53 +58,83 @@ A narrow pair does not steer its whole tail current with an input of 0.28 VDD, a
 | 5.4 um | tt | 302.1 | 210.4 | 25.5 | 7.93 |
 | 5.4 um | ss | 281.7 | 186.5 | 28.1 | 6.59 |
 
-A width of 4.6 um meets the swing and delay limits at ss with some margin for the parasitics of the layout. The layout adds about 3.5 ps of delay at ss, mostly from the junction capacitance of the drains, which the schematic leaves out (see the extracted figures in section Figures). A width of 5.4 um swings more but misses the delay limit after extraction. An earlier sign-off run of that width gave 31.7 ps at ss.
+The speed study of the revised gate on extracted netlists replaces this study and is open in signoff/pending (todo:study:gate_speed).
+
+### Benches
+
+The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The buffer under test is the 24th cell of a chain of like cells, driven by an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the buffer under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the ideal replica loop (section Bias until satlink_bias_1 exists).
+
+| Step | What it does | Fails when |
+|---|---|---|
+| DC | two chains, one in each input state, solved at the operating point | the replica's output lies more than 1% from 0.30 VDD, an input or output pair of the buffer under test is no CML state, or the DC swings of stages 23 and 24 differ by 1% or more |
+| Grid | square waves at 9 frequencies from 1.5 to 8.94 GHz, spaced by a ratio of 1.25, two chains a deck, spread over the cores | the lowest frequency already misses 200 mV, the highest still meets it, or the replica is off at the end of a run |
+| Refinement | 4 frequencies spaced by equal ratios between the last passing and the first failing grid frequency | as for the grid, or stages 23 and 24 differ by 1% or more at the reported frequency |
+
+A frequency passes when both outputs of the 24th cell swing 200 mV or more in each of 20 periods. The periods are counted after a settling time of 60 ps a cell of the chain (1.44 ns), which is twice a cell's delay at ss. fmax is the highest passing frequency below the first failing one, so it lies at most 4.6% under the frequency at which the swing falls to 200 mV. The delay is taken in the slowest grid chain after settling, from the differential crossing of the 23rd cell's output to that of the 24th, for both edges. The transient runs use a step of 2 ps, which resolves the 10 ps edges of the source. A run at 1 ps moved no swing by more than 0.2 mV in a trial at 5 GHz on the extracted buffer.
+
+Steering is the share of the tail current in the on device, computed from the two load drops of the buffer under test, which share one resistance. The tail current is the current out of the VSS pin of the buffer under test, and tail_ratio compares it with the replica's tail current.
+
+A second bench, `[[bench]] buf_mismatch`, runs the DC step alone, for the 30 mismatch samples of the project row buf_swing_mismatch. It does not check that stages 23 and 24 agree, because with mismatch each cell differs from its neighbour by its own mismatch. The buf bench makes that check on the nominal models at both corners.
 
 ### Figures
 
-The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. The buffer under test is driven by a source through a driving buffer and is loaded by a loading buffer. Each net between these cells carries 5 fF of wiring. The figures are measured as follows:
-
-- Swing is the least single-ended swing of Y and Y_N between the two input states at DC.
-- Tail current is the current out of the VSS of the cell.
-- Delay runs from the differential crossing of the buffer's input to that of its output, for both edges.
-- fmax is the frequency at which the least single-ended swing falls to 200 mV. It is found on a grid of square waves from 2 to 20 GHz in one ngspice run and interpolated between grid points.
-
-These figures come from `signoff run signoff/satlink.toml`, whose spec table is build/signoff/satlink/spec/table.md.
+These figures come from `make signoff` (the sign-off run of signoff/satlink.toml) on the change that introduced the chain benches and the replica fixture. Its spec table is build/signoff/satlink/spec/table.md.
 
 | Figure | tt | ss | Limit | Status |
 |---|---|---|---|---|
-| swing_mv | 294.6 | 264.9 | 250 to 400 | met |
-| tail_ua | 209.0 | 182.2 | 140 to 280 | met |
-| delay_ps | 25.98 | 29.13 | at most 30 (15 at tt, a stretch goal) | met, stretch goal missed |
-| fmax_ghz | 7.34 | 5.73 | at least 10 | missed, open |
+| swing_mv | 359.2 | 316.6 | 250 to 400 | met |
+| tail_ua | 247.4 | 209.7 | 140 to 280 | met |
+| delay_ps | 24.28 | 28.27 | at most 30 (15 at tt, a stretch goal) | met, stretch goal missed |
+| fmax_ghz | 5.23 | 3.20 | at least 10 | missed, open |
+| steering_pct | 98.9 | 96.1 | at least 95 (project row) | met |
+| tail_ratio | 0.999 | 0.985 | 0.95 to 1.05 of the replica's (project row) | met |
+| replica_tail_ua | 247.7 | 212.9 | at most 265 (project row, added after this run; tail_ua over tail_ratio) | met |
+| swing_mv, 30 mismatch samples | 339.9 to 377.8 | 292.6 and up | 250 to 400 (project row) | met |
 
-The fmax limit is missed at both corners. The load of each output (1.5 kohm, about 1.7 kohm at ss) and the capacitance of its node form a pole near 3 GHz at ss, so a 10 GHz square wave settles to only part of its swing. A smaller load with a larger tail current (up to the specification's 280 uA) would raise fmax. Because that changes the load and current of the architecture, the item is left open with the design review, row P1.
+The swing at ss stays 7 mV under its target of 324 mV, because the buffer steers 96.1% at ss while the replica, whose other gate sits at the full 0.30 VDD, steers a little more. fmax is missed at both corners. Within the 24-cell chain, the last cell at ss swings 239 mV at 2.93 GHz and 167 mV at 3.66 GHz. The load's RC (about 1.7 kohm at ss with the output node's capacitance) sets it, and the speed study of the next gate is to raise it (design review, rows P1 and T3).
+
+A draw at review of 6 mismatch samples at ss with the earlier bench gave a swing of 249.6 to 274.9 mV (one sample under 250 mV) and a delay of 27.7 to 30.9 ps (samples over 30 ps). The swing row with 30 samples at both corners now runs in sign-off on the chain bench. The tt samples come from the sign-off run above. The ss samples come from a run of `signoff run` with the ss corner added to that row, before it was added to signoff/satlink.toml, and their least swing is 292.6 mV, so the review's swing miss is not seen at the fixed point. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget, so the review's delay miss stands in signoff/pending.
 
 The pin capacitances in the Liberty files come from `make characterise`. It runs satlink/char/pincap.py, which takes charge over swing on the extracted netlist.
 
 | Pin | tt | ss |
 |---|---|---|
-| A and A_N | 7.08 fF | 6.61 fF |
+| A and A_N | 6.97 fF | 6.51 fF |
 | VBN | 18.0 fF | 17.2 fF |
 
 The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35.
 
 ### Second checks
 
-`make crosscheck` (satlink/benches/crosscheck.py) compares the figures that sign-off judged at tt with a hand calculation or a second simulation. It fails when a figure differs by more than 15%.
+`make crosscheck` (satlink/benches/crosscheck.py) compares the figures that sign-off judged at tt with a hand calculation or a second simulation.
 
-| Figure | Compared with | Result |
+| Figure | Compared with | Agrees within |
 |---|---|---|
-| swing_mv | tail current times the typical resistance of R1 | ratio 0.939 |
-| tail_ua | the reference current of the fixture, mirrored one to one | ratio 0.933 |
-| delay_ps | a ring of five buffers, period over ten | 23.8 ps a stage, ratio 1.094 |
-| fmax_ghz | square waves at 0.9 and 1.1 fmax over 20 periods | 220 mV and 183 mV |
+| swing_mv | (2s - 1) I R, from the steering and tail current that sign-off judged and the typical resistance of R1 | 15% |
+| tail_ua | the tail current of the replica loop simulated alone | 5% |
+| delay_ps | a ring of five buffers, period over ten | 15% |
+| fmax_ghz | a chain of 32 buffers at 0.95 and 1.05 times fmax, over 20 periods | 200 mV or more in every period at 0.95 fmax, less in some period at 1.05 fmax |
 
-The swing lies 6% under I R because the pair steers about 97% of the tail current with a chained input. The tail current lies 7% under the reference because the drain of the tail sits lower than that of the diode.
+The run of `make crosscheck` after the sign-off run above gave these results, and all four agree.
+
+| Figure | Bench | Second value | Ratio |
+|---|---|---|---|
+| swing_mv | 359.2 mV | 363.1 mV, with s = 98.88% and R1 = 1502 ohm | 0.989 |
+| tail_ua | 247.4 uA | 247.7 uA | 0.999 |
+| delay_ps | 24.28 ps | 23.0 ps a stage | 1.055 |
+| fmax_ghz | 5.23 GHz | 226 mV at 4.97 GHz, 176 mV at 5.50 GHz | |
 
 ### Bias until satlink_bias_1 exists
 
-Sign-off drives VBN from a fixture that forces a current of 224 uA into a diode-connected sg13_lv_nmos of the same size as the tail (M3). The same fixture lines stand in signoff/satlink.toml and satlink/corners.py, and a unit test holds them equal. The fixture does not follow rppd over the corners as the replica will. The tail drain of the buffer is not yet brought to that of a stacked cell either. Both items stay open in signoff/pending.
+Sign-off and every bench drive VBN from an ideal replica loop. The replica is a copy of the buffer's stage (M1, M2, M3, R1 and R2 with the buffer's sizes), with the gate of M1 at VDD and that of M2 at 0.70 VDD. It is not cross-coupled. A behavioural amplifier drives VBN through a dominant pole of 5 kohm and 100 pF until the replica's output Y less Y_N equals 0.30 VDD. Its output is clamped between 0 V and VDD by a tanh, and its gain of 2000 leaves an error of under 0.5 mV. The 100 pF is far larger than the tail gates of every bench, so the pole does not move with the load on VBN.
+
+| Item | tt | ss |
+|---|---|---|
+| VBN | 0.772 V | 0.911 V |
+| Replica output | 359.8 mV | 323.5 mV |
+| Replica tail current | 247.7 uA | 212.9 uA |
+
+VBN and the replica's output are those 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners. The replica's tail current is the buffer's tail current over tail_ratio in the sign-off run. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and satlink_bias_1 does not exist yet. Both items stay open in signoff/pending.
 
 ## Taps
 
