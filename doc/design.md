@@ -171,20 +171,24 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 ## CI time
 
-The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from one run of .ci/run on a clean clone of commit 4ced78c, with an empty HOME, under `taskset -c 0,1`. The run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
+The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from one run of .ci/run on a clean clone of commit dacda8f, with an empty HOME, under `taskset -c 0,1`. The run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
 | Stage | Time (s) |
 |---|---|
-| install | 7 |
-| unit | 64 |
-| cells | 5 |
-| characterise | 60 |
-| taps | 8 |
-| signoff | 220 |
-| crosscheck | 13 |
-| total | 377 |
+| install | 4 |
+| unit | 43 |
+| cells | 2 |
+| characterise | 58 |
+| taps | 4 |
+| signoff | 479 |
+| crosscheck | 90 |
+| total | 681 |
 
-Within the signoff stage, the spec check (the buffer bench at tt and ss) and the arcs, logic, DRC and abutment checks run side by side and take most of the time. You can run the same measurement with:
+Within the signoff stage, the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 467 s and the abutment check 419 s, side by side. The other checks took less than a minute.
+
+The longest chain run of the buffer bench is the first grid deck at ss, which simulates two 24-cell chains of the extracted buffer at 1.5 and 1.875 GHz over 14.8 ns at a 2 ps step. Alone under `taskset -c 0,1`, on the extracted netlist of commit dacda8f, it took 97 s. Each corner's search runs seven such decks, five on the grid and two to refine, and the later ones are shorter because their slowest frequency is higher.
+
+You can run the same measurement with:
 
 ```
 taskset -c 0,1 bash .ci/run
