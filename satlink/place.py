@@ -1,6 +1,6 @@
 # Band placement
 from satlink import tech
-from satlink.layout import GATE_BAR, GATE_METAL_INSET
+from satlink.layout import CUTS, GATE_BAR, GATE_METAL_INSET, VIA_ENDCAP
 
 # Keep the NMOS Activ 0.30 um above the tie's pSD, the least pSD space to an NFET gate
 MOS_BOTTOM = 0.99
@@ -28,9 +28,9 @@ class MosPlaced:
         self.activ = placed.extent("Activ")
 
         # Split sources and drains
-        stripes = sorted(placed.boxes("Metal1"), key=lambda box: box.x1)
-        self.source = stripes[0::2]
-        self.drain = stripes[1::2]
+        self.stripes = sorted(placed.boxes("Metal1"), key=lambda box: box.x1)
+        self.source = self.stripes[0::2]
+        self.drain = self.stripes[1::2]
 
     @property
     def right(self):
@@ -46,8 +46,17 @@ class LowerBand:
     def mos(self, device, x):
         if device.w / device.ng + MOS_BOTTOM > GATE_TOP + 1e-9:
             raise ValueError(f"{device.name}: finger of {device.w / device.ng} um does not fit under the NWell band")
-        placed = self.canvas.device(device.kind, {"w": f"{device.w}u", "l": f"{device.l}u", "ng": device.ng}, x, MOS_BOTTOM)
-        return MosPlaced(placed, device)
+        placed = MosPlaced(self.canvas.device(device.kind, {"w": f"{device.w}u", "l": f"{device.l}u", "ng": device.ng}, x, MOS_BOTTOM), device)
+
+        # Check the length that the cell's width was derived from
+        length = tech.mos_length(device.w, device.l, device.ng)
+        if abs(placed.activ.x2 - placed.activ.x1 - length) > 1e-6:
+            raise ValueError(f"{device.name}: the kit drew {placed.activ.x2 - placed.activ.x1:.3f} um of Activ, not the {length} um that tech.mos_length gives")
+
+        # Keep Activ off the sides
+        if placed.activ.x1 < tech.SIDE_NACTIV - 1e-9 or placed.activ.x2 > self.canvas.width - tech.SIDE_NACTIV + 1e-9:
+            raise ValueError(f"{device.name}: its Activ comes within {tech.SIDE_NACTIV} um of the cell's side; the cell's {self.canvas.sites} sites are too few")
+        return placed
 
     def ptap(self, tap, x):
         placed = self.canvas.device("ptap1", {"w": f"{tap.w}u", "l": f"{tap.l}u"}, x, TIE_BOTTOM)
@@ -75,10 +84,18 @@ class LowerBand:
     def gate(self, mos):
         return self.canvas.gate_bar(mos.placed, mos.activ.y2 + GATE_RISE)
 
-    def drain_line(self, mos, load_head, net, stripe, width=0.28):
-        """Join a MOS's drains on Metal2 and take them up to a load's head as the pin."""
+    def drain_line(self, mos, load_head, net, stripe, strap, width=0.28):
+        """Join a MOS's drains on Metal2 above a strap and take them up to a load's head as the pin."""
+        # Raise the drain line on short fingers to keep it a Metal2 space above the strap
+        pad = CUTS["Via1"][0] / 2 + VIA_ENDCAP
+        y = max(mos.activ.y2 - 0.30, strap.y2 + tech.RULES["Mx_b"] + pad)
+
+        # Keep the pads' Metal1 a space under the gate bar's
+        highest = mos.activ.y2 + tech.RULES["Gat_c"] + GATE_METAL_INSET - tech.RULES["M1_b"] - pad
+        if y > highest + 1e-9:
+            raise ValueError(f"{mos.device.name}: fingers of {mos.device.w / mos.device.ng} um are too short for a drain line above the strap")
+
         # Drop a via per drain
-        y = mos.activ.y2 - 0.30
         pads = [self.canvas.via1(each.cx, y, along="y") for each in mos.drain]
 
         # Join the drains' pads

@@ -1,4 +1,5 @@
 # Technology constants
+import math
 import os
 from pathlib import Path
 
@@ -85,6 +86,7 @@ RULES = {
     "Cnt_c": 0.07,     # Activ enclosure of contact
     "Cnt_d": 0.07,     # GatPoly enclosure of contact
     "Cnt_e": 0.14,     # contact on GatPoly, space to Activ
+    "Cnt_f": 0.11,     # contact on Activ, space to GatPoly
     "M1_a": 0.16,
     "M1_b": 0.18,
     "M1_c1": 0.05,     # Metal1 endcap over contact
@@ -110,6 +112,22 @@ def require_kit():
     """Fail unless PDK_ROOT holds the IHP SG13G2 kit."""
     if not (KIT / "libs.tech").is_dir():
         raise SatlinkError(f"PDK_ROOT={PDK_ROOT} holds no IHP SG13G2 kit (no {KIT.name}/libs.tech)")
+
+
+def mos_length(w, l, ng):
+    """Activ length of the kit's nmos or pmos PCell of ng fingers, w and l in um."""
+    contact = RULES["Cnt_a"]
+    enclosure = RULES["Cnt_c"]
+
+    # Space gates from contacts as the PCell does, wider under fingers too narrow for a contact
+    narrow = w / ng < 2 * enclosure + contact - 1e-9
+    space = enclosure + RULES["Gat_d"] if narrow else RULES["Cnt_f"]
+    return round(2 * enclosure + (ng + 1) * contact + ng * (l + 2 * space), 6)
+
+
+def sites(row):
+    """Sites of the narrowest cell that holds a row of Activ, row um long, within the side keep-outs."""
+    return math.ceil(round((row + 2 * SIDE_NACTIV) / SITE_WIDTH, 6))
 
 
 def snap(value_um):

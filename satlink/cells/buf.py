@@ -1,26 +1,34 @@
 # CML buffer, drive 1
 from satlink.circuit import Circuit, Mos, Rppd, Tap
+from satlink import tech
 
 # Size the devices in um
 PAIR_W = 4.6
+PAIR_L = 0.13
 PAIR_FINGERS = 4
 TAIL_W = 3.6
 TAIL_L = 0.5
+TAIL_FINGERS = 2
 LOAD_W = 0.5
 LOAD_L = 2.65
-PTAP_W = 7.5
 NTAP_W = 1.0
 TAP_L = 0.3
-SITES = 18
+
+# Fit the cell to the lower row of pair, tail and pair, 0.40 um apart and 0.55 um off each side
+ROW = round(2 * tech.mos_length(PAIR_W, PAIR_L, PAIR_FINGERS) + tech.mos_length(TAIL_W, TAIL_L, TAIL_FINGERS) + 2 * 0.40, 6)
+SITES = tech.sites(ROW)
+
+# Round the tie under the row down to 0.1 um to keep its area and perimeter short in the schematic
+PTAP_W = int(round(ROW * 10, 6)) / 10
 
 CIRCUIT = Circuit(
     name="satlink_buf_1",
     ports=["A", "A_N", "Y", "Y_N", "VBN", "VDD", "VSS"],
     outputs=["Y", "Y_N"],
     devices=[
-        Mos("M1", "nmos", d="Y_N", g="A", s="T", w=PAIR_W, l=0.13, ng=PAIR_FINGERS),
-        Mos("M2", "nmos", d="Y", g="A_N", s="T", w=PAIR_W, l=0.13, ng=PAIR_FINGERS),
-        Mos("M3", "nmos", d="T", g="VBN", s="VSS", w=TAIL_W, l=TAIL_L, ng=2),
+        Mos("M1", "nmos", d="Y_N", g="A", s="T", w=PAIR_W, l=PAIR_L, ng=PAIR_FINGERS),
+        Mos("M2", "nmos", d="Y", g="A_N", s="T", w=PAIR_W, l=PAIR_L, ng=PAIR_FINGERS),
+        Mos("M3", "nmos", d="T", g="VBN", s="VSS", w=TAIL_W, l=TAIL_L, ng=TAIL_FINGERS),
         Rppd("R1", a="VDD", b="Y_N", w=LOAD_W, l=LOAD_L),
         Rppd("R2", a="VDD", b="Y", w=LOAD_W, l=LOAD_L),
         Tap("T1", "ptap1", net="VSS", w=PTAP_W, l=TAP_L),
@@ -48,7 +56,7 @@ def draw(canvas):
         band.down_to_tap(stripe, tie)
 
     # Strap the common source
-    band.strap(tail.drain + left.source + right.source, 1.15)
+    strap = band.strap(tail.drain + left.source + right.source, 1.15)
 
     # Take VBN up to Metal3
     vbn = band.gate(tail)
@@ -60,13 +68,18 @@ def draw(canvas):
     canvas.pin("Metal1", "A", a.x1, a.y1, tail.activ.x1 - 0.25, a.y2)
     canvas.pin("Metal1", "A_N", tail.activ.x2 + 0.25, a_n.y1, a_n.x2, a_n.y2)
 
+    # Take Y from M2's last drain short of its Activ's end, because over the end drain of odd fingers
+    # R2's pSD can reach the side keep-out
+    inner = [stripe for stripe in right.drain if stripe is not right.stripes[-1]]
+    y_drain = (inner or right.drain)[-1]
+
     # Place the loads
     upper = place.UpperBand(canvas)
-    y_load = upper.rppd(CIRCUIT.device("R2"), right.drain[-1].cx, 4.60, "right")
+    y_load = upper.rppd(CIRCUIT.device("R2"), y_drain.cx, 4.60, "right")
     y_n_load = upper.rppd(CIRCUIT.device("R1"), left.drain[0].cx, 6.20, "left")
 
     # Wire the loads
     upper.to_vdd(y_load)
     upper.to_vdd(y_n_load, "Metal2")
-    band.drain_line(left, y_n_load.signal, "Y_N", left.drain[0])
-    band.drain_line(right, y_load.signal, "Y", right.drain[-1])
+    band.drain_line(left, y_n_load.signal, "Y_N", left.drain[0], strap)
+    band.drain_line(right, y_load.signal, "Y", y_drain, strap)

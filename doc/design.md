@@ -35,7 +35,7 @@ The buffer is one source-coupled pair with rppd loads and a tail. Its devices an
 | T1 | ptap1 | VSS sub! | 7.5 um by 0.3 um, A = 2.25 pm2, P = 15.6 um |
 | T2 | ntap1 | VDD well | 1 um by 0.3 um, A = 0.3 pm2, P = 2.6 um |
 
-The cell is 18 sites wide (8.64 um). The pair sits on both sides of the tail in the lower band, and the two loads lie in the upper band. The drains of each pair device are joined on Metal2 and taken up to their load as the output pin. The pins are drawn at these rectangles.
+The cell is 18 sites wide (8.64 um). The width is the least whole number of sites that holds the lower row (the pair devices and the tail, 0.40 um apart) 0.55 um from each side, and T1 runs under that row, rounded down to 0.1 um, so a change of device sizes in the cell module resizes the cell. The pair sits on both sides of the tail in the lower band, and the two loads lie in the upper band. The drains of each pair device are joined on Metal2 and taken up to their load as the output pin. The pins are drawn at these rectangles.
 
 | Pin | Layer | Rectangle (um) |
 |---|---|---|
