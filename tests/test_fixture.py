@@ -120,7 +120,32 @@ def test_startup_from_zero_reaches_target(name, tmp_path):
 def test_startup_of_amplifier_stuck_at_zero_fails(monkeypatch, tmp_path):
     # Hold the amplifier at 0 V
     lines = [text if not text.startswith("brep_amp ") else "brep_amp rep_amp 0 v=0" for text in fixture.LINES]
-    monkeypatch.setattr(fixture, "LINES", lines)
+    monkeypatch.setattr(fixture.LOOP, "lines", lines)
 
     with pytest.raises(fixture.FixtureError, match=r"replica output 2000 ns after starting from VBN = 0 V is .* from its target 360\.0 mV"):
         fixture.startup(CORNERS["tt"], tmp_path / "tt")
+
+
+def test_loop_at_another_swing_drives_its_low_gate_and_targets_that_swing():
+    print("writing a loop at 0.33 VDD")
+    loop = fixture.Loop(fixture.buf.CIRCUIT, 0.33)
+
+    assert loop.lines[0] == "vrep_a_n rep_a_n 0 {0.67*vdd}"
+    assert "(0.33*{vdd}-v(rep_y)+v(rep_y_n))" in loop.lines[-3]
+    assert loop.target(1.2) == pytest.approx(0.396)
+    assert loop.low(1.08) == pytest.approx(0.7236)
+
+
+@pytest.mark.parametrize("fraction", [0, 1, -0.3, 1.3])
+def test_loop_at_a_swing_that_is_no_share_of_vdd_fails(fraction):
+    print(f"writing a loop at {fraction} VDD")
+    with pytest.raises(fixture.FixtureError):
+        fixture.Loop(fixture.buf.CIRCUIT, fraction)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_loop_at_028_vdd_settles_from_zero_within_one_percent(corner, tmp_path):
+    loop = fixture.Loop(fixture.buf.CIRCUIT, 0.28)
+    found = fixture.startup(CORNERS[corner], tmp_path / corner, loop)
+
+    assert found["difference_end"] == pytest.approx(0.28 * CORNERS[corner].vdd, rel=0.01)

@@ -26,9 +26,9 @@ CHAINS_A_DECK = 2
 REFINE_POINTS = 4
 
 
-def levels(vdd):
+def levels(vdd, fraction=corners.SWING_OF_VDD):
     """Low and high CML input levels: the replica's swing under VDD."""
-    return round((1 - corners.SWING_OF_VDD) * vdd, 6), vdd
+    return round((1 - fraction) * vdd, 6), vdd
 
 
 def workers():
@@ -39,12 +39,13 @@ def workers():
 class Deck:
     """A deck of chains of like cells, biased by the ideal replica loop."""
 
-    def __init__(self, title, cell, header, netlist, vdd):
+    def __init__(self, title, cell, header, netlist, vdd, loop=fixture.LOOP):
         self.cell = cell
         self.circuit = cells.circuit(cell)
         self.vdd = vdd
+        self.loop = loop
         self.lines = [f"* {title}", f".include {header}", f".include {netlist}",
-                      f"vdd VDD 0 {vdd}", "vss VSS 0 0"] + fixture.LINES + [fixture.nodeset(vdd)]
+                      f"vdd VDD 0 {vdd}", "vss VSS 0 0"] + loop.lines + [loop.nodeset(vdd)]
 
     def instance(self, name, pins, vss="VSS"):
         nets = {"VBN": "VBN", "VDD": "VDD", "VSS": vss, **pins}
@@ -66,7 +67,7 @@ class Deck:
         self.lines.append(f"van_{tag} {stages[0][1]} 0 {source[1]}")
 
         # Guess each stage's state, because Newton steps on a long chain otherwise fall back to gmin stepping
-        low, high = levels(self.vdd)
+        low, high = levels(self.vdd, self.loop.fraction)
         for k, (y, y_n) in enumerate(stages):
             up = follows(self.cell, true_high, k)
             self.lines.append(f".nodeset v({y})={high if up else low} v({y_n})={low if up else high}")
@@ -99,9 +100,10 @@ def square(low, high, frequency_ghz):
             f"pulse({high} {low} 0 {EDGE_PS}p {EDGE_PS}p {width:.3f}p {period:.3f}p)")
 
 
-def dc_deck(cell, header, netlist, vdd):
-    low, high = levels(vdd)
-    deck = Deck(f"DC swing and tail current of {cell} at a chain's fixed point", cell, header, netlist, vdd)
+def dc_deck(cell, header, netlist, vdd, loop=fixture.LOOP, extra=()):
+    """Two chains at DC, one in each state; extra names more vectors to print, as (name, expression)."""
+    low, high = levels(vdd, loop.fraction)
+    deck = Deck(f"DC swing and tail current of {cell} at a chain's fixed point", cell, header, netlist, vdd, loop)
     prints = []
     for state, source in (("1", (high, low)), ("0", (low, high))):
         deck.lines.append(f"vmeas_{state} vssdut_{state} 0 0")
@@ -114,6 +116,8 @@ def dc_deck(cell, header, netlist, vdd):
         prints += [f"let tail_{state} = i(vmeas_{state})", f"print {' '.join(names)} tail_{state}"]
     prints += [f"let replica_difference = {fixture.DIFFERENCE}", f"let replica_tail = {fixture.TAIL}",
                "print replica_difference replica_tail"]
+    for name, expression in extra:
+        prints += [f"let {name} = {expression}", f"print {name}"]
     return deck.text(["op"] + prints)
 
 
@@ -135,10 +139,10 @@ def stop_ns(frequencies, cells_in_chain=CHAIN_CELLS):
     return settle_ns(cells_in_chain) + PERIODS / min(frequencies) + STEP_PS / 1000
 
 
-def square_deck(cell, header, netlist, vdd, frequencies, cells_in_chain=CHAIN_CELLS):
+def square_deck(cell, header, netlist, vdd, frequencies, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP):
     """Chains of like cells, each driven by a square wave, writing the last two stages' waveforms."""
-    low, high = levels(vdd)
-    deck = Deck(f"square waves through chains of {cells_in_chain} {cell}", cell, header, netlist, vdd)
+    low, high = levels(vdd, loop.fraction)
+    deck = Deck(f"square waves through chains of {cells_in_chain} {cell}", cell, header, netlist, vdd, loop)
     names = []
     for n, frequency in enumerate(frequencies):
         stages = deck.chain(f"f{n}", square(low, high, frequency), False, cells_in_chain)
@@ -158,7 +162,7 @@ def operating_point(cell, dc, vdd):
             measure.cml_state(f"state {state}, {name}", dc[f"y_{state}_{k}"], dc[f"yn_{state}_{k}"], vdd, follows(cell, driven, k))
 
 
-def dc_figures(cell, output, vdd, converge=True):
+def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP):
     """Swing, steering and tail current of the device under test at the chain's fixed point.
 
     converge=False leaves out the check that the last two stages agree, for mismatch samples, where each
@@ -166,7 +170,7 @@ def dc_figures(cell, output, vdd, converge=True):
     """
     names = [f"{side}_{state}_{k}" for state in ("1", "0") for k in (CHAIN_CELLS - 1, CHAIN_CELLS) for side in ("y", "yn")]
     dc = ngspice.values(output, names + ["tail_1", "tail_0", "replica_difference", "replica_tail"])
-    fixture.check(dc["replica_difference"], vdd, "at DC")
+    loop.check(dc["replica_difference"], vdd, "at DC")
     operating_point(cell, dc, vdd)
 
     # Compare the last two stages' swings
@@ -201,10 +205,10 @@ def chain_swings(table, n, start, period, cells_in_chain=CHAIN_CELLS):
     return found
 
 
-def read_waves(folder, frequencies, vdd, cells_in_chain=CHAIN_CELLS):
+def read_waves(folder, frequencies, vdd, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP):
     """Each chain's last two stages' least period swings, after checking the replica at the end of the run."""
     table = ngspice.table(Path(folder) / "waves.txt", ["time"] + probes(frequencies, cells_in_chain))
-    fixture.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
+    loop.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
     return table, {frequency: chain_swings(table, n, settle_ns(cells_in_chain) * 1e-9, 1e-9 / frequency, cells_in_chain)
                    for n, frequency in enumerate(frequencies)}
 
@@ -215,7 +219,7 @@ def groups(frequencies):
     return [ordered[i:i + CHAINS_A_DECK] for i in range(0, len(ordered), CHAINS_A_DECK)]
 
 
-def run_squares(cell, header, netlist, vdd, frequencies, folder, title, stage):
+def run_squares(cell, header, netlist, vdd, frequencies, folder, title, stage, loop=fixture.LOOP, threads=None):
     """Simulate square-wave chains in decks spread over the workers; return each frequency's swings and each deck's table."""
     jobs = groups(frequencies)
     folders = [Path(folder) / f"{stage}{i + 1}" for i in range(len(jobs))]
@@ -223,12 +227,12 @@ def run_squares(cell, header, netlist, vdd, frequencies, folder, title, stage):
     def one(i):
         # Remove an earlier run's waveforms, so that a failed run is never read as passing
         (folders[i] / "waves.txt").unlink(missing_ok=True)
-        deck = square_deck(cell, header, netlist, vdd, jobs[i])
+        deck = square_deck(cell, header, netlist, vdd, jobs[i], loop=loop)
         label = f"{title}: {stage} {i + 1} of {len(jobs)} ({', '.join(f'{f:g}' for f in jobs[i])} GHz)"
         ngspice.simulate(label, deck, folders[i], sys.stderr)
-        return read_waves(folders[i], jobs[i], vdd)
+        return read_waves(folders[i], jobs[i], vdd, loop=loop)
 
-    with ThreadPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+    with ThreadPoolExecutor(max_workers=min(threads or workers(), len(jobs))) as pool:
         results = list(pool.map(one, range(len(jobs))))
     swings, tables = {}, {}
     for group, (table, found) in zip(jobs, results):
@@ -253,13 +257,13 @@ def edge_delays(table, n):
     return delays
 
 
-def fmax(cell, header, netlist, vdd, folder, title):
+def fmax(cell, header, netlist, vdd, folder, title, loop=fixture.LOOP, grid_ghz=GRID_GHZ, threads=None):
     """Search the grid, refine once between its last pass and first fail, and check convergence at the result."""
-    grid, tables = run_squares(cell, header, netlist, vdd, GRID_GHZ, folder, title, "grid")
+    grid, tables = run_squares(cell, header, netlist, vdd, grid_ghz, folder, title, "grid", loop, threads)
     least = {frequency: last for frequency, (_, last) in grid.items()}
     passed, failed = measure.bracket(least, FMAX_LIMIT_MV)
     points = measure.between(passed, failed, REFINE_POINTS)
-    fine, _ = run_squares(cell, header, netlist, vdd, points, folder, title, "refine")
+    fine, _ = run_squares(cell, header, netlist, vdd, points, folder, title, "refine", loop, threads)
     found = {**grid, **fine}
     reported, _ = measure.bracket({frequency: last for frequency, (_, last) in found.items()}, FMAX_LIMIT_MV)
     before, last = found[reported]
@@ -267,15 +271,15 @@ def fmax(cell, header, netlist, vdd, folder, title):
     return reported, tables
 
 
-def run(cell, header, netlist, vdd, folder, title=None):
+def run(cell, header, netlist, vdd, folder, title=None, loop=fixture.LOOP):
     """Check the operating point at DC, then search fmax and take the delay from the slowest chain."""
     folder = Path(folder)
     title = title or label(cell)
 
     # Print progress on stderr, because stdout carries the figures
-    output = ngspice.simulate(f"{title}: fixed point at DC", dc_deck(cell, header, netlist, vdd), folder / "dc", sys.stderr)
-    found = dc_figures(cell, output, vdd)
-    frequency, tables = fmax(cell, header, netlist, vdd, folder, title)
+    output = ngspice.simulate(f"{title}: fixed point at DC", dc_deck(cell, header, netlist, vdd, loop), folder / "dc", sys.stderr)
+    found = dc_figures(cell, output, vdd, loop=loop)
+    frequency, tables = fmax(cell, header, netlist, vdd, folder, title, loop)
     table, n = tables[min(GRID_GHZ)]
     found["delay_ps"] = edge_delays(table, n)
     found["fmax_ghz"] = [frequency]

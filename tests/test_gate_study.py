@@ -1,0 +1,195 @@
+# Tests of the gate study
+import copy
+
+import pytest
+
+from satlink import SatlinkError, corners
+from satlink.benches import cml
+from satlink.char import ngspice
+from satlink.studies import gate
+
+# A record that meets every rule at both corners
+GOOD = {
+    "name": "good",
+    "drawable": True,
+    "tt": {"swing_mv": 360.0, "sigma_mv": 10.0, "tail_ua": 240.0, "steering_pct": 98.0, "margin_mv": 200.0,
+           "term_pct": -0.1, "delay_ps": 18.0, "fmax_ghz": 6.0},
+    "ss": {"swing_mv": 320.0, "sigma_mv": 11.0, "tail_ua": 210.0, "steering_pct": 96.0, "margin_mv": 70.0,
+           "term_pct": -0.3, "delay_ps": 24.0, "fmax_ghz": 4.0},
+}
+
+
+def record(name, **changes):
+    """A copy of the good record with figures changed, as corner_figure=value."""
+    found = copy.deepcopy(GOOD)
+    found["name"] = name
+    for key, value in changes.items():
+        corner, figure = key.split("_", 1)
+        found[corner][figure] = value
+    return found
+
+
+def test_good_record_breaks_no_rule():
+    print("checking the good record")
+    assert gate.misses(GOOD) == []
+
+
+@pytest.mark.parametrize("key, value, said", [
+    ("tt_tail_ua", 265.1, "tt tail over 265 uA"),
+    ("ss_tail_ua", 265.1, "ss tail over 265 uA"),
+    ("ss_steering_pct", 94.99, "ss steering under 95%"),
+    ("ss_margin_mv", 49.9, "ss tail margin under 50 mV"),
+    ("tt_term_pct", 2.01, "tt steering term over 2% from the replica's"),
+    ("ss_term_pct", -2.01, "ss steering term over 2% from the replica's"),
+    ("ss_delay_ps", 30.1, "ss delay over 30 ps"),
+    ("tt_swing_mv", 370.1, "tt swing without 3 sigma to spare inside 250 to 400 mV"),
+    ("ss_swing_mv", 282.9, "ss swing without 3 sigma to spare inside 250 to 400 mV"),
+])
+def test_point_just_past_a_limit_is_never_chosen(key, value, said):
+    print(f"checking {key} = {value}")
+    faster = record("faster", **{key: value}, ss_fmax_ghz=5.0)
+
+    assert said in gate.misses(faster)
+    assert gate.choose([faster, GOOD])["name"] == "good"
+    assert gate.choose([GOOD, faster])["name"] == "good"
+
+
+@pytest.mark.parametrize("key, value", [
+    ("tt_tail_ua", 265.0), ("ss_steering_pct", 95.0), ("ss_margin_mv", 50.0), ("tt_term_pct", 2.0),
+    ("ss_delay_ps", 30.0), ("tt_swing_mv", 370.0), ("ss_swing_mv", 283.0),
+])
+def test_point_on_a_limit_may_be_chosen(key, value):
+    print(f"checking {key} = {value}")
+    assert gate.misses(record("edge", **{key: value})) == []
+
+
+def test_swing_without_sigma_is_held_to_its_limits_alone():
+    print("checking a swing over 400 mV before mismatch ran")
+    found = record("wide", tt_swing_mv=400.1)
+    del found["tt"]["sigma_mv"]
+
+    assert "tt swing outside 250 to 400 mV" in gate.misses(found)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_higher_fmax_at_ss_is_chosen_in_either_order(order):
+    print(f"checking order {order}")
+    slow = record("slow", ss_fmax_ghz=3.9, tt_fmax_ghz=7.0)
+    fast = record("fast", ss_fmax_ghz=4.1, tt_fmax_ghz=5.0)
+    records = [slow, fast] if order == 0 else [fast, slow]
+
+    assert gate.choose(records)["name"] == "fast"
+
+
+def test_point_not_run_at_tt_is_never_chosen():
+    print("checking a point without its tt transient")
+    faster = record("faster", ss_fmax_ghz=5.0)
+    del faster["tt"]["fmax_ghz"]
+
+    assert "tt fmax_ghz not run" in gate.misses(faster)
+    assert gate.choose([faster, GOOD])["name"] == "good"
+
+
+def test_point_that_cannot_be_drawn_is_never_chosen():
+    print("checking a point with a finger too wide for the band")
+    faster = record("faster", ss_fmax_ghz=5.0)
+    faster["drawable"] = False
+
+    assert gate.choose([faster, GOOD])["name"] == "good"
+
+
+def test_no_point_meeting_every_rule_chooses_none():
+    print("checking a sweep where every point misses")
+    assert gate.choose([record("hot", tt_tail_ua=300.0)]) is None
+
+
+@pytest.mark.parametrize("value", ["12.0", float("nan"), True, [1.0]])
+def test_garbled_figure_fails_the_study(value):
+    print(f"checking a figure of {value!r}")
+    with pytest.raises(gate.StudyError):
+        gate.misses(record("garbled", ss_fmax_ghz=value))
+
+
+def test_finger_too_wide_for_the_band_is_not_drawable():
+    print("checking finger widths against the band")
+    assert gate.Point(3.6, 2, 2.78, 0.30, 16.0, 10).drawable()
+    assert not gate.Point(4.0, 2, 2.78, 0.30, 16.0, 10).drawable()
+    assert not gate.Point(3.6, 2, 2.78, 0.30, 16.0, 8).drawable()
+
+
+def test_fingers_of_drawn_pair_match_its_extraction():
+    # Magic lists the drawn buffer's 4-finger pair as four 1.15 um devices, outer diffusions 0.391p and 2.98u
+    print("checking the modelled fingers of the drawn pair")
+    lines = gate.fingers(gate.DRAWN.circuit().device("M1"))
+
+    assert len(lines) == 4
+    assert lines[0] == "XM1_1 Y_N A T VSS sg13_lv_nmos w=1.15u l=0.13u ng=1 ad=0.2185p pd=1.53u as=0.391p ps=2.98u"
+    assert lines[1] == "XM1_2 Y_N A T VSS sg13_lv_nmos w=1.15u l=0.13u ng=1 ad=0.2185p pd=1.53u as=0.2185p ps=1.53u"
+    assert lines[3] == "XM1_4 Y_N A T VSS sg13_lv_nmos w=1.15u l=0.13u ng=1 ad=0.2185p pd=1.53u as=0.391p ps=2.98u"
+
+
+def test_fingers_of_drawn_tail_match_its_extraction():
+    # Magic lists the drawn 2-finger tail with a shared drain of 0.342p and outer sources of 0.612p
+    print("checking the modelled fingers of the drawn tail")
+    lines = gate.fingers(gate.DRAWN.circuit().device("M3"))
+
+    assert lines == ["XM3_1 T VBN VSS VSS sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.342p pd=2.18u as=0.612p ps=4.28u",
+                     "XM3_2 T VBN VSS VSS sg13_lv_nmos w=1.8u l=0.5u ng=1 ad=0.342p pd=2.18u as=0.612p ps=4.28u"]
+
+
+def test_merged_tail_sums_its_fingers_diffusions():
+    # Fourteen 1.714 um fingers: seven shared drains and six shared sources of 0.38 um, two outer sources of 0.34 um
+    print("merging a 14-finger tail")
+    text = gate.merged(gate.Point(4.0, 3, 2.78, 0.30, 24.0, 14).circuit().device("M3"))
+    width = 24.0 / 14
+
+    assert text.startswith("XM3 T VBN VSS VSS sg13_lv_nmos w=24u l=0.3u ng=14 ")
+    assert f"ad={7 * 0.38 * width:.5g}p" in text
+    assert f"as={(2 * 0.34 + 6 * 0.38) * width:.5g}p" in text
+
+
+def test_netlist_is_a_subcircuit_of_the_buffers_ports_without_taps():
+    print("writing a point's netlist")
+    text = gate.netlist(gate.Point(4.0, 3, 2.78, 0.30, 24.0, 14))
+
+    assert text.startswith("* ")
+    assert ".subckt satlink_buf_1 A A_N Y Y_N VBN VDD VSS" in text
+    assert "ptap1" not in text and "ntap1" not in text and "sub!" not in text
+    assert sum(line.startswith("XM1_") for line in text.splitlines()) == 3
+    assert sum(line.startswith("XM3") for line in text.splitlines()) == 1
+    assert "XR1 VDD Y_N VSS rppd w=0.5u l=2.78u b=0" in text
+
+
+def test_mismatch_header_draws_with_a_fixed_seed():
+    print("writing a mismatch header")
+    lines = gate.header(corners.corner("ss"), 7)
+
+    assert ".lib cornerMOSlv.lib mos_ss_mismatch" in lines
+    assert ".lib cornerRES.lib res_wcs_mismatch" in lines
+    assert ".option seed=7" in lines
+
+
+def test_dc_deck_prints_tail_margin_vectors():
+    print("writing a study's DC deck")
+    point = gate.Point(4.0, 3, 2.78, 0.30, 24.0, 14)
+    from satlink import fixture
+    deck = cml.dc_deck(gate.CELL, "header.spice", "gate.spice", 1.08, fixture.Loop(point.circuit(), point.fraction), gate.extra_vectors())
+
+    assert "let tail_vdss_1 = @n.xdut_1.xm3.nsg13_lv_nmos[vdss]" in deck
+    assert "let rep_vds = @n.xrep_m3.nsg13_lv_nmos[vds]" in deck
+    assert "vrep_a_n rep_a_n 0 {0.70*vdd}" in deck
+
+
+@pytest.mark.parametrize("output", ["", "swing = 1\n", "Error: no such vector tail_vds_1\n"])
+def test_missing_or_garbled_dc_run_fails_the_study(monkeypatch, tmp_path, output):
+    print(f"checking a DC run that printed {output!r}")
+    monkeypatch.setattr(ngspice, "simulate", lambda label, deck, folder, stream=None: output)
+
+    with pytest.raises(SatlinkError):
+        gate.dc(gate.Point(4.0, 3, 2.78, 0.30, 24.0, 14), corners.corner("ss"), tmp_path)
+
+
+def test_missing_extracted_netlist_fails_calibration(tmp_path):
+    print("checking calibration without an extracted netlist")
+    with pytest.raises(gate.StudyError):
+        gate.calibrate(tmp_path / "missing.spice", tmp_path)
