@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -80,12 +80,12 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
    * - P1
      - Buffer fmax. After extraction, with 5 fF of wiring on each net, the buffer reaches 7.34 GHz at tt and 5.73 GHz at ss against 10 GHz. The load's RC (about 1.7 kohm at ss with the output node's capacitance) sets it, and a wider pair, which the swing at ss needs, lowers it further.
      - high
-     - None yet. The architecture's load and current fix the RC. A lower load with more tail current (up to the specification's 280 uA) is the next step, and it changes the architecture, so it gets a review first.
-     - Open. The buf bench in signoff run measures it (satlink:spec:buf_fmax), and make crosscheck holds the figure against square waves at 0.9 and 1.1 fmax.
+     - The revised gate (rows T1 to T6) and the gate study, which chose the pair, load, swing and tail with the highest fmax at ss under every rule. No point of the study reaches 10 GHz.
+     - Open. The buf bench in signoff run measures it at the fixed point (satlink:spec:buf_fmax, 3.66 GHz at ss after the redraw), and make crosscheck holds the figure against a 32-cell chain at 0.95 and 1.05 fmax.
    * - P2
      - The nmos PCell draws a 2 um finger with its poly contact bar 0.18 um from the VDD rail, which breaks M1.e (0.22 um beside a wide rail), and its poly comes within 0.30 um of the tie's pSD (pSD.j).
      - low
-     - Fingers of 1.89 um at most in a substrate band, starting 0.99 um above the cell's bottom. The pair fingers are 1.15 um and the tail fingers 1.8 um long.
+     - Fingers of 1.89 um at most in a substrate band, starting 0.99 um above the cell's bottom. The pair fingers are 1.34 um and the tail fingers 1.715 um long.
      - The drc check of satlink_buf_1 passes.
    * - P3
      - The kit's run_lvs.py exits 0 when the netlists don't match, and it reads devices only from M and R lines, so it drops the X calls of the committed schematic. A tap check that trusts the exit status passes a cell whose ptap1 lost its sub! text or whose tie area changed.
@@ -121,7 +121,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - The revised gate misses the locked fmax rows by about two times. A 10 GHz square wave at ss leaves 50 ps to reach 200 of 324 mV.
      - high
      - No limit is changed. The speed study maximises fmax at ss within the other limits, and every fmax row that it cannot meet stays open with its measured figure.
-     - Open. The buf bench measures fmax at the fixed point (satlink:spec:buf_fmax in signoff/pending, with the figures of the run). The speed study on extracted netlists is todo:study:gate_speed.
+     - Open. The gate study found no point under every rule above 4.08 GHz at ss before extraction, and the redrawn buffer reaches 3.66 GHz at ss and 5.47 GHz at tt in the buf bench (satlink:spec:buf_fmax in signoff/pending).
    * - T4
      - Fixed-point chains and 20-period counts make each fmax run several times longer than a short bench, and the CI budget assumed transients of about 1 ns.
      - medium
@@ -136,4 +136,29 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - An amplifier without dynamics left a 24-cell DC chain at 467 mV at tt and 235 mV at ss in the transient, while its own operating point was right. A replica that pulls only its low output to a reference set VBN lower at ss.
      - high
      - The fixture's amplifier is clamped between 0 V and VDD by a tanh and has a dominant pole (5 kohm and 100 pF). Every bench checks the replica at the end of each run.
-     - tests/test_fixture.py, and the replica check at the end of every DC and transient run of the buf bench in signoff run. The gate study's steering and tail margin is todo:study:gate_speed.
+     - tests/test_fixture.py, and the replica check at the end of every DC and transient run of the buf bench in signoff run. The gate study keeps only points that steer 95% or more with the tail 50 mV above saturation at both corners (Satlink design notes, section Gate study), and the buf bench measures steering_pct at both corners (95.1% at ss).
+   * - U1
+     - One replica cannot serve pairs that steer differently. The loop sets R I (2s - 1) from the replica's pair, and a cell whose pair steers less swings less. A buffer at s = 0.95 under a replica at s = 0.995 settles near 220 mV at ss.
+     - high
+     - Every gate's steering term (2s - 1) at the replica's input levels lies within 2% of the replica's at every corner. The fixture copies the buffer's stage.
+     - The gate study keeps only points within 2% (the chosen point is 0.36% under the replica's at ss). The stacked cells' benches come with the latch (todo:cell:satlink_latch_1).
+   * - U2
+     - A narrow buffer pair may not steer 95% at ss at 0.30 VDD. Scaled from the first buffer, a 3.2 um pair at 265 uA steers 0.87 to 0.92 at 324 mV.
+     - high
+     - The speed study settles the pair under the steering rule at ss first, and keeps a narrow pair only if it steers.
+     - The gate study at tt and ss, where the 3.6 um pairs steer 95% at ss only with the lightest loads, and the buf bench's steering_pct at both corners (98.4% at tt, 95.1% at ss after extraction).
+   * - U3
+     - A tail-less latch's current moves with its VSS. With the clock's high level made as a drop from VDD, 2 mV of VSS rise and the chain's clock level give 280 to 289 uA against 280.
+     - high
+     - The clock's high level comes from a diode-connected copy of the clock device on the latch's own VSS, fed from a current that VBN sets. The latch's DC bench runs with VSS raised 2 mV and the clock from a chain.
+     - Open. Comes with the latch scheme study and the latch bench (todo:cell:satlink_latch_1).
+   * - U4
+     - VBC had no source or handling in sign-off: no ideal loop in the fixture, no bias declaration, no ports, rated load or benches, and no share of the bias cell's 300 uA.
+     - medium
+     - VBC is declared open, driven by a second ideal loop, listed in every using cell's ports, given a rated load and benches, and budgeted in the bias cell.
+     - Open. Needed only if the chosen latch scheme has a pre-stage with its own bias (todo:cell:satlink_latch_1).
+   * - U5
+     - The latch candidates were judged at ss only. The wide three-level latch reached 5 GHz at tt but 4.0 to 5.0 at ss, and the tail-less latch the reverse.
+     - medium
+     - The latch is chosen on both corners, and the tail-less latch's faster ss corner is explained first.
+     - Open. Comes with the latch scheme study (todo:cell:satlink_latch_1).

@@ -46,6 +46,11 @@ class LowerBand:
     def mos(self, device, x):
         if device.w / device.ng + MOS_BOTTOM > GATE_TOP + 1e-9:
             raise ValueError(f"{device.name}: finger of {device.w / device.ng} um does not fit under the NWell band")
+
+        # Refuse fingers off the grid, because the kit's PCell snaps them and the layout then differs from the schematic
+        steps = device.w / device.ng / tech.GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            raise ValueError(f"{device.name}: finger of {device.w / device.ng:.6g} um is off the {tech.GRID_UM} um grid")
         placed = MosPlaced(self.canvas.device(device.kind, {"w": f"{device.w}u", "l": f"{device.l}u", "ng": device.ng}, x, MOS_BOTTOM), device)
 
         # Check the length that the cell's width was derived from

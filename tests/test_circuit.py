@@ -36,8 +36,8 @@ def test_buffer_tap_prints_area_and_perimeter_of_its_size(buffer, name):
 
 
 def test_buffer_taps_print_hand_values(buffer):
-    # T1 is 7.5 by 0.3 um and T2 is 1 by 0.3 um
-    assert buffer.device("T1").spice() == "RT1 VSS sub! ptap1 A=2.25p P=15.6u"
+    # T1 is 14.2 by 0.3 um and T2 is 1 by 0.3 um
+    assert buffer.device("T1").spice() == "RT1 VSS sub! ptap1 A=4.26p P=29u"
     assert buffer.device("T2").spice() == "RT2 VDD well ntap1 A=0.3p P=2.6u"
 
 

@@ -125,8 +125,8 @@ def test_cell_missing_port_labels_fails(tmp_path):
         lef.macro(gds, CELL)
 
 
-def test_built_macro_has_size_of_eighteen_sites(built_macro):
-    assert "  SIZE 8.64 BY 7.56 ;" in built_macro
+def test_built_macro_has_size_of_thirty_three_sites(built_macro):
+    assert "  SIZE 15.84 BY 7.56 ;" in built_macro
 
 
 def test_built_macro_sits_on_satlink_site(built_macro):
@@ -148,7 +148,7 @@ def test_built_macro_vbn_is_metal3_off_the_sides(built_macro):
     assert {layer for layer, _ in shapes} == {"Metal3"}
     for _, (left, bottom, right, top) in shapes:
         assert left >= 0.48 - 1e-9
-        assert right <= 6.72 - 0.48 + 1e-9
+        assert right <= 15.84 - 0.48 + 1e-9
 
 
 def test_site_has_size_and_symmetry(tmp_path):

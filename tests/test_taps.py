@@ -34,9 +34,9 @@ def test_kit_netlist_rewrites_device_calls_and_keeps_taps():
     netlist = kit_lvs.kit_netlist(SCHEMATIC.read_text()).splitlines()
 
     assert netlist[0] == ".subckt satlink_buf_1 A A_N Y Y_N VBN VDD VSS"
-    assert "MM1 Y_N A T sub! sg13_lv_nmos w=4.6u l=0.13u ng=4" in netlist
-    assert "RR2 VDD Y sub! rppd w=0.5u l=2.65u b=0" in netlist
-    assert "RT1 VSS sub! ptap1 A=2.25p P=15.6u" in netlist
+    assert "MM1 Y_N A T sub! sg13_lv_nmos w=4.02u l=0.13u ng=3" in netlist
+    assert "RR2 VDD Y sub! rppd w=0.5u l=2.6u b=0" in netlist
+    assert "RT1 VSS sub! ptap1 A=4.26p P=29u" in netlist
     assert not [line for line in netlist if line.upper().startswith("X")]
 
 
@@ -60,7 +60,7 @@ def test_kit_netlist_fails_on_lines_it_cannot_read(text, message):
 def test_devices_count_mos_and_fingers():
     netlist = kit_lvs.kit_netlist(SCHEMATIC.read_text())
 
-    assert kit_lvs.devices(netlist) == (3, 10)
+    assert kit_lvs.devices(netlist) == (3, 20)
 
 
 # Verdicts from the kit's results
@@ -73,7 +73,7 @@ def test_matching_cell_passes(fake):
         ("ntap1", "T2", {"A": 0.3, "P": 2.6}),
         ("ptap1", "T1", {"A": 2.25, "P": 15.6}),
     ]
-    assert (result.mos_devices, result.transistors) == (3, 10)
+    assert (result.mos_devices, result.transistors) == (3, 20)
     assert result.line() == "taps: satlink_buf_1 match; ntap1 T2 A 0.3 P 2.6, ptap1 T1 A 2.25 P 15.6"
 
 
@@ -207,4 +207,4 @@ def test_reported_tap_area_and_perimeter_equal_the_drawn_tie(tmp_path):
         assert polygon.is_box()
         assert tap.layout["A"] == pytest.approx(width * length, abs=1e-6)
         assert tap.layout["P"] == pytest.approx(2 * (width + length), abs=1e-6)
-    assert {tap.kind: tap.layout["A"] for tap in result.taps} == pytest.approx({"ptap1": 7.5 * 0.3, "ntap1": 1.0 * 0.3})
+    assert {tap.kind: tap.layout["A"] for tap in result.taps} == pytest.approx({"ptap1": 14.2 * 0.3, "ntap1": 1.0 * 0.3})

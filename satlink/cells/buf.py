@@ -3,14 +3,14 @@ from satlink.circuit import Circuit, Mos, Rppd, Tap
 from satlink import tech
 
 # Size the devices in um
-PAIR_W = 4.6
+PAIR_W = 4.02
 PAIR_L = 0.13
-PAIR_FINGERS = 4
-TAIL_W = 3.6
-TAIL_L = 0.5
-TAIL_FINGERS = 2
+PAIR_FINGERS = 3
+TAIL_W = 24.01
+TAIL_L = 0.3
+TAIL_FINGERS = 14
 LOAD_W = 0.5
-LOAD_L = 2.65
+LOAD_L = 2.6
 NTAP_W = 1.0
 TAP_L = 0.3
 

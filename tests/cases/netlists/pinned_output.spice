@@ -1,9 +1,9 @@
 * The buffer with Y shorted to VSS, so that the output is pinned at a rail; a deliberate test case
 .subckt satlink_buf_1 A A_N Y Y_N VBN VDD VSS
-XM1 Y_N A T VSS sg13_lv_nmos w=4.6u l=0.13u ng=4
-XM2 Y A_N T VSS sg13_lv_nmos w=4.6u l=0.13u ng=4
-XM3 T VBN VSS VSS sg13_lv_nmos w=3.6u l=0.5u ng=2
-XR1 VDD Y_N VSS rppd w=0.5u l=2.65u b=0
-XR2 VDD Y VSS rppd w=0.5u l=2.65u b=0
+XM1 Y_N A T VSS sg13_lv_nmos w=4.02u l=0.13u ng=3
+XM2 Y A_N T VSS sg13_lv_nmos w=4.02u l=0.13u ng=3
+XM3 T VBN VSS VSS sg13_lv_nmos w=24.01u l=0.3u ng=14
+XR1 VDD Y_N VSS rppd w=0.5u l=2.6u b=0
+XR2 VDD Y VSS rppd w=0.5u l=2.6u b=0
 RSHORT Y VSS 1
 .ends satlink_buf_1

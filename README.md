@@ -22,12 +22,12 @@ The buffer's figures after extraction, at the fixed point of a chain of 24 like 
 
 | Figure | tt | ss | Limit |
 |---|---|---|---|
-| Single-ended swing | 359.2 mV | 316.6 mV | 250 to 400 mV |
-| Tail current | 247.4 uA | 209.7 uA | 140 to 280 uA |
-| Delay | 24.3 ps | 28.3 ps | 30 ps |
-| fmax | 5.23 GHz | 3.20 GHz | 10 GHz, not met |
+| Single-ended swing | 359.0 mV | 319.8 mV | 250 to 400 mV |
+| Tail current | 254.2 uA | 220.3 uA | 140 to 280 uA |
+| Delay | 22.2 ps | 25.3 ps | 30 ps |
+| fmax | 5.47 GHz | 3.66 GHz | 10 GHz, not met |
 
-The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met.
+The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md.
 
 ## Views
 

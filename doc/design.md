@@ -29,36 +29,59 @@ The buffer is one source-coupled pair with rppd loads and a tail. Its devices an
 
 | Device | Kind | Nets (d g s, or a b) | Size |
 |---|---|---|---|
-| M1, M2 | sg13_lv_nmos | Y_N A T, Y A_N T | w = 4.6 um, l = 0.13 um, 4 fingers |
-| M3 (tail) | sg13_lv_nmos | T VBN VSS | w = 3.6 um, l = 0.5 um, 2 fingers |
-| R1, R2 | rppd | VDD Y_N, VDD Y | w = 0.5 um, l = 2.65 um (1502 ohm typical) |
-| T1 | ptap1 | VSS sub! | 7.5 um by 0.3 um, A = 2.25 pm2, P = 15.6 um |
+| M1, M2 | sg13_lv_nmos | Y_N A T, Y A_N T | w = 4.02 um, l = 0.13 um, 3 fingers |
+| M3 (tail) | sg13_lv_nmos | T VBN VSS | w = 24.01 um, l = 0.3 um, 14 fingers |
+| R1, R2 | rppd | VDD Y_N, VDD Y | w = 0.5 um, l = 2.6 um (1476 ohm typical) |
+| T1 | ptap1 | VSS sub! | 14.2 um by 0.3 um, A = 4.26 pm2, P = 29 um |
 | T2 | ntap1 | VDD well | 1 um by 0.3 um, A = 0.3 pm2, P = 2.6 um |
 
-The cell is 18 sites wide (8.64 um). The width is the least whole number of sites that holds the lower row (the pair devices and the tail, 0.40 um apart) 0.55 um from each side, and T1 runs under that row, rounded down to 0.1 um, so a change of device sizes in the cell module resizes the cell. The pair sits on both sides of the tail in the lower band, and the two loads lie in the upper band. The drains of each pair device are joined on Metal2 and taken up to their load as the output pin. The pins are drawn at these rectangles.
+The cell is 33 sites wide (15.84 um), at the point that the gate study chose (section Gate study) with each finger on the 5 nm grid. The width is the least whole number of sites that holds the lower row (the pair devices and the tail, 0.40 um apart) 0.55 um from each side, and T1 runs under that row, rounded down to 0.1 um, so a change of device sizes in the cell module resizes the cell. The pair sits on both sides of the tail in the lower band, and the two loads lie in the upper band. The drains of each pair device are joined on Metal2 and taken up to their load as the output pin. The pins are drawn at these rectangles.
 
 | Pin | Layer | Rectangle (um) |
 |---|---|---|
-| A | Metal1 | 0.91 2.34 3.04 2.60 |
-| A_N | Metal1 | 5.60 2.34 7.73 2.60 |
-| Y | Metal2 | 7.29 1.695 7.57 4.995 |
-| Y_N | Metal2 | 1.07 1.695 1.35 6.595 |
-| VBN | Metal3 | 3.70 2.92 4.94 3.32 |
+| A | Metal1 | 0.91 2.53 2.53 2.79 |
+| A_N | Metal1 | 12.85 2.53 14.47 2.79 |
+| Y | Metal2 | 13.52 1.885 13.80 4.995 |
+| Y_N | Metal2 | 1.07 1.885 1.35 6.595 |
+| VBN | Metal3 | 7.07 2.835 8.31 3.235 |
 
-### Pair width
+### Gate study
 
-A narrow pair does not steer its whole tail current, and the chained swing falls as a result. A wide pair loads the stage before it. The pair width of 4.6 um was chosen with the pair-width study (`python3 -m satlink.studies.pair_width`), which runs the buffer bench on the schematic at both corners. Its table was made with the earlier bench, which drove the buffer through one driver from CML levels of 0.72 VDD to VDD, with VBN from a fixed reference current of 224 uA, so it does not show figures at a chain's fixed point.
+The buffer's sizes come from the gate study (`python -m satlink.studies.gate`, satlink/studies/gate.py). It sweeps the pair's width and finger count, the load's length, the swing as a share of VDD and the tail's width, and measures every point at tt and ss with the buffer bench's fixed-point chains. VBN comes from an ideal replica loop on a copy of the point's own stage, held at the point's swing, so that the replica sets each point's tail current from its load and swing. The tail's length is 0.3 um throughout.
 
-| Pair width | Corner | Swing (mV) | Tail (uA) | Delay (ps) | fmax (GHz) |
-|---|---|---|---|---|---|
-| 4.2 um | tt | 289.3 | 208.1 | 22.0 | 8.58 |
-| 4.2 um | ss | 254.1 | 179.5 | 24.3 | 6.58 |
-| 4.6 um | tt | 294.6 | 209.0 | 23.2 | 8.38 |
-| 4.6 um | ss | 264.9 | 182.2 | 25.6 | 6.65 |
-| 5.4 um | tt | 302.1 | 210.4 | 25.5 | 7.93 |
-| 5.4 um | ss | 281.7 | 186.5 | 28.1 | 6.59 |
+| Swept | Values |
+|---|---|
+| Pair (width in um, fingers) | 3.6/2, 4.0/3, 4.0/4, 4.8/3, 4.8/4 |
+| Load length (rppd, w = 0.5 um) | 2.6, 2.78 and 3.0 um |
+| Swing | 0.28, 0.30 and 0.33 VDD |
+| Tail (width in um, fingers) | 16/10, 24/14 |
 
-The speed study of the revised gate on extracted netlists replaces this study and is open in signoff/pending (todo:study:gate_speed).
+The study simulates schematics, not layouts. Each pair finger is written as a device of its own with its share of the source and drain diffusions, as Magic lists the fingers of the drawn buffer (a unit test compares the two). The tail, whose drain is a common-mode node, is one multi-finger device with the same summed diffusions, which simulates faster. The extraction also adds wiring capacitance and uses the kit's post-layout device parameters (pre_layout=0), so the study was calibrated against the extracted first buffer (pair 4.6 um in 4 fingers, tail 3.6 um of l = 0.5 um, load l = 2.65 um). In the calibration run (`python -m satlink.studies.gate --calibrate build/extracted/satlink_buf_1.spice` at commit 059ed9d, stopped once its calibration table was printed), the modelled schematic read 4.5% slow at both corners (4.88 against 5.11 GHz at tt, 3.12 against 3.27 GHz at ss), and its delay 1.3 ps long. The study ranks points, so it uses the modelled figures as they are.
+
+A point is chosen only when it meets every rule at both corners:
+
+| Rule | Limit |
+|---|---|
+| Steering of the pair at the fixed point | 95% or more |
+| Tail's drain voltage above its saturation voltage, in both logic states of the cell under test and in the replica | 50 mV or more |
+| Tail current of the cell under test and of the replica | 265 uA or less |
+| Steering term (2s - 1) against the replica's | within 2% |
+| Fixed-point swing, with three mismatch sigma on either side | 250 to 400 mV |
+| Delay, the greater of both edges | 30 ps or less |
+| Every finger | fits the lower band (1.89 um) |
+
+The study screens every point at DC, then runs the ss fmax search on every point that meets the DC rules. It then takes the points in order of their ss fmax, four at a time, draws 16 mismatch samples with fixed seeds at both corners, and runs the tt search on those whose swing keeps three sigma to spare, until a batch holds a point that meets every rule. Of those, it chooses the one with the highest fmax at ss. The table of every point is doc/gate_study.md, written by the study from its run with the code of the commit that added it. That run took 30 minutes on 8 cores.
+
+| Point | ss fmax (GHz) | Why not chosen |
+|---|---|---|
+| pair 3.6/2, load 2.78, 0.33 VDD, tail 24/14 | 4.08 | tt swing 395.4 mV with a sigma of 13.2 mV, over 400 mV with three sigma |
+| pair 4.0/3, load 2.78, 0.33 VDD, tail 24/14 | 3.91 | as above, 395.5 mV with 10.4 mV |
+| pair 4.0/3, load 2.6, 0.30 VDD, tail 24/14 | 3.57 | chosen |
+| pair 4.8/3, load 2.6, 0.30 VDD, tail 24/14 | 3.42 | slower; its ss delay is 29.1 ps |
+| pair 3.6/2, load 2.6, 0.30 VDD, tail 24/14 | not run | ss steering 94.1% |
+| pair 4.0/3, load 2.6, 0.30 VDD, tail 16/10 | not run | ss tail margin 42 mV |
+
+Every point at 0.33 VDD swings about 396 mV at tt, so no mismatch spread fits under 400 mV, and the swing stays at 0.30 VDD. At 0.28 VDD only the 4.8 um pairs and the 4.0 um pair in 3 fingers with the lightest load steer 95% at ss, and they reach 2.99 to 3.12 GHz there. The chosen point steers 95.0% at ss in the study, on the rule's edge, because a wider pair that steers more loads the stage before it and is slower, and a lighter load carries less current. Its tail of 24 um keeps 66 mV of margin at ss, where the 16 um tail keeps only 42 mV. The buffer is drawn at this point with the widths that put every finger on the 5 nm grid (section satlink_buf_1), because the kit's PCell snaps a finger to the grid and the kit's LVS then finds the schematic's width different.
 
 ### Benches
 
@@ -70,7 +93,7 @@ The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extract
 | Grid | square waves at 9 frequencies from 1.5 to 8.94 GHz, spaced by a ratio of 1.25, two chains a deck, spread over the cores | the lowest frequency already misses 200 mV, the highest still meets it, or the replica is off at the end of a run |
 | Refinement | 4 frequencies spaced by equal ratios between the last passing and the first failing grid frequency | as for the grid, or stages 23 and 24 differ by 1% or more at the reported frequency |
 
-A frequency passes when both outputs of the 24th cell swing 200 mV or more in each of 20 periods. The periods are counted after a settling time of 60 ps a cell of the chain (1.44 ns), which is twice a cell's delay at ss. fmax is the highest passing frequency below the first failing one, so it lies at most 4.6% under the frequency at which the swing falls to 200 mV. The delay is taken in the slowest grid chain after settling, from the differential crossing of the 23rd cell's output to that of the 24th, for both edges. The transient runs use a step of 2 ps, which resolves the 10 ps edges of the source. A run at 1 ps moved no swing by more than 0.2 mV in a trial at 5 GHz on the extracted buffer.
+A frequency passes when both outputs of the 24th cell swing 200 mV or more in each of 20 periods. The periods are counted after a settling time of 60 ps a cell of the chain (1.44 ns), which is twice a cell's delay at ss. fmax is the highest passing frequency below the first failing one, so it lies at most 4.6% under the frequency at which the swing falls to 200 mV. The delay is taken in the slowest grid chain after settling, from the differential crossing of the 23rd cell's output to that of the 24th, for both edges. The transient runs use a step of 2 ps, which resolves the 10 ps edges of the source. A run at 1 ps moved no swing by more than 0.2 mV in a trial at 5 GHz on the extracted first buffer.
 
 Steering is the share of the tail current in the on device, computed from the two load drops of the buffer under test, which share one resistance. The tail current is the current out of the VSS pin of the buffer under test, and tail_ratio compares it with the replica's tail current.
 
@@ -78,31 +101,31 @@ A second bench, `[[bench]] buf_mismatch`, runs the DC step alone, for the 30 mis
 
 ### Figures
 
-These figures come from `make signoff` (the sign-off run of signoff/satlink.toml) on the change that introduced the chain benches and the replica fixture. Its spec table is build/signoff/satlink/spec/table.md.
+These figures come from `make signoff` (the sign-off run of signoff/satlink.toml) on the change that redrew the buffer at the gate study's point. Its spec table is build/signoff/satlink/spec/table.md.
 
 | Figure | tt | ss | Limit | Status |
 |---|---|---|---|---|
-| swing_mv | 359.2 | 316.6 | 250 to 400 | met |
-| tail_ua | 247.4 | 209.7 | 140 to 280 | met |
-| delay_ps | 24.28 | 28.27 | at most 30 (15 at tt, a stretch goal) | met, stretch goal missed |
-| fmax_ghz | 5.23 | 3.20 | at least 10 | missed, open |
-| steering_pct | 98.9 | 96.1 | at least 95 (project row) | met |
-| tail_ratio | 0.999 | 0.985 | 0.95 to 1.05 of the replica's (project row) | met |
-| replica_tail_ua | 247.7 | 212.9 | at most 265 (project row, added after this run; tail_ua over tail_ratio) | met |
-| swing_mv, 30 mismatch samples | 339.9 to 377.8 | 292.6 and up | 250 to 400 (project row) | met |
+| swing_mv | 359.0 | 319.8 | 250 to 400 | met |
+| tail_ua | 254.2 | 220.3 | 140 to 280 | met |
+| delay_ps | 22.16 | 25.35 | at most 30 (15 at tt, a stretch goal) | met, stretch goal missed |
+| fmax_ghz | 5.47 | 3.66 | at least 10 | missed, open |
+| steering_pct | 98.4 | 95.1 | at least 95 (project row) | met |
+| tail_ratio | 0.997 | 0.990 | 0.95 to 1.05 of the replica's (project row) | met |
+| replica_tail_ua | 254.9 | 222.5 | at most 265 (project row) | met |
+| swing_mv, 30 mismatch samples | 328.5 to 386.7 | 278.7 to 359.4 | 250 to 400 (project row) | met |
 
-The swing at ss stays 7 mV under its target of 324 mV, because the buffer steers 96.1% at ss while the replica, whose other gate sits at the full 0.30 VDD, steers a little more. fmax is missed at both corners. Within the 24-cell chain, the last cell at ss swings 239 mV at 2.93 GHz and 167 mV at 3.66 GHz. The load's RC (about 1.7 kohm at ss with the output node's capacitance) sets it, and the speed study of the next gate is to raise it (design review, rows P1 and T3).
+fmax is missed at both corners. At ss the buffer passes at 3.66 GHz on the grid, and every refinement point from 3.83 GHz up fails, so its fmax lies between 3.66 and 3.83 GHz. The gate study found no point under every rule that is faster at ss (section Gate study), so the row stays open. Against the first buffer (3.20 GHz at ss and 5.23 GHz at tt in the same bench), the redrawn buffer is 14% faster at ss and 5% at tt, and its delay at ss is 25.3 ps instead of 28.3 ps. The steering at ss, 95.1%, lies 0.1% above the project's row, as in the study.
 
-A draw at review of 6 mismatch samples at ss with the earlier bench gave a swing of 249.6 to 274.9 mV (one sample under 250 mV) and a delay of 27.7 to 30.9 ps (samples over 30 ps). The swing row with 30 samples at both corners now runs in sign-off on the chain bench. The tt samples come from the sign-off run above. The ss samples come from a run of `signoff run` with the ss corner added to that row, before it was added to signoff/satlink.toml, and their least swing is 292.6 mV, so the review's swing miss is not seen at the fixed point. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget, so the review's delay miss stands in signoff/pending.
+A draw at review of 6 mismatch samples at ss on the first buffer, with the earlier bench after one driver, gave a swing of 249.6 to 274.9 mV (one sample under 250 mV) and a delay of 27.7 to 30.9 ps (samples over 30 ps). The swing row with 30 samples at both corners runs in sign-off on the chain bench, and on the redrawn buffer its least swing at ss is 278.7 mV. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget, so the review's delay miss stands in signoff/pending.
 
 The pin capacitances in the Liberty files come from `make characterise`. It runs satlink/char/pincap.py, which takes charge over swing on the extracted netlist.
 
 | Pin | tt | ss |
 |---|---|---|
-| A and A_N | 6.97 fF | 6.51 fF |
-| VBN | 18.0 fF | 17.2 fF |
+| A and A_N | 10.0 fF | 9.0 fF |
+| VBN | 101.7 fF | 91.2 fF |
 
-The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35.
+The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35. The redrawn buffer's 24 um tail loads VBN with about 0.1 pF, five times the first buffer's, so the bias cell's rated load of 32 tails is about 3.3 pF.
 
 ### Second checks
 
@@ -119,10 +142,10 @@ The run of `make crosscheck` after the sign-off run above gave these results, an
 
 | Figure | Bench | Second value | Ratio |
 |---|---|---|---|
-| swing_mv | 359.2 mV | 363.1 mV, with s = 98.88% and R1 = 1502 ohm | 0.989 |
-| tail_ua | 247.4 uA | 247.7 uA | 0.999 |
-| delay_ps | 24.28 ps | 23.0 ps a stage | 1.055 |
-| fmax_ghz | 5.23 GHz | 226 mV at 4.97 GHz, 176 mV at 5.50 GHz | |
+| swing_mv | 359.0 mV | 362.9 mV, with s = 98.37% and R1 = 1476 ohm | 0.989 |
+| tail_ua | 254.2 uA | 254.9 uA | 0.997 |
+| delay_ps | 22.16 ps | 21.2 ps a stage | 1.047 |
+| fmax_ghz | 5.47 GHz | 224 mV at 5.20 GHz, 79 mV at 5.75 GHz | |
 
 ### Bias until satlink_bias_1 exists
 
@@ -130,9 +153,9 @@ Sign-off and every bench drive VBN from an ideal replica loop. The replica is a 
 
 | Item | tt | ss |
 |---|---|---|
-| VBN | 0.772 V | 0.911 V |
-| Replica output | 359.8 mV | 323.5 mV |
-| Replica tail current | 247.7 uA | 212.9 uA |
+| VBN | 0.467 V | 0.475 V |
+| Replica output | 360.1 mV | 324.1 mV |
+| Replica tail current | 254.9 uA | 222.5 uA |
 
 VBN and the replica's output are those 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners. The replica's tail current is the buffer's tail current over tail_ratio in the sign-off run. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and satlink_bias_1 does not exist yet. Both items stay open in signoff/pending.
 
@@ -149,7 +172,7 @@ Each fault below is a [[fault]] entry of signoff/satlink.toml. The faults check 
 | Fault | Change | Must fail | Seen in `signoff run signoff/satlink.toml --only faults,rebuilt` |
 |---|---|---|---|
 | tap_label_removed | the buffer's ptap1 is drawn without its sub! text | the tap check | caught, the check printed 'ptap1 T1 has no layout device' |
-| tap_area_changed | the buffer's ptap1 is drawn 0.33 um long instead of 0.3 um (10% more area), while the schematic keeps A = 2.25 um2 | the tap check | caught, the check printed 'ptap1 T1 A 2.25 P 15.6 against layout A 2.475' |
+| tap_area_changed | the buffer's ptap1 is drawn 0.33 um long instead of 0.3 um (10% more area), while the schematic keeps A = 4.26 um2 | the tap check | caught, the check printed 'ptap1 T1 A 4.26 P 29 against layout A 4.686' |
 | rebuilt_lef_pin | pin A of the committed lef/satlink_buf_1.lef moves 0.48 um along x | rebuilt | caught, lef/satlink_buf_1.lef differs from the LEF just built |
 
 A tap tied to the wrong supply is the third tap fault of the architecture. It comes with the tap rule decks and is listed in signoff/pending until then.
