@@ -194,22 +194,22 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 ## CI time
 
-The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from one run of .ci/run on a clean clone of commit dacda8f, with an empty HOME, under `taskset -c 0,1`. The run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
+The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from one run of .ci/run on a clean clone of commit 8b560bc, with an empty HOME, under `taskset -c 0,1`. The run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
 | Stage | Time (s) |
 |---|---|
-| install | 4 |
-| unit | 43 |
-| cells | 2 |
+| install | 5 |
+| unit | 61 |
+| cells | 3 |
 | characterise | 58 |
 | taps | 4 |
-| signoff | 479 |
-| crosscheck | 90 |
-| total | 681 |
+| signoff | 1352 |
+| crosscheck | 240 |
+| total | 1724 |
 
-Within the signoff stage, the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 467 s and the abutment check 419 s, side by side. The other checks took less than a minute.
+Within the signoff stage, the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 1339 s, and the DRC, arcs, abutment and logic checks ran beside it on the same two cores. The crosscheck stage is one 32-cell chain deck at two frequencies.
 
-The longest chain run of the buffer bench is the first grid deck at ss, which simulates two 24-cell chains of the extracted buffer at 1.5 and 1.875 GHz over 14.8 ns at a 2 ps step. Alone under `taskset -c 0,1`, on the extracted netlist of commit dacda8f, it took 97 s. Each corner's search runs seven such decks, five on the grid and two to refine, and the later ones are shorter because their slowest frequency is higher.
+The longest chain run of the buffer bench is the first grid deck at ss, which simulates two 24-cell chains of the extracted buffer at 1.5 and 1.875 GHz over 14.8 ns at a 2 ps step. Alone under `taskset -c 0,1`, on the extracted netlist of commit 8b560bc, it took 198 s, against 97 s for the first buffer (commit dacda8f), because the extraction lists each of the tail's 14 fingers as a device of its own. Each corner's search runs seven such decks, five on the grid and two to refine, and the later ones are shorter because their slowest frequency is higher.
 
 You can run the same measurement with:
 
