@@ -126,7 +126,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Fixed-point chains and 20-period counts make each fmax run several times longer than a short bench, and the CI budget assumed transients of about 1 ns.
      - medium
      - The fmax search simulates a grid of frequencies as chains in decks of two, spread over the workers, and refines once. The step is 2 ps, which the 10 ps edges need, and the settling time is counted per cell.
-     - The stage times of .ci/run under taskset -c 0,1 on a clean clone of commit 8b560bc (1724 s in all) and the time of one chain run of the redrawn buffer (198 s), recorded in the Satlink design notes, section CI time. The divider runs come with the latch.
+     - The stage times of .ci/run under taskset -c 0,1 on a clean clone of commit 8b560bc (1724 s in all), the time of one chain run of the redrawn buffer (198 s) and of one ss divider run of the latch scheme study (308 s), and the budget planned from them with the latch (3572 s), in the Satlink design notes, section CI time.
    * - T5
      - With the replica at 270 uA and every cell within 5% of it, a cell may carry 283.5 uA against the specification's 280 uA.
      - medium

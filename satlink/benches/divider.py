@@ -1,0 +1,135 @@
+# Divider judge
+import bisect
+import math
+from dataclasses import dataclass
+
+from satlink.benches.measure import MeasureError, crossing, finite, period_swings
+
+
+@dataclass(frozen=True)
+class Verdict:
+    """Whether a divide-by-2 divides, why not, its least single-ended swing and its output's phase spread.
+
+    phase_spread is the greatest less the least phase of the output transitions, as a share of a clock period,
+    and nan when the output never crosses.
+    """
+    divides: bool
+    reason: str
+    least_swing_mv: float
+    phase_spread: float
+
+
+def judge(time, clock, true, complement, start, periods=20, least_mv=200, phase_spread=0.25, clock_period=None):
+    """Judge a divide-by-2 over periods output periods from start, from its differential clock and its two outputs.
+
+    Every clock period between the clock's first 2 * periods + 1 rising crossings after start must hold exactly one
+    zero crossing of true - complement, the phases of those crossings within a clock period must lie within
+    phase_spread of each other, and each output must swing least_mv or more in every output period of two clock
+    periods. Missing or garbled input raises MeasureError; a divider that fails to divide does not. Given the source's
+    clock_period, a run long enough for the window whose clock stops crossing, as a clock that dies in a chain of
+    buffers does, fails to divide instead of raising.
+    """
+    # Check the input
+    time, clock, true, complement = checked(time, clock, true, complement)
+    start = finite("start", start)
+    least_mv, phase_spread = finite("least swing", least_mv), finite("phase spread", phase_spread)
+    if not isinstance(periods, int) or periods < 1:
+        raise MeasureError(f"{periods!r} output periods is no window")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {1e9 * start:.4f} ns lies outside the run from {1e9 * time[0]:.4f} to {1e9 * time[-1]:.4f} ns")
+
+    # Find the judged clock periods
+    try:
+        edges = rising_edges(time, clock, start, 2 * periods + 1)
+    except MeasureError as error:
+        if clock_period is None or time[-1] < start + 2 * periods * finite("clock period", clock_period):
+            raise
+        return Verdict(False, str(error), 0.0, math.nan)
+    output = [a - b for a, b in zip(true, complement)]
+
+    # Walk the clock periods in time order
+    reasons, phases, swings = [], [], []
+    for k in range(2 * periods):
+        begin, end = edges[k], edges[k + 1]
+        crossings = output_crossings(time, output, begin, end)
+
+        # Require one transition a period
+        if len(crossings) != 1:
+            reasons.append(f"clock period {k + 1} of {2 * periods}, from {1e9 * begin:.4f} ns, holds "
+                           f"{len(crossings) or 'no'} output transition{'' if len(crossings) == 1 else 's'}, not one")
+
+        # Keep the phases within the spread
+        for found in crossings:
+            phases.append((found - begin) / (end - begin))
+            if max(phases) - min(phases) > phase_spread:
+                reasons.append(f"clock period {k + 1} of {2 * periods} has its output transition at phase {phases[-1]:.4f}, "
+                               f"which spreads the phases over {max(phases) - min(phases):.4f} of a period, past {phase_spread:g}")
+
+        # Close an output period after its second clock period
+        if k % 2 == 1:
+            first = edges[k - 1]
+            for name, side in (("true output", true), ("complement", complement)):
+                swing = 1000 * period_swings(time, side, first, end - first, 1)[0]
+                swings.append(swing)
+                if swing < least_mv:
+                    reasons.append(f"output period {k // 2 + 1} of {periods}, from {1e9 * first:.4f} ns: the {name} "
+                                   f"swings {swing:.1f} mV, under {least_mv:g} mV")
+
+    # Report the first failure
+    spread = max(phases) - min(phases) if phases else math.nan
+    return Verdict(not reasons, reasons[0] if reasons else "", min(swings), spread)
+
+
+def checked(time, *waves):
+    """The time and waveforms as lists of finite numbers, after checking that time increases and lengths agree."""
+    # Match the lengths
+    names = ("clock", "true output", "complement")
+    if any(len(wave) != len(time) for wave in waves):
+        raise MeasureError(f"a waveform of {len(time)} times and {', '.join(f'{len(w)} {n} values' for n, w in zip(names, waves))}")
+    if len(time) < 2:
+        raise MeasureError(f"a waveform of {len(time)} points")
+
+    # Take only finite numbers
+    time = [finite(f"time at point {i}", value) for i, value in enumerate(time)]
+    lists = [[finite(f"{name} at point {i}", value) for i, value in enumerate(wave)] for name, wave in zip(names, waves)]
+
+    # Refuse time that goes back; ngspice writes a breakpoint's time twice
+    for i in range(1, len(time)):
+        if time[i] < time[i - 1]:
+            raise MeasureError(f"time goes back at point {i}: {time[i - 1]:g} s, then {time[i]:g} s")
+    return (time, *lists)
+
+
+def rising_edges(time, clock, start, count):
+    """The clock's first count rising zero crossings after start."""
+    edges, after = [], start
+    while len(edges) < count:
+        try:
+            after = crossing(time, clock, after, "rising")
+        except MeasureError as error:
+            raise MeasureError(f"the clock rises through 0 V {len(edges)} times after {1e9 * start:.4f} ns, "
+                               f"fewer than the {count} that bound {count - 1} clock periods") from error
+        edges.append(after)
+    return edges
+
+
+def output_crossings(time, output, begin, end):
+    """Times of the output's zero crossings, either way, after begin and up to end."""
+    # Search only the samples of this period and the step into it
+    low = max(bisect.bisect_left(time, begin) - 1, 0)
+    high = bisect.bisect_right(time, end) + 1
+    time, output = time[low:high], output[low:high]
+
+    # Gather each sense's crossings in turn
+    found = []
+    for edge in ("rising", "falling"):
+        after = begin
+        while True:
+            try:
+                after = crossing(time, output, after, edge)
+            except MeasureError:
+                break
+            if after > end:
+                break
+            found.append(after)
+    return sorted(found)

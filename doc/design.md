@@ -159,6 +159,66 @@ Sign-off and every bench drive VBN from an ideal replica loop. The replica is a 
 
 VBN and the replica's output are those 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners. The replica's tail current is the buffer's tail current over tail_ratio in the sign-off run. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and satlink_bias_1 does not exist yet. Both items stay open in signoff/pending.
 
+## Stacked cells
+
+The latch, and every stacked cell after it (mux, AND, XOR, flip-flop and divider), uses three levels: a tracking pair and a cross-coupled hold pair, each 8.0 um in 5 fingers, over a clock pair of 12.005 um in 7 fingers, over one tail on VBN. The loads are the buffer's (rppd w = 0.5 um, l = 2.6 um). The clock comes at the library's levels from a buffer, and the latch needs no pre-stage and no second bias pin. The latch scheme study (`python -m satlink.studies.latch`, satlink/studies/latch.py) chose it, and its table is doc/latch_study.md.
+
+| Device | Nets (d g s) | Size |
+|---|---|---|
+| MD1, MD2 (tracking pair) | Q_N D NT, Q D_N NT | 8.0 um, l = 0.13 um, 5 fingers |
+| MH1, MH2 (hold pair) | Q_N Q NH, Q Q_N NH | 8.0 um, l = 0.13 um, 5 fingers |
+| MC1, MC2 (clock pair) | NT CLK TL, NH CLK_N TL | 12.005 um, l = 0.13 um, 7 fingers |
+| MT (tail) | TL VBN VSS | 22.295 um, l = 0.3 um, 13 fingers |
+| R1, R2 | VDD Q_N, VDD Q | rppd w = 0.5 um, l = 2.6 um |
+
+### Latch scheme study
+
+The study simulates schematics with each pair finger written as the extraction lists it (section Gate study), 5 fF on every net and VBN from the buffer's replica loop. For each scheme it sizes the tail at DC, trying 11 to 15 fingers of 1.715 um and keeping the count whose I (2s - 1) lies nearest the replica's over both corners. It then takes, at tt and ss:
+
+| Figure | How |
+|---|---|
+| Steering s | from the load drops of a latch behind a 24-buffer data chain, loaded by a like latch, in the hold state against an opposite D and in the tracking state, the least of both |
+| Tail margin | the tail's drain voltage less its saturation voltage in the same states, also with the latch's VSS raised 2 mV |
+| Tail and supply current | the tail's current and the latch's whole VDD current, the greater of the states |
+| I (2s - 1) against the replica's | the latch's tail current times (2s - 1) over the replica's, in both states at the bias's VSS |
+| Divide-by-2 | two latches as a divider whose clock comes through a chain of 24 buffers or straight from an ideal source; the highest clock frequency at which the output makes one transition a clock period at a steady phase over 20 output periods after two, with 200 mV in every period, on a grid from 2.5 GHz spaced by 1.2 and refined once |
+| Oscillation | the divider with its clock held high and held low for 6 ns; the output must move less than 20 mV over the last 2 ns |
+
+The divider judge (satlink/benches/divider.py) counts the clock periods from the clock's falling edge, on which the second latch opens, so that the output's phase stays inside a period. A clock that dies in the chain, as it does at the grid's highest frequencies at ss, counts as a divider that does not divide. The study starts each divider from a held state (an .ic on both latches' outputs), because the operating point otherwise settles on the balanced state of the loop.
+
+These figures come from one run of the study, on 8 cores in 22 minutes, with the study's code of the commit that added this section.
+
+| Scheme | Corner | Steering | Margin | Tail | Supply | I (2s - 1) against the replica's | Divides to, clock through 24 buffers | Divides to, ideal clock |
+|---|---|---|---|---|---|---|---|---|
+| three levels | tt | 99.44% | 258.5 mV | 241.1 uA | 241.4 uA | -3.23% | 5.18 GHz | 5.68 GHz |
+| three levels | ss | 98.45% | 106.6 mV | 210.8 uA | 211.1 uA | +4.62% | 3.94 GHz | 4.73 GHz |
+| with a clock pre-stage, rppd l = 3.8 um | tt | 98.83% | 258.4 mV | 241.2 uA | 427.2 uA | -4.24% | 4.95 GHz | 4.95 GHz |
+| with a clock pre-stage, rppd l = 3.8 um | ss | 96.44% | 106.5 mV | 211.1 uA | 373.7 uA | +4.79% | 3.77 GHz | 3.94 GHz |
+| with a clock pre-stage, rppd l = 5.5 um | tt | 99.44% | 258.6 mV | 241.2 uA | 425.6 uA | -3.23% | 5.18 GHz | 5.18 GHz |
+| with a clock pre-stage, rppd l = 5.5 um | ss | 98.49% | 107.1 mV | 210.9 uA | 371.9 uA | +4.66% | 3.94 GHz | 4.13 GHz |
+| two levels without a tail | tt | 99.25% | 305.4 mV | 229.8 uA | 300.9 uA | -8.17% | not run | not run |
+| two levels without a tail | ss | 96.10% | 196.5 mV | 177.2 uA | 237.4 uA | -18.59% | not run | not run |
+
+Every three-level scheme took 13 tail fingers. None of them oscillates with the clock held.
+
+### The choice
+
+No scheme meets every rule. Every three-level scheme misses the I (2s - 1) rule, by -3.2% at tt and +4.6% at ss for the chosen one, and no tail size fixes it, because the miss moves by 7.9% between the corners. The replica copies the buffer's stage, whose tail drain sits higher than a stacked cell's, so the latch's current moves against the replica's between the corners. The architecture's fix is to bring every two-level cell's tail drain down to a stacked cell's and let the replica copy the stacked path, which stays open in signoff/pending (todo:bias:tail_drain). The study therefore chooses among the schemes whose only misses are of that rule, by the clock frequency at which the divider divides at its worse corner, which is ss for each.
+
+The plain three-level latch and the one with the wide-swing pre-stage both divide to 3.94 GHz at ss. The plain one is chosen because it draws 241 uA at tt where the other draws 426 uA, and because it needs no second load and tail. The architecture's schematic trials needed a pre-stage to steer 95% at ss. Here the plain latch steers 98.45% at ss in its worst state with 106 mV of tail margin. The study did not isolate why; it takes VBN from the redrawn buffer's replica with a 24 um tail, where the trials used a 12 um tail. The pre-stage of rppd l = 3.8 um steers less (96.44%) and divides slower (3.77 GHz at ss), and the study did not look into why.
+
+The latch without a tail is not a candidate. Its current comes from VBN through a PMOS mirror and a diode-connected copy of one clock finger on the latch's own VSS, and even with ideal clock levels at the diode's voltage its current lies 8% under the replica's at tt and 19% under at ss. The two corners differ by 10.4%, so no mirror ratio brings it within 2% at both, and its divider was not run.
+
+At ss the chain of buffers costs the divider 17% of its speed (3.94 GHz against 4.73 GHz with an ideal clock), and at tt 9% (5.18 against 5.68 GHz). The buffer itself passes a square wave only up to 3.66 GHz at ss (section Figures), so the clock's drive limits the divider at ss about as much as the latch does. The specification's latch row asks for 5 GHz, which the latch reaches at neither corner with a chained clock, and which it misses at ss even with an ideal clock.
+
+| Latch row | Expected after the choice |
+|---|---|
+| latch_swing | met: the fixed-point swing is 323 to 352 mV over the states, inside 250 to 400 mV |
+| latch_tail | met: 210.8 to 241.1 uA, inside 140 to 280 uA |
+| latch_fmax | open: 3.94 GHz at ss and 5.18 GHz at tt against 5 GHz, before extraction |
+| latch_delay, latch_clk_q | not measured by the study; they come with the latch's bench |
+| I (2s - 1) within 2% of the replica's | open until the tail drains are matched (todo:bias:tail_drain) |
+
 ## Taps
 
 Because `signoff` treats ntap1 and ptap1 as wires, `make taps` checks the ties of every cell with the kit's KLayout LVS, and the tap report (doc/taps.md) gives the result. The README, section Taps, tells you how the check reads the result of the kit's LVS and how you run it on single cells.
@@ -210,6 +270,21 @@ The project's CI must finish within 60 minutes on a machine of 2 cores. Each mak
 Within the signoff stage, the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 1339 s, and the DRC, arcs, abutment and logic checks ran beside it on the same two cores. The crosscheck stage is one 32-cell chain deck at two frequencies.
 
 The longest chain run of the buffer bench is the first grid deck at ss, which simulates two 24-cell chains of the extracted buffer at 1.5 and 1.875 GHz over 14.8 ns at a 2 ps step. Alone under `taskset -c 0,1`, on the extracted netlist of commit 8b560bc, it took 198 s, against 97 s for the first buffer (commit dacda8f), because the extraction lists each of the tail's 14 fingers as a device of its own. Each corner's search runs seven such decks, five on the grid and two to refine, and the later ones are shorter because their slowest frequency is higher.
+
+### Budget with the latch
+
+One ss divider run of the latch scheme study, a deck of four dividers at 2.5 to 4.32 GHz, each clocked through 24 buffers and simulated over 19.8 ns at a 2 ps step, took 308 s alone under `taskset -c 0,1` (schematic netlists, the chosen scheme). The buffer's chain deck took twice as long after extraction as the study's schematic of the same buffer, so a latch bench on the extracted latch is planned at about 600 s a deck.
+
+| Stage | Measured on commit 8b560bc (s) | Planned with the latch (s) |
+|---|---|---|
+| install, unit, cells, characterise, taps | 131 | 180 |
+| signoff, buffer bench and mismatch samples | 1352 | 1352 |
+| signoff, latch bench at tt and ss | | 1200 |
+| crosscheck, buffer | 240 | 240 |
+| crosscheck, latch divider at 0.95 and 1.05 fmax | | 600 |
+| total | 1724 | 3572 |
+
+The plan leaves 28 s under the 60 minutes, so the latch bench must search its divider in at most two decks a corner: one grid deck of four clock frequencies from 3.0 GHz spaced by 1.2, and one refinement deck of three. The two corners run side by side on the two cores. The latch's issue times one extracted divider run and writes this budget again from it.
 
 You can run the same measurement with:
 
