@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -126,7 +126,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Fixed-point chains and 20-period counts make each fmax run several times longer than a short bench, and the CI budget assumed transients of about 1 ns.
      - medium
      - The fmax search simulates a grid of frequencies as chains in decks of two, spread over the workers, and refines once. The step is 2 ps, which the 10 ps edges need, and the settling time is counted per cell.
-     - The stage times of .ci/run under taskset -c 0,1 on a clean clone of commit 8b560bc (1724 s in all), the time of one chain run of the redrawn buffer (198 s) and of one ss divider run of the latch scheme study (308 s), and the budget planned from them with the latch (3572 s), in the Satlink design notes, section CI time.
+     - The stage times of .ci/run under taskset -c 0,1 on a clean clone of commit 8b560bc (1724 s in all), the time of one chain run of the redrawn buffer (198 s) and of one ss divider run of the chosen latch in the latch scheme study (450 s), and the budget planned from them with the latch (3372 s), in the Satlink design notes, section CI time.
    * - T5
      - With the replica at 270 uA and every cell within 5% of it, a cell may carry 283.5 uA against the specification's 280 uA.
      - medium
@@ -162,3 +162,43 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - medium
      - The latch is chosen on both corners, and the tail-less latch's faster ss corner is explained first.
      - Open. Comes with the latch scheme study (todo:cell:satlink_latch_1).
+   * - V1
+     - The latch study wrote the buffer with its 24 um tail as 2 fingers instead of 14. At the replica's VBN that buffer draws 379.5 uA at tt and 314.8 uA at ss and swings 500.7 and 419.2 mV, so every data and clock chain of the study was stronger than the real buffer.
+     - high
+     - The study's drawn point takes the buffer's own finger count, and the latch study ran again.
+     - tests/test_gate_study.py compares the drawn point with the buffer's circuit. The second run of the latch study (Satlink design notes, section Stacked cells).
+   * - V2
+     - The latch holding against an opposite D steers 92.9% at ss at the replica's levels, and 94.3% with D from a latch, the clock from a buffer and VSS raised 2 mV, against 95%. The off clock device, at 0.44 V of gate-source voltage at 125 C, leaks 7.6 uA, 3.7% of the tail.
+     - high
+     - A larger clock swing: the chosen latch has a clock pre-stage with loads of l = 5.5 um.
+     - The second run of the latch study: the plain latch steers 93.76% at ss in the hold state, the chosen latch 98.41% at worst (Satlink design notes, section Stacked cells). The latch's own bench checks it again after extraction (todo:cell:satlink_latch_1).
+   * - V3
+     - One buffer drives 24 um of clock-pair gate on each net, six times its like load. At that node a 4 GHz clock keeps 168 mV at tt and a 2.5 GHz clock 198 mV at ss. A divider clocked through 24 buffers and loaded by one latch divides at 3.5 GHz but not at 4.0 GHz at tt, and at 2.0 GHz but not at 2.5 GHz at ss. A buffer driving an 8 um data pair takes 33.0 ps at ss against 30.
+     - high
+     - The chosen latch's pre-stage makes each latch's clock input a 4.02 um pair. Data nets of stacked cells still need drivers sized for their 8 um pairs.
+     - The second run of the latch study: the plain latch divides only to 1.72 GHz at ss through 24 buffers, the chosen latch to 3.41 GHz. The data drivers stay open (todo:case:clock_driver, todo:drive:4).
+   * - V4
+     - At power-up at ss, with the clock from buffers, the divider starts in its balanced state (every output at 915.1 mV), and kicks of up to 0.75 fC die away at 1 and 2 GHz, so it does not divide. A kick of 2.5 fC starts it. With three clock buffers in parallel, or at tt, 25 aC starts it.
+     - high
+     - None yet. A clock driver as in V3, and a start-up offset or reset in the flip-flop and divider.
+     - Open (todo:case:divider_startup). The latch study starts every divider from a held state.
+   * - V5
+     - Delays that the plan did not state. D to Q, driven by a buffer and loaded by one latch, takes 60.3 ps at tt and 69.8 ps at ss against 40. The clock to Q takes 86.7 and 91.5 ps against 45, and the same with an ideal clock. A mux of the same sizes takes 41.1 to 42.8 ps at tt and 44.7 to 52.1 ps at ss from data to Y against 40.
+     - high
+     - None yet. Less capacitance or resistance on the output node, with the delays shown at both corners before a stacked cell is drawn.
+     - Open (satlink:spec:latch_delay and satlink:spec:latch_clk_q in signoff/pending with these figures).
+   * - V6
+     - The plan's own figures at ss miss the 5 GHz rows of the latch, the flip-flop and the divider, and the plan did not name the miss. With an ideal clock and a latch load the divider passes at 3.5 GHz and fails at 3.75 GHz at ss.
+     - high
+     - The miss is named in the design notes and in signoff/pending (satlink:spec:latch_fmax), with the figures of the study.
+     - satlink:spec:latch_fmax in signoff/pending.
+   * - V7
+     - The plan gave the wrong cause for the I (2s - 1) miss. The latch's tail drain sits higher than the buffer's, not lower (431.3 against 399.2 mV at tt, 323.1 against 289.3 mV at ss). The causes are the tail of 13 fingers against the replica's 14 (-5.3% and -4.8% of current) and the wider pair's steering (+2.8% and +7.8%). A series device cannot raise the buffer's tail drain, and one that drops more than 30 mV breaks the buffer's margin at ss (80.1 mV).
+     - medium
+     - The design notes give the measured causes. The fix is to size each stacked cell's tail for its own drain voltage and steering, which the architecture allows, rather than to move the buffer's tail drain.
+     - Open (todo:bias:tail_drain, reworded).
+   * - V8
+     - The fixture's loop, started by a 10 ns VDD ramp with 32 latch tails on VBN, brings VBN within 2% only after 418 ns at ss and 481 ns at tt, against the 200 ns limit of the bias cell, because of its 5 kohm and 100 pF pole.
+     - medium
+     - The ideal fixture is not the bias cell and its start-up is not a sign-off figure. satlink_bias_1 must meet 200 ns at its rated load, which is now 32 latch tails of about 0.1 pF each.
+     - Open (todo:cell:satlink_bias_1, todo:case:bias_light_load).

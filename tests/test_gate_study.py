@@ -227,3 +227,12 @@ def test_report_without_an_eligible_point_says_so(tmp_path):
     gate.report([record("hot", tt_tail_ua=300.0)], out, "a test")
 
     assert "No point meets every rule." in out.read_text()
+
+
+def test_drawn_point_is_the_buffer_as_drawn():
+    # A tail of 24 um written as 2 fingers instead of 14 draws half as much current again at the replica's VBN
+    print("comparing the drawn point with the buffer's circuit")
+    circuit = gate.DRAWN.circuit()
+
+    for name in ("M1", "M3", "R1"):
+        assert circuit.device(name) == gate.buf.CIRCUIT.device(name)

@@ -92,7 +92,7 @@ class Point:
 
 
 # The buffer as drawn, for calibration against its extracted netlist
-DRAWN = Point(buf.PAIR_W, buf.PAIR_FINGERS, buf.LOAD_L, corners.SWING_OF_VDD, buf.TAIL_W, 2, buf.TAIL_L)
+DRAWN = Point(buf.PAIR_W, buf.PAIR_FINGERS, buf.LOAD_L, corners.SWING_OF_VDD, buf.TAIL_W, buf.TAIL_FINGERS, buf.TAIL_L)
 
 
 def sweep():

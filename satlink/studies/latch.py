@@ -22,7 +22,7 @@ FINGER_UM = 1.715
 # Clock each divider through a chain as long as the buffer bench's
 CHAIN_CELLS = cml.CHAIN_CELLS
 DIVIDERS_A_DECK = 4
-GRID_GHZ = [round(2.5 * 1.2 ** k, 3) for k in range(8)]
+GRID_GHZ = [round(1.5 * 1.2 ** k, 3) for k in range(10)]
 REFINE_POINTS = 3
 # Settle two output periods after the clock chain before counting
 SETTLE_OUTPUT_PERIODS = 2

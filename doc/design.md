@@ -161,15 +161,18 @@ VBN and the replica's output are those 2 us after a start from VBN = 0 V, in the
 
 ## Stacked cells
 
-The latch, and every stacked cell after it (mux, AND, XOR, flip-flop and divider), uses three levels: a tracking pair and a cross-coupled hold pair, each 8.0 um in 5 fingers, over a clock pair of 12.005 um in 7 fingers, over one tail on VBN. The loads are the buffer's (rppd w = 0.5 um, l = 2.6 um). The clock comes at the library's levels from a buffer, and the latch needs no pre-stage and no second bias pin. The latch scheme study (`python -m satlink.studies.latch`, satlink/studies/latch.py) chose it, and its table is doc/latch_study.md.
+The latch, and every stacked cell after it (mux, AND, XOR, flip-flop and divider), uses three levels: a tracking pair and a cross-coupled hold pair, each 8.0 um in 5 fingers, over a clock pair of 12.005 um in 7 fingers, over one tail on VBN. The loads are the buffer's (rppd w = 0.5 um, l = 2.6 um). A clock pre-stage inside the cell, a CML stage on its own VBN tail with loads of l = 5.5 um, turns the clock from the library's levels into a wider swing below VDD for the clock pair. Its tail also sits on VBN, so the cell needs no second bias pin. The latch scheme study (`python -m satlink.studies.latch`, satlink/studies/latch.py) chose it, and its table is doc/latch_study.md.
 
 | Device | Nets (d g s) | Size |
 |---|---|---|
 | MD1, MD2 (tracking pair) | Q_N D NT, Q D_N NT | 8.0 um, l = 0.13 um, 5 fingers |
 | MH1, MH2 (hold pair) | Q_N Q NH, Q Q_N NH | 8.0 um, l = 0.13 um, 5 fingers |
-| MC1, MC2 (clock pair) | NT CLK TL, NH CLK_N TL | 12.005 um, l = 0.13 um, 7 fingers |
+| MC1, MC2 (clock pair) | NT CK TL, NH CK_N TL | 12.005 um, l = 0.13 um, 7 fingers |
 | MT (tail) | TL VBN VSS | 22.295 um, l = 0.3 um, 13 fingers |
 | R1, R2 | VDD Q_N, VDD Q | rppd w = 0.5 um, l = 2.6 um |
+| MP1, MP2 (pre-stage pair) | CK_N CLK TP, CK CLK_N TP | 4.02 um, l = 0.13 um, 3 fingers |
+| MPT (pre-stage tail) | TP VBN VSS | 17.15 um, l = 0.3 um, 10 fingers |
+| RP1, RP2 | VDD CK_N, VDD CK | rppd w = 0.5 um, l = 5.5 um |
 
 ### Latch scheme study
 
@@ -181,43 +184,45 @@ The study simulates schematics with each pair finger written as the extraction l
 | Tail margin | the tail's drain voltage less its saturation voltage in the same states, also with the latch's VSS raised 2 mV |
 | Tail and supply current | the tail's current and the latch's whole VDD current, the greater of the states |
 | I (2s - 1) against the replica's | the latch's tail current times (2s - 1) over the replica's, in both states at the bias's VSS |
-| Divide-by-2 | two latches as a divider whose clock comes through a chain of 24 buffers or straight from an ideal source; the highest clock frequency at which the output makes one transition a clock period at a steady phase over 20 output periods after two, with 200 mV in every period, on a grid from 2.5 GHz spaced by 1.2 and refined once |
+| Divide-by-2 | two latches as a divider whose clock comes through a chain of 24 buffers or straight from an ideal source; the highest clock frequency at which the output makes one transition a clock period at a steady phase over 20 output periods after two, with 200 mV in every period, on a grid from 1.5 GHz spaced by 1.2 and refined once |
 | Oscillation | the divider with its clock held high and held low for 6 ns; the output must move less than 20 mV over the last 2 ns |
 
-The divider judge (satlink/benches/divider.py) counts the clock periods from the clock's falling edge, on which the second latch opens, so that the output's phase stays inside a period. A clock that dies in the chain, as it does at the grid's highest frequencies at ss, counts as a divider that does not divide. The study starts each divider from a held state (an .ic on both latches' outputs), because the operating point otherwise settles on the balanced state of the loop.
+The divider judge (satlink/benches/divider.py) counts the clock periods from the clock's falling edge, on which the second latch opens, so that the output's phase stays inside a period. A clock that dies in the chain counts as a divider that does not divide. The study starts each divider from a held state (an .ic on both latches' outputs), because the operating point otherwise settles on the balanced state of the loop.
 
-These figures come from one run of the study, on 8 cores in 22 minutes, with the study's code of the commit that added this section.
+These figures come from the second run of the study, on 8 cores in 28 minutes, with the study's code of the commit that added this section. The first run wrote the buffer's tail as 2 fingers instead of 14 (design review, row V1), and its figures are void.
 
 | Scheme | Corner | Steering | Margin | Tail | Supply | I (2s - 1) against the replica's | Divides to, clock through 24 buffers | Divides to, ideal clock |
 |---|---|---|---|---|---|---|---|---|
-| three levels | tt | 99.44% | 258.5 mV | 241.1 uA | 241.4 uA | -3.23% | 5.18 GHz | 5.68 GHz |
-| three levels | ss | 98.45% | 106.6 mV | 210.8 uA | 211.1 uA | +4.62% | 3.94 GHz | 4.73 GHz |
-| with a clock pre-stage, rppd l = 3.8 um | tt | 98.83% | 258.4 mV | 241.2 uA | 427.2 uA | -4.24% | 4.95 GHz | 4.95 GHz |
-| with a clock pre-stage, rppd l = 3.8 um | ss | 96.44% | 106.5 mV | 211.1 uA | 373.7 uA | +4.79% | 3.77 GHz | 3.94 GHz |
-| with a clock pre-stage, rppd l = 5.5 um | tt | 99.44% | 258.6 mV | 241.2 uA | 425.6 uA | -3.23% | 5.18 GHz | 5.18 GHz |
-| with a clock pre-stage, rppd l = 5.5 um | ss | 98.49% | 107.1 mV | 210.9 uA | 371.9 uA | +4.66% | 3.94 GHz | 4.13 GHz |
-| two levels without a tail | tt | 99.25% | 305.4 mV | 229.8 uA | 300.9 uA | -8.17% | not run | not run |
-| two levels without a tail | ss | 96.10% | 196.5 mV | 177.2 uA | 237.4 uA | -18.59% | not run | not run |
+| three levels | tt | 98.45% | 246.8 mV | 257.8 uA | 257.8 uA | +3.86% | 4.69 GHz | 6.16 GHz |
+| three levels | ss | 93.76% | 90.7 mV | 224.6 uA | 224.6 uA | +8.27% | 1.72 GHz | 4.91 GHz |
+| with a clock pre-stage, rppd l = 3.8 um | tt | 98.75% | 256.2 mV | 240.9 uA | 426.6 uA | -4.43% | 4.48 GHz | 5.14 GHz |
+| with a clock pre-stage, rppd l = 3.8 um | ss | 95.58% | 100.7 mV | 210.3 uA | 372.1 uA | -3.96% | 3.11 GHz | 3.91 GHz |
+| with a clock pre-stage, rppd l = 5.5 um (chosen) | tt | 99.43% | 254.7 mV | 240.9 uA | 425.2 uA | -3.34% | 4.69 GHz | 5.14 GHz |
+| with a clock pre-stage, rppd l = 5.5 um (chosen) | ss | 98.41% | 95.7 mV | 210.1 uA | 370.7 uA | +1.28% | 3.41 GHz | 4.09 GHz |
+| two levels without a tail | tt | 99.25% | 302.2 mV | 229.6 uA | 300.9 uA | -8.18% | not run | not run |
+| two levels without a tail | ss | 96.09% | 188.7 mV | 176.9 uA | 237.2 uA | -18.60% | not run | not run |
 
-Every three-level scheme took 13 tail fingers. None of them oscillates with the clock held.
+The plain latch took 14 tail fingers and the two with a pre-stage 13. None of them oscillates with the clock held.
 
 ### The choice
 
-No scheme meets every rule. Every three-level scheme misses the I (2s - 1) rule, by -3.2% at tt and +4.6% at ss for the chosen one, and no tail size fixes it, because the miss moves by 7.9% between the corners. The replica copies the buffer's stage, whose tail drain sits higher than a stacked cell's, so the latch's current moves against the replica's between the corners. The architecture's fix is to bring every two-level cell's tail drain down to a stacked cell's and let the replica copy the stacked path, which stays open in signoff/pending (todo:bias:tail_drain). The study therefore chooses among the schemes whose only misses are of that rule, by the clock frequency at which the divider divides at its worse corner, which is ss for each.
+No scheme meets every rule. The chosen latch, with the wide-swing pre-stage, misses only the I (2s - 1) rule at tt, by -3.34%, and meets it at ss (+1.28%). Of the schemes whose only misses are of that rule, it divides fastest at its worse corner (3.41 GHz at ss with the clock through 24 buffers). The plain latch is out, because it steers only 93.76% at ss when it holds against an opposite D (its off clock device leaks, design review row V2), and because one buffer clocking two of its 12 um clock pairs leaves it dividing only to 1.72 GHz at ss (row V3). In the chosen latch each pre-stage pair is 4.02 um, so the clock buffer sees two buffer-like loads, and the latch holding against an opposite D steers 98.5% at ss. The pre-stage costs about 185 uA a latch, so the latch draws 425 uA at tt with it.
 
-The plain three-level latch and the one with the wide-swing pre-stage both divide to 3.94 GHz at ss. The plain one is chosen because it draws 241 uA at tt where the other draws 426 uA, and because it needs no second load and tail. The architecture's schematic trials needed a pre-stage to steer 95% at ss. Here the plain latch steers 98.45% at ss in its worst state with 106 mV of tail margin. The study did not isolate why; it takes VBN from the redrawn buffer's replica with a 24 um tail, where the trials used a 12 um tail. The pre-stage of rppd l = 3.8 um steers less (96.44%) and divides slower (3.77 GHz at ss), and the study did not look into why.
+The I (2s - 1) miss is not a matter of the tail's drain voltage. The latch's tail drain sits higher than the buffer's, and the miss comes from the tail's finger count against the replica's and from the wider pairs' steering (design review, row V7). Sizing each stacked cell's tail for its own drain voltage and steering, which the architecture allows, is the next step, and it stays open in signoff/pending (todo:bias:tail_drain).
 
 The latch without a tail is not a candidate. Its current comes from VBN through a PMOS mirror and a diode-connected copy of one clock finger on the latch's own VSS, and even with ideal clock levels at the diode's voltage its current lies 8% under the replica's at tt and 19% under at ss. The two corners differ by 10.4%, so no mirror ratio brings it within 2% at both, and its divider was not run.
 
-At ss the chain of buffers costs the divider 17% of its speed (3.94 GHz against 4.73 GHz with an ideal clock), and at tt 9% (5.18 against 5.68 GHz). The buffer itself passes a square wave only up to 3.66 GHz at ss (section Figures), so the clock's drive limits the divider at ss about as much as the latch does. The specification's latch row asks for 5 GHz, which the latch reaches at neither corner with a chained clock, and which it misses at ss even with an ideal clock.
+At ss the chain of buffers costs the chosen divider 17% of its speed (3.41 GHz against 4.09 GHz with an ideal clock), and at tt 9% (4.69 against 5.14 GHz). The latch itself sets most of the limit at ss, since even an ideal clock gives only 4.09 GHz against the specification's 5.
 
 | Latch row | Expected after the choice |
 |---|---|
-| latch_swing | met: the fixed-point swing is 323 to 352 mV over the states, inside 250 to 400 mV |
-| latch_tail | met: 210.8 to 241.1 uA, inside 140 to 280 uA |
-| latch_fmax | open: 3.94 GHz at ss and 5.18 GHz at tt against 5 GHz, before extraction |
-| latch_delay, latch_clk_q | not measured by the study; they come with the latch's bench |
-| I (2s - 1) within 2% of the replica's | open until the tail drains are matched (todo:bias:tail_drain) |
+| latch_swing | met in the study: 321.9 to 349.4 mV over the states, inside 250 to 400 mV |
+| latch_tail | met in the study: 210.1 to 240.9 uA, inside 140 to 280 uA |
+| latch_fmax | open: 3.41 GHz at ss and 4.69 GHz at tt against 5 GHz, before extraction |
+| latch_delay, latch_clk_q | open: the review measured 60.3 to 69.8 ps from D to Q and 86.7 to 91.5 ps from the clock on the plain latch against 40 and 45 ps (design review, row V5); the latch's bench measures the chosen one |
+| I (2s - 1) within 2% of the replica's | open at tt until stacked tails are sized for their own drain (todo:bias:tail_drain) |
+
+The design review of this choice (rows V1 to V8) found, besides these, that a divider can start in its balanced state at power-up at ss (row V4), and that the fixture's loop settles VBN in over 400 ns with 32 latch tails, against the bias cell's 200 ns (row V8). Both stay open in signoff/pending.
 
 ## Taps
 
@@ -273,18 +278,18 @@ The longest chain run of the buffer bench is the first grid deck at ss, which si
 
 ### Budget with the latch
 
-One ss divider run of the latch scheme study, a deck of four dividers at 2.5 to 4.32 GHz, each clocked through 24 buffers and simulated over 19.8 ns at a 2 ps step, took 308 s alone under `taskset -c 0,1` (schematic netlists, the chosen scheme). The buffer's chain deck took twice as long after extraction as the study's schematic of the same buffer, so a latch bench on the extracted latch is planned at about 600 s a deck.
+One ss divider run of the latch scheme study, a deck of four dividers of the chosen scheme at 1.5 to 2.59 GHz, each clocked through 24 buffers and simulated over 32.1 ns at a 2 ps step, took 450 s alone under `taskset -c 0,1` (schematic netlists, the study's second run). The time grows with the simulated time, so a deck that starts at 3.0 GHz (16.8 ns) takes about 240 s. The buffer's chain deck took twice as long after extraction as the study's schematic of the same buffer, so a latch bench on the extracted latch is planned at about 500 s a deck.
 
 | Stage | Measured on commit 8b560bc (s) | Planned with the latch (s) |
 |---|---|---|
 | install, unit, cells, characterise, taps | 131 | 180 |
 | signoff, buffer bench and mismatch samples | 1352 | 1352 |
-| signoff, latch bench at tt and ss | | 1200 |
+| signoff, latch bench at tt and ss | | 1000 |
 | crosscheck, buffer | 240 | 240 |
 | crosscheck, latch divider at 0.95 and 1.05 fmax | | 600 |
-| total | 1724 | 3572 |
+| total | 1724 | 3372 |
 
-The plan leaves 28 s under the 60 minutes, so the latch bench must search its divider in at most two decks a corner: one grid deck of four clock frequencies from 3.0 GHz spaced by 1.2, and one refinement deck of three. The two corners run side by side on the two cores. The latch's issue times one extracted divider run and writes this budget again from it.
+The plan leaves 228 s under the 60 minutes, so the latch bench must search its divider in two decks a corner: one grid deck of four clock frequencies from 3.0 GHz spaced by 1.2, and one refinement deck of three. The two corners run side by side on the two cores. The latch's issue times one extracted divider run and writes this budget again from it.
 
 You can run the same measurement with:
 

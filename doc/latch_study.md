@@ -4,22 +4,22 @@
 
 Each scheme is a latch at DC behind a chain of buffers, and two latches as a divide-by-2 whose clock comes through a chain of 24 buffers or straight from an ideal source (satlink/studies/latch.py). VBN comes from the buffer's ideal replica loop. A dash marks a figure that the study did not run.
 
-Chosen scheme: three levels. No scheme meets every rule; this one divides fastest at its worse corner of those whose only misses are I (2s - 1) against the replica, which stay open: tt I (2s - 1) -3.23% from the replica's; ss I (2s - 1) +4.62% from the replica's.
+Chosen scheme: three levels with a wide-swing clock pre-stage. No scheme meets every rule; this one divides fastest at its worse corner of those whose only misses are I (2s - 1) against the replica, which stay open: tt I (2s - 1) -3.34% from the replica's.
 
 | Scheme | Corner | Steering (%) | Margin (mV) | Tail (uA) | Supply (uA) | I (2s - 1) against the replica (%) | Divides to, chained clock (GHz) | Divides to, ideal clock (GHz) | Oscillates with the clock held |
 |---|---|---|---|---|---|---|---|---|---|
-| three levels | tt | 99.44 | 258.5 | 241.1 | 241.4 | -3.23 | 5.18 | 5.68 | no |
-| three levels | ss | 98.45 | 106.6 | 210.8 | 211.1 | 4.62 | 3.94 | 4.73 | no |
-| three levels with a clock pre-stage | tt | 98.83 | 258.4 | 241.2 | 427.2 | -4.24 | 4.95 | 4.95 | no |
-| three levels with a clock pre-stage | ss | 96.44 | 106.5 | 211.1 | 373.7 | 4.79 | 3.77 | 3.94 | no |
-| three levels with a wide-swing clock pre-stage | tt | 99.44 | 258.6 | 241.2 | 425.6 | -3.23 | 5.18 | 5.18 | no |
-| three levels with a wide-swing clock pre-stage | ss | 98.49 | 107.1 | 210.9 | 371.9 | 4.66 | 3.94 | 4.13 | no |
-| two levels without a tail | tt | 99.25 | 305.4 | 229.8 | 300.9 | -8.17 | - | - | - |
-| two levels without a tail | ss | 96.10 | 196.5 | 177.2 | 237.4 | -18.59 | - | - | - |
+| three levels | tt | 98.45 | 246.8 | 257.8 | 257.8 | 3.86 | 4.69 | 6.16 | no |
+| three levels | ss | 93.76 | 90.7 | 224.6 | 224.6 | 8.27 | 1.72 | 4.91 | no |
+| three levels with a clock pre-stage | tt | 98.75 | 256.2 | 240.9 | 426.6 | -4.43 | 4.48 | 5.14 | no |
+| three levels with a clock pre-stage | ss | 95.58 | 100.7 | 210.3 | 372.1 | -3.96 | 3.11 | 3.91 | no |
+| three levels with a wide-swing clock pre-stage | tt | 99.43 | 254.7 | 240.9 | 425.2 | -3.34 | 4.69 | 5.14 | no |
+| three levels with a wide-swing clock pre-stage | ss | 98.41 | 95.7 | 210.1 | 370.7 | 1.28 | 3.41 | 4.09 | no |
+| two levels without a tail | tt | 99.25 | 302.2 | 229.6 | 300.9 | -8.18 | - | - | - |
+| two levels without a tail | ss | 96.09 | 188.7 | 176.8 | 237.2 | -18.60 | - | - | - |
 
 | Scheme | Rules broken |
 |---|---|
-| three levels | tt I (2s - 1) -3.23% from the replica's; ss I (2s - 1) +4.62% from the replica's |
-| three levels with a clock pre-stage | tt I (2s - 1) -4.24% from the replica's; ss I (2s - 1) +4.79% from the replica's |
-| three levels with a wide-swing clock pre-stage | tt I (2s - 1) -3.23% from the replica's; ss I (2s - 1) +4.66% from the replica's |
-| two levels without a tail | tt I (2s - 1) -8.17% from the replica's; ss I (2s - 1) -18.59% from the replica's; I (2s - 1) moves by 10.4% between the corners, more than any mirror ratio can hold within 2% |
+| three levels | tt I (2s - 1) +3.86% from the replica's; ss steering 93.76% under 95%; ss I (2s - 1) +8.27% from the replica's |
+| three levels with a clock pre-stage | tt I (2s - 1) -4.43% from the replica's; ss I (2s - 1) -3.96% from the replica's |
+| three levels with a wide-swing clock pre-stage | tt I (2s - 1) -3.34% from the replica's |
+| two levels without a tail | tt I (2s - 1) -8.18% from the replica's; ss I (2s - 1) -18.60% from the replica's; I (2s - 1) moves by 10.4% between the corners, more than any mirror ratio can hold within 2% |
