@@ -27,7 +27,7 @@ The buffer's figures after extraction, at the fixed point of a chain of 24 like 
 | Delay | 22.2 ps | 25.3 ps | 30 ps |
 | fmax | 5.47 GHz | 3.66 GHz | 10 GHz, not met |
 
-The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 22 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
+The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
 
 ## Views
 
