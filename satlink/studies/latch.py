@@ -2,7 +2,6 @@
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from satlink.benches import cml, divider, measure
 from satlink.char import ngspice
 from satlink.circuit import Mos, Rppd
 from satlink.studies import gate
-from satlink.studies.gate import LEAST_MARGIN_MV, LEAST_STEERING_PCT, MOST_TAIL_UA, MOST_TERM_PCT, StudyError
+from satlink.studies.gate import LEAST_MARGIN_MV, LEAST_STEERING_PCT, MOST_TAIL_UA, MOST_TERM_PCT, StudyError, number, pool_map
 
 BUFFER = "satlink_buf_1"
 LATCH = "satlink_latch_1"
@@ -418,11 +417,6 @@ def size_tail(scheme, folder):
     return scheme.sized(min(spread, key=lambda fingers: max(spread[fingers])))
 
 
-def pool_map(function, jobs):
-    with ThreadPoolExecutor(max_workers=min(cml.workers(), max(1, len(jobs)))) as pool:
-        return list(pool.map(function, jobs))
-
-
 # Misses that the bias path sets rather than the latch: the replica copies the buffer's stage, whose tail drain
 # sits higher than a stacked cell's, so every stacked scheme's current moves against it between the corners
 BIAS_PATH = "from the replica's"
@@ -511,10 +505,6 @@ def choice(chosen, clean):
         return f"Chosen scheme: {chosen['name']}, which meets every rule."
     return (f"Chosen scheme: {chosen['name']}. No scheme meets every rule; this one divides fastest at its worse corner of "
             f"those whose only misses are I (2s - 1) against the replica, which stay open: {'; '.join(chosen['misses'])}.")
-
-
-def number(value, digits=1):
-    return "-" if value is None else f"{value:.{digits}f}"
 
 
 def report(records, out, run):
