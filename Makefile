@@ -6,6 +6,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
+# Keep the idle OpenMP threads of the tools that the project does not write from spinning
+export OMP_WAIT_POLICY := passive
 # Count the cores with OMP_NUM_THREADS unset, because nproc obeys it
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 

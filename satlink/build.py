@@ -8,6 +8,7 @@ from satlink.char import pincap
 from satlink.writers import lef, liberty, spice, verilog
 
 PROG = "python -m satlink.build"
+STEPS = ["spice", "lef", "site", "verilog", "pincap", "liberty", "views", "cells"]
 
 # Committed copies refreshed by 'make views', with the build folder each comes from
 VIEWS = {"spice": "build/spice", "lef": "build/lef", "lib": "build/lib", "verilog": "build/verilog", "doc": "build/doc"}
@@ -85,7 +86,7 @@ def step(name, names):
 
 def main(argv=None):
     parser = cli.Parser(prog=PROG)
-    parser.add_argument("step", choices=["spice", "lef", "site", "verilog", "pincap", "liberty", "views", "cells"])
+    parser.add_argument("step", choices=STEPS)
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)
     return cli.guarded(PROG, step, args.step, args.names)

@@ -6,10 +6,11 @@ from satlink import SatlinkError
 
 
 class Parser(argparse.ArgumentParser):
-    """An argument parser that reports a usage error in one line."""
+    """An argument parser that reports a usage error and the usage in one line."""
 
     def error(self, message):
-        self.exit(2, f"{self.prog}: {message}\n")
+        usage = " ".join(self.format_usage().split())
+        self.exit(2, f"{self.prog}: {message}; {usage}\n")
 
 
 def first_line(text):

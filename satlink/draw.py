@@ -9,7 +9,7 @@ import pya  # noqa: E402
 from satlink import SatlinkError, cells, cli, tech  # noqa: E402
 from satlink.layout import LIBRARY, Canvas  # noqa: E402
 
-PROG = "draw"
+PROG = "satlink/draw.py"
 
 
 def draw(cell, out):

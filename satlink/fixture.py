@@ -9,12 +9,12 @@ from satlink.corners import SWING_OF_VDD
 # Fail a run whose replica output lies further than this share from its target
 TOLERANCE = 0.01
 
-# Set the loop's crossover near 1 GHz, far below the replica's own poles
+# Put the loop's dominant pole at 0.32 MHz (5 kohm and 100 pF), so that no tail gate on VBN moves it
 GAIN = 2000
 POLE_OHMS = "5k"
 POLE_FARADS = "100p"
 
-# Let the loop start from VBN = 0 V within 2 us; its RC of 0.5 us charges VBN in about 1 us
+# Let the loop start from VBN = 0 V within 2 us, four times its RC of 0.5 us
 STARTUP_NS = 2000
 STARTUP_STEP_NS = 1
 
@@ -83,6 +83,8 @@ class Loop:
 
     def check(self, difference, vdd, when):
         """Fail unless the replica's differential output lies within 1% of its target."""
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd) or vdd <= 0:
+            raise FixtureError(f"replica output {when}: VDD {vdd!r} is not a finite positive number")
         aim = self.target(vdd)
         if isinstance(difference, bool) or not isinstance(difference, (int, float)) or not math.isfinite(difference):
             raise FixtureError(f"replica output {when} is {difference!r}, not a number")
@@ -104,12 +106,12 @@ def startup_deck(corner, loop=LOOP):
     """The loop alone, held at VBN = 0 V for its operating point and then let go."""
     lines = [f"* replica loop started from VBN = 0 V at {corner.name}"] + ngspice.header(corner)
     lines += [f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0"] + loop.lines + [".ic v(VBN)=0"]
-    control = [f"tran {STARTUP_STEP_NS}n {STARTUP_NS}n",
+    control = [*ngspice.transient(f"{STARTUP_STEP_NS}n", f"{STARTUP_NS}n"),
                "meas tran vbn_start find v(VBN) at=0",
                f"let difference = {DIFFERENCE}",
                f"meas tran difference_end find difference at={STARTUP_NS}n",
                f"meas tran vbn_end find v(VBN) at={STARTUP_NS}n"]
-    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    return "\n".join(lines + ngspice.control(control))
 
 
 def startup(corner, folder, loop=LOOP):

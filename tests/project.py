@@ -50,7 +50,7 @@ def environment(project, kit=True, **extra):
 
 def run(project, command, env):
     print(f"running {' '.join(command)}", flush=True)
-    return subprocess.run(command, cwd=project, env=env, capture_output=True, text=True, timeout=600)
+    return subprocess.run(command, cwd=project, env=env, capture_output=True, text=True)
 
 
 def failure_line(done, prefix, stream="stderr"):

@@ -49,3 +49,13 @@ def test_parser_reports_usage_error_in_one_line(capsys):
     assert done.value.code == 2
     [line] = capsys.readouterr().err.splitlines()
     assert line.startswith("python -m satlink.build: argument step: invalid choice: 'nosuch'")
+
+
+def test_parser_without_step_lists_every_step_in_one_line(capsys):
+    with pytest.raises(SystemExit) as done:
+        build.main([])
+
+    assert done.value.code == 2
+    [line] = capsys.readouterr().err.splitlines()
+    assert line.startswith("python -m satlink.build: the following arguments are required: step")
+    assert f"usage: python -m satlink.build [-h] {{{','.join(build.STEPS)}}} [names ...]" in line

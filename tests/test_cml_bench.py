@@ -588,7 +588,7 @@ def test_main_with_unknown_argument_exits_with_usage(signoff_environment, monkey
     monkeypatch.setattr(cml, "run", lambda *arguments: pytest.fail("the bench ran"))
 
     assert cml.main(CELL, argv) == 2
-    assert capsys.readouterr().err == "bench: usage: python3 -m satlink.benches.buf [mismatch]\n"
+    assert capsys.readouterr().err == "python3 -m satlink.benches.buf: usage: python3 -m satlink.benches.buf [mismatch]\n"
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"])
@@ -596,14 +596,54 @@ def test_main_without_variable_fails(signoff_environment, monkeypatch, capsys, n
     monkeypatch.delenv(name)
 
     assert cml.main(CELL, []) == 2
-    assert capsys.readouterr().err == f"bench: {name} is not set; signoff sets it\n"
+    assert capsys.readouterr().err == f"python3 -m satlink.benches.buf: {name} is not set; signoff sets it\n"
 
 
 def test_main_with_vdd_that_is_no_number_fails(signoff_environment, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1,08")
 
     assert cml.main(CELL, []) == 2
-    assert capsys.readouterr().err == "bench: SIGNOFF_VDD = '1,08' is not a number\n"
+    assert capsys.readouterr().err == "python3 -m satlink.benches.buf: SIGNOFF_VDD = '1,08' is not a number\n"
+
+
+def test_main_names_bench_module_by_its_cell(signoff_environment, capsys):
+    assert cml.main("satlink_nosuch_1", ["fmax"]) == 2
+    assert capsys.readouterr().err == "python3 -m satlink.benches.nosuch: usage: python3 -m satlink.benches.nosuch [mismatch]\n"
+
+
+@pytest.mark.parametrize("vdd", ["nan", "inf", "0", "-1e-9"])
+def test_main_with_vdd_that_is_no_finite_positive_number_fails(signoff_environment, monkeypatch, capsys, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setattr(cml, "run", lambda *arguments: pytest.fail("the bench ran"))
+
+    assert cml.main(CELL, []) == 2
+    assert capsys.readouterr().err == f"python3 -m satlink.benches.buf: SIGNOFF_VDD = '{vdd}' is not a finite positive number\n"
+
+
+def test_main_with_vdd_just_above_zero_runs(signoff_environment, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1e-9")
+    calls = []
+    monkeypatch.setattr(cml, "run", lambda *arguments: calls.append(arguments[3]) or {"swing_mv": [300.0]})
+
+    assert cml.main(CELL, []) == 0
+    assert calls == [1e-9]
+
+
+@pytest.mark.parametrize("failure, said", [
+    (ngspice.SimulationError("ngspice failed in dc: Error: unknown subckt\nError: more"), "ngspice failed in dc: Error: unknown subckt"),
+    (PermissionError(13, "Permission denied", "bench/dc"), "Permission denied (bench/dc)"),
+])
+def test_main_prints_first_line_of_failure(signoff_environment, monkeypatch, capsys, failure, said):
+    # Raise the failure from the bench
+    def run(cell, header, netlist, vdd, folder):
+        raise failure
+
+    monkeypatch.setattr(cml, "run", run)
+
+    assert cml.main(CELL, []) == 1
+    printed = capsys.readouterr()
+    assert printed.err == f"python3 -m satlink.benches.buf: {said}\n"
+    assert printed.out == ""
 
 
 def test_main_with_failed_simulation_fails(signoff_environment, monkeypatch, capsys):
@@ -614,7 +654,7 @@ def test_main_with_failed_simulation_fails(signoff_environment, monkeypatch, cap
     monkeypatch.setattr(cml, "run", run)
 
     assert cml.main(CELL, []) == 1
-    assert capsys.readouterr().err == "bench: ngspice failed in dc: Error: unknown subckt\n"
+    assert capsys.readouterr().err == "python3 -m satlink.benches.buf: ngspice failed in dc: Error: unknown subckt\n"
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf])
@@ -624,5 +664,5 @@ def test_main_with_figure_not_finite_fails(signoff_environment, monkeypatch, cap
     assert cml.main(CELL, []) == 1
     # Print no figure of a failed bench
     printed = capsys.readouterr()
-    assert printed.err == f"bench: tail_ua = [{value}] holds a value that is not a finite number\n"
+    assert printed.err == f"python3 -m satlink.benches.buf: tail_ua = [{value}] holds a value that is not a finite number\n"
     assert printed.out == ""

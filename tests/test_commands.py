@@ -60,6 +60,7 @@ def test_build_without_step_fails_in_one_line(project):
 
     assert status == 2
     assert "the following arguments are required: step" in line
+    assert "{spice,lef,site,verilog,pincap,liberty,views,cells}" in line
 
 
 def test_lef_of_file_that_is_no_gds_fails(project):
@@ -89,6 +90,34 @@ def test_pincap_without_kit_names_pdk_root(project):
     assert line == f"python -m satlink.build: PDK_ROOT={project.parent / 'nokit'} holds no IHP SG13G2 kit (no ihp-sg13g2/libs.tech)"
 
 
+def partial_kit(project, names):
+    """Lay out in the folder nokit the given files of the kit's ngspice folder, taken from the kit."""
+    kit = ngspice.SPICEINIT.parent
+    for name in names:
+        place(project.parent, kit / name, f"nokit/ihp-sg13g2/libs.tech/ngspice/{name}")
+    (project.parent / "nokit" / "ihp-sg13g2" / "libs.tech").mkdir(parents=True, exist_ok=True)
+
+
+@pytest.mark.parametrize("names, absent", [
+    ([], "ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+    ([".spiceinit"], "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"),
+    ([".spiceinit", "osdi/psp103.osdi", "osdi/psp103_nqs.osdi", "osdi/r3_cmc.osdi", "osdi/mosvar.osdi"],
+     "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"),
+])
+def test_pincap_with_partial_kit_fails_before_ngspice_starts(project, names, absent):
+    place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    partial_kit(project, names)
+    before = digest(project)
+
+    done = run(project, BUILD + ["pincap", "satlink_buf_1", "tt"], environment(project, kit=False))
+    line = failure_line(done, "python -m satlink.build: ")
+
+    assert digest(project) == before
+    assert line == f"python -m satlink.build: PDK_ROOT={project.parent / 'nokit'} holds no IHP SG13G2 kit (no {absent})"
+    assert "started" not in done.stdout + done.stderr
+    assert not (project / "build" / "char" / "runs").exists()
+
+
 def draw(cell=None, out=None):
     command = ["klayout", "-zz", "-r", "satlink/draw.py"]
     for name, value in (("cell", cell), ("out", out)):
@@ -98,13 +127,13 @@ def draw(cell=None, out=None):
 
 
 @pytest.mark.parametrize("command, kit, said", [
-    (draw("nosuch", "build/gds/nosuch.gds"), True, "draw: unknown cell 'nosuch'"),
-    (draw("satlink_buf_1"), True, "draw: give -rd cell=NAME and -rd out=PATH"),
-    (draw(out="build/gds/x.gds"), True, "draw: give -rd cell=NAME and -rd out=PATH"),
-    (draw("satlink_buf_1", "build/gds/satlink_buf_1.gds"), False, "draw: PDK_ROOT="),
+    (draw("nosuch", "build/gds/nosuch.gds"), True, "satlink/draw.py: unknown cell 'nosuch'"),
+    (draw("satlink_buf_1"), True, "satlink/draw.py: give -rd cell=NAME and -rd out=PATH"),
+    (draw(out="build/gds/x.gds"), True, "satlink/draw.py: give -rd cell=NAME and -rd out=PATH"),
+    (draw("satlink_buf_1", "build/gds/satlink_buf_1.gds"), False, "satlink/draw.py: PDK_ROOT="),
 ])
 def test_layout_script_fails_in_one_line(project, command, kit, said):
-    status, line = failed(project, command, "draw: ", kit, TMPDIR=str(project.parent))
+    status, line = failed(project, command, "satlink/draw.py: ", kit, TMPDIR=str(project.parent))
 
     assert status == 1
     assert line.startswith(said)
@@ -133,7 +162,7 @@ def test_bench_fails_in_one_line_before_any_transient(project, bench_environment
     if netlist:
         place(project, NETLISTS / netlist, EXTRACTED)
 
-    status, line = failed(project, BENCH, "bench: ", kit, **bench_environment)
+    status, line = failed(project, BENCH, "python3 -m satlink.benches.buf: ", kit, **bench_environment)
 
     assert status == 1
     assert said in line
@@ -150,22 +179,33 @@ def test_bench_prints_progress_of_its_first_step(project, bench_environment):
     assert lines[1].startswith("buf tt: fixed point at DC ended in ")
 
 
+def test_bench_with_folder_that_is_a_file_fails_in_one_line(project, bench_environment):
+    place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    place(project, NETLISTS / "buffer.spice", "build/bench")
+
+    status, line = failed(project, BENCH, "python3 -m satlink.benches.buf: ", **bench_environment)
+
+    assert status == 1
+    assert line.startswith("python3 -m satlink.benches.buf: ")
+    assert line.endswith(f"({project / 'build' / 'bench' / 'dc'})")
+
+
 @pytest.mark.parametrize("unset", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR"])
 def test_bench_without_variable_fails(project, bench_environment, unset):
     del bench_environment[unset]
 
-    status, line = failed(project, BENCH, "bench: ", **bench_environment)
+    status, line = failed(project, BENCH, "python3 -m satlink.benches.buf: ", **bench_environment)
 
     assert status == 2
-    assert line == f"bench: {unset} is not set; signoff sets it"
+    assert line == f"python3 -m satlink.benches.buf: {unset} is not set; signoff sets it"
 
 
 @pytest.mark.parametrize("arguments", [["fmax"], ["mismatch", "tt"]])
 def test_bench_with_unknown_argument_fails_with_usage(project, bench_environment, arguments):
-    status, line = failed(project, BENCH + arguments, "bench: ", **bench_environment)
+    status, line = failed(project, BENCH + arguments, "python3 -m satlink.benches.buf: ", **bench_environment)
 
     assert status == 2
-    assert line == "bench: usage: python3 -m satlink.benches.buf [mismatch]"
+    assert line == "python3 -m satlink.benches.buf: usage: python3 -m satlink.benches.buf [mismatch]"
     assert not (project / "build" / "bench").exists()
 
 
@@ -184,18 +224,29 @@ def test_crosscheck_fails_in_one_line(project, netlist, kit, said):
     if netlist:
         place(project, NETLISTS / netlist, EXTRACTED)
 
-    status, line = failed(project, crosscheck(), "crosscheck: ", kit, stream="stdout")
+    status, line = failed(project, crosscheck(), "python -m satlink.benches.crosscheck: ", kit)
 
     assert status == 1
     assert said in line
 
 
+def test_crosscheck_with_folder_that_is_a_file_fails_in_one_line(project):
+    place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    place(project, NETLISTS / "buffer.spice", "build/crosscheck/satlink_buf_1")
+
+    status, line = failed(project, crosscheck(), "python -m satlink.benches.crosscheck: ")
+
+    assert status == 1
+    assert line.startswith("python -m satlink.benches.crosscheck: satlink_buf_1: ")
+    assert line.endswith(f"({project / 'build' / 'crosscheck' / 'satlink_buf_1'})")
+
+
 def test_crosscheck_of_unknown_cell_fails(project):
     command = CROSSCHECK + ["nosuch", "--values", str(CASES / "crosscheck" / "values_signoff_run.csv")]
 
-    _, line = failed(project, command, "crosscheck: ", stream="stdout")
+    _, line = failed(project, command, "python -m satlink.benches.crosscheck: ")
 
-    assert line.startswith("crosscheck: nosuch: unknown cell 'nosuch'")
+    assert line.startswith("python -m satlink.benches.crosscheck: nosuch: unknown cell 'nosuch'")
 
 
 def test_crosscheck_without_cell_fails(project):

@@ -331,12 +331,14 @@ def test_main_prints_each_figure_and_passes(simulations, values_path, tmp_path, 
 
     assert crosscheck.main(arguments) == 0
 
-    lines = capsys.readouterr().out.splitlines()
+    printed = capsys.readouterr()
+    lines = printed.out.splitlines()
     assert len(lines) == 5
     for line, figure in zip(lines, FIGURES):
         assert line.startswith(f"crosscheck: {CELL} tt {figure} = ")
         assert line.endswith(", agrees")
     assert lines[-1] == "crosscheck: 4 passed, 0 failed"
+    assert "python -m satlink.benches.crosscheck" not in printed.err
 
 
 def test_main_with_one_figure_disagreeing_fails(simulations, chain_swings, values_path, tmp_path, capsys):
@@ -344,15 +346,19 @@ def test_main_with_one_figure_disagreeing_fails(simulations, chain_swings, value
 
     assert crosscheck.main([CELL, "--values", str(values_path), "--folder", str(tmp_path)]) == 1
 
-    lines = capsys.readouterr().out.splitlines()
+    printed = capsys.readouterr()
+    lines = printed.out.splitlines()
     assert lines[3].startswith(f"crosscheck: {CELL} tt fmax_ghz = 5.2336 against 230 mV at 4.9719 GHz, 200 mV at 5.4953 GHz, 32 cells")
     assert lines[3].endswith(", DISAGREES")
     assert lines[-1] == "crosscheck: 3 passed, 1 failed"
+    assert printed.err.splitlines()[-1] == f"python -m satlink.benches.crosscheck: {CELL}: 1 of 4 figures disagree at tt: fmax_ghz"
 
 
 def test_main_without_values_file_fails_with_message(simulations, tmp_path, capsys):
     values = tmp_path / "values.csv"
 
     assert crosscheck.main([CELL, "--values", str(values), "--folder", str(tmp_path)]) == 1
-    assert capsys.readouterr().out == f"crosscheck: {CELL}: no {values}; run signoff first\n"
+    printed = capsys.readouterr()
+    assert printed.err == f"python -m satlink.benches.crosscheck: {CELL}: no {values}; run signoff first\n"
+    assert printed.out == ""
     assert simulations == {}

@@ -135,6 +135,20 @@ def test_phase_spread_near_limit(shift, divides):
         assert verdict.reason.startswith("clock period 13 of 40 has its output transition at phase 0.5550, which spreads the phases over 0.2550")
 
 
+@pytest.mark.parametrize("period", [1, 40])
+@pytest.mark.parametrize("shift", [0.255, -0.255])
+def test_phase_outlier_is_named_by_its_own_clock_period(period, shift):
+    print(f"judging the transition of clock period {period} shifted by {shift} of a clock period")
+    edges = transitions({FIRST + period - 1: [PHASE + shift]})
+
+    verdict = divider.judge(*waves(edges), START)
+
+    assert not verdict.divides
+    assert verdict.phase_spread == pytest.approx(abs(shift), abs=0.001)
+    assert verdict.reason.startswith(f"clock period {period} of 40 has its output transition at phase {PHASE + shift:.4f}, "
+                                     f"which spreads the phases over 0.2550")
+
+
 def test_two_transitions_in_one_clock_period_fail():
     print("judging two transitions in one clock period")
     # Add a transition to judged clock period 16
@@ -188,6 +202,13 @@ def test_missing_or_garbled_input_fails(spoil, said):
     print(f"judging input spoiled by {spoil.__name__}")
     with pytest.raises(MeasureError, match=said):
         divider.judge(*spoil(*waves(transitions())))
+
+
+@pytest.mark.parametrize("periods", [True, False, 2.0])
+def test_count_of_periods_that_is_no_whole_number_fails(periods):
+    print(f"judging {periods!r} output periods")
+    with pytest.raises(MeasureError, match=f"{periods!r} output periods is no window"):
+        divider.judge(*waves(transitions()), START, periods=periods)
 
 
 def test_time_written_twice_at_a_breakpoint_is_read():

@@ -95,6 +95,18 @@ def test_check_of_value_that_is_no_number_fails(difference):
         fixture.check(difference, 1.2, "at DC")
 
 
+@pytest.mark.parametrize("vdd", [math.nan, math.inf, 0, 0.0, -1e-9, -1.2, "1.2", True, None])
+def test_check_at_vdd_that_is_no_finite_positive_number_fails(vdd):
+    print(f"checking the replica at VDD {vdd!r}")
+    with pytest.raises(fixture.FixtureError, match=r"replica output at DC: VDD .* is not a finite positive number"):
+        fixture.check(0.36, vdd, "at DC")
+
+
+def test_check_at_vdd_just_above_zero_passes():
+    print("checking the replica at VDD 1 nV")
+    assert fixture.check(0.3e-9, 1e-9, "at DC") == 0.3e-9
+
+
 def test_nodeset_names_vbn():
     assert "v(VBN)=0.84" in fixture.nodeset(1.2).split()
 
@@ -107,14 +119,20 @@ def test_startup_deck_starts_vbn_at_zero_with_fixture_lines():
     assert lines[first:first + len(fixture.LINES)] == fixture.LINES
 
 
+# VBN that the loop sets at each corner, as the Satlink design notes and the README give it
+VBN_V = {"tt": 0.467, "ss": 0.475}
+
+
 @pytest.mark.parametrize("name", CORNERS)
-def test_startup_from_zero_reaches_target(name, tmp_path):
+def test_startup_from_zero_reaches_target_and_the_stated_vbn(name, tmp_path):
     corner = CORNERS[name]
 
     found = fixture.startup(corner, tmp_path / name)
+    print(f"{name}: VBN {found['vbn_end']:.4f} V, replica output {1000 * found['difference_end']:.1f} mV")
 
     assert found["vbn_start"] == 0
     assert found["difference_end"] == pytest.approx(0.30 * corner.vdd, rel=0.01)
+    assert found["vbn_end"] == pytest.approx(VBN_V[name], abs=0.001)
 
 
 def test_startup_of_amplifier_stuck_at_zero_fails(monkeypatch, tmp_path):

@@ -47,7 +47,7 @@ def test_cells_without_kit_fail(project):
     status, output = make(project, "cells", kit=False)
 
     assert status != 0
-    assert f"draw: PDK_ROOT={project.parent / 'nokit'} holds no IHP SG13G2 kit" in output
+    assert f"satlink/draw.py: PDK_ROOT={project.parent / 'nokit'} holds no IHP SG13G2 kit" in output
     assert "stage cells: " in output
 
 

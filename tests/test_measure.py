@@ -46,6 +46,19 @@ def test_least_swing_of_value_that_is_no_finite_number_fails(value):
         measure.least_swing(levels)
 
 
+@pytest.mark.parametrize("value", [True, False])
+def test_finite_refuses_bool(value):
+    with pytest.raises(measure.MeasureError, match=f"flag = {value} is not a finite number"):
+        measure.finite("flag", value)
+
+
+def test_finite_takes_int_as_float():
+    found = measure.finite("count", 3)
+
+    assert found == 3.0
+    assert isinstance(found, float)
+
+
 def test_delay_is_output_crossing_less_input_crossing():
     assert measure.delay(100e-12, 110e-12, "rising") == pytest.approx(10e-12)
 
@@ -175,6 +188,54 @@ def test_period_swings_of_zero_period_fails():
         measure.period_swings(time, values, 0.0, 0.0, PERIODS)
 
 
+@pytest.mark.parametrize("count", [True, 2.5, 0])
+def test_period_swings_of_count_that_is_no_whole_number_fails(count):
+    time, values = square()
+
+    with pytest.raises(measure.MeasureError, match=f"{count!r} periods of 1e-10 s is no window"):
+        measure.period_swings(time, values, 0.0, PERIOD, count)
+
+
+@pytest.mark.parametrize("index, said", [
+    (0, r"period 1 from 0\.0000 ns, value at 0\.0000 ns = nan"),
+    (375, r"period 8 from 0\.7000 ns, value at 0\.7500 ns = nan"),
+    (1000, r"period 20 from 1\.9000 ns, value at 2\.0000 ns = nan"),
+])
+def test_period_swings_of_nan_inside_window_fails_naming_period(index, said):
+    print(f"reading a square wave with nan at point {index}")
+    time, values = square()
+    values[index] = math.nan
+
+    with pytest.raises(measure.MeasureError, match=said + " is not a finite number"):
+        measure.period_swings(time, values, 0.0, PERIOD, PERIODS)
+
+
+def test_period_swings_of_string_inside_window_fails():
+    time, values = square()
+    values[375] = "0.2"
+
+    with pytest.raises(measure.MeasureError, match=r"period 8 from 0\.7000 ns, value at 0\.7500 ns = '0\.2' is not a finite number"):
+        measure.period_swings(time, values, 0.0, PERIOD, PERIODS)
+
+
+def test_period_swings_of_nan_at_window_start_fails():
+    # Start the window one period late
+    time, values = square()
+    values[POINTS] = math.nan
+
+    with pytest.raises(measure.MeasureError, match=r"period 1 from 0\.1000 ns, value at 0\.1000 ns = nan"):
+        measure.period_swings(time, values, PERIOD, PERIOD, PERIODS - 1)
+
+
+@pytest.mark.parametrize("index, start, count", [(POINTS - 1, PERIOD, PERIODS - 1), (PERIODS * POINTS + 1, 0.0, PERIODS)])
+def test_period_swings_passes_over_nan_just_outside_window(index, start, count):
+    print(f"reading a square wave with nan at point {index}, outside the window")
+    time, values = square(points=PERIODS * POINTS + 2)
+    values[index] = math.nan
+
+    assert measure.period_swings(time, values, start, PERIOD, count) == [0.3] * count
+
+
 # Rise through zero at 2.5 ps, fall at 8.5 ps and rise again at 13 ps
 TIME = [k * 2e-12 for k in range(8)]
 DIFFERENCE = [-0.3, -0.1, 0.3, 0.3, 0.1, -0.3, -0.3, 0.3]
@@ -286,3 +347,34 @@ def test_steering_of_outputs_at_vdd_fails():
 def test_steering_of_nan_fails(vdd, true, complement):
     with pytest.raises(measure.MeasureError, match="not a finite number"):
         measure.steering(vdd, true, complement)
+
+
+@pytest.mark.parametrize("high", [1.2999, 1.2])
+@pytest.mark.parametrize("order", ["true low", "true high"])
+def test_steering_takes_off_side_up_to_100_mv_above_vdd_as_no_drop(high, order):
+    true, complement = (0.84, high) if order == "true low" else (high, 0.84)
+
+    assert measure.steering(1.2, true, complement) == 1.0
+
+
+@pytest.mark.parametrize("order", ["true low", "true high"])
+def test_steering_of_off_side_just_past_100_mv_above_vdd_fails(order):
+    true, complement = (0.84, 1.3001) if order == "true low" else (1.3001, 0.84)
+
+    with pytest.raises(measure.MeasureError, match=r"the off side lies 100\.1 mV above VDD, past 100 mV"):
+        measure.steering(1.2, true, complement)
+
+
+@pytest.mark.parametrize("order", ["true low", "true high"])
+def test_steering_of_on_drop_just_over_least_split_passes(order):
+    true, complement = (1.0999, 1.19) if order == "true low" else (1.19, 1.0999)
+
+    assert measure.steering(1.2, true, complement) == pytest.approx(0.1001 / 0.1101)
+
+
+@pytest.mark.parametrize("order", ["true low", "true high"])
+def test_steering_of_on_drop_just_under_least_split_fails(order):
+    true, complement = (1.1001, 1.2) if order == "true low" else (1.2, 1.1001)
+
+    with pytest.raises(measure.MeasureError, match=r"carry no load current: the on side drops 99\.9 mV, under 100 mV"):
+        measure.steering(1.2, true, complement)

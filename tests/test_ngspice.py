@@ -1,6 +1,7 @@
 # Tests of the ngspice runner
 import pytest
 
+from satlink import corners
 from satlink.char import ngspice
 
 NAMES = ["cap_A", "cap_A_N", "cap_VBN"]
@@ -172,3 +173,105 @@ def test_table_of_nan_row_fails(tmp_path):
 def test_table_of_one_row_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="holds 1 rows of values"):
         ngspice.table(written(tmp_path, HEADER + ROW), ["time", "v(a)"])
+
+
+# Thread and count limits
+
+DECK = "* rc\nv1 a 0 pulse(0 1 0 10p 10p 1n 2n)\nr1 a b 1k\nc1 b 0 1p\n"
+
+
+@pytest.mark.parametrize("step, stop, max_step, said", [
+    ("2p", "14.7753n", "2p", ["stop after 73877", "tran 2p 14.7753n 0 2p"]),
+    ("0.5p", "650p", None, ["stop after 13000", "tran 0.5p 650p"]),
+    ("1n", "2000n", None, ["stop after 20000", "tran 1n 2000n"]),
+    ("1n", "20n", None, ["stop after 500", "tran 1n 20n"]),
+])
+def test_transient_counts_ten_points_a_largest_step(step, stop, max_step, said):
+    assert ngspice.transient(step, stop, max_step) == said
+
+
+@pytest.mark.parametrize("step, stop, max_step", [("2p", "abc", "2p"), ("2p", "1n", "0p"), ("2p", "1n", "2n"), ("x", "1n", None)])
+def test_transient_of_garbled_times_fails(step, stop, max_step):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.transient(step, stop, max_step)
+
+
+@pytest.mark.parametrize("commands, said", [
+    (["op"], "lacks 'set num_threads=1'"),
+    (["set num_threads=1", "tran 1p 1n"], "'tran 1p 1n' has no 'stop after' count before it"),
+    (["set num_threads=1", "stop after 10", "op", "tran 1p 1n"], "'tran 1p 1n' has no 'stop after' count"),
+])
+def test_deck_without_thread_or_count_fails_before_ngspice(tmp_path, commands, said):
+    deck = DECK + "\n".join([".control", *commands, ".endc", ".end", ""])
+
+    with pytest.raises(ngspice.SimulationError, match=said):
+        ngspice.run(deck, tmp_path / "run")
+
+    assert not (tmp_path / "run").exists()
+
+
+def test_deck_without_control_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no .control section"):
+        ngspice.run(DECK + ".end\n", tmp_path / "run")
+
+
+def test_run_within_its_count_passes_and_one_cut_short_fails(tmp_path, monkeypatch):
+    commands = ngspice.transient("10p", "4n", "10p") + ["let tend = time[length(time) - 1]", "print tend"]
+    print("running an RC transient within its count")
+    output = ngspice.run(DECK + "\n".join(ngspice.control(commands)), tmp_path / "within")
+    assert ngspice.values(output, ["tend"])["tend"] == pytest.approx(4e-9)
+
+    # Shrink the count below the points the run needs
+    monkeypatch.setattr(ngspice, "POINTS_A_STEP", 0.5)
+    commands = ngspice.transient("10p", "4n", "10p") + ["print v(b)"]
+    print("running the same transient past a count of 200 points")
+    with pytest.raises(ngspice.SimulationError, match="stopped a transient at its limit of 200 time points"):
+        ngspice.run(DECK + "\n".join(ngspice.control(commands)), tmp_path / "past")
+
+
+# Kit files
+
+def partial_kit(root, count):
+    """A kit tree under root that holds empty stand-ins of the first count files that a run loads."""
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    for name in ngspice.KIT_FILES[:count]:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_text("")
+    return root
+
+
+@pytest.mark.parametrize("count", range(len(ngspice.KIT_FILES) + 1))
+def test_require_kit_names_the_first_absent_file(monkeypatch, tmp_path, count):
+    root = partial_kit(tmp_path / "nokit", count)
+    monkeypatch.setattr(ngspice.tech, "PDK_ROOT", root)
+    monkeypatch.setattr(ngspice.tech, "KIT", root / "ihp-sg13g2")
+    print(f"checking a kit that holds {count} of its files")
+
+    if count == len(ngspice.KIT_FILES):
+        ngspice.require_kit()
+        return
+    absent = f"ihp-sg13g2/libs.tech/ngspice/{ngspice.KIT_FILES[count]}"
+    with pytest.raises(ngspice.SatlinkError, match=rf"PDK_ROOT={root} holds no IHP SG13G2 kit \(no {absent}\)"):
+        ngspice.require_kit()
+
+
+def test_kit_files_are_those_that_the_kit_setup_loads():
+    setup = ngspice.SPICEINIT.read_text()
+    loaded = [line.split("/")[-1].strip("'") for line in setup.splitlines() if line.startswith("osdi")]
+
+    assert [name.removeprefix("osdi/") for name in ngspice.KIT_FILES if name.startswith("osdi/")] == loaded
+    for line in ngspice.header(corners.corner("ss")):
+        if line.startswith(".lib "):
+            assert f"models/{line.split()[1]}" in ngspice.KIT_FILES
+
+
+def test_simulate_on_partial_kit_fails_before_it_starts(monkeypatch, capsys, tmp_path):
+    root = partial_kit(tmp_path / "nokit", 5)
+    monkeypatch.setattr(ngspice.tech, "PDK_ROOT", root)
+    monkeypatch.setattr(ngspice.tech, "KIT", root / "ihp-sg13g2")
+
+    with pytest.raises(ngspice.SatlinkError, match="no ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"):
+        ngspice.simulate("pincap tt: transient 1 of 1", "* deck", tmp_path / "run")
+
+    assert "started" not in capsys.readouterr().out

@@ -1,7 +1,7 @@
 # Tests of the pin capacitance measurement
 import pytest
 
-from satlink import corners
+from satlink import corners, tech
 from satlink.char import ngspice, pincap
 
 
@@ -82,4 +82,18 @@ def test_measure_fails_on_nan(cases, netlist, tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", canned_run(cases, "-nan"))
 
     with pytest.raises(ngspice.SimulationError):
+        pincap.measure("satlink_buf_1", "tt", netlist, tmp_path / "run")
+
+
+def test_measure_on_partial_kit_fails_before_simulating(netlist, tmp_path, monkeypatch):
+    # Point PDK_ROOT at a kit without its corner libraries
+    root = tmp_path / "nokit"
+    for name in ngspice.KIT_FILES[:5]:
+        (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / "ihp-sg13g2" / "libs.tech" / "ngspice" / name).write_text("")
+    monkeypatch.setattr(tech, "PDK_ROOT", root)
+    monkeypatch.setattr(tech, "KIT", root / "ihp-sg13g2")
+    monkeypatch.setattr(ngspice, "run", lambda *arguments: pytest.fail("ngspice started"))
+
+    with pytest.raises(ngspice.SimulationError, match=rf"PDK_ROOT={root} holds no IHP SG13G2 kit \(no ihp-sg13g2/libs\.tech/ngspice/models/cornerMOSlv\.lib\)"):
         pincap.measure("satlink_buf_1", "tt", netlist, tmp_path / "run")

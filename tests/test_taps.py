@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from satlink import tech
@@ -14,16 +15,29 @@ from common import ROOT
 SCHEMATIC = ROOT / "spice" / "satlink_buf_1.spice"
 
 
+def write_layout(path, cell="satlink_buf_1", layers=("NWell",), sub_layers=(), other_layers=()):
+    """Write a GDS whose cell holds a box on each named layer, with a sub cell and another top cell beside it."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    top = layout.create_cell(cell)
+    sub = layout.create_cell("sub")
+    other = layout.create_cell("other")
+    top.insert(db.CellInstArray(sub.cell_index(), db.Trans()))
+    for target, names in ((top, layers), (sub, sub_layers), (other, other_layers)):
+        for name in names:
+            target.shapes(layout.layer(*tech.LAYERS[name])).insert(db.Box(0, 0, 1000, 1000))
+    layout.write(str(path))
+    return path
+
+
 @pytest.fixture
 def fake(cases, tmp_path, monkeypatch):
     """Run the driver on a stand-in of the kit's script that acts out one case."""
-    layout = tmp_path / "satlink_buf_1.gds"
-    layout.write_text("stand-in layout\n")
-
-    def run(case, guard=kit_lvs.GUARD_SECONDS):
+    def run(case, layers=("NWell",)):
+        layout = write_layout(tmp_path / "satlink_buf_1.gds", layers=layers)
         monkeypatch.setenv("FAKE_LVS_CASE", case)
         print(f"taps test: fake kit LVS, case {case}")
-        return kit_lvs.run("satlink_buf_1", layout, SCHEMATIC, tmp_path / "run", cases / "taps" / "fake_run_lvs.py", guard)
+        return kit_lvs.run("satlink_buf_1", layout, SCHEMATIC, tmp_path / "run", cases / "taps" / "fake_run_lvs.py")
 
     return run
 
@@ -77,6 +91,12 @@ def test_matching_cell_passes(fake):
     assert result.line() == "taps: satlink_buf_1 match; ntap1 T2 A 0.3 P 2.6, ptap1 T1 A 2.25 P 15.6"
 
 
+def test_cell_without_nwell_passes_with_its_ntap1(fake):
+    result = fake("match+match", layers=("Activ",))
+
+    assert result.matched, result.reason
+
+
 def test_result_that_says_different_fails_although_the_script_exits_0(fake):
     result = fake("different+different")
 
@@ -91,6 +111,8 @@ def test_result_that_says_different_fails_although_the_script_exits_0(fake):
     ("nothing", "the kit's LVS wrote no log satlink_buf_1.log"),
     ("match+truncated", "the kit's log satlink_buf_1.log is truncated or garbled"),
     ("match+both", "the kit's log satlink_buf_1.log is truncated or garbled"),
+    ("match+unfinished", "the kit's log satlink_buf_1.log is truncated or garbled"),
+    ("renamed+match", "the kit's result satlink_buf_1.lvsdb holds no comparison of satlink_buf_1"),
     ("truncated+match", "the kit's result satlink_buf_1.lvsdb can't be read"),
     ("different+match", "the kit's log says match but its result says NoMatch"),
     ("match+different", "the kit's log says no match but its result says Match"),
@@ -104,11 +126,76 @@ def test_missing_garbled_or_crashed_result_fails(fake, case, message):
     assert "FAIL" in result.line()
 
 
-def test_time_out_fails(fake):
-    result = fake("hang", guard=2)
+@pytest.mark.parametrize("case, messages", [
+    ("layout_only+different",
+     ["layout ptap1 with A 4.26 P 29 has no schematic device", "the schematic holds no ptap1"]),
+    ("schematic_only+different", ["ptap1 T1 has no layout device", "the layout holds no ptap1"]),
+])
+def test_tap_on_one_side_only_fails_naming_the_tap(fake, case, messages):
+    result = fake(case)
 
     assert not result.matched
-    assert result.reason == "the kit's LVS did not finish within 2 s (time-out)"
+    assert "the kit's LVS finds the netlists different (NoMatch)" in result.reason
+    for message in messages:
+        assert message in result.reason
+
+
+def test_kit_script_runs_without_a_time_limit(fake, monkeypatch):
+    calls = []
+    real_run = subprocess.run
+
+    def recording_run(*args, **options):
+        calls.append(options)
+        return real_run(*args, **options)
+
+    monkeypatch.setattr(kit_lvs.subprocess, "run", recording_run)
+    result = fake("match+match")
+
+    assert result.matched, result.reason
+    assert len(calls) == 1 and "timeout" not in calls[0]
+
+
+# Ties each cell must hold
+
+def counts(ptap1, ntap1):
+    return {"ptap1": ptap1, "ntap1": ntap1}
+
+
+@pytest.mark.parametrize("layout, schematic, nwell, faults", [
+    (counts(1, 0), counts(1, 0), False, []),
+    (counts(0, 0), counts(1, 0), False, ["the layout holds no ptap1"]),
+    (counts(1, 0), counts(0, 0), False, ["the schematic holds no ptap1"]),
+    (counts(0, 1), counts(0, 1), False, ["the layout and the schematic hold no ptap1"]),
+    (counts(1, 1), counts(1, 1), True, []),
+    (counts(1, 0), counts(1, 1), True, ["the layout draws NWell, but the layout holds no ntap1"]),
+    (counts(1, 1), counts(1, 0), True, ["the layout draws NWell, but the schematic holds no ntap1"]),
+    (counts(0, 0), counts(0, 0), True, ["the layout and the schematic hold no ptap1",
+                                        "the layout draws NWell, but the layout and the schematic hold no ntap1"]),
+])
+def test_missing_ties_name_the_side_that_lacks_them(layout, schematic, nwell, faults):
+    assert kit_lvs.missing_ties(layout, schematic, nwell) == faults
+
+
+@pytest.mark.parametrize("layers, sub_layers, other_layers, nwell", [
+    (("NWell",), (), (), True),
+    ((), ("NWell",), (), True),
+    (("Activ", "NWell.pin"), ("Activ",), ("NWell",), False),
+])
+def test_draws_nwell_reads_the_cell_and_its_sub_cells(tmp_path, layers, sub_layers, other_layers, nwell):
+    layout = write_layout(tmp_path / "c.gds", layers=layers, sub_layers=sub_layers, other_layers=other_layers)
+
+    assert kit_lvs.draws_nwell(layout, "satlink_buf_1") is nwell
+
+
+def test_draws_nwell_fails_on_a_garbled_layout_or_a_missing_cell(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("stand-in layout\n")
+    with pytest.raises(kit_lvs.TapCheckError, match="the layout .*garbled.gds can't be read"):
+        kit_lvs.draws_nwell(garbled, "satlink_buf_1")
+
+    layout = write_layout(tmp_path / "other.gds", cell="satlink_other_1")
+    with pytest.raises(kit_lvs.TapCheckError, match="the layout .*other.gds holds no cell satlink_buf_1"):
+        kit_lvs.draws_nwell(layout, "satlink_buf_1")
 
 
 def test_result_is_saved_in_the_run_folder(fake, tmp_path):
@@ -128,8 +215,7 @@ def test_missing_layout_or_kit_fails(tmp_path):
     with pytest.raises(kit_lvs.TapCheckError, match="no layout .*; run make cells first"):
         kit_lvs.run("satlink_buf_1", tmp_path / "none.gds", SCHEMATIC, tmp_path / "run")
 
-    layout = tmp_path / "satlink_buf_1.gds"
-    layout.write_text("stand-in layout\n")
+    layout = write_layout(tmp_path / "satlink_buf_1.gds")
     with pytest.raises(kit_lvs.TapCheckError, match=r"no kit LVS script .*nokit.*; is PDK_ROOT"):
         kit_lvs.run("satlink_buf_1", layout, SCHEMATIC, tmp_path / "run", tmp_path / "nokit" / "run_lvs.py")
 
@@ -137,11 +223,15 @@ def test_missing_layout_or_kit_fails(tmp_path):
 # Command line
 
 @pytest.mark.parametrize("argv, message", [
-    (["lvs", "satlink_nocell_1"], "taps: unknown cell 'satlink_nocell_1'"),
-    (["lvs"], "taps: name at least one cell"),
+    (["lvs", "satlink_nocell_1"], "python -m satlink.taps: unknown cell 'satlink_nocell_1'"),
+    (["lvs"], "python -m satlink.taps: name at least one cell"),
+    (["report"], "python -m satlink.taps: no tap result build/taps/"),
 ])
-def test_command_fails_with_one_line(argv, message):
-    done = subprocess.run([sys.executable, "-m", "satlink.taps", *argv], cwd=ROOT, capture_output=True, text=True)
+def test_command_fails_with_one_line(argv, message, tmp_path):
+    print(f"taps test: python -m satlink.taps {' '.join(argv)}")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-m", "satlink.taps", *argv], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True)
 
     assert done.returncode == 1
     assert done.stdout == ""
@@ -154,13 +244,14 @@ def test_workers_follow_the_cores():
 
 # Report
 
-def result(cell, taps, transistors):
+def result(cell, taps, transistors, reason=""):
     pairs = [kit_lvs.TapPair(kind, name, "Match", {"A": 1.0, "P": 4.0}, {"A": 1.0, "P": 4.0}) for kind, name in taps]
-    return kit_lvs.Result(cell, True, "", pairs, transistors, 2)
+    return kit_lvs.Result(cell, not reason, reason, pairs, transistors, 2)
 
 
 def test_report_gives_transistors_per_tap(tmp_path):
-    for each in (result("satlink_buf_1", [("ptap1", "T1"), ("ntap1", "T2")], 10), result("satlink_x_1", [], 4)):
+    untied = result("satlink_x_1", [], 4, "the layout and the schematic hold no ptap1")
+    for each in (result("satlink_buf_1", [("ptap1", "T1"), ("ntap1", "T2")], 10), untied):
         (tmp_path / each.cell).mkdir()
         each.save(tmp_path / each.cell / "taps.json")
 
@@ -168,7 +259,7 @@ def test_report_gives_transistors_per_tap(tmp_path):
 
     assert text.startswith("<!-- Generated by satlink.taps report")
     assert "| satlink_buf_1 | 1 | 1 | ptap1 T1, 1, 4; ntap1 T2, 1, 4 | 2 | 10 | 5.0 | match |" in text
-    assert "| satlink_x_1 | 0 | 0 |  | 2 | 4 | no taps | match |" in text
+    assert "| satlink_x_1 | 0 | 0 |  | 2 | 4 | no taps | FAIL |" in text
 
 
 def test_report_fails_on_a_cell_without_result(tmp_path):
@@ -176,28 +267,38 @@ def test_report_fails_on_a_cell_without_result(tmp_path):
         report.write(["satlink_buf_1"], tmp_path, tmp_path / "taps.md")
 
 
-# Hand calculation on the drawn buffer
+# The kit's LVS on the drawn buffer
 
-def test_reported_tap_area_and_perimeter_equal_the_drawn_tie(tmp_path):
-    import klayout.db as db
-
-    # Draw the buffer and run the kit's LVS on it
-    layout = tmp_path / "satlink_buf_1.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH), TMPDIR=str(tmp_path))
+@pytest.fixture(scope="module")
+def drawn_buffer(tmp_path_factory):
+    """The buffer's layout, drawn once for the tests that run the kit's LVS."""
+    folder = tmp_path_factory.mktemp("drawn")
+    layout = folder / "satlink_buf_1.gds"
+    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH), TMPDIR=str(folder))
     print("taps test: drawing satlink_buf_1")
     subprocess.run(["klayout", "-zz", "-r", str(ROOT / "satlink" / "draw.py"), "-rd", "cell=satlink_buf_1",
                     "-rd", f"out={layout}"], env=env, check=True, capture_output=True)
+    return layout
+
+
+def shapes(layout, name):
+    """The top cell's shapes on one layer, merged."""
+    top = layout.top_cell()
+    return db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+
+
+def test_reported_tap_area_and_perimeter_equal_the_drawn_tie(drawn_buffer, tmp_path):
+    # Run the kit's LVS on the buffer
     print("taps test: kit LVS on satlink_buf_1")
-    result = kit_lvs.run("satlink_buf_1", layout, SCHEMATIC, tmp_path / "run")
+    result = kit_lvs.run("satlink_buf_1", drawn_buffer, SCHEMATIC, tmp_path / "run")
     assert result.matched, result.reason
 
     # Measure each tie's Activ under its marker layer
     drawn = db.Layout()
-    drawn.read(str(layout))
-    top = drawn.top_cell()
+    drawn.read(str(drawn_buffer))
 
     def region(name):
-        return db.Region(top.begin_shapes_rec(drawn.layer(*tech.LAYERS[name])))
+        return shapes(drawn, name)
 
     ties = {"ptap1": region("Activ") & region("Substrate"), "ntap1": region("Activ") & region("NWell")}
     for tap in result.taps:
@@ -208,3 +309,36 @@ def test_reported_tap_area_and_perimeter_equal_the_drawn_tie(tmp_path):
         assert tap.layout["A"] == pytest.approx(width * length, abs=1e-6)
         assert tap.layout["P"] == pytest.approx(2 * (width + length), abs=1e-6)
     assert {tap.kind: tap.layout["A"] for tap in result.taps} == pytest.approx({"ptap1": 14.2 * 0.3, "ntap1": 1.0 * 0.3})
+
+
+def test_cell_without_ptap1_fails_although_the_kit_says_match(drawn_buffer, tmp_path):
+    # Remove the ptap1 from a copy of the layout
+    drawn = db.Layout()
+    drawn.read(str(drawn_buffer))
+    top = drawn.top_cell()
+    [tie] = list((shapes(drawn, "Activ") & shapes(drawn, "Substrate")).each())
+    for name in ("Activ", "pSD", "Substrate", "TEXT"):
+        layer = top.shapes(drawn.layer(*tech.LAYERS[name]))
+        removed = [shape for shape in layer.each_overlapping(tie.bbox())
+                   if not shape.is_text() or shape.text_string == "sub!"]
+        print(f"taps test: removing {len(removed)} {name} shapes of the ptap1")
+        assert removed
+        for shape in removed:
+            layer.erase(shape)
+    layout = tmp_path / "satlink_buf_1.gds"
+    drawn.write(str(layout))
+
+    # Remove the ptap1 from a copy of the schematic
+    lines = SCHEMATIC.read_text().splitlines(keepends=True)
+    schematic = tmp_path / "satlink_buf_1.spice"
+    schematic.write_text("".join(line for line in lines if not line.startswith("RT1 ")))
+    assert len(schematic.read_text().splitlines()) == len(lines) - 1
+
+    # Run the kit's LVS on both copies
+    print("taps test: kit LVS on satlink_buf_1 without its ptap1")
+    result = kit_lvs.run("satlink_buf_1", layout, schematic, tmp_path / "run")
+
+    assert kit_lvs.MATCHED in (tmp_path / "run" / "kit" / "satlink_buf_1.log").read_text()
+    assert not result.matched
+    assert result.reason == "the layout and the schematic hold no ptap1"
+    assert [tap.kind for tap in result.taps] == ["ntap1"]

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from satlink import SatlinkError, cells, corners, fixture
+from satlink import cells, cli, corners, fixture
 from satlink.benches import measure
 from satlink.char import ngspice
 from satlink.writers import liberty
@@ -81,7 +81,7 @@ class Deck:
         return stages[:cells_in_chain + 1]
 
     def text(self, control):
-        return "\n".join(self.lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+        return "\n".join(self.lines + ngspice.control(control))
 
 
 def follows(cell, true_high, stages):
@@ -149,7 +149,7 @@ def square_deck(cell, header, netlist, vdd, frequencies, cells_in_chain=CHAIN_CE
         for y, y_n in stages[-2:]:
             names += [f"v({y})", f"v({y_n})"]
     names += ["v(rep_y)", "v(rep_y_n)"]
-    control = [f"tran {STEP_PS}p {stop_ns(frequencies, cells_in_chain):.4f}n 0 {STEP_PS}p",
+    control = [*ngspice.transient(f"{STEP_PS}p", f"{stop_ns(frequencies, cells_in_chain):.4f}n", f"{STEP_PS}p"),
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"wrdata waves.txt {' '.join(names)}"]
     return deck.text(control)
@@ -306,31 +306,38 @@ def label(cell):
 
 def main(cell, argv=None):
     """Run as a signoff bench command and print each figure as 'name = number'."""
+    # Name failures by the command that runs this bench
+    prog = f"python3 -m satlink.benches.{cell.removeprefix('satlink_').removesuffix('_1')}"
     argv = sys.argv[1:] if argv is None else argv
     if argv not in ([], ["mismatch"]):
-        print(f"bench: usage: python3 -m satlink.benches.{cell.removeprefix('satlink_').removesuffix('_1')} [mismatch]", file=sys.stderr)
+        print(f"{prog}: usage: {prog} [mismatch]", file=sys.stderr)
         return 2
+
+    # Read what signoff sets
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd, folder = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
     except KeyError as error:
-        print(f"bench: {error.args[0]} is not set; signoff sets it", file=sys.stderr)
+        print(f"{prog}: {error.args[0]} is not set; signoff sets it", file=sys.stderr)
         return 2
     except ValueError:
-        print(f"bench: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
         return 2
-    try:
+    if not (math.isfinite(vdd) and vdd > 0):
+        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a finite positive number", file=sys.stderr)
+        return 2
+
+    def figures():
         found = (run_mismatch if argv == ["mismatch"] else run)(cell, header, netlist, vdd, folder)
-    except SatlinkError as error:
-        print(f"bench: {error}", file=sys.stderr)
-        return 1
-    # Check every figure before printing any, so that a failed bench prints none
-    for name, values in found.items():
-        if not all(math.isfinite(value) for value in values):
-            print(f"bench: {name} = {values} holds a value that is not a finite number", file=sys.stderr)
-            return 1
-    for name, values in found.items():
-        for value in values:
-            # Print enough digits that a value just past a limit never rounds onto it
-            print(f"{name} = {value:.7g}")
-    return 0
+
+        # Check every figure before printing any, so that a failed bench prints none
+        for name, values in found.items():
+            if not all(math.isfinite(value) for value in values):
+                raise measure.MeasureError(f"{name} = {values} holds a value that is not a finite number")
+        for name, values in found.items():
+            for value in values:
+                # Print enough digits that a value just past a limit never rounds onto it
+                print(f"{name} = {value:.7g}")
+        return 0
+
+    return cli.guarded(prog, figures)

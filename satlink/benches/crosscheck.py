@@ -75,7 +75,7 @@ def ring_deck(cell, header, netlist, vdd):
         deck.instance(f"ring{n}", {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n})
         deck.wiring(a, a_n)
     deck.lines.append(f".ic v(r0)={high} v(rn0)={low}")
-    control = [f"tran {cml.STEP_PS}p {RING_NS}n 0 {cml.STEP_PS}p", "let ring = v(r0) - v(rn0)",
+    control = [*ngspice.transient(f"{cml.STEP_PS}p", f"{RING_NS}n", f"{cml.STEP_PS}p"), "let ring = v(r0) - v(rn0)",
                "meas tran ring_t1 when ring=0 rise=3", "meas tran ring_t2 when ring=0 rise=4"]
     return deck.text(control)
 
@@ -85,7 +85,7 @@ def replica_deck(vdd, header):
     lines = ["* replica loop alone", f".include {header}", f"vdd VDD 0 {vdd}", "vss VSS 0 0"] + fixture.LINES + [fixture.nodeset(vdd)]
     control = ["op", f"let replica_difference = {fixture.DIFFERENCE}", f"let replica_tail = {fixture.TAIL}",
                "print replica_difference replica_tail"]
-    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    return "\n".join(lines + ngspice.control(control))
 
 
 def check(cell, corner_name, values_path, netlist, folder):
@@ -145,18 +145,21 @@ def check(cell, corner_name, values_path, netlist, folder):
 
 
 def report(cell, values, netlist, folder):
-    try:
+    """Print each comparison on stdout, and a failure in one line on stderr."""
+
+    def compare():
         cells.module(cell)
         results = check(cell, "tt", values, netlist, folder)
-    except SatlinkError as error:
-        print(f"crosscheck: {cell}: {cli.first_line(error)}")
-        return 1
-    failed = 0
-    for figure, value, against, ratio, ok in results:
-        failed += not ok
-        print(f"crosscheck: {cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
-    print(f"crosscheck: {len(results) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+        failed = [figure for figure, _, _, _, ok in results if not ok]
+        for figure, value, against, ratio, ok in results:
+            print(f"crosscheck: {cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
+        print(f"crosscheck: {len(results) - len(failed)} passed, {len(failed)} failed")
+        if failed:
+            print(f"{PROG}: {cell}: {len(failed)} of {len(results)} figures disagree at tt: {', '.join(failed)}", file=sys.stderr)
+            return 1
+        return 0
+
+    return cli.guarded(f"{PROG}: {cell}", compare)
 
 
 def main(argv=None):

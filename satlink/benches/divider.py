@@ -1,6 +1,7 @@
 # Divider judge
 import bisect
 import math
+import statistics
 from dataclasses import dataclass
 
 from satlink.benches.measure import MeasureError, crossing, finite, period_swings
@@ -11,7 +12,8 @@ class Verdict:
     """Whether a divide-by-2 divides, why not, its least single-ended swing and its output's phase spread.
 
     phase_spread is the greatest less the least phase of the output transitions, as a share of a clock period,
-    and nan when the output never crosses.
+    and nan when the output never crosses. A spread past its limit names the transition furthest from the median
+    phase.
     """
     divides: bool
     reason: str
@@ -33,7 +35,7 @@ def judge(time, clock, true, complement, start, periods=20, least_mv=200, phase_
     time, clock, true, complement = checked(time, clock, true, complement)
     start = finite("start", start)
     least_mv, phase_spread = finite("least swing", least_mv), finite("phase spread", phase_spread)
-    if not isinstance(periods, int) or periods < 1:
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
         raise MeasureError(f"{periods!r} output periods is no window")
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"start {1e9 * start:.4f} ns lies outside the run from {1e9 * time[0]:.4f} to {1e9 * time[-1]:.4f} ns")
@@ -55,15 +57,11 @@ def judge(time, clock, true, complement, start, periods=20, least_mv=200, phase_
 
         # Require one transition a period
         if len(crossings) != 1:
-            reasons.append(f"clock period {k + 1} of {2 * periods}, from {1e9 * begin:.4f} ns, holds "
-                           f"{len(crossings) or 'no'} output transition{'' if len(crossings) == 1 else 's'}, not one")
+            reasons.append((k, 0, f"clock period {k + 1} of {2 * periods}, from {1e9 * begin:.4f} ns, holds "
+                                  f"{len(crossings) or 'no'} output transition{'' if len(crossings) == 1 else 's'}, not one"))
 
-        # Keep the phases within the spread
-        for found in crossings:
-            phases.append((found - begin) / (end - begin))
-            if max(phases) - min(phases) > phase_spread:
-                reasons.append(f"clock period {k + 1} of {2 * periods} has its output transition at phase {phases[-1]:.4f}, "
-                               f"which spreads the phases over {max(phases) - min(phases):.4f} of a period, past {phase_spread:g}")
+        # Keep each transition's phase with its clock period
+        phases += [((found - begin) / (end - begin), k) for found in crossings]
 
         # Close an output period after its second clock period
         if k % 2 == 1:
@@ -72,12 +70,21 @@ def judge(time, clock, true, complement, start, periods=20, least_mv=200, phase_
                 swing = 1000 * period_swings(time, side, first, end - first, 1)[0]
                 swings.append(swing)
                 if swing < least_mv:
-                    reasons.append(f"output period {k // 2 + 1} of {periods}, from {1e9 * first:.4f} ns: the {name} "
-                                   f"swings {swing:.1f} mV, under {least_mv:g} mV")
+                    reasons.append((k, 2, f"output period {k // 2 + 1} of {periods}, from {1e9 * first:.4f} ns: the {name} "
+                                          f"swings {swing:.1f} mV, under {least_mv:g} mV"))
 
-    # Report the first failure
-    spread = max(phases) - min(phases) if phases else math.nan
-    return Verdict(not reasons, reasons[0] if reasons else "", min(swings), spread)
+    # Name the transition furthest from the median phase when the phases spread too far
+    values = [phase for phase, _ in phases]
+    spread = max(values) - min(values) if phases else math.nan
+    if spread > phase_spread:
+        middle = statistics.median(values)
+        phase, k = max(phases, key=lambda found: abs(found[0] - middle))
+        reasons.append((k, 1, f"clock period {k + 1} of {2 * periods} has its output transition at phase {phase:.4f}, "
+                              f"which spreads the phases over {spread:.4f} of a period, past {phase_spread:g}"))
+
+    # Report the earliest failure, by clock period and then by its rank within one
+    first = min(reasons, key=lambda reason: reason[:2], default=None)
+    return Verdict(not reasons, first[2] if first else "", min(swings), spread)
 
 
 def checked(time, *waves):

@@ -17,7 +17,8 @@ class MeasureError(SatlinkError, ValueError):
 
 
 def finite(name, value):
-    if not isinstance(value, (int, float)) or not math.isfinite(value):
+    """The value as a float, which fails unless it is a finite int or float; a bool is no number here."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise MeasureError(f"{name} = {value!r} is not a finite number")
     return float(value)
 
@@ -68,12 +69,20 @@ def delay(t_in, t_out, name):
 
 
 def steering(vdd, true, complement):
-    """Share of the tail current in the on device, from the two load drops, which share one resistance."""
+    """Share of the tail current in the on device, from the two load drops, which share one resistance.
+
+    The on side must drop at least LEAST_SPLIT_V, as in a CML state. The off side may lie up to LEAST_SPLIT_V
+    above VDD, and then counts as no drop.
+    """
     vdd = finite("vdd", vdd)
     low, high = sorted((finite("true side", true), finite("complement", complement)))
     on, off = vdd - low, vdd - high
-    if on <= 0 or off < -LEAST_SPLIT_V:
-        raise MeasureError(f"outputs at {low:.3f} and {high:.3f} V against VDD {vdd:g} V carry no load current")
+    if on < LEAST_SPLIT_V:
+        raise MeasureError(f"outputs at {low:.3f} and {high:.3f} V against VDD {vdd:g} V carry no load current: "
+                           f"the on side drops {1000 * on:.1f} mV, under {1000 * LEAST_SPLIT_V:.0f} mV")
+    if off < -LEAST_SPLIT_V:
+        raise MeasureError(f"outputs at {low:.3f} and {high:.3f} V against VDD {vdd:g} V: the off side lies "
+                           f"{-1000 * off:.1f} mV above VDD, past {1000 * LEAST_SPLIT_V:.0f} mV")
     return on / (on + max(off, 0.0))
 
 
@@ -92,8 +101,8 @@ def converged(name, before, last, tolerance=CONVERGED):
 def period_swings(time, values, start, period, count):
     """Highest less lowest value in each of count periods from start."""
     start, period = finite("start", start), finite("period", period)
-    if period <= 0 or count < 1:
-        raise MeasureError(f"{count} periods of {period:g} s is no window")
+    if isinstance(count, bool) or not isinstance(count, int) or period <= 0 or count < 1:
+        raise MeasureError(f"{count!r} periods of {period:g} s is no window")
     if len(time) != len(values) or len(time) < 2:
         raise MeasureError(f"a waveform of {len(time)} times and {len(values)} values")
     end = start + count * period
@@ -106,6 +115,10 @@ def period_swings(time, values, start, period, count):
         window = values[first:stop]
         if len(window) < 2:
             raise MeasureError(f"period {k + 1} from {1e9 * (start + k * period):.4f} ns holds {len(window)} points")
+
+        # Take only finite numbers in the window
+        window = [finite(f"period {k + 1} from {1e9 * (start + k * period):.4f} ns, value at {1e9 * time[first + i]:.4f} ns", value)
+                  for i, value in enumerate(window)]
         swings.append(max(window) - min(window))
         first = stop
     return swings

@@ -11,14 +11,34 @@ from pathlib import Path
 from satlink import SatlinkError, tech
 
 SPICEINIT = tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
-# Bound every run by a count of steps, with a wall-clock guard only against a hung process
-GUARD_SECONDS = 600
+# Name the kit's files that every run loads: the set-up, the OSDI models that it loads and the corner libraries
+KIT_FILES = [".spiceinit", "osdi/psp103.osdi", "osdi/psp103_nqs.osdi", "osdi/r3_cmc.osdi", "osdi/mosvar.osdi",
+             "models/cornerMOSlv.lib", "models/cornerRES.lib"]
 FAILED = re.compile(r"^\s*(Error|error):", re.M)
 COMPLAINT = re.compile(r"^\s*(error\b.*)$", re.I | re.M)
+
+# Solve on one thread, because ngspice ignores OMP_NUM_THREADS and its idle threads spin on a loaded machine
+ONE_THREAD = "set num_threads=1"
+
+# Bound a transient by a count of time points, never by seconds: ten for each maximum step of its span, where the
+# project's runs take 1.1 to 1.3, while the operating point is bounded by ngspice's own iteration and stepping counts
+POINTS_A_STEP = 10
+STOPPED = "simulation interrupted"
+TRANSIENT = re.compile(r"^\s*tran\s", re.I)
+LIMIT = re.compile(r"^\s*stop\s+after\s+(\d+)\s*$", re.I)
 
 
 class SimulationError(SatlinkError, RuntimeError):
     pass
+
+
+def require_kit():
+    """Fail unless PDK_ROOT holds every file of the kit that a run loads."""
+    tech.require_kit()
+    folder = tech.KIT / "libs.tech" / "ngspice"
+    for name in KIT_FILES:
+        if not (folder / name).is_file():
+            raise SimulationError(f"PDK_ROOT={tech.PDK_ROOT} holds no IHP SG13G2 kit (no {folder.relative_to(tech.PDK_ROOT) / name})")
 
 
 def header(corner):
@@ -29,6 +49,47 @@ def header(corner):
         f".param vdd={corner.vdd}",
         ".option method=gear",
     ]
+
+
+def seconds(text):
+    """A time such as 2p or 14.7753n in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    found = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", text.strip())
+    if not found:
+        raise SimulationError(f"{text!r} is not a time")
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
+def transient(step, stop, max_step=None):
+    """Control lines of a transient from 0 to stop, limited to POINTS_A_STEP time points a maximum step.
+
+    Times are ngspice's words, such as 2p and 14.7753n. Without max_step ngspice steps at most by the lesser of
+    step and a fiftieth of the span, and the limit counts the same way.
+    """
+    span = seconds(stop)
+    largest = seconds(max_step) if max_step else min(seconds(step), span / 50)
+    if not 0 < largest <= span:
+        raise SimulationError(f"a transient to {stop} with steps of {max_step or step} is no run")
+    points = math.ceil(round(POINTS_A_STEP * span / largest, 6))
+    return [f"stop after {points}", f"tran {step} {stop}" + (f" 0 {max_step}" if max_step else "")]
+
+
+def control(commands):
+    """A deck's control section and end, solved on one thread."""
+    return [".control", ONE_THREAD, *commands, ".endc", ".end", ""]
+
+
+def check_deck(deck):
+    """Fail unless the deck runs on one thread and every transient carries its count limit."""
+    lines = deck.splitlines()
+    if ".control" not in lines or ".endc" not in lines:
+        raise SimulationError("the deck has no .control section")
+    commands = lines[lines.index(".control") + 1:lines.index(".endc")]
+    if ONE_THREAD not in commands:
+        raise SimulationError(f"the deck's control section lacks '{ONE_THREAD}'")
+    for number, line in enumerate(commands):
+        if TRANSIENT.match(line) and (number == 0 or not LIMIT.match(commands[number - 1])):
+            raise SimulationError(f"the deck's '{line.strip()}' has no 'stop after' count before it")
 
 
 def complaint(output):
@@ -42,33 +103,35 @@ def complaint(output):
 
 def run(deck, folder):
     """Run one deck in its own folder on one thread and return its output."""
-    tech.require_kit()
+    require_kit()
+    check_deck(deck)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    shutil.copy(tech.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(tech.PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=GUARD_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"ngspice in {folder} did not finish") from error
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
     if done.returncode != 0 or FAILED.search(output):
         raise SimulationError(f"ngspice failed in {folder}: {complaint(output)}")
+    if STOPPED in output:
+        limits = [LIMIT.match(line).group(1) for line in deck.splitlines() if LIMIT.match(line)]
+        raise SimulationError(f"ngspice in {folder} stopped a transient at its limit of {' or '.join(limits)} time points")
     return output
 
 
 def simulate(label, deck, folder, stream=None):
     """Run one deck and print a line as it starts and as it ends."""
     stream = stream or sys.stdout
+    require_kit()
     print(f"{label} started", file=stream, flush=True)
     start = time.monotonic()
     try:
         output = run(deck, folder)
-    except SimulationError:
+    except Exception:
         print(f"{label} failed after {time.monotonic() - start:.1f} s", file=stream, flush=True)
         raise
     print(f"{label} ended in {time.monotonic() - start:.1f} s", file=stream, flush=True)

@@ -41,13 +41,12 @@ def deck(cell, corner, netlist):
         measures.append((single, start - EDGE_PS // 2, start + WINDOW_PS - EDGE_PS, BIAS_STEP))
         start += WINDOW_PS
     lines.append(f"x1 {' '.join(circuit.ports)} {cell}")
-    lines += [".control", f"tran 0.5p {start}p"]
+    control = ngspice.transient("0.5p", f"{start}p")
     for port, t1, t2, swing in measures:
-        lines.append(f"meas tran q_{port} integ i(v{port}) from={t1}p to={t2}p")
-        lines.append(f"let cap_{port} = -1e15 * q_{port} / ({swing})")
-        lines.append(f"print cap_{port}")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines), [port for port, *_ in measures]
+        control.append(f"meas tran q_{port} integ i(v{port}) from={t1}p to={t2}p")
+        control.append(f"let cap_{port} = -1e15 * q_{port} / ({swing})")
+        control.append(f"print cap_{port}")
+    return "\n".join(lines + ngspice.control(control)), [port for port, *_ in measures]
 
 
 def measure(cell, corner_name, netlist, folder):
@@ -55,6 +54,7 @@ def measure(cell, corner_name, netlist, folder):
     cells.circuit(cell)
     if not Path(netlist).is_file():
         raise ngspice.SimulationError(f"no extracted netlist {netlist}")
+
     text, ports = deck(cell, corner, netlist)
     output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, folder)
     found = ngspice.values(output, [f"cap_{port}" for port in ports])

@@ -188,7 +188,7 @@ def divider_deck(paths, vdd, frequencies, chained):
         names += [f"v({clock[0]})", f"v({clock[1]})", f"v({output[0]})", f"v({output[1]})"]
     names += ["v(rep_y)", "v(rep_y_n)"]
     stop = max(start_ns(f, chained) + 2 * PERIODS / f for f in frequencies) + 2 / min(frequencies)
-    control = [f"tran {cml.STEP_PS}p {stop:.4f}n 0 {cml.STEP_PS}p", "set wr_singlescale", "set wr_vecnames",
+    control = [*ngspice.transient(f"{cml.STEP_PS}p", f"{stop:.4f}n", f"{cml.STEP_PS}p"), "set wr_singlescale", "set wr_vecnames",
                "option numdgt=7", f"wrdata waves.txt {' '.join(names)}"]
     return deck.text(control), names
 
@@ -268,7 +268,7 @@ def dc_deck(paths, vdd, hold, vss_rise, tail="@n.xdut.xmt.nsg13_lv_nmos"):
                ("tail_vdss", f"{tail}[vdss]"), ("supply", "-i(vddl)"),
                ("replica_difference", fixture.DIFFERENCE), ("replica_tail", fixture.TAIL),
                ("rep_high", "v(rep_y)"), ("rep_low", "v(rep_y_n)")]
-    control = [f"save all {tail}[ids] {tail}[vds] {tail}[vdss]", f"tran {cml.STEP_PS}p {SETTLED_NS}n"]
+    control = [f"save all {tail}[ids] {tail}[vds] {tail}[vdss]", *ngspice.transient(f"{cml.STEP_PS}p", f"{SETTLED_NS}n")]
     for name, expression in vectors:
         control += [f"let {name}_wave = {expression}", f"meas tran {name} find {name}_wave at={SETTLED_NS}n"]
     return deck.text(control), [name for name, _ in vectors]
@@ -336,7 +336,7 @@ def still_deck(paths, vdd, clock_high):
     clock = deck.clock_chain("s", level, 1)
     output = deck.divider("s", clock)
     names = [f"v({output[0]})", f"v({output[1]})"]
-    control = [f"tran {cml.STEP_PS}p {STILL_NS}n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    control = [*ngspice.transient(f"{cml.STEP_PS}p", f"{STILL_NS}n"), "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                f"wrdata waves.txt {' '.join(names)}"]
     return deck.text(control), names
 

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from satlink import SatlinkError, cells, cli, tech
+from satlink import cells, cli, tech
 from satlink.taps import kit_lvs, report
 
 PROG = "python -m satlink.taps"
@@ -43,22 +43,23 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=workers())
     parser.add_argument("--schematics", default="spice", help="folder of the schematics to compare with")
     args = parser.parse_intermixed_args(argv)
-    try:
-        if args.step == "lvs":
-            # Check names first
-            if not args.names:
-                raise kit_lvs.TapCheckError("name at least one cell")
-            for name in args.names:
-                cells.module(name)
-            tech.require_kit()
-            return lvs(args.names, max(1, args.jobs), args.schematics)
+    return cli.guarded(PROG, step, args)
 
-        # Write the report
-        print(f"taps: wrote {report.write(cells.CELLS, RUNS, REPORT)}")
-        return 0
-    except SatlinkError as error:
-        print(f"taps: {cli.first_line(error)}", file=sys.stderr)
-        return 1
+
+def step(args):
+    """Run the named step."""
+    if args.step == "lvs":
+        # Check names first
+        if not args.names:
+            raise kit_lvs.TapCheckError("name at least one cell")
+        for name in args.names:
+            cells.module(name)
+        tech.require_kit()
+        return lvs(args.names, max(1, args.jobs), args.schematics)
+
+    # Write the report
+    print(f"taps: wrote {report.write(cells.CELLS, RUNS, REPORT)}")
+    return 0
 
 
 if __name__ == "__main__":

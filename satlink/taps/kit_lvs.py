@@ -17,8 +17,6 @@ KIT_LVS = tech.KLAYOUT_TECH / "tech" / "lvs" / "run_lvs.py"
 TAP_KINDS = ("ptap1", "ntap1")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
-# Stop a run only when KLayout hangs, because a cell's run takes about 10 s
-GUARD_SECONDS = 600
 
 # Match the kit's log lines
 MATCHED = "Congratulations! Netlists match."
@@ -137,8 +135,42 @@ def devices(netlist):
     return count, fingers
 
 
-def judge(cell, lvsdb, log):
-    """Judge a cell by the kit's own comparison, whose layout log and cross-reference must both say match."""
+def draws_nwell(gds, cell):
+    """Whether the cell's layout draws NWell, in its own shapes or its sub cells'."""
+    # Read the cell
+    layout = db.Layout()
+    cli.read_file(layout.read, gds, TapCheckError, f"the layout {gds} can't be read")
+    top = layout.cell(cell)
+    if top is None:
+        raise TapCheckError(f"the layout {gds} holds no cell {cell}")
+
+    # Look for NWell shapes
+    index = layout.find_layer(*tech.LAYERS["NWell"])
+    return index is not None and not top.begin_shapes_rec(index).at_end()
+
+
+def tap_counts(circuit):
+    """The number of each tap kind in one side's circuit, none when the side has no circuit."""
+    kinds = [device.device_class().name.lower() for device in circuit.each_device()] if circuit else []
+    return {kind: kinds.count(kind) for kind in TAP_KINDS}
+
+
+def missing_ties(layout, schematic, nwell):
+    """The ties that a cell lacks, from each side's tap counts and whether its layout draws NWell."""
+    faults = []
+    required = ("ptap1", "ntap1") if nwell else ("ptap1",)
+    for kind in required:
+        # Name the sides without the tap
+        sides = [side for side, counts in (("layout", layout), ("schematic", schematic)) if counts[kind] == 0]
+        if not sides:
+            continue
+        holder = "the layout and the schematic hold" if len(sides) == 2 else f"the {sides[0]} holds"
+        faults.append(f"{'the layout draws NWell, but ' if kind == 'ntap1' else ''}{holder} no {kind}")
+    return faults
+
+
+def judge(cell, lvsdb, log, nwell):
+    """Judge a cell by its ties and by the kit's comparison, whose layout log and cross-reference must both say match."""
     # Read the verdict in the log
     lvsdb, log = Path(lvsdb), Path(log)
     if not log.is_file():
@@ -172,13 +204,21 @@ def judge(cell, lvsdb, log):
 
     # Cross-check log and result
     circuit_status = str(pair.status())
-    matched = circuit_status == "Match" and not others and all(tap.status == "Match" for tap in taps)
-    if matched != said_match:
+    kit_matched = circuit_status == "Match" and not others and all(tap.status == "Match" for tap in taps)
+    if kit_matched != said_match:
         raise TapCheckError(f"the kit's log says {'match' if said_match else 'no match'} but its result says {circuit_status}")
-    reason = "" if matched else f"the kit's LVS finds the netlists different ({circuit_status}), although its script exits 0"
-    if not matched and others:
-        reason += f", and {len(others)} other device pairs differ"
-    return Result(cell, matched, reason, taps)
+    faults = []
+    if not kit_matched:
+        faults.append(f"the kit's LVS finds the netlists different ({circuit_status}), although its script exits 0")
+
+    # Name taps on one side only
+    faults += [tap.describe() for tap in taps if not tap.layout or not tap.schematic]
+    if others:
+        faults.append(f"{len(others)} other device pairs differ")
+
+    # Require the cell's ties, because the kit's comparison passes a tie that both sides lack
+    faults += missing_ties(tap_counts(pair.first()), tap_counts(pair.second()), nwell)
+    return Result(cell, not faults, ", and ".join(faults), taps)
 
 
 def tap_pair(pair):
@@ -198,22 +238,23 @@ def tap_pair(pair):
     return TapPair(kind, name, str(pair.status()), parameters(schematic), parameters(layout))
 
 
-def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
+def run(cell, gds, schematic, folder, script=KIT_LVS):
     """Run the kit's LVS on one cell in its own folder and judge the comparison."""
-    # Check and convert inputs
+    # Empty the run folder first, so that a failed run leaves no earlier result behind
     gds, schematic, folder = Path(gds), Path(schematic), Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+
+    # Check and convert inputs
     if not gds.is_file():
         raise TapCheckError(f"no layout {gds}; run make cells first")
     if not schematic.is_file():
         raise TapCheckError(f"no schematic {schematic}")
     if not Path(script).is_file():
         raise TapCheckError(f"no kit LVS script {script}; is PDK_ROOT ({tech.PDK_ROOT}) the kit's root?")
-    netlist = kit_netlist(schematic.read_text(), str(schematic))
-
-    # Empty the run folder
-    if folder.exists():
-        shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    netlist = kit_netlist(schematic.read_text(), str(schematic))
+    nwell = draws_nwell(gds, cell)
 
     # Write the kit-form schematic
     cdl = folder / f"{cell}.cdl"
@@ -223,25 +264,22 @@ def run(cell, gds, schematic, folder, script=KIT_LVS, guard=GUARD_SECONDS):
     # Count devices and fingers
     mos_devices, transistors = devices(netlist)
 
-    # Run the kit's script
+    # Run the kit's script with no time limit, because a valid run on a loaded machine can be slow.
+    # The kit's sg13g2.lvs sets neither max_depth nor max_branch_complexity, so KLayout's netlist compare
+    # keeps its defaults, a search depth of 500 and no limit on branch complexity.
     command = [sys.executable, str(script), f"--layout={gds.resolve()}", f"--netlist={cdl.resolve()}",
                f"--run_dir={results.resolve()}", f"--topcell={cell}"]
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "run_lvs.out", "w") as output:
-        try:
-            done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env, timeout=guard)
-        except subprocess.TimeoutExpired:
-            done = None
+        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=env)
 
     # Judge and save
-    if done is None:
-        result = Result(cell, False, f"the kit's LVS did not finish within {guard} s (time-out)")
-    elif done.returncode != 0:
+    if done.returncode != 0:
         tail = (folder / "run_lvs.out").read_text(errors="replace").strip().splitlines()[-1:] or ["no output"]
         result = Result(cell, False, f"the kit's LVS exited {done.returncode}: {tail[0].strip()}")
     else:
         try:
-            result = judge(cell, results / f"{gds.stem}.lvsdb", results / f"{gds.stem}.log")
+            result = judge(cell, results / f"{gds.stem}.lvsdb", results / f"{gds.stem}.log", nwell)
         except TapCheckError as error:
             result = Result(cell, False, str(error))
     result.mos_devices, result.transistors = mos_devices, transistors

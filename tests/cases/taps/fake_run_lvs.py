@@ -3,7 +3,6 @@ import argparse
 import os
 import shutil
 import sys
-import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -19,9 +18,7 @@ run_dir.mkdir(parents=True, exist_ok=True)
 print(f"fake kit LVS: case {case}")
 
 # Act out the case, exiting 0 as the kit's script does whatever the comparison found
-if case == "hang":
-    time.sleep(60)
-elif case == "crash":
+if case == "crash":
     print("Traceback: KLayout LVS execution failed.")
     sys.exit(1)
 elif case != "nothing":
