@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
    * - P3
      - The kit's run_lvs.py exits 0 when the netlists don't match, and it reads devices only from M and R lines, so it drops the X calls of the committed schematic. A tap check that trusts the exit status passes a cell whose ptap1 lost its sub! text or whose tie area changed.
      - high
-     - The tap check rewrites the schematic into M and R lines, and decides from the kit's layout log and result database, which must both say match. A missing, truncated or unreadable result, a crash and a time-out fail.
+     - The tap check rewrites the schematic into M and R lines, and decides from the kit's layout log and result database, which must both say match. A missing, truncated or unreadable result and a crash fail. The check has no time limit (row Q1).
      - tests/test_taps.py, and the faults tap_label_removed and tap_area_changed, which the tap check catches in the faults check of signoff run.
    * - P4
      - Two KLayout layout runs that start together, as the faults check starts them and make -j will once the library has several cells, race on the kit's PCell library, which writes a preprocessed module to a fixed file in the temporary folder and deletes it. One run then stops with FileNotFoundError, and a fault's build fails.
@@ -121,7 +121,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - The revised gate misses the locked fmax rows by about two times. A 10 GHz square wave at ss leaves 50 ps to reach 200 of 324 mV.
      - high
      - No limit is changed. The speed study maximises fmax at ss within the other limits, and every fmax row that it cannot meet stays open with its measured figure.
-     - Open. The gate study found no point under every rule above 4.08 GHz at ss before extraction, and the redrawn buffer reaches 3.66 GHz at ss and 5.47 GHz at tt in the buf bench (satlink:spec:buf_fmax in signoff/pending).
+     - Open. The fastest point of the gate study under every rule reaches 3.57 GHz at ss as a schematic (its 4.08 GHz points break the tt swing rule), and the redrawn buffer reaches 3.66 GHz at ss and 5.47 GHz at tt in the buf bench (satlink:spec:buf_fmax in signoff/pending).
    * - T4
      - Fixed-point chains and 20-period counts make each fmax run several times longer than a short bench, and the CI budget assumed transients of about 1 ns.
      - medium
@@ -202,3 +202,18 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - medium
      - The ideal fixture is not the bias cell and its start-up is not a sign-off figure. satlink_bias_1 must meet 200 ns at its rated load, which is now 32 latch tails of about 0.1 pF each.
      - Open (todo:cell:satlink_bias_1, todo:case:bias_light_load).
+   * - Q1
+     - CI failed on two cores. ngspice ignores OMP_NUM_THREADS and starts OpenMP threads that spin while they wait, so the two pin-capacitance runs took 56.5 s side by side instead of 0.54 s, and sign-off's arcs and abutment checks took over 900 s. A 600 s guard then killed a valid chain deck of the buffer bench, and sign-off failed.
+     - high
+     - Every deck sets one thread in its control section, and the ngspice runner refuses a deck without that line. .ci/run and the Makefile export OMP_WAIT_POLICY=passive for the tools that the project does not write. No run has a limit in seconds. Each transient stops after ten time points for each maximum step of its span, and the operating point is bounded by ngspice's own iteration counts. The tap check has no time limit.
+     - tests/test_bench_decks.py (every deck writer's text), tests/test_ngspice.py (a deck without the thread line or the count fails before ngspice starts, and a run cut short at its count fails), and .ci/run on a clean clone under taskset -c 0,1, whose stage times are in the Satlink design notes, section CI time.
+   * - Q2
+     - The tap check passed a cell with no taps. Its verdict took all() over the taps compared, so a cell with no ptap1 and no ntap1 in either netlist matched, and the kit's LVS also matches when both sides lack a tie.
+     - high
+     - The check counts the ties on both sides. A cell whose layout or schematic holds no ptap1 fails, a cell whose layout draws NWell fails without an ntap1 on both sides, and a tap on one side only fails by name.
+     - tests/test_taps.py, which runs the kit's LVS on a copy of the buffer with its ptap1 removed from layout and schematic (the kit says match, the check fails), and kit results with a tap on one side only, a result without the cell and a log without its end line.
+   * - Q3
+     - Claims that no run showed. The design notes credited VBN to tests that neither printed nor checked it, the fixture claimed a crossover near 1 GHz, the design notes gave a VBN settling time with 32 latch tails, and the tap check claimed a run time of about 10 s.
+     - low
+     - Each figure is shown by a named test or run, or removed. The fixture's start-up test checks VBN within 1 mV at both corners. The crossover, the settling time and the run time are removed, and the fixture states its pole from its two values.
+     - tests/test_fixture.py (VBN of 0.467 V at tt and 0.475 V at ss), and the Satlink README, section Cells, which names the run of every figure of the buffer.

@@ -16,18 +16,24 @@ Only `satlink_buf_1` is built at present. It is a buffer (Y = A) with these port
 | VDD | power | Metal1 | middle rail |
 | VSS | ground | Metal1 | bottom and top rails |
 
-The other cells of the Satlink architecture (section Cells) are not built yet, and they are listed in signoff/pending. The Liberty files give pin capacitances but hold no timing tables yet.
+The other cells that the library plans (the latch, the multiplexer, the bias and termination cells and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
 
-The buffer's figures after extraction, at the fixed point of a chain of 24 like cells with VBN from an ideal replica loop, from the sign-off run, are:
+The table below gives every figure of the buffer that you need to place it and to bias it. The electrical figures are taken after extraction, at the fixed point of a chain of 24 like cells, with VBN from the ideal replica loop (section Electrical levels). The last column names the run that made each figure.
 
-| Figure | tt | ss | Limit |
-|---|---|---|---|
-| Single-ended swing | 359.0 mV | 319.8 mV | 250 to 400 mV |
-| Tail current | 254.2 uA | 220.3 uA | 140 to 280 uA |
-| Delay | 22.2 ps | 25.3 ps | 30 ps |
-| fmax | 5.47 GHz | 3.66 GHz | 10 GHz, not met |
+| Figure | tt | ss | Limit | Run |
+|---|---|---|---|---|
+| Width | 15.84 um (33 sites) | | | lef/satlink_buf_1.lef, written by `make cells` |
+| Single-ended swing | 359.0 mV | 319.8 mV | 250 to 400 mV | `make signoff` at commit 0827b01 |
+| Tail current | 254.2 uA | 220.3 uA | 140 to 280 uA | `make signoff` at commit 0827b01 |
+| Steering (share of the tail current in the on device) | 98.4% | 95.1% | at least 95% | `make signoff` at commit 0827b01 |
+| Delay | 22.2 ps | 25.3 ps | at most 30 ps | `make signoff` at commit 0827b01 |
+| fmax | 5.47 GHz | 3.66 GHz | at least 10 GHz, not met | `make signoff` at commit 0827b01 |
+| Pin capacitance of A and of A_N | 10.0 fF | 9.0 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 0827b01 |
+| Pin capacitance of VBN | 101.7 fF | 91.2 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 0827b01 |
+| VBN that the ideal replica loop sets | 0.467 V | 0.475 V | | the start-up runs of the loop in tests/test_fixture.py at commit 0827b01, which check it within 1 mV |
+| Load resistance (R1 and R2, rppd w = 0.5 um, l = 2.6 um) | 1476 ohm | | | the rppd sheet and head resistance in satlink/circuit.py |
 
-The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
+The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The Design review (the project's review table) keeps every finding on the design with the test or run that covers it. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
 
 ## Views
 
@@ -52,7 +58,7 @@ All commands are run from the root of the repository. The main job is started wi
 make
 ```
 
-`make` builds all views of all cells. The layout is drawn with KLayout and the PCells of the kit. The schematic and Verilog views are written from the same cell description, and the LEF abstract from the layout. Each cell is then extracted with `signoff extract`, its pin capacitances are simulated with ngspice, and the Liberty files are written. The taps of each cell are checked with the kit's LVS (section Taps), which writes the tap report. Finally `signoff run signoff/satlink.toml` judges the result.
+`make` builds all views of all cells. If you need only the layout, `make cells` is enough: it writes build/gds/CELL.gds with the schematic, LEF and Verilog views. The layout is drawn with KLayout and the PCells of the kit. The schematic and Verilog views are written from the same cell description, and the LEF abstract from the layout. Each cell is then extracted with `signoff extract`, its pin capacitances are simulated with ngspice, and the Liberty files are written. The taps of each cell are checked with the kit's LVS (section Taps), which writes the tap report. Finally `signoff run signoff/satlink.toml` judges the result.
 
 The tests are run with:
 
@@ -70,9 +76,21 @@ Each stage (cells, characterise, taps, signoff, unit, crosscheck) prints its tim
 
 Every ngspice run prints a line as it starts and as it ends, with its place in the command's count (for example `buf ss: grid 1 of 5 (1.5, 1.875 GHz) started`). The benches print these lines on stderr, because their stdout carries the figures for `signoff`.
 
-Each of the project's commands (`python -m satlink.build STEP`, the layout script satlink/draw.py, the benches, `python -m satlink.benches.crosscheck` and `python -m satlink.taps`) reports a failure in one line that starts with the command's name, and exits non-zero. Such a line names an unknown cell or corner, a missing argument, a missing or unreadable GDS, a netlist that does not exist, or a PDK_ROOT that holds no kit. When ngspice fails, the line quotes ngspice's own first error line, and the whole output stays in run.log of the run's folder. A failing command writes nothing outside build/.
+Each of the project's commands reports a failure in one line on stderr that starts with the command's name, and exits non-zero:
 
-The commands that read the kit (the layout script, pin capacitance, the benches, the crosscheck and the tap check) fail when PDK_ROOT holds no ihp-sg13g2 folder. Before its transients, the bench checks the operating point. Each input and output pair of the buffer under test must sit in a CML state that follows its drive, with one side within 50 mV of VDD and the other at least 100 mV lower but above half of VDD. A floating input or an output pinned at a rail therefore fails at the DC step.
+| Command | Its failure line starts with |
+|---|---|
+| `python -m satlink.build STEP` | `python -m satlink.build:` |
+| `klayout -zz -r satlink/draw.py -rd cell=CELL -rd out=PATH` | `satlink/draw.py:` |
+| `python3 -m satlink.benches.buf` (a bench that `signoff` runs) | `python3 -m satlink.benches.buf:` |
+| `python -m satlink.benches.crosscheck CELL` | `python -m satlink.benches.crosscheck: CELL:` |
+| `python -m satlink.taps lvs CELL...` | `python -m satlink.taps:` |
+
+Such a line names an unknown cell or corner, a missing argument, a missing or unreadable GDS, a netlist that does not exist, or a PDK_ROOT that holds no kit. A usage error also prints the usage, so `python -m satlink.build` alone lists its steps. When ngspice fails, the line quotes ngspice's own first error line, and the whole output stays in run.log of the run's folder. A failing command writes nothing outside build/.
+
+The commands that read the kit (the layout script, pin capacitance, the benches, the crosscheck and the tap check) fail when PDK_ROOT holds no ihp-sg13g2 folder, and every ngspice run fails before it starts when the kit lacks a file that it loads (the kit's .spiceinit, its OSDI models or the corner libraries).
+
+Every deck runs on one thread (`set num_threads=1`), because ngspice ignores OMP_NUM_THREADS and its idle threads spin on a loaded machine. No run has a limit in seconds, which would fail a valid run on a loaded machine. Instead each transient stops after ten time points for each maximum step of its span (`stop after` in the deck), where the buffer bench's chain decks took 1.1 to 1.3 in the sign-off run at commit ecc2127, and ngspice's own iteration and stepping counts bound the operating point. A run stopped at its count fails and says so. Before its transients, the bench checks the operating point. Each input and output pair of the buffer under test must sit in a CML state that follows its drive, with one side within 50 mV of VDD and the other at least 100 mV lower but above half of VDD. A floating input or an output pinned at a rail therefore fails at the DC step.
 
 ## Tools
 
@@ -91,7 +109,7 @@ The commands that read the kit (the layout script, pin capacitance, the benches,
 
 The last line printed by `signoff run` decides the result. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that all checks that failed are listed in signoff/pending.
 
-The CI script `.ci/run` installs pytest from PyPI and make from Debian, and checks that the other tools are present.
+The CI script `.ci/run` installs pytest from PyPI and make and git from Debian (the tests copy the project with git's file list), and checks that the other tools are present.
 
 ## Taps
 
@@ -101,7 +119,7 @@ Each cell ties its substrate with the kit's ptap1 device and its NWell with the 
 python -m satlink.taps lvs satlink_buf_1
 ```
 
-Each cell runs in its own folder under build/taps/, and as many cells run at once as there are cores. The command rewrites the committed schematic into the forms that the kit's LVS reads (M and R lines instead of X calls of device models) and passes it to run_lvs.py with the built GDS. The kit's script exits 0 even when the netlists don't match, so the command reads the comparison itself from the script's layout log and result database. It prints one line a cell with the taps compared, and exits 1 when a cell does not match, when a result is missing, truncated or unreadable, when the kit's script fails, or when it has not finished after 600 s.
+Each cell runs in its own folder under build/taps/, and as many cells run at once as there are cores. The command rewrites the committed schematic into the forms that the kit's LVS reads (M and R lines instead of X calls of device models) and passes it to run_lvs.py with the built GDS. The kit's script exits 0 even when the netlists don't match, so the command reads the comparison itself from the script's layout log and result database. It prints one line a cell with the taps compared, and exits 1 when a cell does not match, when a tap stands in the layout or the schematic only, when the layout or the schematic holds no ptap1, when a cell whose layout draws NWell lacks an ntap1 on either side, when a result is missing, truncated or unreadable, or when the kit's script fails. The kit's comparison alone passes a cell that lacks a tie on both sides, which is why the command counts the ties itself. The check has no time limit.
 
 `make taps` runs the check on every cell and writes the tap report, build/doc/taps.md, which `make views` copies to doc/taps.md. The report gives each cell's ptap1 and ntap1 count, their A and P, and the transistors per tap.
 
@@ -113,7 +131,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 |---|---|
 | ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef) |
 | ADDITIONAL_LIBS | lib/satlink_tt.lib, or lib/satlink_ss.lib for the slow corner |
-| ADDITIONAL_GDS | build/gds/*.gds, after you have run `make` |
+| ADDITIONAL_GDS | build/gds/*.gds, after you have run `make cells` |
 | ADDITIONAL_SITES | satlink_site |
 | SYNTH_NETLIST_FILES | your structural netlist |
 | DONT_BUFFER_PORTS | 1 |
@@ -139,6 +157,6 @@ The demonstration block of the Satlink architecture is not built yet, and this r
 
 A CML output is high at VDD and low at VDD less its swing. The architecture targets a single-ended swing of 0.30 VDD at a chain's fixed point (360 mV at tt and 324 mV at ss) and a tail current of at most 265 uA. The specification's limits are 250 to 400 mV and 140 to 280 uA.
 
-The benches and sign-off drive inputs at CML levels from 0.70 VDD to VDD. The present buffer swings 359.2 mV at tt and 316.6 mV at ss at a chain's fixed point, so it stays 7 mV under the target at ss, where it steers 96.1% of its tail current.
+The benches and sign-off drive inputs at CML levels from 0.70 VDD to VDD. The buffer's measured swing, steering, tail current, load resistance and VBN are in the table of section Cells.
 
-Each output has a 1.5 kohm rppd load (1502 ohm typical), and VBN sets the tail current. Until `satlink_bias_1` exists, sign-off and the benches drive VBN from an ideal replica loop, a copy of the buffer's stage whose differential output a behavioural amplifier holds at 0.30 VDD. signoff/pending lists it until the bias cell replaces it. In a block of your own, you must drive VBN with a bias source that holds the same swing.
+Each output has an rppd load, and VBN sets the tail current. Until `satlink_bias_1` exists, sign-off and the benches drive VBN from an ideal replica loop, a copy of the buffer's stage whose differential output a behavioural amplifier holds at 0.30 VDD. signoff/pending lists it until the bias cell replaces it. In a block of your own, you must drive VBN with a bias source that holds the same swing.

@@ -101,22 +101,19 @@ A second bench, `[[bench]] buf_mismatch`, runs the DC step alone, for the 30 mis
 
 ### Figures
 
-These figures come from `make signoff` (the sign-off run of signoff/satlink.toml) on the change that redrew the buffer at the gate study's point. Its spec table is build/signoff/satlink/spec/table.md.
+The buffer's swing, tail current, steering, delay and fmax, with its pin capacitances and width, are given once, in the table of the Satlink README, section Cells, from `make signoff` at commit 0827b01. That run also judged the project's own rows below. Its spec table is build/signoff/satlink/spec/table.md.
 
 | Figure | tt | ss | Limit | Status |
 |---|---|---|---|---|
-| swing_mv | 359.0 | 319.8 | 250 to 400 | met |
-| tail_ua | 254.2 | 220.3 | 140 to 280 | met |
-| delay_ps | 22.16 | 25.35 | at most 30 (15 at tt, a stretch goal) | met, stretch goal missed |
-| fmax_ghz | 5.47 | 3.66 | at least 10 | missed, open |
-| steering_pct | 98.4 | 95.1 | at least 95 (project row) | met |
 | tail_ratio | 0.997 | 0.990 | 0.95 to 1.05 of the replica's (project row) | met |
 | replica_tail_ua | 254.9 | 222.5 | at most 265 (project row) | met |
 | swing_mv, 30 mismatch samples | 328.5 to 386.7 | 278.7 to 359.4 | 250 to 400 (project row) | met |
+| steering_pct, 30 mismatch samples | 96.14 to 98.98 | 91.01 to 96.81 | at least 95 (project row) | missed at ss in 21 samples, open |
+| tail_ratio, 30 mismatch samples | 0.9445 to 1.0574 | 0.9449 to 1.0405 | 0.95 to 1.05 (project row) | missed in 2 samples at tt and 1 at ss, open |
 
-fmax is missed at both corners. At ss the buffer passes at 3.66 GHz on the grid, and every refinement point from 3.83 GHz up fails, so its fmax lies between 3.66 and 3.83 GHz. The gate study found no point under every rule that is faster at ss (section Gate study), so the row stays open. Against the first buffer (3.20 GHz at ss and 5.23 GHz at tt in the same bench), the redrawn buffer is 14% faster at ss and 5% at tt, and its delay at ss is 25.3 ps instead of 28.3 ps. The steering at ss, 95.1%, lies 0.1% above the project's row, as in the study.
+The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners. At ss the buffer passes on the grid at its reported fmax, and every refinement point from 3.83 GHz up fails, so its fmax lies below 3.83 GHz. The gate study found no point under every rule that is faster at ss (section Gate study), so the row stays open. Against the first buffer (3.20 GHz at ss and 5.23 GHz at tt in the same bench), the redrawn buffer is 14% faster at ss and 5% at tt, and its delay at ss is 25.3 ps instead of 28.3 ps. The steering at ss, 95.1%, lies 0.1% above the project's row, as in the study.
 
-A draw at review of 6 mismatch samples at ss on the first buffer, with the earlier bench after one driver, gave a swing of 249.6 to 274.9 mV (one sample under 250 mV) and a delay of 27.7 to 30.9 ps (samples over 30 ps). The swing row with 30 samples at both corners runs in sign-off on the chain bench, and on the redrawn buffer its least swing at ss is 278.7 mV. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget, so the review's delay miss stands in signoff/pending.
+The mismatch rows take every one of the 30 samples of the DC chain at each corner. The swing holds in every sample, but at ss the steering falls under 95% in 21 samples and the tail ratio leaves its band in one sample, and at tt in two. The nominal buffer steers 95.1% at ss, on the rule's edge, so the next revision of the gate takes these misses, and they stay open in signoff/pending. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, listed in signoff/pending, stayed under 30 ps.
 
 The pin capacitances in the Liberty files come from `make characterise`. It runs satlink/char/pincap.py, which takes charge over swing on the extracted netlist.
 
@@ -149,15 +146,14 @@ The run of `make crosscheck` after the sign-off run above gave these results, an
 
 ### Bias until satlink_bias_1 exists
 
-Sign-off and every bench drive VBN from an ideal replica loop. The replica is a copy of the buffer's stage (M1, M2, M3, R1 and R2 with the buffer's sizes), with the gate of M1 at VDD and that of M2 at 0.70 VDD. It is not cross-coupled. A behavioural amplifier drives VBN through a dominant pole of 5 kohm and 100 pF until the replica's output Y less Y_N equals 0.30 VDD. Its output is clamped between 0 V and VDD by a tanh, and its gain of 2000 leaves an error of under 0.5 mV. The 100 pF is far larger than the tail gates of every bench, so the pole does not move with the load on VBN.
+Sign-off and every bench drive VBN from an ideal replica loop. The replica is a copy of the buffer's stage (M1, M2, M3, R1 and R2 with the buffer's sizes), with the gate of M1 at VDD and that of M2 at 0.70 VDD. It is not cross-coupled. A behavioural amplifier drives VBN through a dominant pole of 5 kohm and 100 pF until the replica's output Y less Y_N equals 0.30 VDD. Its output is clamped between 0 V and VDD by a tanh with a gain of 2000. The 100 pF is far larger than the tail gates of every bench (about 0.1 pF each), so the pole does not move with the load on VBN.
 
 | Item | tt | ss |
 |---|---|---|
-| VBN | 0.467 V | 0.475 V |
 | Replica output | 360.1 mV | 324.1 mV |
 | Replica tail current | 254.9 uA | 222.5 uA |
 
-VBN and the replica's output are those 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners. The replica's tail current is the buffer's tail current over tail_ratio in the sign-off run. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and satlink_bias_1 does not exist yet. Both items stay open in signoff/pending.
+The replica's output is that 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners, and the VBN that those runs reach is in the README's table of the buffer. The test checks the output within 1% and VBN within 1 mV. The replica's tail current is the figure replica_tail_ua of the sign-off run above. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and satlink_bias_1 does not exist yet. Both items stay open in signoff/pending.
 
 ## Stacked cells
 
@@ -222,7 +218,7 @@ At ss the chain of buffers costs the chosen divider 17% of its speed (3.41 GHz a
 | latch_delay, latch_clk_q | open: the review measured 60.3 to 69.8 ps from D to Q and 86.7 to 91.5 ps from the clock on the plain latch against 40 and 45 ps (design review, row V5); the latch's bench measures the chosen one |
 | I (2s - 1) within 2% of the replica's | open at tt until stacked tails are sized for their own drain (todo:bias:tail_drain) |
 
-The design review of this choice (rows V1 to V8) found, besides these, that a divider can start in its balanced state at power-up at ss (row V4), and that the fixture's loop settles VBN in over 400 ns with 32 latch tails, against the bias cell's 200 ns (row V8). Both stay open in signoff/pending.
+The design review of this choice (rows V1 to V8) found, besides these, that a divider can start in its balanced state at power-up at ss (row V4), and that the ideal fixture's own start-up with 32 latch tails says nothing of the bias cell's, which must meet its 200 ns at the rated load (row V8). Both stay open in signoff/pending.
 
 ## Taps
 
