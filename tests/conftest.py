@@ -33,8 +33,8 @@ def dc_lines():
 
 
 @pytest.fixture
-def square_lines():
-    return cml.square_deck(CELL, HEADER, NETLIST, 1.2, [9.0, 11.0]).splitlines()
+def chain_lines():
+    return cml.chain_deck(CELL, HEADER, NETLIST, 1.2, 5.0).splitlines()
 
 
 @pytest.fixture

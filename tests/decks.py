@@ -1,8 +1,9 @@
 # Helpers for reading bench decks in tests
+import math
 import re
 
 from satlink import cells, fixture
-from satlink.benches import cml
+from satlink.benches import cml, measure
 from satlink.char import ngspice
 
 from common import CELL
@@ -12,6 +13,8 @@ NETLIST = "/signoff/run/tt/satlink_buf_1.extracted.spice"
 
 # Delay the last stage of a synthetic chain behind the stage before it
 STAGE_DELAY_PS = 20.0
+# Sample synthetic waves every 5 ps, the chain deck's largest step
+STEP_PS = 5.0
 
 
 def control(lines):
@@ -38,19 +41,19 @@ def chain(lines, tag, cells_in_chain=cml.CHAIN_CELLS):
     return [instance(lines, name) for name in names]
 
 
-def check_square_chains(lines, frequencies, cells_in_chain=cml.CHAIN_CELLS, vdd=1.2):
-    """Assert one chain per frequency, each driven by its square-wave pair."""
+def check_chain_deck(lines, frequency, cells_in_chain=cml.CHAIN_CELLS, vdd=1.2):
+    """Assert one chain, driven by the square-wave pair of its frequency."""
     # Count the chains
-    duts = [line for line in lines if re.match(r"xdut_f\d+ ", line)]
-    assert len(duts) == len(frequencies)
+    duts = [line for line in lines if line.startswith("xdut_")]
+    assert duts == [line for line in lines if line.startswith("xdut_ ")]
+    assert len(duts) == 1
 
-    # Match sources to frequencies
+    # Match the source to the frequency
     low, high = cml.levels(vdd)
-    for n, frequency in enumerate(frequencies):
-        a, a_n = cml.square(low, high, frequency)
-        first = chain(lines, f"f{n}", cells_in_chain)[0]
-        assert f"va_f{n} {first['A']} 0 {a}" in lines
-        assert f"van_f{n} {first['A_N']} 0 {a_n}" in lines
+    a, a_n = cml.square(low, high, frequency)
+    first = chain(lines, "", cells_in_chain)[0]
+    assert f"va_ {first['A']} 0 {a}" in lines
+    assert f"van_ {first['A_N']} 0 {a_n}" in lines
 
 
 def replaced(text, name, value):
@@ -61,9 +64,9 @@ def replaced(text, name, value):
     return text
 
 
-def dc_values(output):
+def dc_values(output, cells_in_chain=cml.DC_CELLS):
     """Every value that the DC deck prints, read from its output."""
-    names = [f"{side}_{state}_{k}" for state in ("1", "0") for k in (cml.CHAIN_CELLS - 1, cml.CHAIN_CELLS) for side in ("y", "yn")]
+    names = [f"{side}_{state}_{k}" for state in ("1", "0") for k in (cells_in_chain - 1, cells_in_chain) for side in ("y", "yn")]
     return ngspice.values(output, names + ["tail_1", "tail_0", "replica_difference", "replica_tail"])
 
 
@@ -81,41 +84,101 @@ def shape(time_s, frequency_ghz):
     return 0.0
 
 
-def write_waves(path, frequencies, swings_mv, cells_in_chain=cml.CHAIN_CELLS, vdd=1.2, replica_mv=None, periods=cml.PERIODS,
-                step_ps=2.0, dip=None, delay_ps=STAGE_DELAY_PS):
-    """Write a wrdata file like the one of cml.square_deck, with trapezoids of given swings.
+def sides(times, frequency, lag, swing, vdd=1.2):
+    """True and complement side of a stage that holds its low state until lag, then follows the trapezoid lag later.
 
-    swings_mv[n] gives chain n's swing of its stage before last and of its last stage. Each stage's Y runs
-    between VDD and VDD less its swing and its Y_N the other way; the last stage lags by delay_ps. The file
-    runs from 0 to cml.stop_ns, or to the end of another count of periods of the slowest chain. dip =
-    (n, period, swing_mv) gives chain n's last stage that swing in that one period, counted from 0 where
-    cml.read_waves starts counting.
+    swing(time) gives the true and the complement side's swing in volts at a time, each down from VDD.
+    """
+    true, complement = [], []
+    for time in times:
+        level = shape(time - lag, frequency) if time >= lag else 0.0
+        true_swing, complement_swing = swing(time)
+        true.append(vdd - true_swing * (1 - level))
+        complement.append(vdd - complement_swing * level)
+    return true, complement
+
+
+def period_swing(swings, k):
+    """Swing of period k, counted from 1 at the first crossing: the first entry before it, the last after the list."""
+    return swings[min(max(k, 1), len(swings)) - 1]
+
+
+def deck_periods(swings_mv, counted=cml.COUNTED_PERIODS, most=cml.MOST_PERIODS):
+    """Periods after the first crossing at which the chain deck's loop stops, for the last stage's swings in mV."""
+    agreed, last = 0, 0.0
+    for n in range(1, most + counted + 2):
+        swing = period_swing(swings_mv, n)
+        if agreed == 0 and n > 1 and abs(swing - last) < 1000 * measure.SETTLED_V:
+            agreed = n
+        last = swing
+        if (agreed and n >= agreed + counted + 1) or (not agreed and n >= most):
+            break
+    return n
+
+
+def first_crossing_s(frequency, arrival_ps, shares=(1.0, 1.0)):
+    """Time at which a stage that arrives at arrival_ps first crosses, on its first edge where its sides meet."""
+    return 1e-12 * arrival_ps + 1e-9 / frequency / 10 * shares[0] / (shares[0] + shares[1])
+
+
+def waves(frequency, swings_mv, cells_in_chain=cml.CHAIN_CELLS, vdd=1.2, replica_mv=None, counted=cml.COUNTED_PERIODS,
+          periods=None, arrival_ps=None, delay_ps=STAGE_DELAY_PS, before=None, shares=(1.0, 1.0), step_ps=STEP_PS):
+    """Columns like those that cml.chain_deck writes, with trapezoids of given swings, by probe name.
+
+    swings_mv lists the last stage's swing in each period from its first crossing, its last entry holding on; an
+    empty list holds the last stage in its low state. The last stage arrives at arrival_ps, 20 ps a cell by default,
+    and the stage before leads it by delay_ps. before(period, mV) gives the stage before's swing in a period of the
+    last stage from that stage's swing, and shares scale the last stage's true and complement side. The columns end
+    a step past where the deck stops: periods after the first crossing, by default where its loop ends, or the bound
+    on the first crossing when the last stage never moves.
     """
     replica_mv = 1000 * fixture.target(vdd) if replica_mv is None else replica_mv
-    stop_ps = 1000 * (cml.stop_ns(frequencies, cells_in_chain) - (cml.PERIODS - periods) / min(frequencies))
-    times = [step * step_ps * 1e-12 for step in range(int(stop_ps / step_ps) + 1)]
-    if times[-1] < stop_ps * 1e-12:
-        times.append(stop_ps * 1e-12)
-    start = cml.settle_ns(cells_in_chain) * 1e-9
+    arrival_ps = cells_in_chain * STAGE_DELAY_PS if arrival_ps is None else arrival_ps
+    before = before or (lambda k, swing: swing)
+    period = 1e-9 / frequency
+    first = first_crossing_s(frequency, arrival_ps, shares)
 
-    def swing(n, stage, time):
-        """Swing of one stage of chain n at a time, in volts."""
-        if stage == 1 and dip and dip[0] == n:
-            period = 1e-9 / frequencies[n]
-            if start + dip[1] * period <= time <= start + (dip[1] + 1) * period:
-                return dip[2] / 1000
-        return swings_mv[n][stage] / 1000
+    # End at the first step past the time where the deck stops
+    if swings_mv:
+        periods = deck_periods(swings_mv, counted) if periods is None else periods
+        stop = first + periods * period
+    else:
+        stop = 1e-9 * cml.arrival_ns(cells_in_chain)
+    times = [k * step_ps * 1e-12 for k in range(math.floor(stop / (step_ps * 1e-12)) + 2)]
 
-    rows = []
-    for time in times:
-        row = [time]
-        for n, frequency in enumerate(frequencies):
-            for stage, lag in ((0, 0.0), (1, delay_ps * 1e-12)):
-                level = shape(time - lag, frequency)
-                row += [vdd - swing(n, stage, time) * (1 - level), vdd - swing(n, stage, time) * level]
-        rows.append(row + [vdd, vdd - replica_mv / 1000])
-    names = ["time"] + cml.probes(frequencies, cells_in_chain)
+    def number(time):
+        return math.floor((time - first) / period) + 1
+
+    # Swing each stage by the period of the last stage's first crossing
+    if swings_mv:
+        def last(time):
+            swing = period_swing(swings_mv, number(time)) / 1000
+            return shares[0] * swing, shares[1] * swing
+
+        def earlier(time):
+            k = number(time)
+            swing = before(k, period_swing(swings_mv, k)) / 1000
+            return swing, swing
+
+        lags = (1e-12 * (arrival_ps - delay_ps), 1e-12 * arrival_ps)
+    else:
+        last = earlier = lambda time: (0.36, 0.36)
+        lags = (2 * stop, 2 * stop)
+
+    names = cml.probes(cells_in_chain)
+    columns = {"time": times}
+    for (y, y_n), lag, swing in zip((names[0:2], names[2:4]), lags, (earlier, last)):
+        columns[y], columns[y_n] = sides(times, frequency, lag, swing, vdd)
+    columns["v(rep_y)"] = [vdd] * len(times)
+    columns["v(rep_y_n)"] = [vdd - replica_mv / 1000] * len(times)
+    return columns
+
+
+def write_waves(path, frequency, swings_mv, cells_in_chain=cml.CHAIN_CELLS, **options):
+    """Write a wrdata file like the one of cml.chain_deck; options are those of waves."""
+    columns = waves(frequency, swings_mv, cells_in_chain, **options)
+    names = ["time"] + cml.probes(cells_in_chain)
     text = [" ".join(f"{name:<14}" for name in names)]
-    text += [" ".join(f"{value:.7e}" for value in row) for row in rows]
+    text += [" ".join(f"{columns[name][k]:.7e}" for name in names) for k in range(len(columns["time"]))]
     path.write_text("\n".join(text) + "\n")
     return path

@@ -7,7 +7,7 @@ from satlink.studies import latch
 
 from decks import HEADER, NETLIST, control, multiplied
 
-DECKS = ["dc_lines", "square_lines", "ring_lines", "replica_lines"]
+DECKS = ["dc_lines", "chain_lines", "ring_lines", "replica_lines"]
 PATHS = {"header": HEADER, "buffer": NETLIST, "latch": "/study/latch.spice"}
 
 
@@ -16,7 +16,7 @@ def every_deck(request):
     yield from ("\n".join(request.getfixturevalue(name)) for name in DECKS)
     yield fixture.startup_deck(corners.corner("ss"))
     yield pincap.deck("satlink_buf_1", corners.corner("tt"), NETLIST)[0]
-    yield latch.divider_deck(PATHS, 1.2, [3.0, 3.6], True)[0]
+    yield latch.divider_deck(PATHS, 1.2, 3.0, True)[0]
     yield latch.dc_deck(PATHS, 1.08, True, 0.002)[0]
     yield latch.still_deck(PATHS, 1.2, True)[0]
 
@@ -38,6 +38,17 @@ def test_every_deck_runs_on_one_thread_and_limits_its_transients(request):
         commands = control(lines)
         assert commands[0] == "set num_threads=1"
         ngspice.check_deck(text)
-        for number, line in enumerate(commands):
-            if line.startswith("tran "):
-                assert commands[number - 1].startswith("stop after ")
+
+        # Follow the count since the last 'delete all': a tran's own, then the same for each resume of it
+        count, spanned = None, None
+        for line in (line.strip() for line in commands):
+            if line.startswith("stop after "):
+                count = int(line.split()[2])
+            elif line == "delete all":
+                count = None
+            elif line.startswith("tran "):
+                step, stop, *largest = line.split()[1:3] + line.split()[4:5]
+                spanned = ngspice.points(step, stop, *largest)
+                assert count == spanned, f"{lines[0]}: '{line}' runs under a count of {count}"
+            elif line == "resume":
+                assert count == spanned, f"{lines[0]}: 'resume' runs under a count of {count}"

@@ -9,22 +9,24 @@ import pytest
 from satlink import corners, fixture
 from satlink.benches import cml, measure
 from satlink.char import ngspice
+from satlink.writers import liberty
 
-from common import CELL, ROOT
-from decks import HEADER, NETLIST, STAGE_DELAY_PS, chain, check_square_chains, control, instance, replaced, write_waves
+from common import CASES, CELL, ROOT
+from decks import (HEADER, NETLIST, STAGE_DELAY_PS, chain, check_chain_deck, control, first_crossing_s, instance, replaced,
+                   write_waves)
 
 VDD = 1.2
 ENVIRONMENT = {"SIGNOFF_HEADER": HEADER, "SIGNOFF_NETLIST": NETLIST, "SIGNOFF_VDD": "1.08"}
-CHAINS = [("dc_lines", "1"), ("dc_lines", "0"), ("square_lines", "f0"), ("square_lines", "f1")]
+CHAINS = [("dc_lines", "1", cml.DC_CELLS), ("dc_lines", "0", cml.DC_CELLS), ("chain_lines", "", cml.CHAIN_CELLS)]
 
-# Read by hand from tests/cases/bench/buf_dc.out, where both states and both stages print the same levels
-HIGH, LOW = 1.195880, 0.8366604
-TAIL, REPLICA_TAIL = 2.473570e-04, 2.477183e-04
+# Read by hand from tests/cases/bench/buf_dc.out, where both states print the same levels
+HIGH, LOW, LOW_BEFORE = 1.193962, 0.8349321, 0.8349317
+TAIL, REPLICA_TAIL = 2.541541e-04, 2.548792e-04
 
-# The synthetic swing crosses 200 mV at 5.222 GHz, between grid points 4.578 and 5.722
-GRID_FOLDERS = [f"grid{i + 1}" for i in range(len(cml.groups(cml.GRID_GHZ)))]
-REFINED = [4.7869, 5.0052, 5.2336, 5.4723]
-FMAX = 5.0052
+# The synthetic swing crosses 200 mV at 5.2222 GHz, between grid points 5.1739 and 5.2773
+FMAX = 5.1739
+# Search from the committed tt figure 5.4723: its pair of grid points, then 2 and 4 steps below, then the point between
+SEARCHED = [5.4905, 5.6003, 5.2773, 5.0724, 5.1739]
 
 
 @pytest.fixture
@@ -39,6 +41,15 @@ def signoff_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
 
 
+@pytest.fixture
+def starts(monkeypatch, tmp_path):
+    """Point the bench at a starting fmax file of the test's own, which the test writes."""
+    path = tmp_path / "starts" / "fmax_start.toml"
+    path.parent.mkdir()
+    monkeypatch.setattr(cml, "STARTS", path)
+    return path
+
+
 def without(text, name):
     text, count = re.subn(rf"^{re.escape(name)}\s*=.*\n", "", text, flags=re.M)
     assert count == 1
@@ -47,60 +58,78 @@ def without(text, name):
 
 def apart(text, share):
     """DC output whose stage before last swings by share more than the last, both its low sides moved."""
-    for name in ("yn_1_23", "y_0_23"):
+    for name in ("yn_1_7", "y_0_7"):
         text = replaced(text, name, f"{LOW - share * (HIGH - LOW):.7e}")
     return text
 
 
 def falling(frequency):
-    """Synthetic swing in mV: 360 mV up to 3 GHz, then falling linearly to 0 at 8 GHz."""
+    """Synthetic settled swing in mV: 360 mV up to 3 GHz, then falling linearly to 0 at 8 GHz."""
     return 360 * min(1, max(0, (8 - frequency) / 5))
 
 
-def frequencies_of(deck):
-    """Frequencies of a square-wave deck's chains, from their sources' periods."""
-    return [1000 / float(period) for period in re.findall(r"^va_f\d+ \S+ 0 pulse\(.* (\S+)p\)$", deck, re.M)]
+def settling(swing):
+    """Swings of a last stage's periods from its first crossing: two periods on the way, then the settled swing."""
+    return [0.9 * swing, 0.97 * swing, swing] if swing > 0 else []
 
 
 def near(frequency, other):
     return abs(frequency - other) < 1e-3
 
 
+def at(mapping, frequency, default):
+    """The value of a map keyed by frequency near a frequency, or the default."""
+    return next((value for key, value in mapping.items() if near(key, frequency)), default)
+
+
+def frequency_of(deck):
+    """Frequency of a chain deck, from its title."""
+    return float(re.match(r"\* square wave at (\S+) GHz ", deck).group(1))
+
+
+def counted_of(deck):
+    """Counted periods of a chain deck, from its settle loop's end."""
+    return int(re.search(r"n >= agreed \+ (\d+)\)", deck).group(1)) - 1
+
+
 class Simulator:
-    """Stand-in for ngspice.simulate: canned output at DC, synthetic waves in each square-wave run's folder."""
+    """Stand-in for ngspice.simulate: canned output at DC, synthetic waves in each chain run's folder."""
 
     def __init__(self, dc_output):
         self.dc_output = dc_output
         self.swing = falling
+        # Frequency: swings in mV of the last stage's periods from its first crossing
+        self.periods = {}
         # Frequency: share by which the stage before last swings more than the last
         self.before = {}
-        # Frequency, period and swing in mV of one low period of a last stage
-        self.dip = None
-        self.replica_mv = None
+        # Folder: delay of the last stage behind the stage before, in ps
         self.delays = {}
+        self.replica_mv = None
         self.silent = set()
         self.spoil = {}
         self.decks = {}
-        self.frequencies = {}
 
     def __call__(self, label, deck, folder, stream=None):
         folder = Path(folder)
         self.decks[folder.name] = deck
         if folder.name == "dc":
             return self.dc_output
-        frequencies = frequencies_of(deck)
-        self.frequencies[folder.name] = frequencies
         if folder.name in self.silent:
             return ""
-        swings = [(self.swing(f) * (1 + sum(share for at, share in self.before.items() if near(f, at))), self.swing(f))
-                  for f in frequencies]
-        dips = [(n, self.dip[1], self.dip[2]) for n, f in enumerate(frequencies) if self.dip and near(f, self.dip[0])]
+
+        # Write the waves where the deck would stop
+        frequency = frequency_of(deck)
+        swings = at(self.periods, frequency, settling(self.swing(frequency)))
+        share = at(self.before, frequency, 0.0)
         folder.mkdir(parents=True, exist_ok=True)
-        path = write_waves(folder / "waves.txt", frequencies, swings, replica_mv=self.replica_mv, dip=dips[0] if dips else None,
-                           delay_ps=self.delays.get(folder.name, STAGE_DELAY_PS))
+        path = write_waves(folder / "waves.txt", frequency, swings, counted=counted_of(deck), replica_mv=self.replica_mv,
+                           delay_ps=self.delays.get(folder.name, STAGE_DELAY_PS), before=lambda k, swing: (1 + share) * swing)
         if folder.name in self.spoil:
             path.write_text(self.spoil[folder.name](path.read_text()))
         return ""
+
+    def chains(self):
+        return sorted(name for name in self.decks if name != "dc")
 
 
 @pytest.fixture
@@ -110,9 +139,13 @@ def simulator(monkeypatch, dc_output):
     return simulator
 
 
-def fmax(folder):
-    reported, _ = cml.fmax(CELL, HEADER, NETLIST, VDD, folder, "buf")
+def fmax(folder, start=5.4723):
+    reported, _ = cml.fmax(CELL, HEADER, NETLIST, VDD, folder, "buf", start)
     return reported
+
+
+def folders(frequencies):
+    return sorted(f"fmax_{frequency:g}" for frequency in frequencies)
 
 
 @pytest.mark.parametrize("corner", corners.CORNERS.values(), ids=corners.CORNERS)
@@ -124,7 +157,7 @@ def test_levels_are_070_vdd_and_vdd(corner):
     assert low == corner.low
 
 
-@pytest.mark.parametrize("deck", ["dc_lines", "square_lines"])
+@pytest.mark.parametrize("deck", ["dc_lines", "chain_lines"])
 def test_deck_starts_with_title_and_includes(request, deck):
     lines = request.getfixturevalue(deck)
 
@@ -132,7 +165,7 @@ def test_deck_starts_with_title_and_includes(request, deck):
     assert lines[1:3] == [f".include {HEADER}", f".include {NETLIST}"]
 
 
-@pytest.mark.parametrize("deck", ["dc_lines", "square_lines"])
+@pytest.mark.parametrize("deck", ["dc_lines", "chain_lines"])
 def test_deck_holds_replica_loop_and_its_nodeset(request, deck):
     lines = request.getfixturevalue(deck)
 
@@ -148,18 +181,18 @@ def test_configured_fixture_is_the_decks_replica_loop():
     assert lines == fixture.LINES
 
 
-@pytest.mark.parametrize("deck", ["dc_lines", "square_lines"])
-def test_deck_holds_two_chains_of_like_cells(request, deck):
+@pytest.mark.parametrize("deck, count", [("dc_lines", 2 * (8 + 2)), ("chain_lines", 24 + 2)])
+def test_deck_holds_its_chains_of_like_cells(request, deck, count):
     lines = request.getfixturevalue(deck)
 
-    # Count both chains' cells
-    assert len([line for line in lines if line.startswith("x") and line.endswith(f" {CELL}")]) == 2 * 26
+    # Count every chain's cells, with the load and the end cell
+    assert len([line for line in lines if line.startswith("x") and line.endswith(f" {CELL}")]) == count
 
 
-@pytest.mark.parametrize("deck, tag", CHAINS)
-def test_chain_feeds_each_stage_from_the_one_before(request, deck, tag):
+@pytest.mark.parametrize("deck, tag, cells_in_chain", CHAINS)
+def test_chain_feeds_each_stage_from_the_one_before(request, deck, tag, cells_in_chain):
     lines = request.getfixturevalue(deck)
-    stages = chain(lines, tag)
+    stages = chain(lines, tag, cells_in_chain)
 
     # Start from the source pair
     assert (stages[0]["A"], stages[0]["A_N"]) == (f"y{tag}_0", f"yn{tag}_0")
@@ -171,47 +204,50 @@ def test_chain_feeds_each_stage_from_the_one_before(request, deck, tag):
         assert (after["A"], after["A_N"]) == (before["Y"], before["Y_N"])
 
     # Find the device under test
-    assert (stages[23]["Y"], stages[23]["Y_N"]) == (f"y{tag}_24", f"yn{tag}_24")
+    dut = stages[cells_in_chain - 1]
+    assert dut == instance(lines, f"xdut_{tag}")
+    assert (dut["Y"], dut["Y_N"]) == (f"y{tag}_{cells_in_chain}", f"yn{tag}_{cells_in_chain}")
 
 
-@pytest.mark.parametrize("deck, tag", CHAINS)
-def test_chain_wires_every_net_up_to_the_load_output(request, deck, tag):
+@pytest.mark.parametrize("deck, tag, cells_in_chain", CHAINS)
+def test_chain_wires_every_net_up_to_the_load_output(request, deck, tag, cells_in_chain):
     lines = request.getfixturevalue(deck)
     wired = {line.split()[1] for line in lines if line.startswith("cw_")}
 
     # Match the chain's wired nets
-    expected = {net for k in range(1, 26) for net in (f"y{tag}_{k}", f"yn{tag}_{k}")}
+    expected = {net for k in range(1, cells_in_chain + 2) for net in (f"y{tag}_{k}", f"yn{tag}_{k}")}
     assert {net for net in wired if re.fullmatch(rf"yn?{tag}_\d+", net)} == expected
     assert all(f"cw_{net} {net} 0 5f" in lines for net in expected)
 
     # Leave the end output bare
     end = instance(lines, f"xend_{tag}")
-    assert (end["Y"], end["Y_N"]) == (f"y{tag}_26", f"yn{tag}_26")
+    assert (end["Y"], end["Y_N"]) == (f"y{tag}_{cells_in_chain + 2}", f"yn{tag}_{cells_in_chain + 2}")
     assert end["Y"] not in wired
     assert end["Y_N"] not in wired
 
 
-@pytest.mark.parametrize("deck, tag, true_high", [("dc_lines", "1", True), ("dc_lines", "0", False),
-                                                  ("square_lines", "f0", False), ("square_lines", "f1", False)])
-def test_chain_guesses_state_of_every_stage(request, deck, tag, true_high):
+@pytest.mark.parametrize("deck, tag, cells_in_chain, true_high", [(*CHAINS[0], True), (*CHAINS[1], False), (*CHAINS[2], False)])
+def test_chain_guesses_state_of_every_stage(request, deck, tag, cells_in_chain, true_high):
     lines = request.getfixturevalue(deck)
     y, y_n = (1.2, 0.84) if true_high else (0.84, 1.2)
 
-    for k in range(27):
+    # Leave the source-driven pair to its sources
+    assert not [line for line in lines if line.startswith(f".nodeset v(y{tag}_0)")]
+    for k in range(1, cells_in_chain + 3):
         assert f".nodeset v(y{tag}_{k})={y} v(yn{tag}_{k})={y_n}" in lines
 
 
 @pytest.mark.parametrize("state", ["1", "0"])
 def test_dc_deck_measures_tail_of_device_under_test(dc_lines, state):
-    stages = chain(dc_lines, state)
+    stages = chain(dc_lines, state, cml.DC_CELLS)
 
     # Find the tail's measuring source
-    assert stages[23]["VSS"] == f"vssdut_{state}"
+    assert stages[7]["VSS"] == f"vssdut_{state}"
     assert f"vmeas_{state} vssdut_{state} 0 0" in dc_lines
     assert f"let tail_{state} = i(vmeas_{state})" in control(dc_lines)
 
     # Check every other cell's VSS
-    assert [stage["VSS"] for k, stage in enumerate(stages) if k != 23] == ["VSS"] * 25
+    assert [stage["VSS"] for k, stage in enumerate(stages) if k != 7] == ["VSS"] * 9
 
 
 @pytest.mark.parametrize("corner", corners.CORNERS.values(), ids=corners.CORNERS)
@@ -219,29 +255,28 @@ def test_dc_deck_drives_each_state_between_cml_levels(corner):
     lines = cml.dc_deck(CELL, HEADER, NETLIST, corner.vdd).splitlines()
 
     for state, (a, a_n) in (("1", (corner.vdd, corner.low)), ("0", (corner.low, corner.vdd))):
-        first = chain(lines, state)[0]
+        first = chain(lines, state, cml.DC_CELLS)[0]
         assert f"va_{state} {first['A']} 0 {a}" in lines
         assert f"van_{state} {first['A_N']} 0 {a_n}" in lines
 
 
-def test_dc_deck_prints_last_two_stages_tails_and_replica(dc_lines):
-    lines = control(dc_lines)
+@pytest.mark.parametrize("cells_in_chain", [8, 24])
+def test_dc_deck_prints_last_two_stages_tails_and_replica(cells_in_chain):
+    deck = cml.dc_deck(CELL, HEADER, NETLIST, VDD, cells_in_chain=cells_in_chain).splitlines()
+    lines = control(deck)
+    before, last = cells_in_chain - 1, cells_in_chain
 
-    assert lines[1] == "op"
+    assert lines[:3] == ["set num_threads=1", "option klu", "op"]
     for state in ("1", "0"):
-        dut = instance(dc_lines, f"xdut_{state}")
-        assert f"let y_{state}_23 = v({dut['A']})" in lines
-        assert f"let yn_{state}_23 = v({dut['A_N']})" in lines
-        assert f"let y_{state}_24 = v({dut['Y']})" in lines
-        assert f"let yn_{state}_24 = v({dut['Y_N']})" in lines
-        assert f"print y_{state}_23 yn_{state}_23 y_{state}_24 yn_{state}_24 tail_{state}" in lines
+        dut = instance(deck, f"xdut_{state}")
+        assert f"let y_{state}_{before} = v({dut['A']})" in lines
+        assert f"let yn_{state}_{before} = v({dut['A_N']})" in lines
+        assert f"let y_{state}_{last} = v({dut['Y']})" in lines
+        assert f"let yn_{state}_{last} = v({dut['Y_N']})" in lines
+        assert f"print y_{state}_{before} yn_{state}_{before} y_{state}_{last} yn_{state}_{last} tail_{state}" in lines
     assert f"let replica_difference = {fixture.DIFFERENCE}" in lines
     assert f"let replica_tail = {fixture.TAIL}" in lines
     assert "print replica_difference replica_tail" in lines
-
-
-def test_square_deck_drives_one_chain_per_frequency(square_lines):
-    check_square_chains(square_lines, [9.0, 11.0])
 
 
 def test_square_wave_pair_is_complementary():
@@ -251,38 +286,114 @@ def test_square_wave_pair_is_complementary():
     assert a_n == "pulse(1.2 0.84 0 10p 10p 40.000p 100.000p)"
 
 
-@pytest.mark.parametrize("frequencies, cells_in_chain, settle_ns", [([9.0, 11.0], 24, 1.44), ([11.0, 9.0], 24, 1.44), ([9.0, 11.0], 32, 1.92)])
-def test_square_deck_runs_twenty_periods_of_slowest_after_settling(frequencies, cells_in_chain, settle_ns):
-    lines = cml.square_deck(CELL, HEADER, NETLIST, VDD, frequencies, cells_in_chain).splitlines()
-    [line] = [line for line in control(lines) if line.startswith("tran ")]
-    step, stop, start, largest = line.split()[1:]
+@pytest.mark.parametrize("frequency", [5.0, 1.5, 5.4905])
+def test_chain_deck_drives_one_chain_by_square_wave_of_its_frequency(frequency):
+    lines = cml.chain_deck(CELL, HEADER, NETLIST, VDD, frequency).splitlines()
 
-    assert (step, start, largest) == ("2p", "0", "2p")
-    assert float(stop.removesuffix("n")) == pytest.approx(settle_ns + 20 / 9.0 + 0.002, abs=1e-4)
+    assert lines[0] == f"* square wave at {frequency:g} GHz through a chain of 24 {CELL}"
+    check_chain_deck(lines, frequency)
 
 
-def test_square_deck_writes_probes_of_last_two_stages_and_replica(square_lines):
-    lines = control(square_lines)
+def test_chain_deck_takes_difference_of_device_under_test_outputs(chain_lines):
+    dut = instance(chain_lines, "xdut_")
+
+    assert f"bdut_diff dut_diff 0 v=v({dut['Y']})-v({dut['Y_N']})" in chain_lines
+    assert [line for line in chain_lines if line.startswith("b") and not line.startswith("brep_")] == [
+        f"bdut_diff dut_diff 0 v=v({dut['Y']})-v({dut['Y_N']})"]
+
+
+def test_chain_deck_solves_on_one_thread_with_klu(chain_lines):
+    assert control(chain_lines)[:2] == ["set num_threads=1", "option klu"]
+
+
+@pytest.mark.parametrize("frequency, cells_in_chain, counted, stop", [(5.0, 24, 4, 5.04), (1.5, 24, 1, 11.44), (5.0, 8, 4, 4.08)])
+def test_stop_is_bound_on_first_crossing_then_every_period_and_one_more(frequency, cells_in_chain, counted, stop):
+    assert cml.stop_ns(frequency, cells_in_chain, counted) == pytest.approx(stop, abs=1e-9)
+
+
+def test_chain_deck_runs_to_first_crossing_or_its_bound(chain_lines):
+    lines = control(chain_lines)
+
+    assert lines[2:6] == ["stop after 10080", "stop when v(dut_diff) > 0", "stop when time > 1.4400n", "tran 5p 5.0400n 0 5p"]
+    assert ngspice.points("5p", "5.0400n", "5p") == 10080
+    assert "  meas tran first when v(dut_diff)=0 cross=1" in lines
+
+
+@pytest.mark.parametrize("counted, most, last", [(4, 17, 5), (1, 14, 2)])
+def test_chain_deck_settle_loop_counts_periods_within_its_limits(counted, most, last):
+    lines = control(cml.chain_deck(CELL, HEADER, NETLIST, VDD, 5.0, counted=counted).splitlines())
+
+    assert "let period = 0.2n" in lines
+    assert f"while (first > 0) and (n < {most})" in lines
+    assert "  if (agreed = 0) and (n > 1) and (abs(swing - last) < 0.001)" in lines
+    assert f"  if ((agreed > 0) and (n >= agreed + {last})) or ((agreed = 0) and (n >= 12))" in lines
+    assert "print chain_first chain_periods chain_agreed" in lines
+
+
+@pytest.mark.parametrize("function, cells_in_chain, sense, extreme", [("A", 24, ">", "vecmax"), ("!A", 23, "<", "vecmin"), ("!A", 24, ">", "vecmax")],
+                         ids=["buffer", "inverter_odd", "inverter_even"])
+def test_chain_deck_stops_on_crossing_away_from_its_first_state(monkeypatch, function, cells_in_chain, sense, extreme):
+    # Make the cell's Y follow A or its complement
+    monkeypatch.setitem(liberty.FUNCTIONS, CELL, {"Y": function, "Y_N": "!A" if function == "A" else "A"})
+
+    lines = control(cml.chain_deck(CELL, HEADER, NETLIST, VDD, 5.0, cells_in_chain).splitlines())
+
+    assert f"stop when v(dut_diff) {sense} 0" in lines
+    assert f"let moved = {extreme}(v(dut_diff))" in lines
+    assert f"if moved {sense} 0" in lines
+
+
+def test_chain_deck_limits_every_tran_and_resume_after_every_delete_all(chain_lines):
+    lines = [line.strip() for line in control(chain_lines)]
+    limit = f"stop after {ngspice.points('5p', '5.0400n', '5p')}"
+    print(f"checking {len(lines)} control lines")
+
+    # Follow the count limit through the lines
+    limited, runs = False, []
+    for line in lines:
+        if line.startswith("stop after"):
+            assert line == limit
+            limited = True
+        elif line == "delete all":
+            limited = False
+        elif line.startswith("tran ") or line == "resume":
+            assert limited, f"'{line}' runs without a count limit"
+            runs.append(line.split()[0])
+    assert runs == ["tran", "resume"]
+    assert lines.index("delete all") < lines.index("resume")
+    ngspice.check_deck("\n".join(chain_lines))
+
+
+def test_chain_deck_without_count_after_delete_all_is_refused(chain_lines):
+    # Drop the count that follows 'delete all'
+    lines = list(chain_lines)
+    del lines[lines.index("  delete all") + 1]
+
+    with pytest.raises(ngspice.SimulationError, match="the deck's 'resume' has no 'stop after' count before it"):
+        ngspice.check_deck("\n".join(lines))
+
+
+def test_chain_deck_writes_probes_of_last_two_stages_and_replica(chain_lines):
+    lines = control(chain_lines)
     [line] = [line for line in lines if line.startswith("wrdata ")]
+    dut = instance(chain_lines, "xdut_")
 
-    assert line.split()[1:] == ["waves.txt"] + cml.probes([9.0, 11.0])
+    assert line.split()[1:] == ["waves.txt", "v(y_23)", "v(yn_23)", "v(y_24)", "v(yn_24)", "v(rep_y)", "v(rep_y_n)"]
+    assert line.split()[2:6] == [f"v({dut[port]})" for port in ("A", "A_N", "Y", "Y_N")]
+    assert lines.index(line) > lines.index("print chain_first chain_periods chain_agreed")
     assert "set wr_singlescale" in lines
     assert "set wr_vecnames" in lines
 
-    # Probe each device under test
-    for n in range(2):
-        dut = instance(square_lines, f"xdut_f{n}")
-        assert cml.probes([9.0, 11.0])[4 * n:4 * n + 4] == [f"v({dut[port]})" for port in ("A", "A_N", "Y", "Y_N")]
-    assert cml.probes([9.0, 11.0])[-2:] == ["v(rep_y)", "v(rep_y_n)"]
+
+def test_probes_name_last_two_stages_of_any_chain_and_replica():
+    assert cml.probes() == cml.probes(24) == ["v(y_23)", "v(yn_23)", "v(y_24)", "v(yn_24)", "v(rep_y)", "v(rep_y_n)"]
+    assert cml.probes(8) == ["v(y_7)", "v(yn_7)", "v(y_8)", "v(yn_8)", "v(rep_y)", "v(rep_y_n)"]
 
 
-@pytest.mark.parametrize("frequencies", [cml.GRID_GHZ[::-1], [5.0, 1.0, 3.0], [2.0]])
-def test_groups_put_slowest_first_and_lose_no_frequency(frequencies):
-    found = cml.groups(frequencies)
+def test_canned_dc_output_converges_within_a_tenth_of_a_millivolt(dc_output):
+    values = ngspice.values(dc_output, ["y_1_7", "yn_1_7", "y_1_8", "yn_1_8"])
 
-    assert [frequency for group in found for frequency in group] == sorted(frequencies)
-    assert all(len(group) == cml.CHAINS_A_DECK for group in found[:-1])
-    assert 1 <= len(found[-1]) <= cml.CHAINS_A_DECK
+    assert abs((values["y_1_7"] - values["yn_1_7"]) - (values["y_1_8"] - values["yn_1_8"])) < 1e-4
 
 
 def test_dc_figures_of_buffer(dc_output):
@@ -300,7 +411,7 @@ def test_dc_figures_of_buffer(dc_output):
 
 def test_dc_figures_read_names_of_any_case(dc_output):
     # Print two names in capitals
-    text = dc_output.replace("yn_0_24 =", "YN_0_24 =").replace("replica_tail =", "REPLICA_TAIL =")
+    text = dc_output.replace("yn_0_8 =", "YN_0_8 =").replace("replica_tail =", "REPLICA_TAIL =")
 
     assert cml.dc_figures(CELL, text, VDD) == cml.dc_figures(CELL, dc_output, VDD)
 
@@ -308,7 +419,7 @@ def test_dc_figures_read_names_of_any_case(dc_output):
 @pytest.mark.parametrize("side", ["y_0", "yn_1"], ids=["Y", "Y_N"])
 def test_dc_figures_take_least_swing_of_either_output(dc_output, side):
     # Raise one output's low level
-    text = replaced(replaced(dc_output, f"{side}_23", "8.500000e-01"), f"{side}_24", "8.500000e-01")
+    text = replaced(replaced(dc_output, f"{side}_7", "8.500000e-01"), f"{side}_8", "8.500000e-01")
 
     assert cml.dc_figures(CELL, text, VDD)["swing_mv"] == pytest.approx([1000 * (HIGH - 0.85)])
 
@@ -348,13 +459,22 @@ def test_dc_figures_without_convergence_pass_where_stages_differ(dc_output):
     assert cml.dc_figures(CELL, text, VDD, converge=False)["swing_mv"] == pytest.approx([1000 * (HIGH - LOW)])
 
 
-@pytest.mark.parametrize("name", ["yn_0_23", "y_1_24", "tail_0", "replica_difference", "replica_tail"])
+def test_dc_figures_of_longer_chain_read_its_stages(dc_output):
+    # Rename the printed stages as a chain of 24 prints them
+    text = re.sub(r"^(yn?_[01])_7 ", r"\1_23 ", re.sub(r"^(yn?_[01])_8 ", r"\1_24 ", dc_output, flags=re.M), flags=re.M)
+
+    assert cml.dc_figures(CELL, text, VDD, cells_in_chain=24) == cml.dc_figures(CELL, dc_output, VDD)
+    with pytest.raises(ngspice.SimulationError, match="y_1_7 printed 0 times"):
+        cml.dc_figures(CELL, text, VDD)
+
+
+@pytest.mark.parametrize("name", ["yn_0_7", "y_1_8", "tail_0", "replica_difference", "replica_tail"])
 def test_dc_figures_without_value_fail(dc_output, name):
     with pytest.raises(ngspice.SimulationError, match=f"{name} printed 0 times"):
         cml.dc_figures(CELL, without(dc_output, name), VDD)
 
 
-@pytest.mark.parametrize("value", ["2.47.3e-04", "failed"])
+@pytest.mark.parametrize("value", ["2.54.1e-04", "failed"])
 def test_dc_figures_with_garbled_value_fail(dc_output, value):
     # Garble one tail
     text = replaced(dc_output, "tail_1", value)
@@ -363,116 +483,96 @@ def test_dc_figures_with_garbled_value_fail(dc_output, value):
         cml.dc_figures(CELL, text, VDD)
 
 
-def test_read_waves_gives_least_period_swing_of_last_two_stages(tmp_path):
-    write_waves(tmp_path / "waves.txt", [1.5, 1.875], [(300.0, 310.0), (250.0, 240.0)])
-
-    _, swings = cml.read_waves(tmp_path, [1.5, 1.875], VDD)
-
-    assert swings.keys() == {1.5, 1.875}
-    assert swings[1.5] == pytest.approx([300.0, 310.0], abs=0.01)
-    assert swings[1.875] == pytest.approx([250.0, 240.0], abs=0.01)
+def read(folder, frequency=5.0, swings=(270.0, 291.0, 300.0), cells_in_chain=cml.CHAIN_CELLS, counted=cml.COUNTED_PERIODS, **options):
+    """Write synthetic waves into a folder and judge them as a chain run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_waves(folder / "waves.txt", frequency, list(swings), cells_in_chain, counted=counted, **options)
+    return cml.read_chain(folder, frequency, VDD, cells_in_chain, counted=counted)
 
 
-@pytest.mark.parametrize("period", [0, 19])
-def test_read_waves_takes_least_of_every_period(tmp_path, period):
-    # Spoil one period
-    write_waves(tmp_path / "waves.txt", [1.5, 1.875], [(300.0, 300.0)] * 2, dip=(1, period, 199.9))
+def test_read_chain_judges_last_stage_and_stage_before(tmp_path):
+    found = read(tmp_path / "fmax_5", before=lambda k, swing: swing + 10)
 
-    _, swings = cml.read_waves(tmp_path, [1.5, 1.875], VDD)
-
-    assert swings[1.5] == pytest.approx([300.0, 300.0], abs=0.01)
-    assert swings[1.875] == pytest.approx([300.0, 199.9], abs=0.01)
-
-
-def test_read_waves_of_run_ending_before_last_period_fails(tmp_path):
-    # End one period early
-    write_waves(tmp_path / "waves.txt", [1.5, 1.875], [(300.0, 300.0)] * 2, periods=19)
-
-    with pytest.raises(measure.MeasureError, match="before period 20 ends"):
-        cml.read_waves(tmp_path, [1.5, 1.875], VDD)
+    assert found.frequency == 5.0
+    assert found.last.first == pytest.approx(first_crossing_s(5.0, 480), rel=1e-6)
+    assert found.last.judged == range(3, 9)
+    assert found.least_mv == pytest.approx(300.0, abs=0.01)
+    assert found.before_mv == pytest.approx(310.0, abs=0.01)
+    assert found.passes
+    assert found.judged_start() == pytest.approx(found.last.first + 2 * 0.2e-9, rel=1e-9)
 
 
-@pytest.mark.parametrize("delay_ps", [12.5, 31.3])
-def test_edge_delays_give_shift_of_last_stage_for_both_edges(tmp_path, delay_ps):
-    # Shift the last stage
-    write_waves(tmp_path / "waves.txt", [1.5, 1.875], [(300.0, 300.0)] * 2, delay_ps=delay_ps)
-    table, _ = cml.read_waves(tmp_path, [1.5, 1.875], VDD)
+@pytest.mark.parametrize("swing, passes", [(200.1, True), (199.9, False)])
+def test_read_chain_passes_just_over_limit_and_fails_just_under(tmp_path, swing, passes):
+    found = read(tmp_path / "fmax_5", swings=[180.0, swing])
 
-    for n in range(2):
-        assert cml.edge_delays(table, n) == pytest.approx([delay_ps, delay_ps], abs=0.1)
+    assert found.least_mv == pytest.approx(swing, abs=0.001)
+    assert found.passes == passes
 
 
-def test_edge_delays_without_output_crossing_fail(tmp_path):
-    write_waves(tmp_path / "waves.txt", [1.5, 1.875], [(300.0, 300.0)] * 2)
-    table, _ = cml.read_waves(tmp_path, [1.5, 1.875], VDD)
+@pytest.mark.parametrize("shares", [(1.0, 0.9), (0.9, 1.0)], ids=["complement_smaller", "true_smaller"])
+def test_read_chain_takes_least_side_of_last_stage(tmp_path, shares):
+    found = read(tmp_path / "fmax_5", swings=[300.0], shares=shares)
 
-    # Hold the last stage high
-    table["v(yf0_24)"] = [VDD] * len(table["time"])
-    table["v(ynf0_24)"] = [VDD - 0.3] * len(table["time"])
-
-    with pytest.raises(measure.MeasureError, match="no rising crossing after"):
-        cml.edge_delays(table, 0)
+    assert found.least_mv == pytest.approx(270.0, abs=0.01)
 
 
-def test_fmax_brackets_on_grid_and_reports_last_passing_refined_point(simulator, tmp_path):
-    assert fmax(tmp_path) == FMAX
+def test_read_chain_of_still_chain_fails_the_point_without_swing(tmp_path):
+    found = read(tmp_path / "fmax_5", swings=[])
 
-    # Check each deck's chains
-    assert sorted(simulator.frequencies) == GRID_FOLDERS + ["refine1", "refine2"]
-    for name, group in zip(GRID_FOLDERS, cml.groups(cml.GRID_GHZ)):
-        assert simulator.frequencies[name] == pytest.approx(group, abs=1e-4)
-    assert simulator.frequencies["refine1"] == pytest.approx(REFINED[:2], abs=1e-4)
-    assert simulator.frequencies["refine2"] == pytest.approx(REFINED[2:], abs=1e-4)
+    assert found.last.first is None
+    assert found.least_mv == 0.0
+    assert found.before_mv == 0.0
+    assert not found.passes
 
 
-@pytest.mark.parametrize("period", [0, 7, 19])
-def test_fmax_with_one_period_under_limit_at_result_moves_down(simulator, tmp_path, period):
-    # Spoil one period
-    simulator.dip = (FMAX, period, 199.9)
-
-    assert fmax(tmp_path) == REFINED[0]
+def test_read_chain_of_chain_that_never_settles_fails_naming_frequency(tmp_path):
+    # Alternate between 250 and 280 mV
+    with pytest.raises(measure.MeasureError, match=r"at 5 GHz, the output has not settled within 12 periods of its first crossing"):
+        read(tmp_path / "fmax_5", swings=[250.0, 280.0] * 8)
 
 
-@pytest.mark.parametrize("share", [0.0101, -0.0101])
-def test_fmax_with_last_two_stages_apart_at_result_fails(simulator, tmp_path, share):
-    # Widen the stage before last
-    simulator.before = {FMAX: share}
-
-    with pytest.raises(measure.MeasureError, match=r"swing at 5\.0052 GHz: the last two stages differ by 1\.01%"):
-        fmax(tmp_path)
-
-
-@pytest.mark.parametrize("share", [0.0099, -0.0099])
-def test_fmax_with_last_two_stages_just_under_one_percent_apart_passes(simulator, tmp_path, share):
-    # Widen the stage before last
-    simulator.before = {FMAX: share}
-
-    assert fmax(tmp_path) == FMAX
+@pytest.mark.parametrize("periods", [8, 7])
+def test_read_chain_of_run_ending_before_counted_periods_fails_naming_frequency(tmp_path, periods):
+    print(f"reading a run that ends {periods} periods after its first crossing")
+    if periods == 8:
+        assert read(tmp_path / "fmax_5", periods=periods).last.judged == range(3, 9)
+    else:
+        with pytest.raises(measure.MeasureError, match="at 5 GHz, the run ends after 7 periods of the first crossing, before the 4 counted"):
+            read(tmp_path / "fmax_5", periods=periods)
 
 
-def test_fmax_with_lowest_grid_point_failing_fails(simulator, tmp_path):
-    simulator.swing = lambda frequency: 199.9
+@pytest.mark.parametrize("period, before", [(2, 300.0), (3, 250.0), (8, 250.0), (9, 300.0)],
+                         ids=["before_judged", "first_judged", "last_judged", "after_judged"])
+def test_read_chain_swings_stage_before_over_judged_periods_only(tmp_path, period, before):
+    # Dip the stage before in one period of the last stage
+    found = read(tmp_path / "fmax_5", periods=9, before=lambda k, swing: 250.0 if k == period else swing)
 
-    with pytest.raises(measure.MeasureError, match=f"the swing is 199.9 at the lowest frequency {cml.GRID_GHZ[0]:g}, under 200"):
-        fmax(tmp_path)
-    assert "refine1" not in simulator.frequencies
-
-
-def test_fmax_with_highest_grid_point_passing_fails(simulator, tmp_path):
-    simulator.swing = lambda frequency: 200.1
-
-    with pytest.raises(measure.MeasureError, match=f"the swing is 200.1 at the highest frequency {cml.GRID_GHZ[-1]:g}, so fmax lies above the grid"):
-        fmax(tmp_path)
+    assert found.before_mv == pytest.approx(before, abs=0.01)
+    assert found.least_mv == pytest.approx(300.0, abs=0.01)
 
 
-def test_fmax_without_waves_fails_over_earlier_waves(simulator, tmp_path):
-    # Leave an earlier run's waves
-    (tmp_path / "grid3").mkdir()
-    write_waves(tmp_path / "grid3" / "waves.txt", [3.662, 4.578], [(300.0, 300.0)] * 2)
-    simulator.silent = {"grid3"}
+def test_read_chain_of_chain_of_eight_reads_its_probes(tmp_path):
+    found = read(tmp_path / "fmax_5", cells_in_chain=8)
 
-    with pytest.raises(ngspice.SimulationError, match=r"no waveform file .*grid3.waves\.txt"):
-        fmax(tmp_path)
+    assert found.least_mv == pytest.approx(300.0, abs=0.01)
+    assert found.last.first == pytest.approx(first_crossing_s(5.0, 160), rel=1e-6)
+
+
+@pytest.mark.parametrize("replica_mv, said", [(363.64, r"363\.6 mV, \+1\.01%"), (356.36, r"356\.4 mV, -1\.01%")])
+def test_read_chain_with_replica_just_past_one_percent_at_end_of_run_fails(tmp_path, replica_mv, said):
+    with pytest.raises(fixture.FixtureError, match=f"replica output at the end of fmax_5 is {said} from its target 360.0 mV"):
+        read(tmp_path / "fmax_5", replica_mv=replica_mv)
+
+
+@pytest.mark.parametrize("replica_mv", [363.56, 356.44])
+def test_read_chain_with_replica_just_inside_one_percent_passes(tmp_path, replica_mv):
+    assert read(tmp_path / "fmax_5", replica_mv=replica_mv).passes
+
+
+def test_read_chain_without_waves_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match=r"no waveform file .*fmax_5.waves\.txt"):
+        cml.read_chain(tmp_path / "fmax_5", 5.0, VDD)
 
 
 def garble(line):
@@ -484,16 +584,139 @@ def garble(line):
     return spoil
 
 
-@pytest.mark.parametrize("spoil, said", [
+GARBLED = [
     (garble(lambda line: "run aborted"), r"waves\.txt line 100 is not numbers: run aborted"),
-    (garble(lambda line: line.rsplit(" ", 1)[0]), "line 100 holds 10 values, not 11 finite ones"),
-    (garble(lambda line: line.replace(line.split()[3], "nan")), "line 100 holds 11 values, not 11 finite ones"),
+    (garble(lambda line: line.rsplit(" ", 1)[0]), "line 100 holds 6 values, not 7 finite ones"),
+    (garble(lambda line: line.replace(line.split()[3], "nan")), "line 100 holds 7 values, not 7 finite ones"),
     (lambda text: text.splitlines()[0] + "\n", "holds 0 rows of values"),
-    (lambda text: text.replace("v(rep_y_n)", "v(rep_x_n)", 1), r"v\(rep_y_n\) heads 0 columns, not one")],
-    ids=["word", "short_row", "nan", "header_only", "missing_column"])
+    (lambda text: text.replace("v(rep_y_n)", "v(rep_x_n)", 1), r"v\(rep_y_n\) heads 0 columns, not one"),
+    (lambda text: text.replace("v(yn_24)", "v(yn_23)", 1), r"v\(yn_23\) heads 2 columns, not one")]
+GARBLED_IDS = ["word", "short_row", "nan", "header_only", "missing_column", "doubled_column"]
+
+
+@pytest.mark.parametrize("spoil, said", GARBLED, ids=GARBLED_IDS)
+def test_read_chain_of_garbled_waves_fails(tmp_path, spoil, said):
+    folder = tmp_path / "fmax_5"
+    folder.mkdir()
+    path = write_waves(folder / "waves.txt", 5.0, [300.0])
+    path.write_text(spoil(path.read_text()))
+
+    with pytest.raises(ngspice.SimulationError, match=said):
+        cml.read_chain(folder, 5.0, VDD)
+
+
+@pytest.mark.parametrize("delay_ps", [12.5, 31.3])
+def test_edge_delays_give_shift_of_last_stage_for_both_edges(tmp_path, delay_ps):
+    found = read(tmp_path / "delay_1.5", 1.5, counted=1, delay_ps=delay_ps)
+
+    assert cml.edge_delays(found) == pytest.approx([delay_ps, delay_ps], abs=0.1)
+
+
+def test_edge_delays_without_output_crossing_fail(tmp_path):
+    found = read(tmp_path / "delay_1.5", 1.5, counted=1)
+
+    # Hold the last stage high after its first crossing
+    found.table["v(y_24)"] = [VDD] * len(found.table["time"])
+    found.table["v(yn_24)"] = [VDD - 0.3] * len(found.table["time"])
+
+    with pytest.raises(measure.MeasureError, match="no rising crossing after"):
+        cml.edge_delays(found)
+
+
+def test_edge_delays_of_still_chain_fail(tmp_path):
+    found = read(tmp_path / "delay_1.5", 1.5, swings=[], counted=1)
+
+    with pytest.raises(measure.MeasureError, match="at 1.5 GHz the device under test never crossed"):
+        cml.edge_delays(found)
+
+
+def test_fmax_searches_from_start_and_reports_last_pass_below_first_failure(simulator, tmp_path):
+    reported, found = cml.fmax(CELL, HEADER, NETLIST, VDD, tmp_path, "buf", 5.4723)
+
+    assert reported == FMAX
+    assert simulator.chains() == folders(SEARCHED)
+    assert sorted(found) == sorted(SEARCHED)
+    assert [frequency for frequency in sorted(found) if found[frequency].passes] == [5.0724, 5.1739]
+
+    # Simulate each frequency's own chain deck
+    for frequency in SEARCHED:
+        assert simulator.decks[f"fmax_{frequency:g}"] == cml.chain_deck(CELL, HEADER, NETLIST, VDD, frequency)
+
+
+@pytest.mark.parametrize("start", [2 * 5.2222, 5.2222 / 2, 5.1739], ids=["twice", "half", "exact"])
+def test_fmax_is_the_same_from_any_start(simulator, tmp_path, start):
+    assert fmax(tmp_path, start) == FMAX
+    print(f"from {start:g} GHz: {simulator.chains()}")
+
+    assert len(simulator.chains()) <= cml.MOST_SIMULATIONS
+
+
+def test_fmax_counts_still_chains_as_failing(simulator, tmp_path):
+    # Start twice too high, where no chain moves
+    _, found = cml.fmax(CELL, HEADER, NETLIST, VDD, tmp_path, "buf", 2 * 5.2222)
+
+    assert found[10.3471].last.first is None
+    assert not found[10.3471].passes
+
+
+@pytest.mark.parametrize("period, reported", [(5, 5.0724), (8, 5.0724), (9, FMAX)], ids=["first_counted", "last_counted", "spare"])
+def test_fmax_with_one_judged_period_under_limit_at_result_moves_down(simulator, tmp_path, period, reported):
+    # Dip one period of the result's chain under the limit
+    swings = settling(falling(FMAX)) + [falling(FMAX)] * 6
+    swings[period - 1] = 199.9
+    simulator.periods = {FMAX: swings}
+
+    assert fmax(tmp_path) == reported
+
+
+@pytest.mark.parametrize("share", [0.0101, -0.0101])
+def test_fmax_with_last_two_stages_apart_at_result_fails(simulator, tmp_path, share):
+    # Widen the stage before last
+    simulator.before = {FMAX: share}
+
+    with pytest.raises(measure.MeasureError, match=r"swing at 5\.1739 GHz: the last two stages differ by 1\.01%"):
+        fmax(tmp_path)
+
+
+@pytest.mark.parametrize("share", [0.0099, -0.0099])
+def test_fmax_with_last_two_stages_just_under_one_percent_apart_passes(simulator, tmp_path, share):
+    # Widen the stage before last
+    simulator.before = {FMAX: share}
+
+    assert fmax(tmp_path) == FMAX
+
+
+def test_fmax_with_chain_that_never_settles_fails_naming_frequency(simulator, tmp_path):
+    # Alternate one chain's swing
+    simulator.periods = {5.2773: [180.0, 210.0] * 8}
+
+    with pytest.raises(measure.MeasureError, match=r"at 5\.2773 GHz, the output has not settled within 12 periods"):
+        fmax(tmp_path)
+
+
+def test_fmax_where_no_chain_moves_fails_at_its_bound_naming_start(simulator, tmp_path):
+    simulator.swing = lambda frequency: 0.0
+
+    with pytest.raises(measure.MeasureError, match=r"the fmax search from 5\.4723 GHz holds no bracket between 0\.5 and "
+                                                   r"50 GHz: passes at none GHz"):
+        fmax(tmp_path)
+    assert len(simulator.chains()) <= cml.MOST_SIMULATIONS
+
+
+def test_fmax_without_waves_fails_over_earlier_waves(simulator, tmp_path):
+    # Leave an earlier run's waves
+    (tmp_path / "fmax_5.4905").mkdir()
+    write_waves(tmp_path / "fmax_5.4905" / "waves.txt", 5.4905, [300.0])
+    simulator.silent = {"fmax_5.4905"}
+
+    with pytest.raises(ngspice.SimulationError, match=r"no waveform file .*fmax_5\.4905.waves\.txt"):
+        fmax(tmp_path)
+
+
+@pytest.mark.parametrize("spoil, said", GARBLED, ids=GARBLED_IDS)
 def test_fmax_with_garbled_waves_fails(simulator, tmp_path, spoil, said):
-    # Spoil the second deck's waves
-    simulator.spoil = {"grid2": spoil}
+    # Spoil the second run's waves
+    simulator.spoil = {"fmax_5.6003": spoil}
 
     with pytest.raises(ngspice.SimulationError, match=said):
         fmax(tmp_path)
@@ -503,7 +726,7 @@ def test_fmax_with_garbled_waves_fails(simulator, tmp_path, spoil, said):
 def test_fmax_with_replica_just_past_one_percent_at_end_of_run_fails(simulator, tmp_path, replica_mv, said):
     simulator.replica_mv = replica_mv
 
-    with pytest.raises(fixture.FixtureError, match=f"replica output at the end of grid1 is {said} from its target 360.0 mV"):
+    with pytest.raises(fixture.FixtureError, match=f"replica output at the end of fmax_5.4905 is {said} from its target 360.0 mV"):
         fmax(tmp_path)
 
 
@@ -514,27 +737,125 @@ def test_fmax_with_replica_just_inside_one_percent_passes(simulator, tmp_path, r
     assert fmax(tmp_path) == FMAX
 
 
-def test_run_checks_dc_then_searches_fmax(simulator, tmp_path):
-    # Delay the slowest deck less
-    simulator.delays = {"grid1": 15.0}
+@pytest.mark.parametrize("corner", corners.CORNERS)
+def test_start_is_the_committed_figure_of_each_corner(corner):
+    committed = tomllib.loads(cml.STARTS.read_text())
 
-    found = cml.run(CELL, HEADER, NETLIST, VDD, tmp_path)
+    assert cml.start_ghz(CELL, corner) == committed[CELL][corner]
+    assert cml.start_ghz(CELL, corner) > 0
 
-    assert sorted(simulator.decks) == ["dc"] + GRID_FOLDERS + ["refine1", "refine2"]
+
+@pytest.mark.parametrize("text, said", [
+    (None, r"fmax_start\.toml can't be read \(.*No such file"),
+    ("[satlink_buf_1]\ntt = \n", r"fmax_start\.toml can't be read \("),
+    ("[satlink_buf_1]\nss = 3.662\n", r"fmax_start\.toml holds no starting fmax of satlink_buf_1 at 'tt'"),
+    ("[satlink_other_1]\ntt = 5.4723\n", r"fmax_start\.toml holds no starting fmax of satlink_buf_1 at 'tt'"),
+    ("[satlink_buf_1]\ntt = '5.4723'\n", r"the starting fmax of satlink_buf_1 at tt = '5\.4723' is not a finite number"),
+    ("[satlink_buf_1]\ntt = nan\n", r"the starting fmax of satlink_buf_1 at tt = nan is not a finite number"),
+    ("[satlink_buf_1]\ntt = true\n", r"the starting fmax of satlink_buf_1 at tt = True is not a finite number"),
+    ("satlink_buf_1 = 5.4723\n", r"fmax_start\.toml")],
+    ids=["missing", "garbled", "corner_absent", "cell_absent", "string", "nan", "bool", "cell_not_a_table"])
+def test_start_from_missing_or_garbled_file_fails(starts, text, said):
+    if text is not None:
+        starts.write_text(text)
+
+    with pytest.raises(measure.MeasureError, match=said):
+        cml.start_ghz(CELL, "tt")
+
+
+def test_run_checks_dc_takes_delay_then_searches_fmax(simulator, tmp_path):
+    # Delay the delay run's last stage less
+    simulator.delays = {"delay_1.5": 15.0}
+
+    found = cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
+
+    assert sorted(simulator.decks) == ["dc", "delay_1.5"] + folders(SEARCHED)
     assert simulator.decks["dc"] == cml.dc_deck(CELL, HEADER, NETLIST, VDD)
+    assert simulator.decks["delay_1.5"] == cml.chain_deck(CELL, HEADER, NETLIST, VDD, 1.5, counted=1)
     assert found.keys() == {"swing_mv", "tail_ua", "steering_pct", "tail_ratio", "replica_tail_ua", "delay_ps", "fmax_ghz"}
     assert found["swing_mv"] == pytest.approx([1000 * (HIGH - LOW)])
     assert found["delay_ps"] == pytest.approx([15.0, 15.0], abs=0.1)
     assert found["fmax_ghz"] == [FMAX]
 
 
-def test_run_failing_at_dc_simulates_no_square_waves(simulator, tmp_path):
+def test_run_ending_on_committed_start_simulates_its_pair_only(simulator, tmp_path):
+    # Cross the limit between the committed start's grid point and the next
+    start = cml.start_ghz(CELL, "tt")
+    index = measure.grid_index(start)
+    simulator.swing = lambda frequency: 200.1 if frequency <= measure.grid_frequency(index) else 199.9
+
+    found = cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
+
+    assert found["fmax_ghz"] == [measure.grid_frequency(index)]
+    assert simulator.chains() == ["delay_1.5"] + folders([measure.grid_frequency(index), measure.grid_frequency(index + 1)])
+
+
+@pytest.mark.parametrize("corner", corners.CORNERS)
+def test_run_starts_from_corner_that_signoff_sets(simulator, monkeypatch, tmp_path, corner):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    index = measure.grid_index(cml.start_ghz(CELL, corner))
+
+    cml.run(CELL, HEADER, NETLIST, VDD, tmp_path)
+
+    assert f"fmax_{measure.grid_frequency(index):g}" in simulator.decks
+    assert f"fmax_{measure.grid_frequency(index + 1):g}" in simulator.decks
+
+
+@pytest.mark.parametrize("corner", [None, "nokit"])
+def test_run_without_starting_figure_of_its_corner_fails_before_simulating(simulator, monkeypatch, tmp_path, corner):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+
+    with pytest.raises(measure.MeasureError, match=f"holds no starting fmax of satlink_buf_1 at {corner or ''!r}"):
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner=corner)
+    assert simulator.decks == {}
+
+
+def test_run_with_start_file_missing_fails_before_simulating(simulator, starts, tmp_path):
+    with pytest.raises(measure.MeasureError, match="fmax_start.toml can't be read"):
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
+    assert simulator.decks == {}
+
+
+def test_run_with_start_of_zero_fails(simulator, starts, tmp_path):
+    starts.write_text("[satlink_buf_1]\ntt = 0.0\n")
+
+    with pytest.raises(measure.MeasureError, match="a search cannot start from 0 GHz"):
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
+    assert not any(name.startswith("fmax_") for name in simulator.decks)
+
+
+def test_run_with_replica_just_past_one_percent_at_end_of_delay_run_fails(simulator, tmp_path):
+    simulator.replica_mv = 363.64
+
+    with pytest.raises(fixture.FixtureError, match=r"replica output at the end of delay_1\.5 is 363\.6 mV, \+1\.01%"):
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
+    assert simulator.chains() == ["delay_1.5"]
+
+
+def test_run_failing_at_dc_simulates_no_chain(simulator, tmp_path):
     # Widen the stage before last
     simulator.dc_output = apart(simulator.dc_output, 0.05)
 
     with pytest.raises(measure.MeasureError, match="DC swing: the last two stages differ by 5.00%"):
-        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path)
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
     assert list(simulator.decks) == ["dc"]
+
+
+def test_run_with_still_chain_at_delay_frequency_fails(simulator, tmp_path):
+    simulator.periods = {cml.DELAY_GHZ: []}
+
+    with pytest.raises(measure.MeasureError, match="at 1.5 GHz the device under test never crossed"):
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
+    assert simulator.chains() == ["delay_1.5"]
+
+
+@pytest.mark.parametrize("frequency", [1.5, 5.0724])
+def test_run_with_chain_that_never_settles_fails_naming_frequency(simulator, tmp_path, frequency):
+    # Alternate one chain's swing
+    simulator.periods = {frequency: [230.0, 260.0] * 8}
+
+    with pytest.raises(measure.MeasureError, match=f"at {frequency:g} GHz, the output has not settled within 12 periods"):
+        cml.run(CELL, HEADER, NETLIST, VDD, tmp_path, corner="tt")
 
 
 def test_run_mismatch_simulates_dc_only_without_convergence(simulator, tmp_path):
@@ -545,6 +866,26 @@ def test_run_mismatch_simulates_dc_only_without_convergence(simulator, tmp_path)
 
     assert list(simulator.decks) == ["dc"]
     assert found == cml.dc_figures(CELL, simulator.dc_output, VDD, converge=False)
+
+
+def test_chain_deck_stops_where_read_chain_judges_in_ngspice(tmp_path):
+    # Run a short chain of the buffer's schematic at tt
+    corner = corners.corner("tt")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(ngspice.header(corner)) + "\n")
+    deck = cml.chain_deck(CELL, header, CASES / "netlists" / "buffer.spice", corner.vdd, 5.0, cells_in_chain=4)
+    print("running a chain of 4 buffers at 5 GHz")
+    output = ngspice.run(deck, tmp_path / "fmax_5")
+
+    found = cml.read_chain(tmp_path / "fmax_5", 5.0, corner.vdd, cells_in_chain=4)
+    printed = ngspice.values(output, ["chain_first", "chain_periods", "chain_agreed"])
+    print(f"the deck printed {printed}; read_chain judged periods {found.last.judged}")
+
+    # Agree on the first crossing, where the output settled and where the run ended
+    assert printed["chain_first"] == pytest.approx(found.last.first, abs=1e-12)
+    assert printed["chain_agreed"] == found.last.judged.start + 1
+    assert printed["chain_periods"] == printed["chain_agreed"] + cml.COUNTED_PERIODS + 1
+    assert found.passes
 
 
 def test_main_prints_each_figure_with_seven_digits(signoff_environment, monkeypatch, capsys, tmp_path):
@@ -632,6 +973,8 @@ def test_main_with_vdd_just_above_zero_runs(signoff_environment, monkeypatch):
 @pytest.mark.parametrize("failure, said", [
     (ngspice.SimulationError("ngspice failed in dc: Error: unknown subckt\nError: more"), "ngspice failed in dc: Error: unknown subckt"),
     (PermissionError(13, "Permission denied", "bench/dc"), "Permission denied (bench/dc)"),
+    (measure.MeasureError("the fmax search from 5.4723 GHz reached its cap of 20 simulations\nwith more"),
+     "the fmax search from 5.4723 GHz reached its cap of 20 simulations"),
 ])
 def test_main_prints_first_line_of_failure(signoff_environment, monkeypatch, capsys, failure, said):
     # Raise the failure from the bench
@@ -665,4 +1008,14 @@ def test_main_with_figure_not_finite_fails(signoff_environment, monkeypatch, cap
     # Print no figure of a failed bench
     printed = capsys.readouterr()
     assert printed.err == f"python3 -m satlink.benches.buf: tail_ua = [{value}] holds a value that is not a finite number\n"
+    assert printed.out == ""
+
+
+def test_main_with_bench_failing_at_its_start_prints_no_figure(signoff_environment, monkeypatch, capsys, simulator, starts):
+    # Run the real bench without a starting fmax file
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+    assert cml.main(CELL, []) == 1
+    printed = capsys.readouterr()
+    assert printed.err.startswith("python3 -m satlink.benches.buf: fmax_start.toml can't be read")
     assert printed.out == ""

@@ -9,10 +9,11 @@ from satlink.benches import cml, crosscheck, measure
 from satlink.char import ngspice
 
 from common import CELL
-from decks import HEADER, NETLIST, check_square_chains, control, instance, replaced, write_waves
+from decks import HEADER, NETLIST, check_chain_deck, control, instance, replaced, write_waves
 
 FIGURES = ["swing_mv", "tail_ua", "delay_ps", "fmax_ghz"]
 FMAX = 5.2336
+FREQUENCIES = [round((1 - crosscheck.FMAX_MARGIN) * FMAX, 4), round((1 + crosscheck.FMAX_MARGIN) * FMAX, 4)]
 # Swing of the long chain's last two stages at 0.95 and 1.05 fmax, in mV
 PASSING = [(231.0, 230.0), (178.0, 176.0)]
 
@@ -46,10 +47,11 @@ def simulations(monkeypatch, outputs, chain_swings):
     def run(deck, folder):
         folder = Path(folder)
         decks[folder.name] = deck
-        if folder.name == "chains":
+        if folder.parent.name == "chains":
             folder.mkdir(parents=True, exist_ok=True)
-            frequencies = [round((1 - crosscheck.FMAX_MARGIN) * FMAX, 4), round((1 + crosscheck.FMAX_MARGIN) * FMAX, 4)]
-            write_waves(folder / "waves.txt", frequencies, chain_swings, crosscheck.LONG_CHAIN)
+            frequency = float(folder.name.removeprefix("chain_"))
+            before, last = chain_swings[FREQUENCIES.index(frequency)]
+            write_waves(folder / "waves.txt", frequency, [last], crosscheck.LONG_CHAIN, before=lambda k, swing: before)
             return ""
         return outputs[folder.name]
 
@@ -204,16 +206,18 @@ def test_check_of_good_set_passes(simulations, values_path, tmp_path):
 def test_check_simulates_replica_ring_and_long_chains_around_fmax(simulations, values_path, tmp_path):
     crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
 
-    assert list(simulations) == ["replica", "ring", "chains"]
+    chains = [f"chain_{frequency:g}" for frequency in FREQUENCIES]
+    assert sorted(simulations) == sorted(["replica", "ring"] + chains)
     assert simulations["ring"].startswith("* ring of 5 ")
 
     # Find both long chains at 0.95 and 1.05 fmax
-    lines = simulations["chains"].splitlines()
-    check_square_chains(lines, [round(0.95 * FMAX, 4), round(1.05 * FMAX, 4)], crosscheck.LONG_CHAIN)
-
-    # Check the corner header
     header = tmp_path / "header.spice"
-    assert f".include {header.resolve()}" in lines
+    for name, frequency in zip(chains, FREQUENCIES):
+        lines = simulations[name].splitlines()
+        check_chain_deck(lines, frequency, crosscheck.LONG_CHAIN)
+
+        # Check the corner header
+        assert f".include {header.resolve()}" in lines
     assert header.read_text().splitlines() == ngspice.header(corners.corner("tt"))
 
 
@@ -233,15 +237,15 @@ def test_check_of_long_chain_needs_limit_below_and_not_above(simulations, chain_
 
 def test_check_of_long_chain_with_replica_off_fails(simulations, values_path, tmp_path, monkeypatch):
     # Shift the replica's output in the written waves by 2%
-    original = crosscheck.cml.read_waves
+    original = crosscheck.cml.read_chain
 
-    def read_waves(folder, frequencies, vdd, cells_in_chain):
-        write_waves(Path(folder) / "waves.txt", frequencies, PASSING, cells_in_chain, replica_mv=1.02 * 360)
-        return original(folder, frequencies, vdd, cells_in_chain)
+    def read_chain(folder, frequency, vdd, cells_in_chain, *arguments):
+        write_waves(Path(folder) / "waves.txt", frequency, [230.0], cells_in_chain, replica_mv=1.02 * 360)
+        return original(folder, frequency, vdd, cells_in_chain, *arguments)
 
-    monkeypatch.setattr(crosscheck.cml, "read_waves", read_waves)
+    monkeypatch.setattr(crosscheck.cml, "read_chain", read_chain)
 
-    with pytest.raises(fixture.FixtureError, match="replica output at the end of chains is 367.2 mV"):
+    with pytest.raises(fixture.FixtureError, match="replica output at the end of chain_4.9719 is 367.2 mV"):
         crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
 
 
@@ -333,7 +337,10 @@ def test_main_prints_each_figure_and_passes(simulations, values_path, tmp_path, 
 
     printed = capsys.readouterr()
     lines = printed.out.splitlines()
-    assert len(lines) == 5
+    assert len(lines) == 6
+
+    # Name the run that the figures come from
+    assert lines.pop(0) == f"crosscheck: {CELL} tt, the figures of the sign-off run in {values_path} on {NETLIST}"
     for line, figure in zip(lines, FIGURES):
         assert line.startswith(f"crosscheck: {CELL} tt {figure} = ")
         assert line.endswith(", agrees")
@@ -348,8 +355,8 @@ def test_main_with_one_figure_disagreeing_fails(simulations, chain_swings, value
 
     printed = capsys.readouterr()
     lines = printed.out.splitlines()
-    assert lines[3].startswith(f"crosscheck: {CELL} tt fmax_ghz = 5.2336 against 230 mV at 4.9719 GHz, 200 mV at 5.4953 GHz, 32 cells")
-    assert lines[3].endswith(", DISAGREES")
+    assert lines[4].startswith(f"crosscheck: {CELL} tt fmax_ghz = 5.2336 against 230 mV at 4.9719 GHz, 200 mV at 5.4953 GHz, 32 cells")
+    assert lines[4].endswith(", DISAGREES")
     assert lines[-1] == "crosscheck: 3 passed, 1 failed"
     assert printed.err.splitlines()[-1] == f"python -m satlink.benches.crosscheck: {CELL}: 1 of 4 figures disagree at tt: fmax_ghz"
 

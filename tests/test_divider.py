@@ -235,3 +235,143 @@ def test_clock_that_dies_in_a_run_too_short_for_the_window_fails_as_input():
 
     with pytest.raises(MeasureError, match="fewer than the 41"):
         divider.judge(time, clock, true, complement, START, clock_period=CLOCK)
+
+
+# Let the clock reach the divider late, through a chain, and bound its arrival at 1.6 ns
+ARRIVAL = 1.3e-9
+BOUND = 1.6e-9
+# Run from the arrival through 2 settling and 20 judged output periods, and one clock period more
+SPAN = (2 * (divider.SETTLING_PERIODS + divider.PERIODS) + 1) * CLOCK
+
+
+def late_waves(arrival=ARRIVAL, end=None, start_high=False):
+    """Time, CLK - CLK_N and the two outputs of a divider whose clock is flat until it rises at arrival.
+
+    The output toggles at PHASE of a clock period after each falling edge of CLK, and the run ends at end, by
+    default at arrival + SPAN and one step more. start_high starts the clock high, falling half a period before arrival.
+    """
+    end = arrival + SPAN + STEP if end is None else end
+    time = [k * STEP for k in range(round(end / STEP) + 1)]
+
+    # Rise at arrival and every clock period after it, and fall half a period later
+    rises = [arrival + k * CLOCK for k in range(round(end / CLOCK) + 1)]
+    edges = sorted(rises + [rise + CLOCK / 2 for rise in rises])
+    plateaus = [-CLOCK_SWING if i % 2 == 0 else CLOCK_SWING for i in range(len(edges) + 1)]
+    if start_high:
+        edges, plateaus = [arrival - CLOCK / 2] + edges, [CLOCK_SWING] + plateaus
+    clock = smooth(time, edges, plateaus)
+
+    # Toggle the output after each falling edge of CLK
+    toggles = [rise + CLOCK / 2 + PHASE * CLOCK for rise in rises]
+    true = smooth(time, toggles, [VDD - SWING if i % 2 == 0 else VDD for i in range(len(toggles) + 1)])
+    complement = smooth(time, toggles, [VDD if i % 2 == 0 else VDD - SWING for i in range(len(toggles) + 1)])
+    return time, clock, true, complement
+
+
+def test_clock_that_starts_flat_and_crosses_late_starts_the_count_at_its_arrival():
+    print("finding the start of a run whose clock arrives at 1.3 ns")
+    time, clock, true, complement = late_waves()
+
+    assert divider.judged_start(time, clock, CLOCK, BOUND) == pytest.approx(ARRIVAL + 4 * CLOCK, abs=1e-15)
+    assert divider.judge_run(time, clock, true, complement, CLOCK, BOUND).divides
+
+
+@pytest.mark.parametrize("arrival", [0.3e-9, 1.5e-9])
+def test_start_follows_the_clocks_own_arrival_early_or_late(arrival):
+    print(f"finding the start of a run whose clock arrives at {1e9 * arrival:g} ns")
+    time, clock, true, complement = late_waves(arrival)
+
+    assert divider.judged_start(time, clock, CLOCK, BOUND) == pytest.approx(arrival + 4 * CLOCK, abs=1e-15)
+
+
+def test_start_takes_the_first_rising_crossing_after_a_falling_one():
+    print("finding the start of a run whose clock starts high and falls first")
+    time, clock, true, complement = late_waves(start_high=True)
+
+    assert clock[0] > 0
+    assert divider.judged_start(time, clock, CLOCK, BOUND) == pytest.approx(ARRIVAL + 4 * CLOCK, abs=1e-15)
+
+
+@pytest.mark.parametrize("end", [BOUND - 2 * STEP, 0.5e-9])
+def test_clock_that_never_crosses_in_a_run_short_of_its_bound_fails(end):
+    print(f"finding the start of a run that ends at {1e9 * end:g} ns without a clock crossing")
+    time, clock, true, complement = late_waves(end=end)
+    clock = [-CLOCK_SWING] * len(time)
+
+    with pytest.raises(MeasureError, match="the clock never rises through 0 V, and the run ends at .* before the bound on its arrival at 1.6000 ns"):
+        divider.judged_start(time, clock, CLOCK, BOUND)
+
+
+def test_clock_that_never_crosses_by_its_bound_fails_to_divide():
+    # Stop the run at the bound, as the deck does when the clock dies in the chain
+    print("judging a run whose clock never reaches the divider")
+    time, clock, true, complement = late_waves(end=BOUND + STEP)
+    clock = [-CLOCK_SWING] * len(time)
+
+    assert divider.judged_start(time, clock, CLOCK, BOUND) is None
+    verdict = divider.judge_run(time, clock, true, complement, CLOCK, BOUND)
+    assert not verdict.divides
+    assert verdict.reason == "the clock never crosses at the divider by 1.6000 ns, the bound on its arrival"
+    assert verdict.least_swing_mv == 0.0
+
+
+@pytest.mark.parametrize("short, fails", [(CLOCK / 500, True), (0.0, False)])
+def test_run_that_ends_before_its_judged_periods_fails(short, fails):
+    end = ARRIVAL + SPAN - short
+    print(f"finding the start of a run that ends {1e12 * short:g} ps before its judged periods and spare period end")
+    time, clock, true, complement = late_waves(end=end)
+    time[-1] = end
+
+    if fails:
+        with pytest.raises(MeasureError, match="before its 20 judged output periods and one clock period more end at 10.3000 ns, "
+                                               "from the clock's arrival at 1.3000 ns"):
+            divider.judged_start(time, clock, CLOCK, BOUND)
+    else:
+        assert divider.judged_start(time, clock, CLOCK, BOUND) == pytest.approx(ARRIVAL + 4 * CLOCK, abs=1e-15)
+
+
+def test_run_that_ends_after_two_periods_of_its_window_fails():
+    print("finding the start of a run that ends 2 output periods after its start")
+    time, clock, true, complement = late_waves(end=ARRIVAL + 8 * CLOCK)
+
+    with pytest.raises(MeasureError, match="before its 20 judged output periods"):
+        divider.judge_run(time, clock, true, complement, CLOCK, BOUND)
+
+
+def nan_clock(time, clock):
+    return time, clock[:100] + [math.nan] + clock[101:], CLOCK, BOUND
+
+
+def short_clock(time, clock):
+    return time, clock[:-1], CLOCK, BOUND
+
+
+def no_clock_period(time, clock):
+    return time, clock, 0.0, BOUND
+
+
+def string_bound(time, clock):
+    return time, clock, CLOCK, "1.6n"
+
+
+@pytest.mark.parametrize("spoil, said", [
+    (nan_clock, "clock at point 100 = nan is not a finite number"),
+    (short_clock, "a waveform of 10302 times and 10301 clock values"),
+    (no_clock_period, "a clock period of 0 s"),
+    (string_bound, "bound on the clock's arrival = '1.6n' is not a finite number"),
+])
+def test_missing_or_garbled_input_to_the_start_fails(spoil, said):
+    print(f"finding the start of a run spoiled by {spoil.__name__}")
+    time, clock, _, _ = late_waves()
+
+    with pytest.raises(MeasureError, match=said):
+        divider.judged_start(*spoil(time, clock))
+
+
+@pytest.mark.parametrize("periods, settling", [(True, 2), (20, 2.0), (0, 2), (20, -1)])
+def test_counts_of_periods_that_are_no_window_fail(periods, settling):
+    print(f"finding the start with {periods!r} judged and {settling!r} settling periods")
+    time, clock, _, _ = late_waves()
+
+    with pytest.raises(MeasureError, match="output periods is no window"):
+        divider.judged_start(time, clock, CLOCK, BOUND, periods, settling)

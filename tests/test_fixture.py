@@ -130,7 +130,7 @@ def test_startup_from_zero_reaches_target_and_the_stated_vbn(name, tmp_path):
     found = fixture.startup(corner, tmp_path / name)
     print(f"{name}: VBN {found['vbn_end']:.4f} V, replica output {1000 * found['difference_end']:.1f} mV")
 
-    assert found["vbn_start"] == 0
+    assert found["vbn_start"] == pytest.approx(0, abs=1e-12)
     assert found["difference_end"] == pytest.approx(0.30 * corner.vdd, rel=0.01)
     assert found["vbn_end"] == pytest.approx(VBN_V[name], abs=0.001)
 

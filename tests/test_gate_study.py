@@ -1,10 +1,12 @@
 # Tests of the gate study
 import copy
+import inspect
+import re
 
 import pytest
 
 from satlink import SatlinkError, corners
-from satlink.benches import cml
+from satlink.benches import cml, measure
 from satlink.char import ngspice
 from satlink.studies import gate
 
@@ -236,3 +238,112 @@ def test_drawn_point_is_the_buffer_as_drawn():
 
     for name in ("M1", "M3", "R1"):
         assert circuit.device(name) == gate.buf.CIRCUIT.device(name)
+
+
+# Let a synthetic chain's last stage follow the stage before by these delays, and sample 100 times a period
+RISING_PS, FALLING_PS = 21.0, 26.0
+POINTS_A_PERIOD = 100
+
+
+def trapezoid(time, period, rising, falling):
+    """A level between 0 and 1 that rises at rising after each period's start and falls at falling after its middle,
+    over a tenth of a period each time."""
+    edge = period / 10
+    fall = period / 2 + falling - rising
+    found = []
+    for t in time:
+        phase = (t - rising) % period
+        if phase < edge:
+            found.append(phase / edge)
+        elif phase < fall:
+            found.append(1.0)
+        elif phase < fall + edge:
+            found.append(1 - (phase - fall) / edge)
+        else:
+            found.append(0.0)
+    return found
+
+
+def chain_waves(deck, fmax_ghz, delays_ps, never_crosses=False):
+    """wrdata text like a chain deck's: both stages swing 300 mV up to fmax_ghz and 150 mV above it, over 10 periods.
+
+    The last stage follows the stage before by delays_ps for a rising and a falling edge, or stays still.
+    """
+    frequency = float(re.search(r"square wave at ([0-9.]+) GHz", deck.splitlines()[0]).group(1))
+    vdd = float(re.search(r"^vdd VDD 0 (\S+)$", deck, re.M).group(1))
+    period = 1e-9 / frequency
+    time = [k * period / POINTS_A_PERIOD for k in range(10 * POINTS_A_PERIOD + 1)]
+    swing = 0.3 if frequency <= fmax_ghz else 0.15
+    before = trapezoid(time, period, 0.0, 0.0)
+    last = [0.0] * len(time) if never_crosses else trapezoid(time, period, *(1e-12 * delay for delay in delays_ps))
+    columns = [[vdd - swing * (1 - level) for level in before], [vdd - swing * level for level in before],
+               [vdd - swing * (1 - level) for level in last], [vdd - swing * level for level in last],
+               [vdd] * len(time), [vdd * (1 - corners.SWING_OF_VDD)] * len(time)]
+    rows = [" ".join(f"{value:.9e}" for value in [t] + [column[i] for column in columns]) for i, t in enumerate(time)]
+    return "\n".join([" ".join(["time"] + cml.probes())] + rows) + "\n"
+
+
+def fake_chains(monkeypatch, fmax_ghz, delays_ps=(RISING_PS, FALLING_PS), never_crosses=False):
+    """Replace ngspice with one that writes chain waves, and record each call of cml.run_chains."""
+    calls = []
+    run_chains = cml.run_chains
+
+    def simulate(label, deck, folder, stream=None):
+        ngspice.check_deck(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "waves.txt").write_text(chain_waves(deck, fmax_ghz, delays_ps, never_crosses))
+        return ""
+
+    def spy(*arguments, **options):
+        given = inspect.signature(run_chains).bind(*arguments, **options).arguments
+        calls.append((given["frequencies"], given["stage"], given.get("counted"), given.get("threads")))
+        return run_chains(*arguments, **options)
+
+    monkeypatch.setattr(ngspice, "simulate", simulate)
+    monkeypatch.setattr(cml, "run_chains", spy)
+    return calls
+
+
+@pytest.mark.parametrize("corner, fmax_ghz, reported", [("ss", 4.0, 3.9996), ("tt", 5.0, 4.9729)])
+def test_transient_searches_fmax_from_its_corners_start_and_takes_the_delay_at_delay_ghz(monkeypatch, tmp_path, corner, fmax_ghz, reported):
+    print(f"running the drawn point's transients at {corner} on chains that pass up to {fmax_ghz} GHz")
+    calls = fake_chains(monkeypatch, fmax_ghz)
+    found = gate.transient(gate.DRAWN, corners.corner(corner), tmp_path)
+    start = measure.grid_index(gate.START_GHZ[corner])
+
+    assert calls[0] == ([cml.DELAY_GHZ], "delay", 1, 1)
+    assert calls[1][:2] == ([measure.grid_frequency(start), measure.grid_frequency(start + 1)], "fmax")
+    assert all(call[3] == 1 for call in calls[1:])
+    assert found["fmax_ghz"] == reported
+    assert measure.grid_frequency(measure.grid_index(reported) + 1) > fmax_ghz
+    assert found["delay_ps"] == pytest.approx(max(RISING_PS, FALLING_PS), abs=0.01)
+
+
+@pytest.mark.parametrize("delays_ps", [(21.0, 26.0), (26.0, 21.0)])
+def test_transient_takes_the_greater_edge_delay_in_either_order(monkeypatch, tmp_path, delays_ps):
+    print(f"running the drawn point's transients with rising and falling delays of {delays_ps} ps")
+    fake_chains(monkeypatch, 4.0, delays_ps)
+
+    assert gate.transient(gate.DRAWN, corners.corner("ss"), tmp_path)["delay_ps"] == pytest.approx(26.0, abs=0.01)
+
+
+def test_transient_whose_delay_chain_never_crosses_fails(monkeypatch, tmp_path):
+    print("running the drawn point's transients on a chain whose last stage stays still")
+    fake_chains(monkeypatch, 4.0, never_crosses=True)
+
+    with pytest.raises(measure.MeasureError, match="at 1.5 GHz the device under test never crossed"):
+        gate.transient(gate.DRAWN, corners.corner("ss"), tmp_path)
+
+
+def test_transient_without_waves_fails(monkeypatch, tmp_path):
+    print("running the drawn point's transients where ngspice writes no waves")
+    monkeypatch.setattr(ngspice, "simulate", lambda label, deck, folder, stream=None: "")
+
+    with pytest.raises(SatlinkError, match="no waveform file"):
+        gate.transient(gate.DRAWN, corners.corner("ss"), tmp_path)
+
+
+def test_transient_at_a_corner_without_a_start_fails(tmp_path):
+    print("running the drawn point's transients at a corner the study has no start for")
+    with pytest.raises(gate.StudyError, match="no starting fmax at nokit"):
+        gate.transient(gate.DRAWN, corners.Corner("nokit", "tt", 1.2, 25, "typ"), tmp_path)

@@ -1,11 +1,12 @@
 # Tests of the bench measurements
 import math
+import re
 
 import pytest
 
-from satlink.benches import measure
+from satlink.benches import cml, measure
 
-LIMIT_MV = 200
+from decks import first_crossing_s, shape, waves
 
 
 def states(y_swing, y_n_swing):
@@ -261,74 +262,6 @@ def test_crossing_of_unknown_edge_fails():
         measure.crossing(TIME, DIFFERENCE, 0.0, "up")
 
 
-def test_bracket_gives_last_pass_and_first_fail():
-    assert measure.bracket({2: 300, 4: 250, 6: 150}, LIMIT_MV) == (4, 6)
-
-
-def test_bracket_of_descending_grid_matches_ascending():
-    # Reverse the key order
-    ascending = {2: 300, 4: 250, 6: 150}
-    descending = dict(reversed(list(ascending.items())))
-
-    assert measure.bracket(descending, LIMIT_MV) == measure.bracket(ascending, LIMIT_MV) == (4, 6)
-
-
-def test_bracket_with_lowest_point_under_limit_fails():
-    with pytest.raises(measure.MeasureError, match="at the lowest frequency 2, under 200"):
-        measure.bracket({2: 199.9, 4: 150, 6: 100}, LIMIT_MV)
-
-
-def test_bracket_with_highest_point_at_limit_fails():
-    with pytest.raises(measure.MeasureError, match="at the highest frequency 6, so fmax lies above the grid"):
-        measure.bracket({2: 300, 4: 250, 6: 200.0}, LIMIT_MV)
-
-
-def test_bracket_counts_swing_at_limit_as_passing():
-    assert measure.bracket({2: 300, 4: 200.0, 6: 150}, LIMIT_MV) == (4, 6)
-
-
-def test_bracket_of_non_monotonic_grid_takes_first_failing_point():
-    assert measure.bracket({2: 300, 4: 150, 6: 250, 8: 100}, LIMIT_MV) == (2, 4)
-
-
-@pytest.mark.parametrize("grid", [{}, {2: 300}])
-def test_bracket_of_fewer_than_two_points_fails(grid):
-    with pytest.raises(measure.MeasureError, match="at least two frequencies"):
-        measure.bracket(grid, LIMIT_MV)
-
-
-def test_bracket_of_nan_swing_fails():
-    with pytest.raises(measure.MeasureError, match="swing at 4 = nan is not a finite number"):
-        measure.bracket({2: 300, 4: math.nan, 6: 150}, LIMIT_MV)
-
-
-def test_between_gives_points_strictly_inside():
-    points = measure.between(1.0, 10.0, 4)
-
-    assert len(points) == 4
-    assert all(1.0 < point < 10.0 for point in points)
-
-
-def test_between_spaces_points_by_equal_ratios():
-    points = [1.0] + measure.between(1.0, 10.0, 4) + [10.0]
-    ratios = [b / a for a, b in zip(points, points[1:])]
-
-    # Allow for rounding to 4 decimals
-    assert ratios == pytest.approx([10 ** 0.2] * 5, rel=1e-4)
-    assert measure.between(2.0, 16.0, 2) == [4.0, 8.0]
-
-
-@pytest.mark.parametrize("low, high", [(10.0, 10.0), (10.0, 2.0)])
-def test_between_of_low_not_under_high_fails(low, high):
-    with pytest.raises(measure.MeasureError, match=f"no 3 points lie between {low:g} and {high:g}"):
-        measure.between(low, high, 3)
-
-
-def test_between_of_no_points_fails():
-    with pytest.raises(measure.MeasureError, match="no 0 points lie between 2 and 16"):
-        measure.between(2.0, 16.0, 0)
-
-
 def test_steering_of_equal_drops_is_half():
     assert measure.steering(1.2, 0.9, 0.9) == 0.5
 
@@ -378,3 +311,374 @@ def test_steering_of_on_drop_just_under_least_split_fails(order):
 
     with pytest.raises(measure.MeasureError, match=r"carry no load current: the on side drops 99\.9 mV, under 100 mV"):
         measure.steering(1.2, true, complement)
+
+
+# Judge a chain's last stage at 5 GHz, 4 counted periods within 12
+FREQUENCY = 5.0
+CHAIN_PERIOD = 0.2e-9
+COUNTED = 4
+MOST = 12
+
+
+def output(swings_mv, **options):
+    """Time, true and complement side of a synthetic chain's last stage; swings_mv and options as in decks.waves."""
+    columns = waves(FREQUENCY, swings_mv, counted=COUNTED, **options)
+    _, _, y, y_n = cml.probes()[:4]
+    return columns["time"], columns[y], columns[y_n]
+
+
+def settled(time, true, complement, counted=COUNTED, most=MOST, period=CHAIN_PERIOD):
+    return measure.settled(time, true, complement, period, counted, most)
+
+
+def test_settled_judges_from_first_crossing_the_two_that_agree_and_the_counted():
+    found = settled(*output([250, 280, 290, 290]))
+
+    assert found.first == pytest.approx(first_crossing_s(FREQUENCY, 480), rel=1e-6)
+    assert found.swings == pytest.approx([0.25, 0.28] + [0.29] * 7, abs=1e-9)
+    assert found.judged == range(3, 9)
+    assert found.least == pytest.approx(0.29, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, agreed, least", [(0.999, 4, 0.29), (1.001, 5, 0.291001), (-0.999, 4, 0.289001), (-1.001, 5, 0.288999)])
+def test_settled_takes_periods_as_agreeing_just_inside_one_millivolt(change, agreed, least):
+    print(f"judging swings that step by {change} mV after period 3")
+    found = settled(*output([250, 280, 290, 290 + change]))
+
+    assert found.judged == range(agreed - 1, agreed + COUNTED + 1)
+    assert found.least == pytest.approx(least, abs=1e-9)
+
+
+def test_settled_of_output_that_moves_late_counts_from_its_first_crossing():
+    # Hold the last stage still for five periods
+    found = settled(*output([250, 280, 290, 290], arrival_ps=1000))
+
+    assert found.first == pytest.approx(first_crossing_s(FREQUENCY, 1000), rel=1e-6)
+    assert found.swings[:3] == pytest.approx([0.25, 0.28, 0.29], abs=1e-9)
+    assert found.judged == range(3, 9)
+
+
+def test_settled_of_still_output_is_no_move_and_no_swing():
+    found = settled(*output([]))
+
+    assert found == measure.Settled(None, [], range(0))
+    assert found.least == 0.0
+
+
+def test_settled_of_output_that_wobbles_without_crossing_is_no_move():
+    # Wobble the true side 100 mV under its complement's low level
+    time, _, _ = output([300])
+    true = [0.9 - 0.1 * shape(at, FREQUENCY) for at in time]
+    complement = [1.2] * len(time)
+
+    found = settled(time, true, complement)
+
+    assert found.first is None
+    assert found.least == 0.0
+
+
+@pytest.mark.parametrize("true_share, complement_share", [(1.0, 0.9), (0.9, 1.0)])
+def test_settled_takes_least_of_either_side(true_share, complement_share):
+    found = settled(*output([300], shares=(true_share, complement_share)))
+
+    assert found.least == pytest.approx(0.27, abs=1e-9)
+    assert found.swings == pytest.approx([0.27] * 7, abs=1e-9)
+
+
+@pytest.mark.parametrize("period, least", [(2, 0.29), (5, 0.2), (8, 0.2), (9, 0.29)],
+                         ids=["before_judged", "first_counted", "last_counted", "after_judged"])
+def test_settled_takes_least_of_judged_periods_only(period, least):
+    # Dip one period to 200 mV, and run a period past the judged ones
+    swings = [250, 280, 290, 290, 290, 290, 290, 290, 290]
+    swings[period - 1] = 200
+
+    found = settled(*output(swings, periods=9))
+
+    assert found.judged == range(3, 9)
+    assert found.least == pytest.approx(least, abs=1e-9)
+
+
+def test_settled_judges_the_two_periods_that_agree():
+    found = settled(*output([250, 280, 285, 285.5, 290]))
+
+    assert found.judged == range(3, 9)
+    assert found.least == pytest.approx(0.285, abs=1e-9)
+
+
+def test_settled_of_output_that_never_settles_fails_naming_periods():
+    # Alternate between 250 and 280 mV
+    with pytest.raises(measure.MeasureError, match=r"has not settled within 12 periods of its first crossing: "
+                                                   r"the last two swing 250\.0 and 280\.0 mV"):
+        settled(*output([250, 280] * 8))
+
+
+@pytest.mark.parametrize("agreed", [12, 13])
+def test_settled_within_most_periods_passes_and_one_later_fails(agreed):
+    print(f"judging an output that settles at period {agreed}")
+    swings = [250 + 30 * (k % 2) for k in range(agreed - 1)] + [250 + 30 * ((agreed - 2) % 2)]
+    time, true, complement = output(swings, periods=agreed + COUNTED + 1)
+
+    if agreed <= MOST:
+        assert settled(time, true, complement).judged == range(agreed - 1, agreed + COUNTED + 1)
+    else:
+        with pytest.raises(measure.MeasureError, match="has not settled within 12 periods"):
+            settled(time, true, complement)
+
+
+@pytest.mark.parametrize("periods", [8, 7])
+def test_settled_of_run_ending_before_counted_periods_fails(periods):
+    time, true, complement = output([250, 280, 290, 290], periods=periods)
+
+    if periods == 8:
+        assert settled(time, true, complement).judged == range(3, 9)
+    else:
+        with pytest.raises(measure.MeasureError, match="the run ends after 7 periods of the first crossing, before the 4 counted "
+                                                       "periods that follow period 4, where the output settled"):
+            settled(time, true, complement)
+
+
+def test_settled_of_run_ending_before_output_settles_fails():
+    with pytest.raises(measure.MeasureError, match="the run ends after 6 periods of the first crossing, before the output has settled"):
+        settled(*output([250, 280] * 8, periods=6))
+
+
+def test_settled_of_run_ending_within_two_periods_of_first_crossing_fails():
+    with pytest.raises(measure.MeasureError, match="before two periods"):
+        settled(*output([290], periods=1))
+
+
+@pytest.mark.parametrize("column, said", [(0, "1002 times, 1001 true and 1001 complement"),
+                                          (1, "1001 times, 1000 true and 1001 complement"),
+                                          (2, "1001 times, 1001 true and 1000 complement")])
+def test_settled_of_unequal_lengths_fails(column, said):
+    # Cut or lengthen one column
+    columns = [list(values) for values in output([290], periods=9, step_ps=2.0)]
+    columns = [values[:1001] for values in columns]
+    if column == 0:
+        columns[0].append(columns[0][-1] + 2e-12)
+    else:
+        columns[column].pop()
+
+    with pytest.raises(measure.MeasureError, match=f"a waveform of {said} values"):
+        settled(*columns)
+
+
+@pytest.mark.parametrize("column, value, said", [
+    (0, math.nan, "time at point 300 = nan"), (1, math.nan, "true output at point 300 = nan"),
+    (2, math.nan, "complement at point 300 = nan"), (1, True, "true output at point 300 = True"),
+    (2, "1.2", "complement at point 300 = '1.2'")])
+def test_settled_of_value_that_is_no_finite_number_fails(column, value, said):
+    columns = [list(values) for values in output([290])]
+    columns[column][300] = value
+
+    with pytest.raises(measure.MeasureError, match=re.escape(said) + " is not a finite number"):
+        settled(*columns)
+
+
+@pytest.mark.parametrize("counted, most", [(2.5, MOST), (True, MOST), ("4", MOST), (0, MOST), (COUNTED, 12.0), (COUNTED, False), (COUNTED, 1)])
+def test_settled_of_count_that_is_no_whole_number_fails(counted, most):
+    with pytest.raises(measure.MeasureError, match=re.escape(f"{counted!r} counted periods within {most!r} of 2e-10 s is no window")):
+        settled(*output([290]), counted=counted, most=most)
+
+
+@pytest.mark.parametrize("period, said", [(0.0, "4 counted periods within 12 of 0 s is no window"),
+                                          (-0.2e-9, "4 counted periods within 12 of -2e-10 s is no window"),
+                                          (math.nan, "period = nan is not a finite number"),
+                                          (True, "period = True is not a finite number")])
+def test_settled_of_period_that_is_no_positive_number_fails(period, said):
+    with pytest.raises(measure.MeasureError, match=said):
+        settled(*output([290]), period=period)
+
+
+def test_settled_of_single_point_fails():
+    with pytest.raises(measure.MeasureError, match="a waveform of 1 times, 1 true and 1 complement values"):
+        settled([0.0], [0.9], [1.2])
+
+
+def test_settled_of_time_running_backward_fails():
+    # Swap two rows inside the counted periods
+    time, true, complement = (list(values) for values in output([290]))
+    time[300], time[301] = time[301], time[300]
+
+    with pytest.raises(measure.MeasureError, match="time"):
+        settled(time, true, complement)
+
+
+@pytest.mark.parametrize("values, found", [([-0.3, -0.1, 0.3, 0.3], 2.5e-12), ([0.3, 0.1, -0.3, -0.3], 2.5e-12),
+                                           ([-0.3, -0.3, -0.1, 0.1], 5e-12), ([-0.3, 0.0, 0.3, -0.3], 2e-12)],
+                         ids=["rising", "falling", "late", "through_zero"])
+def test_first_crossing_interpolates_first_crossing_either_way(values, found):
+    assert measure.first_crossing(TIME[:4], values) == pytest.approx(found, rel=1e-12)
+
+
+def test_first_crossing_takes_the_first_of_several():
+    assert measure.first_crossing(TIME, DIFFERENCE) == pytest.approx(2.5e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [[-0.3, -0.1, -0.2, -0.3], [0.3, 0.1, 0.2, 0.3]], ids=["below", "above"])
+def test_first_crossing_of_wave_on_one_side_is_none(values):
+    assert measure.first_crossing(TIME[:4], values) is None
+
+
+@pytest.mark.parametrize("values", [[-0.3, -0.1], [-0.3, -0.1, 0.3, 0.3, 0.3]], ids=["short", "long"])
+def test_first_crossing_of_unequal_lengths_fails(values):
+    with pytest.raises(measure.MeasureError, match="a waveform of"):
+        measure.first_crossing(TIME[:4], values)
+
+
+def test_first_crossing_of_nan_fails():
+    with pytest.raises(measure.MeasureError, match="not a finite number"):
+        measure.first_crossing(TIME[:4], [-0.3, math.nan, 0.3, 0.3])
+
+
+# Pass up to 5.2222 GHz, between grid points 5.1739 and 5.2773
+CROSSING_GHZ = 5.2222
+SEARCHED = 5.1739
+
+
+class Canned:
+    """Stand-in for a bench's evaluation of a batch of frequencies: records each batch and judges each point."""
+
+    def __init__(self, passes=lambda frequency: frequency <= CROSSING_GHZ):
+        self.passes = passes
+        self.batches = []
+
+    def __call__(self, frequencies):
+        self.batches.append(list(frequencies))
+        return [self.passes(frequency) for frequency in frequencies]
+
+    @property
+    def asked(self):
+        return [frequency for batch in self.batches for frequency in batch]
+
+
+@pytest.mark.parametrize("start, count", [(5.1739, 2), (2 * 5.2222, 14), (5.2222 / 2, 14), (5.4723, 5), (3.662, 9)],
+                         ids=["exact", "twice", "half", "tt_figure", "ss_figure"])
+def test_search_finds_the_same_fmax_from_any_start(start, count):
+    canned = Canned()
+
+    found, tried = measure.search(start, canned, cml.MOST_SIMULATIONS)
+    print(f"from {start:g} GHz: {canned.batches}")
+
+    assert found == SEARCHED
+    assert len(canned.asked) == count
+    assert tried == {frequency: frequency <= CROSSING_GHZ for frequency in canned.asked}
+    assert tried[SEARCHED] and not tried[measure.grid_frequency(measure.grid_index(SEARCHED) + 1)]
+
+
+def test_search_from_start_on_the_figure_simulates_it_and_its_neighbour():
+    canned = Canned()
+
+    measure.search(5.1739, canned, cml.MOST_SIMULATIONS)
+
+    assert canned.batches == [[5.1739, 5.2773]]
+
+
+def test_search_splits_a_bracket_in_three():
+    canned = Canned()
+
+    measure.search(5.2222 / 2, canned, cml.MOST_SIMULATIONS)
+
+    # Widen by 2 and 4, 8 and 16, 32 and 64 steps, then split the bracket
+    indices = [[measure.grid_index(frequency) for frequency in batch] for batch in canned.batches]
+    assert indices[:4] == [[48, 49], [51, 53], [61, 69], [101, 133]]
+    assert indices[4] == [80, 90]
+
+
+@pytest.mark.parametrize("cap", [14, 13])
+def test_search_within_its_cap_passes_and_one_under_fails_naming_start(cap):
+    canned = Canned()
+
+    if cap == 14:
+        assert measure.search(2 * 5.2222, canned, cap)[0] == SEARCHED
+    else:
+        with pytest.raises(measure.MeasureError, match=r"the fmax search from 10\.4444 GHz reached its cap of 13 simulations "
+                                                       r"with passes at .* GHz and failures at .* GHz; the committed figure "
+                                                       r"it started from may be stale"):
+            measure.search(2 * 5.2222, canned, cap)
+    assert len(canned.asked) <= cap
+
+
+def test_search_with_cap_under_a_pair_simulates_nothing():
+    canned = Canned()
+
+    with pytest.raises(measure.MeasureError, match="reached its cap of 1 simulations with no point simulated"):
+        measure.search(5.4723, canned, 1)
+    assert canned.batches == []
+
+
+@pytest.mark.parametrize("verdict", [True, False], ids=["every_point_passes", "every_point_fails"])
+def test_search_where_every_point_gives_one_verdict_fails_at_its_bound(verdict):
+    canned = Canned(lambda frequency: verdict)
+
+    with pytest.raises(measure.MeasureError, match=f"holds no bracket between 0.5 and 50 GHz: passes at "
+                                                   f"{'.*' if verdict else 'none'} GHz and failures at {'none' if verdict else '.*'} GHz"):
+        measure.search(5.4723, canned, cml.MOST_SIMULATIONS)
+    print(f"asked {canned.asked}")
+    assert len(canned.asked) <= cml.MOST_SIMULATIONS
+    assert (max if verdict else min)(canned.asked) == (measure.grid_frequency(measure.grid_index(50)) if verdict else 0.5)
+
+
+@pytest.mark.parametrize("verdict", [True, False], ids=["every_point_passes", "every_point_fails"])
+def test_search_asks_only_distinct_finite_positive_frequencies(verdict):
+    canned = Canned(lambda frequency: verdict)
+
+    with pytest.raises(measure.MeasureError):
+        measure.search(5.4723, canned, cml.MOST_SIMULATIONS)
+    print(f"asked {canned.asked}")
+    assert all(math.isfinite(frequency) and frequency > 0 for frequency in canned.asked)
+    assert len(set(canned.asked)) == len(canned.asked)
+
+
+@pytest.mark.parametrize("verdict", [1, 0, None, "pass"])
+def test_search_with_verdict_that_is_no_bool_fails(verdict):
+    with pytest.raises(measure.MeasureError, match=re.escape(f"the verdict at 5.4905 GHz is {verdict!r}, not a pass or a failure")):
+        measure.search(5.4723, lambda frequencies: [verdict] * len(frequencies), cml.MOST_SIMULATIONS)
+
+
+@pytest.mark.parametrize("count", [1, 3], ids=["missing", "extra"])
+def test_search_with_verdicts_unlike_its_batch_fails(count):
+    with pytest.raises(measure.MeasureError, match="verdict"):
+        measure.search(5.4723, lambda frequencies: [False] * count, cml.MOST_SIMULATIONS)
+
+
+@pytest.mark.parametrize("start", [0.0, -5.0, math.nan, math.inf, True, "5.4723"])
+def test_search_from_start_that_is_no_positive_frequency_fails(start):
+    canned = Canned()
+
+    with pytest.raises(measure.MeasureError):
+        measure.search(start, canned, cml.MOST_SIMULATIONS)
+    assert canned.batches == []
+
+
+def test_grid_steps_by_two_percent_from_one_gigahertz():
+    assert measure.grid_frequency(0) == 1.0
+    assert [measure.grid_frequency(index) for index in (1, 2, -1)] == [1.02, 1.0404, 0.9804]
+    assert measure.grid_frequency(86) == 5.4905
+
+
+@pytest.mark.parametrize("index", [-20, 0, 20, 66, 86, 150])
+def test_grid_index_of_grid_frequency_is_its_index(index):
+    assert measure.grid_index(measure.grid_frequency(index)) == index
+
+
+@pytest.mark.parametrize("share, index", [(0.999, 86), (1.001, 87)])
+def test_grid_index_rounds_to_nearest_point(share, index):
+    # Move just below and just above the middle between points 86 and 87
+    middle = 1.02 ** 86.5
+
+    assert measure.grid_index(share * middle) == index
+
+
+@pytest.mark.parametrize("frequency, said", [(0.0, "cannot start from 0 GHz"), (-1.5, "cannot start from -1.5 GHz"),
+                                             (math.nan, "frequency = nan is not a finite number"),
+                                             (True, "frequency = True is not a finite number")])
+def test_grid_index_of_frequency_that_is_no_positive_number_fails(frequency, said):
+    with pytest.raises(measure.MeasureError, match=said):
+        measure.grid_index(frequency)
+
+
+def test_describe_lists_passes_and_failures_in_order():
+    assert measure.describe({}) == "no point simulated"
+    assert measure.describe({87: False, 83: True, 84: False}) == "passes at 5.1739 GHz and failures at 5.2773, 5.6003 GHz"
+    assert measure.describe({84: False}) == "passes at none GHz and failures at 5.2773 GHz"

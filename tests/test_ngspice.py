@@ -199,7 +199,9 @@ def test_transient_of_garbled_times_fails(step, stop, max_step):
 @pytest.mark.parametrize("commands, said", [
     (["op"], "lacks 'set num_threads=1'"),
     (["set num_threads=1", "tran 1p 1n"], "'tran 1p 1n' has no 'stop after' count before it"),
-    (["set num_threads=1", "stop after 10", "op", "tran 1p 1n"], "'tran 1p 1n' has no 'stop after' count"),
+    (["set num_threads=1", "stop after 10", "delete all", "tran 1p 1n"], "'tran 1p 1n' has no 'stop after' count"),
+    (["set num_threads=1", "stop after 10", "tran 1p 1n", "delete all", "stop when time > 1n", "resume"],
+     "'resume' has no 'stop after' count"),
 ])
 def test_deck_without_thread_or_count_fails_before_ngspice(tmp_path, commands, said):
     deck = DECK + "\n".join([".control", *commands, ".endc", ".end", ""])

@@ -69,10 +69,11 @@ def test_operating_point_of_canned_buffer_passes(dc_output):
     cml.operating_point(CELL, dc_values(dc_output), VDD)
 
 
-@pytest.mark.parametrize("changes, said", [({"y_0_24": "1.19"}, r"state 0, outputs Y/Y_N sides 5\.9 mV apart"),
-                                           ({"yn_1_23": "1.188"}, r"state 1, inputs A/A_N sides 7\.9 mV apart"),
-                                           ({"y_0_23": "1.193", "yn_0_23": "0.925"}, "state 0, inputs A/A_N true side is high"),
-                                           ({"y_1_24": "0.925", "yn_1_24": "1.193"}, "state 1, outputs Y/Y_N true side is low")])
+# Read by hand from tests/cases/bench/buf_dc.out: the high side of every pair lies at 1.193962 V
+@pytest.mark.parametrize("changes, said", [({"y_0_8": "1.188"}, r"state 0, outputs Y/Y_N sides 6\.0 mV apart"),
+                                           ({"yn_1_7": "1.186"}, r"state 1, inputs A/A_N sides 8\.0 mV apart"),
+                                           ({"y_0_7": "1.193", "yn_0_7": "0.925"}, "state 0, inputs A/A_N true side is high"),
+                                           ({"y_1_8": "0.925", "yn_1_8": "1.193"}, "state 1, outputs Y/Y_N true side is low")])
 def test_operating_point_names_the_pair_and_state(dc_output, changes, said):
     for name, value in changes.items():
         dc_output = replaced(dc_output, name, value)
@@ -83,7 +84,7 @@ def test_operating_point_names_the_pair_and_state(dc_output, changes, said):
 
 def test_dc_figures_check_operating_point(dc_output):
     # Pull one output to a rail
-    text = replaced(dc_output, "yn_1_24", "1.000000e-03")
+    text = replaced(dc_output, "yn_1_8", "1.000000e-03")
 
     with pytest.raises(measure.MeasureError, match="state 1, outputs Y/Y_N low side at 0.001 V, under half of VDD"):
         cml.dc_figures(CELL, text, VDD)

@@ -2,7 +2,9 @@
 import math
 import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from satlink import cells, cli, corners, fixture
@@ -12,18 +14,24 @@ from satlink.writers import liberty
 
 # Drive the cell under test through a chain of like cells, so that its swing is the chain's fixed point
 CHAIN_CELLS = 24
+# Solve the DC chain with more cells than its last two need to agree within 0.1 mV on nominal models, 4 at tt and 7 at ss
+DC_CELLS = 8
 WIRING_FF = 5
 EDGE_PS = 10
-# Step no finer than 10 ps edges need; 1 ps moved no swing by more than 0.2 mV
-STEP_PS = 2
-# Settle for 60 ps a cell, twice a cell's delay at ss, before counting periods
-SETTLE_PS_A_CELL = 60
-PERIODS = 20
+# Step at most 5 ps, which moved the settled swing by 0.5 mV and the delay by 0.05% against 2 ps
+STEP_PS = 5
+# Bound the first crossing of the cell under test by 60 ps a cell, over twice a cell's delay at ss
+ARRIVAL_PS_A_CELL = 60
+# Judge the counted periods after two successive ones agree, which must happen within MOST_PERIODS
+COUNTED_PERIODS = 4
+MOST_PERIODS = 12
 FMAX_LIMIT_MV = 200
-# Space the grid by 1.25 and refine with 4 points, so that the reported fmax lies within 4.6% below the true one
-GRID_GHZ = [round(1.5 * 1.25 ** k, 3) for k in range(9)]
-CHAINS_A_DECK = 2
-REFINE_POINTS = 4
+# Take the delay in a chain at this frequency, where each half period settles fully
+DELAY_GHZ = 1.5
+# Cap each corner's fmax search, which needs 2 simulations from a start on the figure and 14 from one 2x off
+MOST_SIMULATIONS = 20
+# Start each search from the last committed figures
+STARTS = Path(__file__).with_name("fmax_start.toml")
 
 
 def levels(vdd, fraction=corners.SWING_OF_VDD):
@@ -66,9 +74,10 @@ class Deck:
         self.lines.append(f"va_{tag} {stages[0][0]} 0 {source[0]}")
         self.lines.append(f"van_{tag} {stages[0][1]} 0 {source[1]}")
 
-        # Guess each stage's state, because Newton steps on a long chain otherwise fall back to gmin stepping
+        # Guess each cell's state, because Newton steps on a long chain otherwise fall back to gmin stepping; the
+        # sources set the first pair, and a nodeset there stops KLU when a broken cell leaves the pair unloaded
         low, high = levels(self.vdd, self.loop.fraction)
-        for k, (y, y_n) in enumerate(stages):
+        for k, (y, y_n) in enumerate(stages[1:], 1):
             up = follows(self.cell, true_high, k)
             self.lines.append(f".nodeset v({y})={high if up else low} v({y_n})={low if up else high}")
 
@@ -80,8 +89,8 @@ class Deck:
                 self.wiring(y, y_n)
         return stages[:cells_in_chain + 1]
 
-    def text(self, control):
-        return "\n".join(self.lines + ngspice.control(control))
+    def text(self, control, klu=True):
+        return "\n".join(self.lines + ngspice.control(control, klu))
 
 
 def follows(cell, true_high, stages):
@@ -100,16 +109,16 @@ def square(low, high, frequency_ghz):
             f"pulse({high} {low} 0 {EDGE_PS}p {EDGE_PS}p {width:.3f}p {period:.3f}p)")
 
 
-def dc_deck(cell, header, netlist, vdd, loop=fixture.LOOP, extra=()):
+def dc_deck(cell, header, netlist, vdd, loop=fixture.LOOP, extra=(), cells_in_chain=DC_CELLS):
     """Two chains at DC, one in each state; extra names more vectors to print, as (name, expression)."""
     low, high = levels(vdd, loop.fraction)
     deck = Deck(f"DC swing and tail current of {cell} at a chain's fixed point", cell, header, netlist, vdd, loop)
     prints = []
     for state, source in (("1", (high, low)), ("0", (low, high))):
         deck.lines.append(f"vmeas_{state} vssdut_{state} 0 0")
-        stages = deck.chain(state, source, state == "1", dut_vss=f"vssdut_{state}")
+        stages = deck.chain(state, source, state == "1", cells_in_chain, dut_vss=f"vssdut_{state}")
         names = []
-        for k in (CHAIN_CELLS - 1, CHAIN_CELLS):
+        for k in (cells_in_chain - 1, cells_in_chain):
             y, y_n = stages[k]
             prints += [f"let y_{state}_{k} = v({y})", f"let yn_{state}_{k} = v({y_n})"]
             names += [f"y_{state}_{k}", f"yn_{state}_{k}"]
@@ -121,74 +130,130 @@ def dc_deck(cell, header, netlist, vdd, loop=fixture.LOOP, extra=()):
     return deck.text(["op"] + prints)
 
 
-def probes(frequencies, cells_in_chain=CHAIN_CELLS):
-    """Names of the waveforms that a square-wave deck writes: the last two stages of each chain, then the replica."""
-    names = []
-    for n in range(len(frequencies)):
-        for k in (cells_in_chain - 1, cells_in_chain):
-            names += [f"v(yf{n}_{k})", f"v(ynf{n}_{k})"]
-    return names + ["v(rep_y)", "v(rep_y_n)"]
+def probes(cells_in_chain=CHAIN_CELLS):
+    """Names of the waveforms that a chain deck writes: the last two stages, then the replica."""
+    return [f"v(y_{cells_in_chain - 1})", f"v(yn_{cells_in_chain - 1})", f"v(y_{cells_in_chain})", f"v(yn_{cells_in_chain})",
+            "v(rep_y)", "v(rep_y_n)"]
 
 
-def settle_ns(cells_in_chain=CHAIN_CELLS):
-    return cells_in_chain * SETTLE_PS_A_CELL / 1000
+def arrival_ns(cells_in_chain):
+    return cells_in_chain * ARRIVAL_PS_A_CELL / 1000
 
 
-def stop_ns(frequencies, cells_in_chain=CHAIN_CELLS):
-    """End of a run: settling, the slowest chain's periods and one step more, so that rounding never cuts a period."""
-    return settle_ns(cells_in_chain) + PERIODS / min(frequencies) + STEP_PS / 1000
+def stop_ns(frequency, cells_in_chain=CHAIN_CELLS, counted=COUNTED_PERIODS):
+    """Latest end of a chain run: the bound on the first crossing, then every period the deck may count, and one more."""
+    return arrival_ns(cells_in_chain) + (MOST_PERIODS + counted + 2) / frequency
 
 
-def square_deck(cell, header, netlist, vdd, frequencies, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP):
-    """Chains of like cells, each driven by a square wave, writing the last two stages' waveforms."""
+def settle_control(frequency, true_high, cells_in_chain, counted):
+    """Control lines that run a chain until its last cell has settled and swung counted periods more.
+
+    The run stops first where the cell under test crosses, or at the bound on that crossing. It then goes on a
+    period at a time, and ends counted + 1 periods after two successive periods swing within SETTLED_V of each
+    other, or after MOST_PERIODS without that. The bench judges the written waveform again, so the deck only
+    chooses where to stop, with one period to spare.
+    """
+    period = 1 / frequency
+    y, y_n = f"y_{cells_in_chain}", f"yn_{cells_in_chain}"
+    stop = f"{stop_ns(frequency, cells_in_chain, counted):.4f}n"
+    limit = ngspice.points(f"{STEP_PS}p", stop, f"{STEP_PS}p")
+    sense = "<" if true_high else ">"
+    return [
+        # Run to the first crossing, or to the bound on it
+        f"stop after {limit}",
+        f"stop when v(dut_diff) {sense} 0",
+        f"stop when time > {arrival_ns(cells_in_chain):.4f}n",
+        f"tran {STEP_PS}p {stop} 0 {STEP_PS}p",
+        "let first = -1",
+        f"let moved = {'vecmin' if true_high else 'vecmax'}(v(dut_diff))",
+        f"if moved {sense} 0",
+        "  meas tran first when v(dut_diff)=0 cross=1",
+        "end",
+
+        # Swing one period at a time until settled and counted
+        f"let period = {period:.6g}n",
+        "let n = 0",
+        "let agreed = 0",
+        "let last = 0",
+        "let t = first + period",
+        f"while (first > 0) and (n < {MOST_PERIODS + counted + 1})",
+        "  delete all",
+        f"  stop after {limit}",
+        "  stop when time > $&t",
+        "  resume",
+        "  let t0 = t - period",
+        f"  meas tran y_high max v({y}) from=$&t0 to=$&t",
+        f"  meas tran y_low min v({y}) from=$&t0 to=$&t",
+        f"  meas tran yn_high max v({y_n}) from=$&t0 to=$&t",
+        f"  meas tran yn_low min v({y_n}) from=$&t0 to=$&t",
+        "  let swing = y_high - y_low",
+        "  if yn_high - yn_low < swing",
+        "    let swing = yn_high - yn_low",
+        "  end",
+        "  let n = n + 1",
+        f"  if (agreed = 0) and (n > 1) and (abs(swing - last) < {measure.SETTLED_V:g})",
+        "    let agreed = n",
+        "  end",
+        "  let last = swing",
+        f"  if ((agreed > 0) and (n >= agreed + {counted + 1})) or ((agreed = 0) and (n >= {MOST_PERIODS}))",
+        "    break",
+        "  end",
+        "  let t = t + period",
+        "end",
+        "let chain_first = first",
+        "let chain_periods = n",
+        "let chain_agreed = agreed",
+        "print chain_first chain_periods chain_agreed",
+    ]
+
+
+def chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP, counted=COUNTED_PERIODS):
+    """One chain of like cells driven by a square wave, run until its last cell has settled, writing its last two stages."""
     low, high = levels(vdd, loop.fraction)
-    deck = Deck(f"square waves through chains of {cells_in_chain} {cell}", cell, header, netlist, vdd, loop)
-    names = []
-    for n, frequency in enumerate(frequencies):
-        stages = deck.chain(f"f{n}", square(low, high, frequency), False, cells_in_chain)
-        for y, y_n in stages[-2:]:
-            names += [f"v({y})", f"v({y_n})"]
-    names += ["v(rep_y)", "v(rep_y_n)"]
-    control = [*ngspice.transient(f"{STEP_PS}p", f"{stop_ns(frequencies, cells_in_chain):.4f}n", f"{STEP_PS}p"),
-               "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-               f"wrdata waves.txt {' '.join(names)}"]
+    deck = Deck(f"square wave at {frequency:g} GHz through a chain of {cells_in_chain} {cell}", cell, header, netlist, vdd, loop)
+    stages = deck.chain("", square(low, high, frequency), False, cells_in_chain)
+    y, y_n = stages[-1]
+    deck.lines.append(f"bdut_diff dut_diff 0 v=v({y})-v({y_n})")
+    control = settle_control(frequency, follows(cell, False, cells_in_chain), cells_in_chain, counted)
+    control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(probes(cells_in_chain))}"]
     return deck.text(control)
 
 
-def operating_point(cell, dc, vdd):
+def operating_point(cell, dc, vdd, cells_in_chain=DC_CELLS):
     """Fail unless the device under test's inputs and outputs sit in CML states that follow the drive."""
     for state, driven in (("1", True), ("0", False)):
-        for k, name in ((CHAIN_CELLS - 1, "inputs A/A_N"), (CHAIN_CELLS, "outputs Y/Y_N")):
+        for k, name in ((cells_in_chain - 1, "inputs A/A_N"), (cells_in_chain, "outputs Y/Y_N")):
             measure.cml_state(f"state {state}, {name}", dc[f"y_{state}_{k}"], dc[f"yn_{state}_{k}"], vdd, follows(cell, driven, k))
 
 
-def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP):
+def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP, cells_in_chain=DC_CELLS):
     """Swing, steering and tail current of the device under test at the chain's fixed point.
 
     converge=False leaves out the check that the last two stages agree, for mismatch samples, where each
     cell's swing differs from its neighbour's by its own mismatch.
     """
-    names = [f"{side}_{state}_{k}" for state in ("1", "0") for k in (CHAIN_CELLS - 1, CHAIN_CELLS) for side in ("y", "yn")]
+    last = cells_in_chain
+    names = [f"{side}_{state}_{k}" for state in ("1", "0") for k in (last - 1, last) for side in ("y", "yn")]
     dc = ngspice.values(output, names + ["tail_1", "tail_0", "replica_difference", "replica_tail"])
     loop.check(dc["replica_difference"], vdd, "at DC")
-    operating_point(cell, dc, vdd)
+    operating_point(cell, dc, vdd, cells_in_chain)
 
     # Compare the last two stages' swings
     swings = {}
-    for k in (CHAIN_CELLS - 1, CHAIN_CELLS):
+    for k in (last - 1, last):
         swing, _, _ = measure.least_swing({state: {"Y": dc[f"y_{state}_{k}"], "Y_N": dc[f"yn_{state}_{k}"]} for state in ("1", "0")})
         swings[k] = 1000 * swing
     if converge:
-        measure.converged("DC swing", swings[CHAIN_CELLS - 1], swings[CHAIN_CELLS])
+        measure.converged("DC swing", swings[last - 1], swings[last])
 
     # Take each state's steering from its load drops, which share one resistance
-    steering = [measure.steering(vdd, dc[f"y_{state}_{CHAIN_CELLS}"], dc[f"yn_{state}_{CHAIN_CELLS}"]) for state in ("1", "0")]
+    steering = [measure.steering(vdd, dc[f"y_{state}_{last}"], dc[f"yn_{state}_{last}"]) for state in ("1", "0")]
     tails = [abs(dc["tail_1"]), abs(dc["tail_0"])]
     replica = abs(dc["replica_tail"])
     if replica <= 0:
         raise measure.MeasureError("the replica carries no tail current")
     return {
-        "swing_mv": [swings[CHAIN_CELLS]],
+        "swing_mv": [swings[last]],
         "tail_ua": [1e6 * tail for tail in tails],
         "steering_pct": [100 * min(steering)],
         "tail_ratio": [tail / replica for tail in tails],
@@ -196,98 +261,123 @@ def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP):
     }
 
 
-def chain_swings(table, n, start, period, cells_in_chain=CHAIN_CELLS):
-    """Least period swing of each of a chain's last two stages, over PERIODS periods from start."""
-    found = []
-    for k in (cells_in_chain - 1, cells_in_chain):
-        sides = [measure.period_swings(table["time"], table[f"v({side}f{n}_{k})"], start, period, PERIODS) for side in ("y", "yn")]
-        found.append(1000 * min(min(side) for side in sides))
-    return found
+@dataclass
+class Chain:
+    """A chain run at one frequency: its waveforms, its last cell judged, and the stage before over the same periods."""
+    frequency: float
+    table: dict
+    last: measure.Settled
+    before_mv: float
+
+    @property
+    def least_mv(self):
+        return 1000 * self.last.least
+
+    @property
+    def passes(self):
+        return self.last.first is not None and self.least_mv >= FMAX_LIMIT_MV
+
+    def judged_start(self):
+        """Start of the first judged period."""
+        return self.last.first + (self.last.judged.start - 1) / (1e9 * self.frequency)
 
 
-def read_waves(folder, frequencies, vdd, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP):
-    """Each chain's last two stages' least period swings, after checking the replica at the end of the run."""
-    table = ngspice.table(Path(folder) / "waves.txt", ["time"] + probes(frequencies, cells_in_chain))
+def read_chain(folder, frequency, vdd, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP, counted=COUNTED_PERIODS):
+    """Judge a chain run's last cell from its waveforms, after checking the replica at the end of the run."""
+    names = probes(cells_in_chain)
+    table = ngspice.table(Path(folder) / "waves.txt", ["time"] + names)
     loop.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
-    return table, {frequency: chain_swings(table, n, settle_ns(cells_in_chain) * 1e-9, 1e-9 / frequency, cells_in_chain)
-                   for n, frequency in enumerate(frequencies)}
+    period = 1e-9 / frequency
+    try:
+        last = measure.settled(table["time"], table[names[2]], table[names[3]], period, counted, MOST_PERIODS)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"at {frequency:g} GHz, {error}") from error
+
+    # Swing the stage before over the judged periods
+    before = 0.0
+    if last.first is not None:
+        start = last.first + (last.judged.start - 1) * period
+        before = min(min(measure.period_swings(table["time"], table[name], start, period, len(last.judged))) for name in names[:2])
+    return Chain(frequency, table, last, 1000 * before)
 
 
-def groups(frequencies):
-    """Split frequencies into decks of CHAINS_A_DECK chains, slowest first, so that the longest runs start first."""
-    ordered = sorted(frequencies)
-    return [ordered[i:i + CHAINS_A_DECK] for i in range(0, len(ordered), CHAINS_A_DECK)]
+def run_chains(cell, header, netlist, vdd, frequencies, folder, title, stage, loop=fixture.LOOP, counted=COUNTED_PERIODS,
+               cells_in_chain=CHAIN_CELLS, threads=None):
+    """Simulate one chain deck a frequency, spread over the workers, and judge each."""
+    folders = {frequency: Path(folder) / f"{stage}_{frequency:g}" for frequency in frequencies}
 
-
-def run_squares(cell, header, netlist, vdd, frequencies, folder, title, stage, loop=fixture.LOOP, threads=None):
-    """Simulate square-wave chains in decks spread over the workers; return each frequency's swings and each deck's table."""
-    jobs = groups(frequencies)
-    folders = [Path(folder) / f"{stage}{i + 1}" for i in range(len(jobs))]
-
-    def one(i):
+    def one(frequency):
         # Remove an earlier run's waveforms, so that a failed run is never read as passing
-        (folders[i] / "waves.txt").unlink(missing_ok=True)
-        deck = square_deck(cell, header, netlist, vdd, jobs[i], loop=loop)
-        label = f"{title}: {stage} {i + 1} of {len(jobs)} ({', '.join(f'{f:g}' for f in jobs[i])} GHz)"
-        ngspice.simulate(label, deck, folders[i], sys.stderr)
-        return read_waves(folders[i], jobs[i], vdd, loop=loop)
+        (folders[frequency] / "waves.txt").unlink(missing_ok=True)
+        deck = chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain, loop, counted)
+        ngspice.simulate(f"{title}: {stage} at {frequency:g} GHz", deck, folders[frequency], sys.stderr)
+        return read_chain(folders[frequency], frequency, vdd, cells_in_chain, loop, counted)
 
-    with ThreadPoolExecutor(max_workers=min(threads or workers(), len(jobs))) as pool:
-        results = list(pool.map(one, range(len(jobs))))
-    swings, tables = {}, {}
-    for group, (table, found) in zip(jobs, results):
-        swings.update(found)
-        for n, frequency in enumerate(group):
-            tables[frequency] = (table, n)
-    return swings, tables
+    with ThreadPoolExecutor(max_workers=min(threads or workers(), len(frequencies))) as pool:
+        return dict(zip(frequencies, pool.map(one, frequencies)))
 
 
-def edge_delays(table, n):
-    """Delay of the device under test for a rising and a falling input, taken after the chain has settled."""
-    k = CHAIN_CELLS
+def edge_delays(chain, cells_in_chain=CHAIN_CELLS):
+    """Delay of the device under test for a rising and a falling input, in the chain's judged periods."""
+    table, k = chain.table, cells_in_chain
+    if chain.last.first is None:
+        raise measure.MeasureError(f"at {chain.frequency:g} GHz the device under test never crossed")
     time = table["time"]
-    din = [a - b for a, b in zip(table[f"v(yf{n}_{k - 1})"], table[f"v(ynf{n}_{k - 1})"])]
-    dout = [a - b for a, b in zip(table[f"v(yf{n}_{k})"], table[f"v(ynf{n}_{k})"])]
-    start = settle_ns() * 1e-9
+    din = [a - b for a, b in zip(table[f"v(y_{k - 1})"], table[f"v(yn_{k - 1})"])]
+    dout = [a - b for a, b in zip(table[f"v(y_{k})"], table[f"v(yn_{k})"])]
     delays = []
     for edge in ("rising", "falling"):
-        t_in = measure.crossing(time, din, start, edge)
+        t_in = measure.crossing(time, din, chain.judged_start(), edge)
         t_out = measure.crossing(time, dout, t_in, edge)
         delays.append(1e12 * measure.delay(t_in, t_out, edge))
     return delays
 
 
-def fmax(cell, header, netlist, vdd, folder, title, loop=fixture.LOOP, grid_ghz=GRID_GHZ, threads=None):
-    """Search the grid, refine once between its last pass and first fail, and check convergence at the result."""
-    grid, tables = run_squares(cell, header, netlist, vdd, grid_ghz, folder, title, "grid", loop, threads)
-    least = {frequency: last for frequency, (_, last) in grid.items()}
-    passed, failed = measure.bracket(least, FMAX_LIMIT_MV)
-    points = measure.between(passed, failed, REFINE_POINTS)
-    fine, _ = run_squares(cell, header, netlist, vdd, points, folder, title, "refine", loop, threads)
-    found = {**grid, **fine}
-    reported, _ = measure.bracket({frequency: last for frequency, (_, last) in found.items()}, FMAX_LIMIT_MV)
-    before, last = found[reported]
-    measure.converged(f"swing at {reported:g} GHz", before, last)
-    return reported, tables
+def start_ghz(cell, corner):
+    """The last committed fmax of a cell at a corner, where its search starts."""
+    try:
+        starts = tomllib.loads(STARTS.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise measure.MeasureError(f"{STARTS.name} can't be read ({cli.first_line(error)})") from error
+    table = starts.get(cell, {})
+    value = table.get(corner) if isinstance(table, dict) else None
+    if value is None:
+        raise measure.MeasureError(f"{STARTS.name} holds no starting fmax of {cell} at {corner!r}")
+    return measure.finite(f"the starting fmax of {cell} at {corner}", value)
 
 
-def run(cell, header, netlist, vdd, folder, title=None, loop=fixture.LOOP):
-    """Check the operating point at DC, then search fmax and take the delay from the slowest chain."""
+def fmax(cell, header, netlist, vdd, folder, title, start, loop=fixture.LOOP, threads=None):
+    """Search fmax from start, and check at the result that the chain's last two stages agree."""
+    found = {}
+
+    def evaluate(frequencies):
+        found.update(run_chains(cell, header, netlist, vdd, frequencies, folder, title, "fmax", loop, threads=threads))
+        return [found[frequency].passes for frequency in frequencies]
+
+    reported, _ = measure.search(start, evaluate, MOST_SIMULATIONS)
+    chain = found[reported]
+    measure.converged(f"swing at {reported:g} GHz", chain.before_mv, chain.least_mv)
+    return reported, found
+
+
+def run(cell, header, netlist, vdd, folder, title=None, loop=fixture.LOOP, corner=None):
+    """Check the operating point at DC, take the delay at DELAY_GHZ, then search fmax from the committed figure."""
     folder = Path(folder)
     title = title or label(cell)
+    start = start_ghz(cell, corner or os.environ.get("SIGNOFF_CORNER", ""))
 
     # Print progress on stderr, because stdout carries the figures
     output = ngspice.simulate(f"{title}: fixed point at DC", dc_deck(cell, header, netlist, vdd, loop), folder / "dc", sys.stderr)
     found = dc_figures(cell, output, vdd, loop=loop)
-    frequency, tables = fmax(cell, header, netlist, vdd, folder, title, loop)
-    table, n = tables[min(GRID_GHZ)]
-    found["delay_ps"] = edge_delays(table, n)
+    slow = run_chains(cell, header, netlist, vdd, [DELAY_GHZ], folder, title, "delay", loop, counted=1)[DELAY_GHZ]
+    found["delay_ps"] = edge_delays(slow)
+    frequency, _ = fmax(cell, header, netlist, vdd, folder, title, start, loop)
     found["fmax_ghz"] = [frequency]
     return found
 
 
 def run_mismatch(cell, header, netlist, vdd, folder, title=None):
-    """The DC chain alone, short enough for mismatch samples, without the check that its last two stages agree."""
+    """The DC chain alone, for mismatch samples, without the check that its last two stages agree."""
     title = title or label(cell)
     output = ngspice.simulate(f"{title}: chain at DC", dc_deck(cell, header, netlist, vdd), Path(folder) / "dc", sys.stderr)
     return dc_figures(cell, output, vdd, converge=False)

@@ -17,7 +17,7 @@ LONG_CHAIN = 32
 FMAX_MARGIN = 0.05
 
 PROG = "python -m satlink.benches.crosscheck"
-SIMULATIONS = 3
+SIMULATIONS = 4
 
 
 class CrossCheckError(SatlinkError, ValueError):
@@ -130,17 +130,14 @@ def check(cell, corner_name, values_path, netlist, folder):
     ok, ratio = agree(delay, stage)
     results.append(("delay_ps", delay, f"ring period / {2 * RING_STAGES} ({stage:.1f} ps)", ratio, ok))
 
-    # fmax against a longer chain 5% below and above it, over the bench's count of periods
+    # fmax against a longer chain 5% below and above it, each run until settled as the bench runs its chains
     frequencies = [round((1 - FMAX_MARGIN) * fmax, 4), round((1 + FMAX_MARGIN) * fmax, 4)]
-    chains = Path(folder) / "chains"
-    (chains / "waves.txt").unlink(missing_ok=True)
-    deck = cml.square_deck(cell, header, netlist, corner.vdd, frequencies, LONG_CHAIN)
-    ngspice.simulate(f"{title}: {LONG_CHAIN}-cell chains 3 of {SIMULATIONS}", deck, chains, sys.stderr)
-    _, swings = cml.read_waves(chains, frequencies, corner.vdd, LONG_CHAIN)
-    below, above = swings[frequencies[0]][-1], swings[frequencies[1]][-1]
-    ok = below >= cml.FMAX_LIMIT_MV > above
-    results.append(("fmax_ghz", fmax, f"{below:.0f} mV at {frequencies[0]:g} GHz, {above:.0f} mV at {frequencies[1]:g} GHz, "
-                    f"{LONG_CHAIN} cells", below / cml.FMAX_LIMIT_MV, ok))
+    chains = cml.run_chains(cell, header, netlist, corner.vdd, frequencies, Path(folder) / "chains",
+                            f"{title}: {LONG_CHAIN}-cell chains 3 and 4 of {SIMULATIONS}", "chain", cells_in_chain=LONG_CHAIN)
+    below, above = (chains[frequency] for frequency in frequencies)
+    ok = below.passes and not above.passes
+    results.append(("fmax_ghz", fmax, f"{below.least_mv:.0f} mV at {frequencies[0]:g} GHz, {above.least_mv:.0f} mV at "
+                    f"{frequencies[1]:g} GHz, {LONG_CHAIN} cells", below.least_mv / cml.FMAX_LIMIT_MV, ok))
     return results
 
 
@@ -151,6 +148,7 @@ def report(cell, values, netlist, folder):
         cells.module(cell)
         results = check(cell, "tt", values, netlist, folder)
         failed = [figure for figure, _, _, _, ok in results if not ok]
+        print(f"crosscheck: {cell} tt, the figures of the sign-off run in {values} on {netlist}")
         for figure, value, against, ratio, ok in results:
             print(f"crosscheck: {cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
         print(f"crosscheck: {len(results) - len(failed)} passed, {len(failed)} failed")

@@ -6,6 +6,11 @@ from dataclasses import dataclass
 
 from satlink.benches.measure import MeasureError, crossing, finite, period_swings
 
+# Judge 20 output periods after 2 that let the divider settle from its own clock's arrival
+PERIODS = 20
+SETTLING_PERIODS = 2
+LEAST_MV = 200
+
 
 @dataclass(frozen=True)
 class Verdict:
@@ -21,7 +26,7 @@ class Verdict:
     phase_spread: float
 
 
-def judge(time, clock, true, complement, start, periods=20, least_mv=200, phase_spread=0.25, clock_period=None):
+def judge(time, clock, true, complement, start, periods=PERIODS, least_mv=LEAST_MV, phase_spread=0.25, clock_period=None):
     """Judge a divide-by-2 over periods output periods from start, from its differential clock and its two outputs.
 
     Every clock period between the clock's first 2 * periods + 1 rising crossings after start must hold exactly one
@@ -85,6 +90,54 @@ def judge(time, clock, true, complement, start, periods=20, least_mv=200, phase_
     # Report the earliest failure, by clock period and then by its rank within one
     first = min(reasons, key=lambda reason: reason[:2], default=None)
     return Verdict(not reasons, first[2] if first else "", min(swings), spread)
+
+
+def judged_start(time, clock, clock_period, bound, periods=PERIODS, settling=SETTLING_PERIODS):
+    """Start of a run's judged periods: the first rising crossing of CLK - CLK_N at the divider, then settling output periods.
+
+    bound is the latest time at which the clock may first cross. Returns None when the clock has not crossed in a run
+    that reaches bound, as when it dies in a chain of buffers. A run that ends before bound without a crossing fails,
+    and so does one that ends before the judged periods and one clock period more.
+    """
+    # Check the input
+    time, clock = checked(time, clock)
+    clock_period, bound = finite("clock period", clock_period), finite("bound on the clock's arrival", bound)
+    if clock_period <= 0:
+        raise MeasureError(f"a clock period of {clock_period:g} s")
+    for name, count, least in (("judged", periods, 1), ("settling", settling, 0)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < least:
+            raise MeasureError(f"{count!r} {name} output periods is no window")
+
+    # Find the clock's arrival
+    try:
+        first = crossing(time, clock, -math.inf, "rising")
+    except MeasureError:
+        if time[-1] >= bound:
+            return None
+        raise MeasureError(f"the clock never rises through 0 V, and the run ends at {1e9 * time[-1]:.4f} ns, "
+                           f"before the bound on its arrival at {1e9 * bound:.4f} ns") from None
+
+    # Require the judged periods and one clock period more, within a thousandth of a period, because the deck
+    # stops from its own reading of the same crossing
+    start = first + 2 * settling * clock_period
+    end = start + (2 * periods + 1) * clock_period
+    if time[-1] < end - clock_period / 1000:
+        raise MeasureError(f"the run ends at {1e9 * time[-1]:.4f} ns, before its {periods} judged output periods and one "
+                           f"clock period more end at {1e9 * end:.4f} ns, from the clock's arrival at {1e9 * first:.4f} ns")
+    return start
+
+
+def judge_run(time, clock, true, complement, clock_period, bound, periods=PERIODS, least_mv=LEAST_MV, settling=SETTLING_PERIODS):
+    """Judge a divider run from its own clock's arrival, clock being CLK - CLK_N at the divider.
+
+    A clock that has not crossed by bound fails to divide. The judge counts clock periods from the falling edge of CLK,
+    on which the second latch opens, so that the output's phase stays inside the period up to a delay of a whole period.
+    """
+    start = judged_start(time, clock, clock_period, bound, periods, settling)
+    if start is None:
+        return Verdict(False, f"the clock never crosses at the divider by {1e9 * bound:.4f} ns, "
+                              f"the bound on its arrival", 0.0, math.nan)
+    return judge(time, [-value for value in clock], true, complement, start, periods, least_mv, clock_period=clock_period)
 
 
 def checked(time, *waves):

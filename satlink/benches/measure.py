@@ -1,6 +1,7 @@
 # Figures from simulated values
 import bisect
 import math
+from dataclasses import dataclass
 
 from satlink import SatlinkError
 
@@ -10,6 +11,12 @@ LEAST_SPLIT_V = 0.10
 LOWEST_OF_VDD = 0.5
 # Take a chain as converged when its last two stages differ by less than this share
 CONVERGED = 0.01
+# Take a cell as settled once two successive periods swing within this of each other
+SETTLED_V = 0.001
+# Search fmax on a grid spaced by 2%, between bounds that no cell of the library comes near
+GRID_RATIO = 1.02
+LOWEST_GHZ = 0.5
+HIGHEST_GHZ = 50
 
 
 class MeasureError(SatlinkError, ValueError):
@@ -139,32 +146,153 @@ def crossing(time, values, after, edge):
     raise MeasureError(f"no {edge} crossing after {1e9 * after:.4f} ns")
 
 
-def bracket(grid, limit):
-    """The last frequency that still swings at least limit below the first that does not, and that first one.
+@dataclass(frozen=True)
+class Settled:
+    """A chain's last cell in a square-wave run, judged period by period from its first output crossing.
 
-    grid maps frequency to swing. The lowest point must pass and the highest must fail, or the grid has not
-    bracketed fmax and the search fails.
+    first is the time of that crossing, or None when the cell never moved. swings holds the least single-ended
+    swing of each whole period after it, and judged the 1-based numbers of the periods that count: the two
+    that agreed, then the counted ones.
     """
-    if len(grid) < 2:
-        raise MeasureError("an fmax search needs at least two frequencies")
-    points = sorted((finite("frequency", f), finite(f"swing at {f}", s)) for f, s in grid.items())
-    if points[0][1] < limit:
-        raise MeasureError(f"the swing is {points[0][1]:.1f} at the lowest frequency {points[0][0]:g}, under {limit}")
-    if points[-1][1] >= limit:
-        raise MeasureError(f"the swing is {points[-1][1]:.1f} at the highest frequency {points[-1][0]:g}, so fmax lies above the grid")
-    for (f1, _), (f2, s2) in zip(points, points[1:]):
-        if s2 < limit:
-            return f1, f2
-    raise MeasureError("no failing point follows a passing one")
+    first: float
+    swings: list
+    judged: range
+
+    @property
+    def least(self):
+        return min(self.swings[k - 1] for k in self.judged) if self.first is not None else 0.0
 
 
-def between(low, high, count):
-    """count frequencies spaced evenly by ratio strictly between low and high."""
-    low, high = finite("low frequency", low), finite("high frequency", high)
-    if not 0 < low < high or count < 1:
-        raise MeasureError(f"no {count} points lie between {low:g} and {high:g}")
-    ratio = (high / low) ** (1 / (count + 1))
-    points = [round(low * ratio ** k, 4) for k in range(1, count + 1)]
-    if not (low < points[0] and points[-1] < high) or len(set(points)) < count:
-        raise MeasureError(f"{count} points between {low:g} and {high:g} do not stay apart at 4 decimals")
-    return points
+def first_crossing(time, values):
+    """Time of a waveform's first zero crossing either way, or None when it never crosses."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError(f"a waveform of {len(time)} times and {len(values)} values")
+    time = increasing(time)
+    values = [finite(f"value at point {i}", value) for i, value in enumerate(values)]
+    for i in range(1, len(time)):
+        a, b = values[i - 1], values[i]
+        if (a < 0 <= b) or (a > 0 >= b):
+            return time[i - 1] + (time[i] - time[i - 1]) * (0 - a) / (b - a) if b != a else time[i]
+    return None
+
+
+def settled(time, true, complement, period, counted, most, settled_v=SETTLED_V):
+    """Judge a differential output from its first crossing: it has settled once two successive periods swing
+    within settled_v of each other, and the run must then hold counted more periods.
+
+    A cell that never crosses has not moved and is judged with no swing, never as settled. A cell that moves but
+    has not settled within most periods fails, and so does a run that ends before its counted periods.
+    """
+    # Check the input
+    if len(time) != len(true) or len(time) != len(complement) or len(time) < 2:
+        raise MeasureError(f"a waveform of {len(time)} times, {len(true)} true and {len(complement)} complement values")
+    time = increasing(time)
+    true = [finite(f"true output at point {i}", value) for i, value in enumerate(true)]
+    complement = [finite(f"complement at point {i}", value) for i, value in enumerate(complement)]
+    period = finite("period", period)
+    if period <= 0 or isinstance(counted, bool) or isinstance(most, bool) or not (isinstance(counted, int) and isinstance(most, int)) or counted < 1 or most < 2:
+        raise MeasureError(f"{counted!r} counted periods within {most!r} of {period:g} s is no window")
+
+    # Find the first crossing
+    first = first_crossing(time, [a - b for a, b in zip(true, complement)])
+    if first is None:
+        return Settled(None, [], range(0))
+
+    # Swing each whole period after it
+    whole = min(most + counted, int((time[-1] - first) / period * (1 + 1e-9)))
+    if whole < 2:
+        raise MeasureError(f"the run ends {1e9 * (time[-1] - first):.4f} ns after the first crossing, before two periods")
+    sides = [period_swings(time, side, first, period, whole) for side in (true, complement)]
+    swings = [min(a, b) for a, b in zip(*sides)]
+
+    # Find two successive periods that agree
+    agreed = next((k for k in range(2, min(most, whole) + 1) if abs(swings[k - 1] - swings[k - 2]) < settled_v), None)
+    if agreed is None:
+        if whole >= most:
+            raise MeasureError(f"the output has not settled within {most} periods of its first crossing: "
+                               f"the last two swing {1000 * swings[most - 2]:.1f} and {1000 * swings[most - 1]:.1f} mV")
+        raise MeasureError(f"the run ends after {whole} periods of the first crossing, before the output has settled")
+    if agreed + counted > whole:
+        raise MeasureError(f"the run ends after {whole} periods of the first crossing, before the {counted} counted "
+                           f"periods that follow period {agreed}, where the output settled")
+    return Settled(first, swings, range(agreed - 1, agreed + counted + 1))
+
+
+def increasing(time):
+    """Time points as finite numbers that never go back; ngspice writes a breakpoint's time twice."""
+    time = [finite(f"time at point {i}", value) for i, value in enumerate(time)]
+    for i in range(1, len(time)):
+        if time[i] < time[i - 1]:
+            raise MeasureError(f"time goes back at point {i}: {time[i - 1]:g} s, then {time[i]:g} s")
+    return time
+
+
+def grid_frequency(index):
+    """A frequency of the search grid, in GHz, spaced by GRID_RATIO from 1 GHz."""
+    return round(GRID_RATIO ** index, 4)
+
+
+def grid_index(frequency):
+    """The grid index nearest a frequency in GHz."""
+    frequency = finite("frequency", frequency)
+    if frequency <= 0:
+        raise MeasureError(f"a search cannot start from {frequency:g} GHz")
+    return round(math.log(frequency) / math.log(GRID_RATIO))
+
+
+def search(start, evaluate, cap):
+    """The highest grid frequency that passes below the lowest that fails, searched from a bracket around start.
+
+    evaluate takes a list of frequencies in GHz and returns whether each passes. The first pair of points brackets
+    start; while the bracket does not hold, the next pair lies 2 and 4 grid steps beyond it, then 8 and 16, growing
+    four times each time; once it holds, each pair splits it in three, until the last pass and the first failure
+    are neighbours on the grid, 2% apart. Returns the frequency and every point tried. The search fails once it
+    would simulate more than cap points, or when it has tried LOWEST_GHZ or HIGHEST_GHZ and still holds no bracket.
+    """
+    lowest, highest = grid_index(LOWEST_GHZ), grid_index(HIGHEST_GHZ)
+    first = min(max(grid_index(start), lowest), highest - 1)
+    tried = {}
+    batch, reach = [first, first + 1], 2
+    while True:
+        # Run one batch within the cap
+        if not batch:
+            raise MeasureError(f"the fmax search from {start:g} GHz holds no bracket between {LOWEST_GHZ:g} and "
+                               f"{HIGHEST_GHZ:g} GHz: {describe(tried)}")
+        if len(tried) + len(batch) > cap:
+            raise MeasureError(f"the fmax search from {start:g} GHz reached its cap of {cap} simulations "
+                               f"with {describe(tried)}; the committed figure it started from may be stale")
+        verdicts = list(evaluate([grid_frequency(index) for index in batch]))
+        if len(verdicts) != len(batch):
+            raise MeasureError(f"{len(verdicts)} verdicts for {len(batch)} frequencies")
+        for index, passes in zip(batch, verdicts):
+            if not isinstance(passes, bool):
+                raise MeasureError(f"the verdict at {grid_frequency(index):g} GHz is {passes!r}, not a pass or a failure")
+            tried[index] = passes
+
+        # Bracket the last pass below the first failure
+        failing = [index for index, passes in tried.items() if not passes]
+        high = min(failing) if failing else None
+        low = max((index for index, passes in tried.items() if passes and (high is None or index < high)), default=None)
+        if low is not None and high is not None and high == low + 1:
+            return grid_frequency(low), {grid_frequency(index): passes for index, passes in sorted(tried.items())}
+
+        # Widen within the bounds, or split the bracket in three
+        if high is None:
+            edge = max(tried)
+            batch, reach = sorted({min(edge + reach, highest), min(edge + 2 * reach, highest)} - set(tried)), 4 * reach
+        elif low is None:
+            edge = min(tried)
+            batch, reach = sorted({max(edge - reach, lowest), max(edge - 2 * reach, lowest)} - set(tried)), 4 * reach
+        else:
+            gap = high - low
+            batch = sorted({low + max(1, round(gap / 3)), low + max(1, round(2 * gap / 3))} - {high})
+
+
+def describe(tried):
+    """The points of a search in words."""
+    if not tried:
+        return "no point simulated"
+    passes = sorted(grid_frequency(index) for index, passes in tried.items() if passes)
+    fails = sorted(grid_frequency(index) for index, passes in tried.items() if not passes)
+    return (f"passes at {', '.join(f'{f:g}' for f in passes) or 'none'} GHz and failures at "
+            f"{', '.join(f'{f:g}' for f in fails) or 'none'} GHz")

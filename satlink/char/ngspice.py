@@ -19,13 +19,18 @@ COMPLAINT = re.compile(r"^\s*(error\b.*)$", re.I | re.M)
 
 # Solve on one thread, because ngspice ignores OMP_NUM_THREADS and its idle threads spin on a loaded machine
 ONE_THREAD = "set num_threads=1"
+# Solve with KLU, which gave the same figures to the printed digit and ran a chain deck 1.3 times faster; a deck
+# on which its operating point fails passes klu=False to control
+KLU = "option klu"
 
 # Bound a transient by a count of time points, never by seconds: ten for each maximum step of its span, where the
 # project's runs take 1.1 to 1.3, while the operating point is bounded by ngspice's own iteration and stepping counts
 POINTS_A_STEP = 10
-STOPPED = "simulation interrupted"
+STOPPED = re.compile(r"condition met: stop\s+after\s+(\d+)")
 TRANSIENT = re.compile(r"^\s*tran\s", re.I)
 LIMIT = re.compile(r"^\s*stop\s+after\s+(\d+)\s*$", re.I)
+DELETE = re.compile(r"^\s*delete\s+all\s*$", re.I)
+RESUME = re.compile(r"^\s*resume\s*$", re.I)
 
 
 class SimulationError(SatlinkError, RuntimeError):
@@ -60,8 +65,8 @@ def seconds(text):
     return float(found.group(1)) * scale.get(found.group(2), 1.0)
 
 
-def transient(step, stop, max_step=None):
-    """Control lines of a transient from 0 to stop, limited to POINTS_A_STEP time points a maximum step.
+def points(step, stop, max_step=None):
+    """The count of time points that limits a transient from 0 to stop: POINTS_A_STEP a maximum step.
 
     Times are ngspice's words, such as 2p and 14.7753n. Without max_step ngspice steps at most by the lesser of
     step and a fiftieth of the span, and the limit counts the same way.
@@ -70,25 +75,37 @@ def transient(step, stop, max_step=None):
     largest = seconds(max_step) if max_step else min(seconds(step), span / 50)
     if not 0 < largest <= span:
         raise SimulationError(f"a transient to {stop} with steps of {max_step or step} is no run")
-    points = math.ceil(round(POINTS_A_STEP * span / largest, 6))
-    return [f"stop after {points}", f"tran {step} {stop}" + (f" 0 {max_step}" if max_step else "")]
+    return math.ceil(round(POINTS_A_STEP * span / largest, 6))
 
 
-def control(commands):
-    """A deck's control section and end, solved on one thread."""
-    return [".control", ONE_THREAD, *commands, ".endc", ".end", ""]
+def transient(step, stop, max_step=None):
+    """Control lines of a transient from 0 to stop, limited to its count of time points."""
+    return [f"stop after {points(step, stop, max_step)}", f"tran {step} {stop}" + (f" 0 {max_step}" if max_step else "")]
+
+
+def control(commands, klu=True):
+    """A deck's control section and end, solved on one thread, with KLU unless told otherwise."""
+    return [".control", ONE_THREAD, *([KLU] if klu else []), *commands, ".endc", ".end", ""]
 
 
 def check_deck(deck):
-    """Fail unless the deck runs on one thread and every transient carries its count limit."""
+    """Fail unless the deck runs on one thread and every transient carries its count limit.
+
+    A 'stop after' count must stand before each tran and resume, and again after each 'delete all', which removes it.
+    """
     lines = deck.splitlines()
     if ".control" not in lines or ".endc" not in lines:
         raise SimulationError("the deck has no .control section")
     commands = lines[lines.index(".control") + 1:lines.index(".endc")]
     if ONE_THREAD not in commands:
         raise SimulationError(f"the deck's control section lacks '{ONE_THREAD}'")
-    for number, line in enumerate(commands):
-        if TRANSIENT.match(line) and (number == 0 or not LIMIT.match(commands[number - 1])):
+    limited = False
+    for line in commands:
+        if LIMIT.match(line):
+            limited = True
+        elif DELETE.match(line):
+            limited = False
+        elif (TRANSIENT.match(line) or RESUME.match(line)) and not limited:
             raise SimulationError(f"the deck's '{line.strip()}' has no 'stop after' count before it")
 
 
@@ -117,9 +134,9 @@ def run(deck, folder):
     (folder / "run.log").write_text(output)
     if done.returncode != 0 or FAILED.search(output):
         raise SimulationError(f"ngspice failed in {folder}: {complaint(output)}")
-    if STOPPED in output:
-        limits = [LIMIT.match(line).group(1) for line in deck.splitlines() if LIMIT.match(line)]
-        raise SimulationError(f"ngspice in {folder} stopped a transient at its limit of {' or '.join(limits)} time points")
+    stopped = STOPPED.search(output)
+    if stopped:
+        raise SimulationError(f"ngspice in {folder} stopped a transient at its limit of {stopped.group(1)} time points")
     return output
 
 

@@ -30,8 +30,8 @@ FRACTIONS = [0.28, 0.30, 0.33]
 TAILS = [(16.0, 10), (24.0, 14)]
 TAIL_L = 0.3
 
-# Search fmax from 2 GHz, below every swept point's, on a grid refined once
-GRID_GHZ = [round(2.0 * 1.25 ** k, 3) for k in range(8)]
+# Start each corner's fmax search from the drawn buffer's figures; a start further off costs only more runs
+START_GHZ = {"tt": 5.47, "ss": 3.66}
 
 # Rules of the gate
 LEAST_STEERING_PCT = 95
@@ -221,9 +221,14 @@ def transient(point, corner, folder, netlist_path=None, loop=None):
     header_path, own_netlist = files(point, corner, run)
     netlist_path = netlist_path or own_netlist
     title = f"{point.tag} {corner.name}"
-    frequency, tables = cml.fmax(CELL, header_path, netlist_path, corner.vdd, run, title, loop, GRID_GHZ, threads=1)
-    table, n = tables[min(GRID_GHZ)]
-    return {"fmax_ghz": frequency, "delay_ps": max(cml.edge_delays(table, n))}
+    if corner.name not in START_GHZ:
+        raise StudyError(f"the gate study has no starting fmax at {corner.name}")
+
+    # Take the delay where each half period settles, then search fmax
+    slow = cml.run_chains(CELL, header_path, netlist_path, corner.vdd, [cml.DELAY_GHZ], run, title, "delay", loop, counted=1, threads=1)
+    delay = max(cml.edge_delays(slow[cml.DELAY_GHZ]))
+    frequency, _ = cml.fmax(CELL, header_path, netlist_path, corner.vdd, run, title, START_GHZ[corner.name], loop, threads=1)
+    return {"fmax_ghz": frequency, "delay_ps": delay}
 
 
 def misses(record):

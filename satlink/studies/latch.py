@@ -2,6 +2,8 @@
 import argparse
 import json
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -20,13 +22,10 @@ FINGER_UM = 1.715
 
 # Clock each divider through a chain as long as the buffer bench's
 CHAIN_CELLS = cml.CHAIN_CELLS
-DIVIDERS_A_DECK = 4
-GRID_GHZ = [round(1.5 * 1.2 ** k, 3) for k in range(10)]
-REFINE_POINTS = 3
-# Settle two output periods after the clock chain before counting
-SETTLE_OUTPUT_PERIODS = 2
-PERIODS = 20
-LEAST_MV = 200
+# Start each divider search from the chosen scheme's last figures, by corner, clocked through the chain and ideally
+START_GHZ = {True: {"tt": 4.69, "ss": 3.41}, False: {"tt": 5.14, "ss": 4.09}}
+# Run no more simulations at once than there are workers, while several searches share them
+SIMULATIONS = threading.BoundedSemaphore(cml.workers())
 
 # Hold the clock still this long, and call an output that still moves this much an oscillation
 STILL_NS = 6
@@ -167,75 +166,121 @@ class DividerDeck(cml.Deck):
         self.lines.append(f".ic v({a[0]})={high} v({a[1]})={low} v({b[0]})={high} v({b[1]})={low}")
         return b
 
-
-def start_ns(frequency, chained):
-    """End of settling: the clock chain's settling, then two output periods."""
-    chain = cml.settle_ns() if chained else 0
-    return chain + SETTLE_OUTPUT_PERIODS * 2 / frequency
+def bound_ns(frequency, chained):
+    """Latest first crossing of the divider's own clock: 60 ps a cell of its chain, and a clock period."""
+    return cml.arrival_ns(CHAIN_CELLS if chained else 0) + 1 / frequency
 
 
-def divider_deck(paths, vdd, frequencies, chained):
-    """Dividers at several clock frequencies, each clocked through its own chain or straight from a source."""
+def span_ns(frequency):
+    """Run from the clock's arrival: the settling and judged output periods, and one clock period to spare."""
+    return (2 * (divider.SETTLING_PERIODS + divider.PERIODS) + 1) / frequency
+
+
+def divider_control(frequency, chained, names):
+    """Control lines that run a divider from its clock's arrival through its judged periods, then write its waves.
+
+    The run stops first where the divider's own clock crosses, or at the bound on that crossing, and then at that
+    crossing plus span_ns. The judge finds the same crossing again in the written waveform.
+    """
+    bound = bound_ns(frequency, chained)
+    stop = f"{bound + span_ns(frequency) + 1 / frequency:.4f}n"
+    limit = ngspice.points(f"{cml.STEP_PS}p", stop, f"{cml.STEP_PS}p")
+    return [
+        # Run to the clock's arrival, or to the bound on it
+        f"stop after {limit}",
+        "stop when v(clock_diff) > 0",
+        f"stop when time > {bound:.4f}n",
+        f"tran {cml.STEP_PS}p {stop} 0 {cml.STEP_PS}p",
+        "let first = -1",
+        "let moved = vecmax(v(clock_diff))",
+        "if moved > 0",
+        "  meas tran first when v(clock_diff)=0 rise=1",
+        "end",
+
+        # Run the settling and judged periods from the arrival
+        "if first > 0",
+        f"  let finish = first + {span_ns(frequency):.6g}n",
+        "  delete all",
+        f"  stop after {limit}",
+        "  stop when time > $&finish",
+        "  resume",
+        "end",
+        "let divider_first = first",
+        "print divider_first",
+
+        # Write the waves
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(names)}",
+    ]
+
+
+def divider_deck(paths, vdd, frequency, chained):
+    """One divider at one clock frequency, clocked through its own chain or straight from a source."""
     low, high = cml.levels(vdd)
-    deck = DividerDeck(f"divide-by-2 of two latches, clock {'through a chain' if chained else 'ideal'}", paths, vdd)
-    names = []
-    for n, frequency in enumerate(frequencies):
-        source = cml.square(low, high, frequency)
-        clock = deck.clock_chain(f"f{n}", source, CHAIN_CELLS if chained else 0)
-        if not chained:
-            deck.wiring(*clock)
-        output = deck.divider(f"f{n}", clock)
-        names += [f"v({clock[0]})", f"v({clock[1]})", f"v({output[0]})", f"v({output[1]})"]
-    names += ["v(rep_y)", "v(rep_y_n)"]
-    stop = max(start_ns(f, chained) + 2 * PERIODS / f for f in frequencies) + 2 / min(frequencies)
-    control = [*ngspice.transient(f"{cml.STEP_PS}p", f"{stop:.4f}n", f"{cml.STEP_PS}p"), "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=7", f"wrdata waves.txt {' '.join(names)}"]
-    return deck.text(control), names
+    deck = DividerDeck(f"divide-by-2 of two latches at {frequency:g} GHz, clock {'through a chain' if chained else 'ideal'}", paths, vdd)
+    clock = deck.clock_chain("", cml.square(low, high, frequency), CHAIN_CELLS if chained else 0)
+    if not chained:
+        deck.wiring(*clock)
+    output = deck.divider("", clock)
+
+    # Sense the clock at the divider's own CLK pins, where its first crossing starts the count
+    deck.lines.append(f"bclock_diff clock_diff 0 v=v({clock[0]})-v({clock[1]})")
+    names = [f"v({clock[0]})", f"v({clock[1]})", f"v({output[0]})", f"v({output[1]})", "v(rep_y)", "v(rep_y_n)"]
+
+    # Solve without KLU, whose operating point failed with a timestep too small on the chained divider at tt,
+    # where the default solver gives the same figures in the same time
+    return deck.text(divider_control(frequency, chained, names), klu=False), names
 
 
-def judge_deck(folder, frequencies, names, vdd, chained):
-    """Each frequency's divider verdict, after checking the replica at the end of the run."""
+def read_divider(folder, frequency, names, vdd, chained):
+    """A divider run's verdict, after checking the replica at the end of the run."""
     table = ngspice.table(Path(folder) / "waves.txt", ["time"] + names)
     fixture.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
-    found = {}
-    for n, frequency in enumerate(frequencies):
-        # Count periods from the clock's falling edge, on which the second latch opens, so that the output's
-        # phase stays inside the period up to a delay of a whole period
-        clock = [q - p for p, q in zip(table[names[4 * n]], table[names[4 * n + 1]])]
-        found[frequency] = divider.judge(table["time"], clock, table[names[4 * n + 2]], table[names[4 * n + 3]],
-                                         start_ns(frequency, chained) * 1e-9, PERIODS, LEAST_MV, clock_period=1e-9 / frequency)
-    return found
+    clock = [p - q for p, q in zip(table[names[0]], table[names[1]])]
+    try:
+        return divider.judge_run(table["time"], clock, table[names[2]], table[names[3]], 1e-9 / frequency,
+                                 1e-9 * bound_ns(frequency, chained))
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{Path(folder).name}: {error}") from error
 
 
 def run_dividers(scheme, corner, folder, frequencies, stage, chained):
-    """Simulate dividers in decks of a few, one after another, and judge each."""
+    """Simulate one divider deck a frequency, spread over the workers, and judge each."""
     paths = files(scheme, corner, Path(folder))
-    ordered = sorted(frequencies)
-    found = {}
-    for i in range(0, len(ordered), DIVIDERS_A_DECK):
-        group = ordered[i:i + DIVIDERS_A_DECK]
-        run = Path(folder) / f"{stage}{i // DIVIDERS_A_DECK + 1}"
+    clocking = "chain" if chained else "ideal clock"
+
+    def one(frequency):
+        run = Path(folder) / f"{stage}_{frequency:g}"
+
+        # Remove an earlier run's waveforms, so that a failed run is never read as passing
         (run / "waves.txt").unlink(missing_ok=True)
-        deck, names = divider_deck(paths, corner.vdd, group, chained)
-        label = f"{scheme.name} {corner.name} {'chain' if chained else 'ideal clock'}: {stage} ({', '.join(f'{f:g}' for f in group)} GHz)"
-        ngspice.simulate(label, deck, run, sys.stderr)
-        found.update(judge_deck(run, group, names, corner.vdd, chained))
-    return found
+        deck, names = divider_deck(paths, corner.vdd, frequency, chained)
+        with SIMULATIONS:
+            ngspice.simulate(f"{scheme.name} {corner.name} {clocking}: {stage} at {frequency:g} GHz", deck, run, sys.stderr)
+        return read_divider(run, frequency, names, corner.vdd, chained)
+
+    with ThreadPoolExecutor(max_workers=min(cml.workers(), len(frequencies))) as pool:
+        return dict(zip(frequencies, pool.map(one, frequencies)))
 
 
 def divider_fmax(scheme, corner, folder, chained):
-    """The highest clock frequency at which the divider divides, on a grid refined once; None below the grid."""
-    grid = run_dividers(scheme, corner, folder, GRID_GHZ, "grid", chained)
-    passing = {f: (result.least_swing_mv if result.divides else 0.0) for f, result in grid.items()}
-    if passing[min(GRID_GHZ)] < LEAST_MV:
-        return {"fmax_ghz": None, "note": f"divides at no grid frequency from {min(GRID_GHZ):g} GHz: {grid[min(GRID_GHZ)].reason}"}
-    if passing[max(GRID_GHZ)] >= LEAST_MV:
-        raise StudyError(f"{scheme.name} {corner.name}: still divides at {max(GRID_GHZ):g} GHz, above the grid")
-    passed, failed = measure.bracket(passing, LEAST_MV)
-    fine = run_dividers(scheme, corner, folder, measure.between(passed, failed, REFINE_POINTS), "refine", chained)
-    passing.update({f: (result.least_swing_mv if result.divides else 0.0) for f, result in fine.items()})
-    reported, _ = measure.bracket(passing, LEAST_MV)
-    result = {**grid, **fine}[reported]
+    """The highest clock frequency at which the divider divides, searched from START_GHZ; None when it fails down to the
+    search's lowest frequency."""
+    found = {}
+
+    def evaluate(frequencies):
+        found.update(run_dividers(scheme, corner, folder, frequencies, "fmax", chained))
+        return [found[frequency].divides for frequency in frequencies]
+
+    try:
+        reported, _ = measure.search(START_GHZ[chained][corner.name], evaluate, cml.MOST_SIMULATIONS)
+    except measure.MeasureError:
+        # Record a divider that failed at every frequency down to the search's lowest as one that does not divide
+        lowest = min(found, default=None)
+        floor = measure.grid_frequency(measure.grid_index(measure.LOWEST_GHZ))
+        if lowest is None or lowest > floor or any(result.divides for result in found.values()):
+            raise
+        return {"fmax_ghz": None, "note": f"divides at no frequency down to {lowest:g} GHz: {found[lowest].reason}"}
+    result = found[reported]
     return {"fmax_ghz": reported, "least_swing_mv": result.least_swing_mv, "phase_spread": result.phase_spread}
 
 
@@ -271,7 +316,10 @@ def dc_deck(paths, vdd, hold, vss_rise, tail="@n.xdut.xmt.nsg13_lv_nmos"):
     control = [f"save all {tail}[ids] {tail}[vds] {tail}[vdss]", *ngspice.transient(f"{cml.STEP_PS}p", f"{SETTLED_NS}n")]
     for name, expression in vectors:
         control += [f"let {name}_wave = {expression}", f"meas tran {name} find {name}_wave at={SETTLED_NS}n"]
-    return deck.text(control), [name for name, _ in vectors]
+
+    # Solve without KLU, whose operating point failed with a timestep too small in one of the four states of each
+    # scheme at tt and of the chosen one at ss, where the default solver converges to the same figures
+    return deck.text(control, klu=False), [name for name, _ in vectors]
 
 
 def dc_figures(values, vdd, hold, case):
