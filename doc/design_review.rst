@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,33 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - low
      - Each figure is shown by a named test or run, or removed. The fixture's start-up test checks VBN within 1 mV at both corners. The crossover, the settling time and the run time are removed, and the fixture states its pole from its two values.
      - tests/test_fixture.py (VBN of 0.467 V at tt and 0.475 V at ss), and the Satlink README, section Cells, which names the run of every figure of the buffer.
+   * - W1
+     - Settling counted from t = 0 passes a cell that has not moved. At ss fmax the 24th buffer shows 0 mV for two periods before the first edge arrives near 1.2 ns, so its chain counts as settled and stops before anything arrives. A divider that settles 2 output periods from t = 0 counts before its clock has crossed 24 buffers.
+     - high
+     - A chain is judged only from the first crossing of its cell under test, and settles once two successive periods swing within 1 mV. A cell that never crosses has not moved and its frequency fails. A divider counts its 2 settling periods from the first clock crossing at its own CLK pin, in the deck and in the judge.
+     - tests/test_measure.py (a waveform that starts flat and moves late, one that never crosses), tests/test_cml_bench.py, and tests/test_divider.py (a clock that starts flat and crosses late). The latch's own bench comes with satlink_latch_1.
+   * - W2
+     - The budget of each cell kind ignored the inputs and the divider's length. fmax is the least over every input, so AND and XOR need two searches and mux2 three, and a divider deck runs 44 clock periods and its clock chain.
+     - high
+     - A cell with several inputs searches fully on the input expected to be slowest and confirms each other input with one deck at the result. Each kind's budget is written again from one measured chain deck and one measured divider deck.
+     - The budget in the Satlink design notes, section CI time, from a chain deck and a divider deck timed on two cores. Each later cell's issue records its two-core stage time against it.
+   * - W3
+     - A run that never settles read as a point above fmax. Near fmax at ss the last cell carries a 105 mV near-sine, and with a 10 ps step a 1 mV judge may never fire, so fmax comes out a halving low without a word.
+     - high
+     - A cell that crosses but has not settled within 12 periods fails the bench with the frequency named. The maximum step is 5 ps.
+     - tests/test_measure.py (an output that never settles, one that settles at period 12 and one at 13) and tests/test_cml_bench.py (a chain that never settles fails the bench, naming the frequency).
+   * - W4
+     - A wrong bracket breaks resolution and independence. With the bracket at 3.66 GHz plus or minus 2.5% and a cell really at 4.03 GHz, two widenings exhaust a fixed count of decks at a 10% bracket. The converter can never be bracketed in a chain of converters.
+     - medium
+     - The search runs on a fixed grid of 2% steps from the last committed figure, widens geometrically, and splits its bracket in three until the last pass and the first failure are neighbours. It fails at its cap of 20 chains, or at 0.5 or 50 GHz without a bracket, and names the figure it started from. The converter's chain is a CMOS source, the converter and 24 buffers.
+     - tests/test_measure.py (the same fmax from a start twice too high, twice too low and exact, a start that exhausts the cap, every point passing and every point failing). The converter's bench comes with satlink_cmos2cml_1.
+   * - W5
+     - Sequential decks can overload one bias cell. A constraint deck of 18 latches puts about 3.6 pF on VBN, up to 2.2 times the rated load, and the ideal fixture's 100 pF hides that.
+     - medium
+     - A deck holds one bias cell for every 32 drive-1 tails or fewer, a latch counting as two.
+     - Open. The test on the deck text comes with the move of every bench onto satlink_bias_1 (todo:bias:fixture), and the bias bench at both load ends with the bias cell (todo:case:bias_light_load).
+   * - W6
+     - The plan with the latch came to 3372 s on two cores against 3600 s, with the buffer's sign-off stage at 1352 s and its crosscheck at 240 s, so the first release and the second wave could not fit.
+     - high
+     - KLU in every deck where it converges, one chain a deck stopped a fixed count of periods after settling, a 5 ps step, a search from the committed figure, and a DC chain of 8 cells.
+     - .ci/run on a clean clone under taskset -c 0,1, with the stage times and the budget of every cell kind in the Satlink design notes, section CI time.

@@ -23,14 +23,14 @@ The table below gives every figure of the buffer that you need to place it and t
 | Figure | tt | ss | Limit | Run |
 |---|---|---|---|---|
 | Width | 15.84 um (33 sites) | | | lef/satlink_buf_1.lef, written by `make cells` |
-| Single-ended swing | 359.0 mV | 319.8 mV | 250 to 400 mV | `make signoff` at commit 0827b01 |
-| Tail current | 254.2 uA | 220.3 uA | 140 to 280 uA | `make signoff` at commit 0827b01 |
-| Steering (share of the tail current in the on device) | 98.4% | 95.1% | at least 95% | `make signoff` at commit 0827b01 |
-| Delay | 22.2 ps | 25.3 ps | at most 30 ps | `make signoff` at commit 0827b01 |
-| fmax | 5.47 GHz | 3.66 GHz | at least 10 GHz, not met | `make signoff` at commit 0827b01 |
-| Pin capacitance of A and of A_N | 10.0 fF | 9.0 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 0827b01 |
-| Pin capacitance of VBN | 101.7 fF | 91.2 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 0827b01 |
-| VBN that the ideal replica loop sets | 0.467 V | 0.475 V | | the start-up runs of the loop in tests/test_fixture.py at commit 0827b01, which check it within 1 mV |
+| Single-ended swing | 359.0 mV | 319.8 mV | 250 to 400 mV | `make signoff` at commit 32ecd3d |
+| Tail current | 254.2 uA | 220.3 uA | 140 to 280 uA | `make signoff` at commit 32ecd3d |
+| Steering (share of the tail current in the on device) | 98.4% | 95.1% | at least 95% | `make signoff` at commit 32ecd3d |
+| Delay | 22.2 ps | 25.4 ps | at most 30 ps | `make signoff` at commit 32ecd3d |
+| fmax | 5.49 GHz | 3.77 GHz | at least 10 GHz, not met | `make signoff` at commit 32ecd3d |
+| Pin capacitance of A and of A_N | 10.0 fF | 9.0 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 32ecd3d |
+| Pin capacitance of VBN | 101.7 fF | 91.2 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 32ecd3d |
+| VBN that the ideal replica loop sets | 0.467 V | 0.475 V | | the start-up runs of the loop in tests/test_fixture.py at commit 32ecd3d, which check it within 1 mV |
 | Load resistance (R1 and R2, rppd w = 0.5 um, l = 2.6 um) | 1476 ohm | | | the rppd sheet and head resistance in satlink/circuit.py |
 
 The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The Design review (the project's review table) keeps every finding on the design with the test or run that covers it. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
@@ -74,7 +74,7 @@ Each stage (cells, characterise, taps, signoff, unit, crosscheck) prints its tim
 
 ### Progress and failures
 
-Every ngspice run prints a line as it starts and as it ends, with its place in the command's count (for example `buf ss: grid 1 of 5 (1.5, 1.875 GHz) started`). The benches print these lines on stderr, because their stdout carries the figures for `signoff`.
+Every ngspice run prints a line as it starts and as it ends, with what it simulates (for example `buf ss: fmax at 3.7689 GHz started`). The benches print these lines on stderr, because their stdout carries the figures for `signoff`.
 
 Each of the project's commands reports a failure in one line on stderr that starts with the command's name, and exits non-zero:
 

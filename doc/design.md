@@ -85,44 +85,46 @@ Every point at 0.33 VDD swings about 396 mV at tt, so no mismatch spread fits un
 
 ### Benches
 
-The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The buffer under test is the 24th cell of a chain of like cells, driven by an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the buffer under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the ideal replica loop (section Bias until satlink_bias_1 exists).
+The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The cell under test is driven by a chain of like cells from an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the cell under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the ideal replica loop (section Bias until satlink_bias_1 exists). Every deck runs on one thread with the KLU solver.
 
 | Step | What it does | Fails when |
 |---|---|---|
-| DC | two chains, one in each input state, solved at the operating point | the replica's output lies more than 1% from 0.30 VDD, an input or output pair of the buffer under test is no CML state, or the DC swings of stages 23 and 24 differ by 1% or more |
-| Grid | square waves at 9 frequencies from 1.5 to 8.94 GHz, spaced by a ratio of 1.25, two chains a deck, spread over the cores | the lowest frequency already misses 200 mV, the highest still meets it, or the replica is off at the end of a run |
-| Refinement | 4 frequencies spaced by equal ratios between the last passing and the first failing grid frequency | as for the grid, or stages 23 and 24 differ by 1% or more at the reported frequency |
+| DC | two chains of 8 cells, one in each input state, solved at the operating point | the replica's output lies more than 1% from 0.30 VDD, an input or output pair of the cell under test is no CML state, or the DC swings of its last two stages differ by 1% or more |
+| Delay | one chain of 24 cells at 1.5 GHz, where each half period settles fully, run until settled and one period more | the chain does not settle, or the replica is off at the end of the run |
+| fmax search | one chain of 24 cells a frequency, two run side by side, on a grid of 2% steps from the last committed figure (satlink/benches/fmax_start.toml) | the search reaches its cap of 20 chains or a bound (0.5 or 50 GHz) without a bracket, a chain does not settle, the replica is off, or the last two stages differ by 1% or more at the reported frequency |
 
-A frequency passes when both outputs of the 24th cell swing 200 mV or more in each of 20 periods. The periods are counted after a settling time of 60 ps a cell of the chain (1.44 ns), which is twice a cell's delay at ss. fmax is the highest passing frequency below the first failing one, so it lies at most 4.6% under the frequency at which the swing falls to 200 mV. The delay is taken in the slowest grid chain after settling, from the differential crossing of the 23rd cell's output to that of the 24th, for both edges. The transient runs use a step of 2 ps, which resolves the 10 ps edges of the source. A run at 1 ps moved no swing by more than 0.2 mV in a trial at 5 GHz on the extracted first buffer.
+A chain run stops where the cell under test first crosses, and then goes on a period at a time. The cell has settled once two successive periods swing within 1 mV of each other. The run then counts 4 more periods and stops one period later. A cell that has not crossed yet never counts as settled, and a cell that crosses but has not settled within 12 periods fails the bench with the frequency named, so that a run that never settles is never read as a point above fmax. The bench judges the written waveform again in the same way, and a frequency passes when both outputs of the cell under test swing 200 mV or more in each of the two settling periods and the 4 counted ones. A cell that never crosses within 60 ps a chain cell has not moved, and its frequency fails. The maximum step is 5 ps. Against 2 ps, it moved the settled swing at 3.66 GHz at ss by 0.5 mV and the delay at 1.5 GHz by 0.04%.
 
-Steering is the share of the tail current in the on device, computed from the two load drops of the buffer under test, which share one resistance. The tail current is the current out of the VSS pin of the buffer under test, and tail_ratio compares it with the replica's tail current.
+The search tries the grid point nearest the committed figure and the next one up. While both pass or both fail, it tries two points 2 and 4 grid steps further on, then 8 and 16, growing four times each time. Once a pass lies below a failure, it splits the bracket in three with each pair, until the last pass and the first failure are neighbours on the grid. fmax is that last pass, within 2% under the frequency at which the swing falls to 200 mV, and it does not depend on the start. A search that starts on the figure takes 2 chains, and one that starts twice too high or too low takes 14.
 
-A second bench, `[[bench]] buf_mismatch`, runs the DC step alone, for the 30 mismatch samples of the project row buf_swing_mismatch. It does not check that stages 23 and 24 agree, because with mismatch each cell differs from its neighbour by its own mismatch. The buf bench makes that check on the nominal models at both corners.
+The DC chain is as long as its convergence needs. A 24-cell DC chain of the extracted buffer (the bench's DC deck with 24 cells and each stage's swing printed, on the extraction of commit 0827b01) agreed with the stage before within 0.1 mV from stage 4 on at tt and from stage 7 on at ss, and its 8th stage lies 0.001 mV from the converged swing at tt and 0.05 mV at ss.
+
+| Stage | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 24 |
+|---|---|---|---|---|---|---|---|---|
+| tt swing (mV) | 359.317 | 359.125 | 359.059 | 359.039 | 359.032 | 359.030 | 359.030 | 359.029 |
+| ss swing (mV) | 321.842 | 320.896 | 320.369 | 320.090 | 319.939 | 319.858 | 319.814 | 319.763 |
+
+Steering is the share of the tail current in the on device, computed from the two load drops of the cell under test, which share one resistance. The tail current is the current out of the VSS pin of the cell under test, and tail_ratio compares it with the replica's tail current.
+
+A second bench, `[[bench]] buf_mismatch`, runs the DC step alone, for the 30 mismatch samples of the project rows buf_swing_mismatch, buf_steering_mismatch and buf_tail_replica_mismatch. It does not check that the last two stages agree, because with mismatch each cell differs from its neighbour by its own mismatch. The buf bench makes that check on the nominal models at both corners.
 
 ### Figures
 
-The buffer's swing, tail current, steering, delay and fmax, with its pin capacitances and width, are given once, in the table of the Satlink README, section Cells, from `make signoff` at commit 0827b01. That run also judged the project's own rows below. Its spec table is build/signoff/satlink/spec/table.md.
+The buffer's swing, tail current, steering, delay and fmax, with its pin capacitances and width, are given once, in the table of the Satlink README, section Cells, from `make signoff` at commit 32ecd3d. That run also judged the project's own rows below. Its spec table is build/signoff/satlink/spec/table.md.
 
 | Figure | tt | ss | Limit | Status |
 |---|---|---|---|---|
 | tail_ratio | 0.997 | 0.990 | 0.95 to 1.05 of the replica's (project row) | met |
 | replica_tail_ua | 254.9 | 222.5 | at most 265 (project row) | met |
-| swing_mv, 30 mismatch samples | 328.5 to 386.7 | 278.7 to 359.4 | 250 to 400 (project row) | met |
-| steering_pct, 30 mismatch samples | 96.14 to 98.98 | 91.01 to 96.81 | at least 95 (project row) | missed at ss in 21 samples, open |
-| tail_ratio, 30 mismatch samples | 0.9445 to 1.0574 | 0.9449 to 1.0405 | 0.95 to 1.05 (project row) | missed in 2 samples at tt and 1 at ss, open |
+| swing_mv, 30 mismatch samples | 335.0 to 389.6 | 286.7 to 363.2 | 250 to 400 (project row) | met |
+| steering_pct, 30 mismatch samples | 96.55 to 98.86 | 91.32 to 96.70 | at least 95 (project row) | missed at ss in 17 samples, open |
+| tail_ratio, 30 mismatch samples | 0.9582 to 1.0440 | 0.9586 to 1.0285 | 0.95 to 1.05 (project row) | met in these samples; open in signoff/pending |
 
-The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners. At ss the buffer passes on the grid at its reported fmax, and every refinement point from 3.83 GHz up fails, so its fmax lies below 3.83 GHz. The gate study found no point under every rule that is faster at ss (section Gate study), so the row stays open. Against the first buffer (3.20 GHz at ss and 5.23 GHz at tt in the same bench), the redrawn buffer is 14% faster at ss and 5% at tt, and its delay at ss is 25.3 ps instead of 28.3 ps. The steering at ss, 95.1%, lies 0.1% above the project's row, as in the study.
+The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners. The gate study found no point under every rule that is faster at ss (section Gate study), so the row stays open. Against the first buffer (3.20 GHz at ss and 5.23 GHz at tt in the earlier bench), the redrawn buffer is faster at both corners, and its delay at ss is 25.4 ps instead of 28.3 ps. The steering at ss, 95.1%, lies 0.1% above the project's row, as in the study. The bench of the previous commit, with a grid from 1.5 GHz spaced by 1.25 and refined once, reported 5.47 and 3.66 GHz. Its ss grid passed at 3.66 GHz and failed from 3.83 GHz up, and its tt grid passed at 5.47 GHz and failed at 5.72 GHz, so both figures of the 2% search lie inside the old brackets.
 
-The mismatch rows take every one of the 30 samples of the DC chain at each corner. The swing holds in every sample, but at ss the steering falls under 95% in 21 samples and the tail ratio leaves its band in one sample, and at tt in two. The nominal buffer steers 95.1% at ss, on the rule's edge, so the next revision of the gate takes these misses, and they stay open in signoff/pending. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, listed in signoff/pending, stayed under 30 ps.
+The mismatch rows take every one of the 30 samples of the DC chain at each corner. The swing holds in every sample, but at ss the steering falls under 95% in 17 samples. The tail ratio holds in these samples, but the same seeds on the earlier 27-cell chain, whose devices draw other values, left 3 samples outside it, and a draw at review with other seeds 2 a corner, so that miss stays listed in signoff/pending too. The nominal buffer steers 95.1% at ss, on the rule's edge, so the next revision of the gate takes these misses. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, listed in signoff/pending, stayed under 30 ps.
 
-The pin capacitances in the Liberty files come from `make characterise`. It runs satlink/char/pincap.py, which takes charge over swing on the extracted netlist.
-
-| Pin | tt | ss |
-|---|---|---|
-| A and A_N | 10.0 fF | 9.0 fF |
-| VBN | 101.7 fF | 91.2 fF |
-
-The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35. The redrawn buffer's 24 um tail loads VBN with about 0.1 pF, five times the first buffer's, so the bias cell's rated load of 32 tails is about 3.3 pF.
+The pin capacitances in the Liberty files come from `make characterise`, which runs satlink/char/pincap.py. It takes charge over swing on the extracted netlist. The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35. The redrawn buffer's 24 um tail loads VBN with about 0.1 pF, five times the first buffer's, so the bias cell's rated load of 32 tails is about 3.3 pF.
 
 ### Second checks
 
@@ -133,16 +135,16 @@ The arcs check of sign-off simulates the pin capacitances again and compares the
 | swing_mv | (2s - 1) I R, from the steering and tail current that sign-off judged and the typical resistance of R1 | 15% |
 | tail_ua | the tail current of the replica loop simulated alone | 5% |
 | delay_ps | a ring of five buffers, period over ten | 15% |
-| fmax_ghz | a chain of 32 buffers at 0.95 and 1.05 times fmax, over 20 periods | 200 mV or more in every period at 0.95 fmax, less in some period at 1.05 fmax |
+| fmax_ghz | a chain of 32 buffers at 0.95 and 1.05 times fmax, each run until settled as the bench runs its chains | 200 mV or more in every judged period at 0.95 fmax, less in some period at 1.05 fmax |
 
-The run of `make crosscheck` after the sign-off run above gave these results, and all four agree.
+The crosscheck names the sign-off values and the netlist that it compares with. The run of `make crosscheck` after the sign-off run at commit 32ecd3d gave these results, and all four agree.
 
 | Figure | Bench | Second value | Ratio |
 |---|---|---|---|
 | swing_mv | 359.0 mV | 362.9 mV, with s = 98.37% and R1 = 1476 ohm | 0.989 |
 | tail_ua | 254.2 uA | 254.9 uA | 0.997 |
-| delay_ps | 22.16 ps | 21.2 ps a stage | 1.047 |
-| fmax_ghz | 5.47 GHz | 224 mV at 5.20 GHz, 79 mV at 5.75 GHz | |
+| delay_ps | 22.19 ps | 21.3 ps a stage | 1.042 |
+| fmax_ghz | 5.49 GHz | 217 mV at 5.22 GHz, 60 mV at 5.77 GHz | |
 
 ### Bias until satlink_bias_1 exists
 
@@ -180,10 +182,12 @@ The study simulates schematics with each pair finger written as the extraction l
 | Tail margin | the tail's drain voltage less its saturation voltage in the same states, also with the latch's VSS raised 2 mV |
 | Tail and supply current | the tail's current and the latch's whole VDD current, the greater of the states |
 | I (2s - 1) against the replica's | the latch's tail current times (2s - 1) over the replica's, in both states at the bias's VSS |
-| Divide-by-2 | two latches as a divider whose clock comes through a chain of 24 buffers or straight from an ideal source; the highest clock frequency at which the output makes one transition a clock period at a steady phase over 20 output periods after two, with 200 mV in every period, on a grid from 1.5 GHz spaced by 1.2 and refined once |
+| Divide-by-2 | two latches as a divider whose clock comes through a chain of 24 buffers or straight from an ideal source; the highest clock frequency at which the output makes one transition a clock period at a steady phase over 20 output periods, with 200 mV in every period, searched as the buffer bench searches fmax (section Benches), one divider a deck |
 | Oscillation | the divider with its clock held high and held low for 6 ns; the output must move less than 20 mV over the last 2 ns |
 
 The divider judge (satlink/benches/divider.py) counts the clock periods from the clock's falling edge, on which the second latch opens, so that the output's phase stays inside a period. A clock that dies in the chain counts as a divider that does not divide. The study starts each divider from a held state (an .ic on both latches' outputs), because the operating point otherwise settles on the balanced state of the loop.
+
+A divider deck stops first where the clock at the divider's own CLK pin crosses, then counts the 2 settling and 20 judged output periods from that crossing, and the judge starts its count from the same crossing in the waveform. The divider and DC decks of the study run without KLU, because KLU's operating point failed with a timestep too small on the chained divider at tt and on some DC states, where the default solver gave the same figures. The table below comes from the study's earlier method, which searched a grid from 1.5 GHz spaced by 1.2 and refined once, and counted the settling periods from a fixed 1.44 ns.
 
 These figures come from the second run of the study, on 8 cores in 28 minutes, with the study's code of the commit that added this section. The first run wrote the buffer's tail as 2 fingers instead of 14 (design review, row V1), and its figures are void.
 
