@@ -125,8 +125,8 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
    * - T4
      - Fixed-point chains and 20-period counts make each fmax run several times longer than a short bench, and the CI budget assumed transients of about 1 ns.
      - medium
-     - The fmax search simulates a grid of frequencies as chains in decks of two, spread over the workers, and refines once. The step is 2 ps, which the 10 ps edges need, and the settling time is counted per cell.
-     - The stage times of .ci/run under taskset -c 0,1 on a clean clone of commit 8b560bc (1724 s in all), the time of one chain run of the redrawn buffer (198 s) and of one ss divider run of the chosen latch in the latch scheme study (450 s), and the budget planned from them with the latch (3372 s), in the Satlink design notes, section CI time.
+     - Each chain runs in a deck of its own until its cell under test has settled and swung a fixed count of periods more, at a step of at most 5 ps with KLU, and the fmax search starts from the committed figure on a grid of 2% steps (rows W1 to W6).
+     - The stage times of .ci/run under taskset -c 0,1 on a clean clone, 1848 s at commit a50273f and 252 s with the cheaper benches at commit eb1adb0, and the budget of every cell kind planned from timed chain and divider decks, in the Satlink design notes, section CI time.
    * - T5
      - With the replica at 270 uA and every cell within 5% of it, a cell may carry 283.5 uA against the specification's 280 uA.
      - medium

@@ -259,41 +259,53 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 ## CI time
 
-The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from one run of .ci/run on a clean clone of commit 8b560bc, with an empty HOME, under `taskset -c 0,1`. The run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
+The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from runs of .ci/run on a clean clone, with an empty HOME, under `taskset -c 0,1`. Each run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
-| Stage | Time (s) |
-|---|---|
-| install | 5 |
-| unit | 61 |
-| cells | 3 |
-| characterise | 58 |
-| taps | 4 |
-| signoff | 1352 |
-| crosscheck | 240 |
-| total | 1724 |
-
-Within the signoff stage, the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 1339 s, and the DRC, arcs, abutment and logic checks ran beside it on the same two cores. The crosscheck stage is one 32-cell chain deck at two frequencies.
-
-The longest chain run of the buffer bench is the first grid deck at ss, which simulates two 24-cell chains of the extracted buffer at 1.5 and 1.875 GHz over 14.8 ns at a 2 ps step. Alone under `taskset -c 0,1`, on the extracted netlist of commit 8b560bc, it took 198 s, against 97 s for the first buffer (commit dacda8f), because the extraction lists each of the tail's 14 fingers as a device of its own. Each corner's search runs seven such decks, five on the grid and two to refine, and the later ones are shorter because their slowest frequency is higher.
-
-### Budget with the latch
-
-One ss divider run of the latch scheme study, a deck of four dividers of the chosen scheme at 1.5 to 2.59 GHz, each clocked through 24 buffers and simulated over 32.1 ns at a 2 ps step, took 450 s alone under `taskset -c 0,1` (schematic netlists, the study's second run). The time grows with the simulated time, so a deck that starts at 3.0 GHz (16.8 ns) takes about 240 s. The buffer's chain deck took twice as long after extraction as the study's schematic of the same buffer, so a latch bench on the extracted latch is planned at about 500 s a deck.
-
-| Stage | Measured on commit 8b560bc (s) | Planned with the latch (s) |
+| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) |
 |---|---|---|
-| install, unit, cells, characterise, taps | 131 | 180 |
-| signoff, buffer bench and mismatch samples | 1352 | 1352 |
-| signoff, latch bench at tt and ss | | 1000 |
-| crosscheck, buffer | 240 | 240 |
-| crosscheck, latch divider at 0.95 and 1.05 fmax | | 600 |
-| total | 1724 | 3372 |
+| install | 4 | 5 |
+| unit | 70 | 50 |
+| cells | 4 | 3 |
+| characterise | 3 | 2 |
+| taps | 5 | 4 |
+| signoff | 1470 | 170 |
+| crosscheck | 291 | 17 |
+| total | 1848 | 252 |
 
-The plan leaves 228 s under the 60 minutes, so the latch bench must search its divider in two decks a corner: one grid deck of four clock frequencies from 3.0 GHz spaced by 1.2, and one refinement deck of three. The two corners run side by side on the two cores. The latch's issue times one extracted divider run and writes this budget again from it.
+In the run of commit eb1adb0 the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 154 s of the signoff stage, and the DRC, abutment, logic and arcs checks ran beside it on the same two cores. Before, every deck started OpenMP threads that spun while they waited, which stretched the characterise stage to 58 s on two cores, and the spec check ran seven chain decks a corner of 20 counted periods, five of them on a grid from 1.5 GHz. Other work ran on the machine's other cores during both runs.
+
+### Budget of the library
+
+The budget of each cell kind below is written from decks timed alone on two otherwise idle cores under the rules of section Benches.
+
+| Deck | Time (s) |
+|---|---|
+| buffer chain of 24 cells at 3.77 GHz at ss, extracted, run until settled (3.0 ns) | 12.2 |
+| buffer delay chain at 1.5 GHz at ss, extracted | 9 to 10 |
+| buffer DC chains of 8 cells in each state, extracted | 2.3 to 2.5 |
+| divider of the chosen latch scheme as a schematic, clock through 24 buffers, at 3.41 GHz at ss, 2 settling and 20 judged output periods after the clock's arrival (13.9 ns, default solver) | 16.8 to 18.6 |
+
+A search that starts on the committed figure takes one pair of decks, run side by side, and a cell whose figure moved by a grid step takes two. The plan counts two pairs a corner for each search, one deck for each other input that a cell must confirm at its result (design review, row W2), and the extracted latch at twice the divider deck's schematic time, as the buffer's chain deck took twice as long after extraction as its schematic. The mismatch rows run on the buffer and the latch only.
+
+| Part | Decks at both corners | Planned on 2 cores (s) | Architecture's plan (s) |
+|---|---|---|---|
+| install, unit tests, cells, characterise, taps | | 120 | 1020 |
+| buffer with its mismatch rows | 2 DC, 2 delay and 4 fmax chains, 60 mismatch DC chains | 170 (measured) | 180 |
+| latch with its mismatch rows | 4 DC, 4 delay chains, 8 divider decks, 60 mismatch DC decks of two states | 480 | 300 |
+| mux2 (three inputs) | 4 DC, 6 delay and 8 search chains, 4 confirming chains | 130 | 100 |
+| and2 and xor2 (two inputs each) | 4 DC, 4 delay and 8 search chains, 2 confirming chains, for each cell | 210 | 200 |
+| cmos2cml | 2 DC, 2 delay and 8 search chains | 60 | 100 |
+| dff and div2, with the toggle study sharing div2's search | 8 divider decks, 4 delay chains and 2 DC for each cell | 360 | 480 |
+| bias cell at both load ends | 8 start-up and step runs of the cell and its load | 60 | 160 |
+| termination | 2 DC runs | 10 | 20 |
+| routed block, place and route and its checks | | 420 | 420 |
+| crosscheck of every cell that has one | | 120 | 300 |
+| total | | 2140 | 3280 |
+
+The whole first release and second wave come to about 36 minutes on two cores, under the 55 minutes of the architecture's plan, so no bench is cut down. The latch is over its own figure because its 60 mismatch samples solve two states each, and the sequential cells are under theirs because a divider search that starts on the committed figure needs few decks. The architecture's figure for the first row is the sum of its stage budgets for install and unit tests, layout, characterisation and taps. Each cell's issue times its stage on two cores against this table and writes the table again.
 
 You can run the same measurement with:
 
 ```
 taskset -c 0,1 bash .ci/run
 ```
-
