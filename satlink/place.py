@@ -89,11 +89,11 @@ class LowerBand:
     def gate(self, mos):
         return self.canvas.gate_bar(mos.placed, mos.activ.y2 + GATE_RISE)
 
-    def drain_line(self, mos, load_head, net, stripe, strap, width=0.28):
-        """Join a MOS's drains on Metal2 above a strap and take them up to a load's head as the pin."""
+    def drain_pads(self, mos, strap_top):
+        """Join a MOS's drains on Metal2 a space above a strap's top edge, through a via each."""
         # Raise the drain line on short fingers to keep it a Metal2 space above the strap
         pad = CUTS["Via1"][0] / 2 + VIA_ENDCAP
-        y = max(mos.activ.y2 - 0.30, strap.y2 + tech.RULES["Mx_b"] + pad)
+        y = max(mos.activ.y2 - 0.30, strap_top + tech.RULES["Mx_b"] + pad)
 
         # Keep the pads' Metal1 a space under the gate bar's
         highest = mos.activ.y2 + tech.RULES["Gat_c"] + GATE_METAL_INSET - tech.RULES["M1_b"] - pad
@@ -106,6 +106,11 @@ class LowerBand:
         # Join the drains' pads
         if len(pads) > 1:
             self.canvas.box("Metal2", pads[0].x1, pads[0].y1, pads[-1].x2, pads[-1].y2)
+        return pads
+
+    def drain_line(self, mos, load_head, net, stripe, strap, width=0.28):
+        """Join a MOS's drains on Metal2 above a strap and take them up to a load's head as the pin."""
+        pads = self.drain_pads(mos, strap.y2)
 
         # Reach the load's head
         head = self.canvas.via1(stripe.cx, load_head.cy, along="y")

@@ -112,3 +112,159 @@ def test_nominal_voltage_follows_corner(library):
 
     expected = {"tt": "1.2", "ss": "1.08"}[corner]
     assert f"  nom_voltage : {expected} ;" in text.splitlines()
+
+
+# The latch's group
+
+LATCH = "satlink_latch_1"
+LATCH_INPUTS = ["D", "D_N", "CLK", "CLK_N", "VBN"]
+# Read the latch's capacitances from the cases
+LATCH_CAPS = {"tt": {"D": "11.2345", "D_N": "11.3456", "CLK": "9.4567", "CLK_N": "9.5678", "VBN": "187.6789"},
+              "ss": {"D": "10.1234", "D_N": "10.2345", "CLK": "8.3456", "CLK_N": "8.4567", "VBN": "158.9012"}}
+
+
+def cell_text(text, cell):
+    """Text of one cell group of a library."""
+    found = re.search(rf"^  cell \({cell}\) \{{\n(.*?)^  \}}", text, re.M | re.S)
+    assert found, f"no cell {cell}"
+    return found.group(1)
+
+
+def copy_cases(cases, folder):
+    """Copy the Liberty cases into a folder, for a test that spoils one of them."""
+    folder.mkdir()
+    for path in (cases / "liberty").iterdir():
+        (folder / path.name).write_text(path.read_text())
+    return folder
+
+
+@pytest.fixture(params=["tt", "ss"])
+def latch_library(request, tmp_path, cases):
+    print(f"writing the library of both cells at {request.param}")
+    path = liberty.write(request.param, ["satlink_buf_1", LATCH], cases / "liberty", cases / "liberty", tmp_path)
+    return request.param, cell_text(path.read_text(), LATCH)
+
+
+def test_library_holds_both_cells_in_order(tmp_path, cases):
+    print("writing the library of both cells at tt")
+    text = liberty.write("tt", ["satlink_buf_1", LATCH], cases / "liberty", cases / "liberty", tmp_path).read_text()
+
+    assert re.findall(r"^  cell \((\S+)\) \{$", text, re.M) == ["satlink_buf_1", LATCH]
+    assert "latch (" not in cell_text(text, "satlink_buf_1")
+
+
+def test_latch_group_names_its_enable_and_data(latch_library):
+    _, text = latch_library
+
+    assert '    latch (IQ, IQN) {\n      enable : "CLK" ;\n      data_in : "D" ;\n    }\n' in text
+    assert text.count("latch (") == 1
+
+
+def test_latch_group_stands_before_the_pins(latch_library):
+    _, text = latch_library
+
+    assert text.index("pg_pin (VSS)") < text.index("latch (IQ, IQN)") < text.index("pin (D)")
+
+
+def test_latch_pins_in_port_order(latch_library):
+    _, text = latch_library
+
+    assert re.findall(r"^    pin \((\S+)\) \{$", text, re.M) == ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN"]
+
+
+def test_latch_outputs_are_its_state(latch_library):
+    _, text = latch_library
+
+    assert 'function : "IQ" ;' in pin_group(text, "Q")
+    assert 'function : "IQN" ;' in pin_group(text, "Q_N")
+    assert "direction : output ;" in pin_group(text, "Q")
+    assert "direction : output ;" in pin_group(text, "Q_N")
+    assert "capacitance" not in pin_group(text, "Q") + pin_group(text, "Q_N")
+
+
+@pytest.mark.parametrize("port, complement", [("D", "D_N"), ("CLK", "CLK_N")])
+def test_latch_true_inputs_name_their_complements(latch_library, port, complement):
+    _, text = latch_library
+
+    assert f'      complementary_pin : "{complement}" ;' in pin_group(text, port)
+
+
+@pytest.mark.parametrize("port", ["D_N", "CLK_N", "VBN"])
+def test_latch_other_inputs_name_no_complement(latch_library, port):
+    _, text = latch_library
+
+    assert "complementary_pin" not in pin_group(text, port)
+    assert "direction : input ;" in pin_group(text, port)
+
+
+@pytest.mark.parametrize("port", LATCH_INPUTS)
+def test_latch_input_capacitance_is_the_files(latch_library, port):
+    corner, text = latch_library
+
+    assert f"      capacitance : {LATCH_CAPS[corner][port]} ;" in pin_group(text, port)
+
+
+def test_latch_area_is_its_lef_size(latch_library):
+    _, text = latch_library
+
+    assert f"    area : {liberty.fmt(44.16 * 7.56)} ;" in text
+    assert liberty.fmt(44.16 * 7.56) == "333.8496"
+
+
+def test_latch_without_capacitance_file_fails(tmp_path, cases):
+    folder = copy_cases(cases, tmp_path / "cases")
+    (folder / f"{LATCH}.tt.json").unlink()
+    print("writing the library without the latch's capacitances")
+
+    with pytest.raises(liberty.LibertyError, match=rf"no pin capacitances .*{LATCH}\.tt\.json"):
+        liberty.write("tt", ["satlink_buf_1", LATCH], folder, folder, tmp_path / "lib")
+
+
+@pytest.mark.parametrize("port", LATCH_INPUTS)
+def test_latch_capacitance_file_without_an_input_fails(tmp_path, port):
+    caps = {name: 1.0 + number for number, name in enumerate(LATCH_INPUTS) if name != port}
+    path = caps_file(tmp_path / "caps.json", cell=LATCH, caps=caps)
+    print(f"reading capacitances without {port}")
+
+    with pytest.raises(liberty.LibertyError, match=rf"no capacitance for \['{port}'\]"):
+        liberty.read_caps(path, LATCH, "tt", LATCH_INPUTS)
+
+
+@pytest.mark.parametrize("value", ['"9.4567"', "null", "NaN", "Infinity", "true"])
+def test_latch_capacitance_that_is_no_finite_number_fails(tmp_path, value):
+    path = tmp_path / "caps.json"
+    caps = ", ".join(f'"{name}": {value if name == "CLK" else "9.5"}' for name in LATCH_INPUTS)
+    path.write_text(f'{{"cell": "{LATCH}", "corner": "tt", "capacitance_ff": {{{caps}}}}}')
+    print(f"reading a capacitance of {value}")
+
+    with pytest.raises(liberty.LibertyError, match="CLK"):
+        liberty.read_caps(path, LATCH, "tt", LATCH_INPUTS)
+
+
+def test_latch_capacitance_file_of_the_buffer_fails(tmp_path, cases):
+    folder = copy_cases(cases, tmp_path / "cases")
+    (folder / f"{LATCH}.tt.json").write_text((cases / "liberty" / f"{CELL}.tt.json").read_text())
+    print("writing the library with the buffer's capacitances in the latch's file")
+
+    with pytest.raises(liberty.LibertyError, match=f"holds {CELL} at tt, not {LATCH} at tt"):
+        liberty.write("tt", [LATCH], folder, folder, tmp_path / "lib")
+
+
+def test_latch_without_lef_fails(tmp_path, cases):
+    folder = copy_cases(cases, tmp_path / "cases")
+    (folder / f"{LATCH}.lef").unlink()
+    print("writing the library without the latch's LEF")
+
+    with pytest.raises(OSError):
+        liberty.write("tt", [LATCH], folder, folder, tmp_path / "lib")
+
+
+@pytest.mark.parametrize("size", ["SIZE 44.16 BY ;", "SIZE 44,16 BY 7.56 ;", "SIZE BY 7.56 ;"], ids=["no_height", "comma", "no_width"])
+def test_latch_lef_with_garbled_size_fails(tmp_path, cases, size):
+    folder = copy_cases(cases, tmp_path / "cases")
+    path = folder / f"{LATCH}.lef"
+    path.write_text(path.read_text().replace("SIZE 44.16 BY 7.56 ;", size))
+    print(f"writing the library from a LEF with '{size}'")
+
+    with pytest.raises(liberty.LibertyError, match="SIZE"):
+        liberty.write("tt", [LATCH], folder, folder, tmp_path / "lib")

@@ -1,7 +1,7 @@
 # Tests of the pin capacitance measurement
 import pytest
 
-from satlink import corners, tech
+from satlink import cells, corners, tech
 from satlink.char import ngspice, pincap
 
 
@@ -13,14 +13,27 @@ def netlist(tmp_path):
 
 
 @pytest.fixture
+def latch():
+    return cells.circuit("satlink_latch_1")
+
+
+@pytest.fixture
+def latch_deck_lines(tmp_path):
+    path = tmp_path / "satlink_latch_1.spice"
+    path.write_text(".subckt satlink_latch_1 D D_N CLK CLK_N Q Q_N VBN VDD VSS\n.ends satlink_latch_1\n")
+    text, _ = pincap.deck("satlink_latch_1", corners.corner("tt"), path)
+    return text.splitlines()
+
+
+@pytest.fixture
 def deck_lines(netlist):
     text, _ = pincap.deck("satlink_buf_1", corners.corner("tt"), netlist)
     return text.splitlines()
 
 
 def canned_run(cases, cap_a):
-    """An ngspice stand-in that prints cap_a as given."""
-    text = (cases / "pincap_tt.out").read_text().replace("cap_a = 5.578964e+00", f"cap_a = {cap_a}")
+    """An ngspice stand-in that prints the buffer's output with cap_a as given."""
+    text = (cases / "pincap_buf_tt.out").read_text().replace("cap_a_0 = 1.000215e+01", f"cap_a_0 = {cap_a}")
 
     def run(deck, folder):
         return text
@@ -41,13 +54,47 @@ def test_deck_has_one_source_per_input(deck_lines):
 def test_deck_has_one_measure_per_input(deck_lines):
     measures = [line.split()[2] for line in deck_lines if line.startswith("meas ")]
 
-    assert measures == ["q_A", "q_A_N", "q_VBN"]
+    assert measures == ["q_A_0", "q_A_N_0", "q_VBN_1"]
 
 
 def test_deck_returns_measured_ports(netlist):
     _, ports = pincap.deck("satlink_buf_1", corners.corner("tt"), netlist)
 
-    assert ports == ["A", "A_N", "VBN"]
+    assert ports == [("A", 0), ("A_N", 0), ("VBN", 1)]
+
+
+def test_windows_measure_each_pair_in_every_state_of_the_others(latch):
+    paired, singles = pincap.pairs(latch)
+
+    assert pincap.windows(paired, singles) == [
+        ("D", {"CLK": False, "D": False}), ("D", {"CLK": True, "D": False}),
+        ("CLK", {"D": False, "CLK": False}), ("CLK", {"D": True, "CLK": False}),
+        ("VBN", {"D": False, "CLK": False}),
+    ]
+
+
+def test_latch_deck_holds_the_clock_high_while_d_toggles_in_the_second_window(latch_deck_lines):
+    # Read the clock's level at the second window's toggle
+    clock = [line for line in latch_deck_lines if line.startswith("vCLK ")][0]
+    words = clock.split("pwl(")[1].rstrip(")").split()
+    points = [(float(words[k].removesuffix("p")), float(words[k + 1])) for k in range(0, len(words), 2)]
+    toggle = pincap.WINDOW_PS + pincap.SETTLE_PS
+    level = [value for time, value in points if time <= toggle][-1]
+
+    assert level == corners.corner("tt").vdd
+
+
+def test_measure_takes_each_pins_mean_over_its_states(cases, tmp_path, monkeypatch):
+    path = tmp_path / "satlink_latch_1.spice"
+    path.write_text(".subckt satlink_latch_1 D D_N CLK CLK_N Q Q_N VBN VDD VSS\n.ends satlink_latch_1\n")
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: (cases / "pincap_latch_tt.out").read_text())
+
+    caps = pincap.measure("satlink_latch_1", "tt", path, tmp_path / "run")
+
+    # Average the hold and pass states read from the output
+    assert caps["D"] == pytest.approx((11.21808 + 16.22399) / 2, abs=1e-4)
+    assert caps["D_N"] == pytest.approx((6.858625 + 13.58664) / 2, abs=1e-4)
+    assert caps["VBN"] == pytest.approx(165.9517, abs=1e-4)
 
 
 def test_deck_instance_has_no_multiplier(deck_lines):
@@ -75,7 +122,7 @@ def test_measure_takes_capacitance_just_inside_range(cases, netlist, tmp_path, m
 
     caps = pincap.measure("satlink_buf_1", "tt", netlist, tmp_path / "run")
 
-    assert caps == {"A": float(cap_a), "A_N": 5.5825, "VBN": 18.1717}
+    assert caps == {"A": float(cap_a), "A_N": 9.9391, "VBN": 101.6928}
 
 
 def test_measure_fails_on_nan(cases, netlist, tmp_path, monkeypatch):

@@ -140,13 +140,13 @@ def arrival_ns(cells_in_chain):
     return cells_in_chain * ARRIVAL_PS_A_CELL / 1000
 
 
-def stop_ns(frequency, cells_in_chain=CHAIN_CELLS, counted=COUNTED_PERIODS):
+def stop_ns(frequency, cells_in_chain=CHAIN_CELLS, counted=COUNTED_PERIODS, arrival=None):
     """Latest end of a chain run: the bound on the first crossing, then every period the deck may count, and one more."""
-    return arrival_ns(cells_in_chain) + (MOST_PERIODS + counted + 2) / frequency
+    return (arrival_ns(cells_in_chain) if arrival is None else arrival) + (MOST_PERIODS + counted + 2) / frequency
 
 
-def settle_control(frequency, true_high, cells_in_chain, counted):
-    """Control lines that run a chain until its last cell has settled and swung counted periods more.
+def settle_control(frequency, true_high, outputs, arrival, counted):
+    """Control lines that run a chain until its last cell's outputs have settled and swung counted periods more.
 
     The run stops first where the cell under test crosses, or at the bound on that crossing. It then goes on a
     period at a time, and ends counted + 1 periods after two successive periods swing within SETTLED_V of each
@@ -154,15 +154,15 @@ def settle_control(frequency, true_high, cells_in_chain, counted):
     chooses where to stop, with one period to spare.
     """
     period = 1 / frequency
-    y, y_n = f"y_{cells_in_chain}", f"yn_{cells_in_chain}"
-    stop = f"{stop_ns(frequency, cells_in_chain, counted):.4f}n"
+    y, y_n = outputs
+    stop = f"{stop_ns(frequency, counted=counted, arrival=arrival):.4f}n"
     limit = ngspice.points(f"{STEP_PS}p", stop, f"{STEP_PS}p")
     sense = "<" if true_high else ">"
     return [
         # Run to the first crossing, or to the bound on it
         f"stop after {limit}",
         f"stop when v(dut_diff) {sense} 0",
-        f"stop when time > {arrival_ns(cells_in_chain):.4f}n",
+        f"stop when time > {arrival:.4f}n",
         f"tran {STEP_PS}p {stop} 0 {STEP_PS}p",
         "let first = -1",
         f"let moved = {'vecmin' if true_high else 'vecmax'}(v(dut_diff))",
@@ -214,7 +214,7 @@ def chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain=CHAIN_CELLS
     stages = deck.chain("", square(low, high, frequency), False, cells_in_chain)
     y, y_n = stages[-1]
     deck.lines.append(f"bdut_diff dut_diff 0 v=v({y})-v({y_n})")
-    control = settle_control(frequency, follows(cell, False, cells_in_chain), cells_in_chain, counted)
+    control = settle_control(frequency, follows(cell, False, cells_in_chain), stages[-1], arrival_ns(cells_in_chain), counted)
     control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(probes(cells_in_chain))}"]
     return deck.text(control)
 
@@ -394,6 +394,17 @@ def label(cell):
     return " ".join(words)
 
 
+def print_figures(found):
+    """Print each figure as 'name = number', after checking every one, so that a failed bench prints none."""
+    for name, values in found.items():
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) for value in values):
+            raise measure.MeasureError(f"{name} = {values} holds a value that is not a finite number")
+    for name, values in found.items():
+        for value in values:
+            # Print enough digits that a value just past a limit never rounds onto it
+            print(f"{name} = {value:.7g}")
+
+
 def main(cell, argv=None):
     """Run as a signoff bench command and print each figure as 'name = number'."""
     # Name failures by the command that runs this bench
@@ -418,16 +429,7 @@ def main(cell, argv=None):
         return 2
 
     def figures():
-        found = (run_mismatch if argv == ["mismatch"] else run)(cell, header, netlist, vdd, folder)
-
-        # Check every figure before printing any, so that a failed bench prints none
-        for name, values in found.items():
-            if not all(math.isfinite(value) for value in values):
-                raise measure.MeasureError(f"{name} = {values} holds a value that is not a finite number")
-        for name, values in found.items():
-            for value in values:
-                # Print enough digits that a value just past a limit never rounds onto it
-                print(f"{name} = {value:.7g}")
+        print_figures((run_mismatch if argv == ["mismatch"] else run)(cell, header, netlist, vdd, folder))
         return 0
 
     return cli.guarded(prog, figures)

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from satlink import SatlinkError, cells, cli, corners, fixture
-from satlink.benches import cml, measure
+from satlink.benches import cml, divider, latch, measure
 from satlink.char import ngspice
 
 RING_STAGES = 5
@@ -15,6 +15,10 @@ TAIL_TOLERANCE = 0.05
 # Check fmax in a longer chain, 5% below and above it
 LONG_CHAIN = 32
 FMAX_MARGIN = 0.05
+# Hold the latch's core tail within 2% of its supply less the pre-stage's tail, which leakage alone separates
+SUPPLY_TOLERANCE = 0.02
+VALUES = "build/signoff/satlink/spec/values.csv"
+LATCH_LOG = "build/signoff/satlink/spec/latch/tt/command.log"
 
 PROG = "python -m satlink.benches.crosscheck"
 SIMULATIONS = 4
@@ -141,12 +145,88 @@ def check(cell, corner_name, values_path, netlist, folder):
     return results
 
 
+def read_log(path):
+    """Every 'name = number' line of a bench's log, each name's values in the order printed."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossCheckError(f"no bench log {path}; run signoff first")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                found.setdefault(words[0], []).append(measure.finite(words[0], float(words[2])))
+            except ValueError as error:
+                raise CrossCheckError(f"{path}: {line.strip()} is no figure") from error
+    return found
+
+
+def check_latch(corner_name, log_path, netlist, buffer_netlist, folder):
+    """Compare the latch's swing, tail current and fmax with hand calculations and a second simulation.
+
+    The bench prints each DC state's swing, steering, supply and tails in one order (the core's tail, then the
+    pre-stage's), so the comparisons pair them state by state.
+    """
+    corner = corners.corner(corner_name)
+    if corner_name != "tt":
+        raise CrossCheckError("the hand values hold at tt, where rppd has its typical sheet resistance")
+    figures = read_log(log_path)
+    for name in ("swing_mv", "steer_pct", "tail_ua", "supply_ua", "fmax_ghz"):
+        if name not in figures:
+            raise CrossCheckError(f"{log_path} prints no {name}")
+    states = len(figures["swing_mv"])
+    if not states or any(len(figures[name]) != states for name in ("steer_pct", "supply_ua")) or len(figures["tail_ua"]) != 2 * states:
+        raise CrossCheckError(f"{log_path} prints {states} swings, {len(figures['steer_pct'])} steerings, "
+                              f"{len(figures['supply_ua'])} supplies and {len(figures['tail_ua'])} tails, not one of each and two tails a state")
+    header = (Path(folder) / "header.spice").resolve()
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text("\n".join(ngspice.header(corner)) + "\n")
+    results = []
+
+    # Swing against (2s - 1) I R in each state, the worst ratio reported
+    ohms = cells.circuit(latch.LATCH).device("R1").ohms
+    pairs = []
+    for k in range(states):
+        core = figures["tail_ua"][2 * k]
+        expected = (2 * figures["steer_pct"][k] / 100 - 1) * core * 1e-6 * ohms * 1e3
+        pairs.append((figures["swing_mv"][k], expected, agree(figures["swing_mv"][k], expected)))
+    swing, expected, (ok, ratio) = max(pairs, key=lambda pair: abs(pair[2][1] - 1))
+    ok = all(pair[2][0] for pair in pairs)
+    results.append(("swing_mv", swing, f"(2s - 1) I R with R1 = {ohms:.0f} ohm ({expected:.1f} mV), the furthest of {states} states", ratio, ok))
+
+    # Core tail against the supply less the pre-stage's tail, in each state
+    pairs = []
+    for k in range(states):
+        core, prestage = figures["tail_ua"][2 * k], figures["tail_ua"][2 * k + 1]
+        expected = figures["supply_ua"][k] - prestage
+        pairs.append((core, expected, agree(core, expected, SUPPLY_TOLERANCE)))
+    core, expected, (ok, ratio) = max(pairs, key=lambda pair: abs(pair[2][1] - 1))
+    ok = all(pair[2][0] for pair in pairs)
+    results.append(("tail_ua", core, f"the supply less the pre-stage's tail ({expected:.1f} uA), the furthest of {states} states", ratio, ok))
+
+    # fmax against dividers clocked through a longer chain, 5% below and above it
+    fmax = min(figures["fmax_ghz"])
+    frequencies = [round((1 - FMAX_MARGIN) * fmax, 4), round((1 + FMAX_MARGIN) * fmax, 4)]
+    runs = latch.run_dividers(header, str(buffer_netlist), corner.vdd, frequencies, Path(folder) / "dividers",
+                              f"crosscheck {latch.LATCH} {corner_name}: dividers clocked through {LONG_CHAIN} buffers", "divider",
+                              includes=[netlist], cells_in_chain=LONG_CHAIN)
+    below, above = (runs[frequency][2] for frequency in frequencies)
+    ok = below.divides and not above.divides
+    results.append(("fmax_ghz", fmax, f"{'divides' if below.divides else 'does not divide'} at {frequencies[0]:g} GHz, "
+                    f"{'divides' if above.divides else 'does not divide'} at {frequencies[1]:g} GHz, clock through {LONG_CHAIN} buffers",
+                    below.least_swing_mv / divider.LEAST_MV, ok))
+    return results
+
+
 def report(cell, values, netlist, folder):
     """Print each comparison on stdout, and a failure in one line on stderr."""
 
     def compare():
         cells.module(cell)
-        results = check(cell, "tt", values, netlist, folder)
+        if cell == latch.LATCH:
+            results = check_latch("tt", values, netlist, Path(netlist).with_name(f"{latch.BUFFER}.spice"), folder)
+        else:
+            results = check(cell, "tt", values, netlist, folder)
         failed = [figure for figure, _, _, _, ok in results if not ok]
         print(f"crosscheck: {cell} tt, the figures of the sign-off run in {values} on {netlist}")
         for figure, value, against, ratio, ok in results:
@@ -163,12 +243,13 @@ def report(cell, values, netlist, folder):
 def main(argv=None):
     parser = cli.Parser(prog=PROG)
     parser.add_argument("cell")
-    parser.add_argument("--values", default="build/signoff/satlink/spec/values.csv")
+    parser.add_argument("--values", help="the sign-off values, or the latch bench's log (default: those of the last sign-off run)")
     parser.add_argument("--netlist")
     parser.add_argument("--folder", default="build/crosscheck")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice").resolve()
-    return report(args.cell, args.values, netlist, Path(args.folder) / args.cell)
+    values = args.values or (LATCH_LOG if args.cell == latch.LATCH else VALUES)
+    return report(args.cell, values, netlist, Path(args.folder) / args.cell)
 
 
 if __name__ == "__main__":

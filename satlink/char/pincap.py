@@ -1,11 +1,14 @@
 # Input pin capacitance, as charge over swing
 import json
+import statistics
 from pathlib import Path
 
 from satlink import cells, corners
 from satlink.char import ngspice
 
-WINDOW_PS = 250
+# Give each state a window: the other pairs move at its start, the measured pair toggles SETTLE_PS later
+WINDOW_PS = 400
+SETTLE_PS = 200
 EDGE_PS = 50
 BIAS_STEP = 0.05
 BIAS_LEVEL = 0.60
@@ -20,33 +23,78 @@ def pairs(circuit):
     return paired, singles
 
 
+def windows(paired, singles):
+    """The measured input of each window and the state of every pair in it, as True where the true side is high.
+
+    Each pair toggles once in every state of the other pairs, so that a latch's data pins are measured both while it
+    holds and while it passes, and each single input steps once with every pair low.
+    """
+    found = []
+    for index, (true, _) in enumerate(paired):
+        others = [pair[0] for k, pair in enumerate(paired) if k != index]
+        for code in range(2 ** len(others)):
+            state = {other: bool(code >> bit & 1) for bit, other in enumerate(others)}
+            found.append((true, {**state, true: False}))
+    found += [(single, {pair[0]: False for pair in paired}) for single in singles]
+    return found
+
+
 def deck(cell, corner, netlist):
     circuit = cells.circuit(cell)
     paired, singles = pairs(circuit)
     low, high = corner.low, corner.vdd
     lines = [f"* pin capacitance of {cell} at {corner.name}"] + ngspice.header(corner)
     lines += [f".include {Path(netlist).resolve()}", f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0"]
+
+    # Step each pair into each window's state, and toggle or step the measured input
+    schedule = windows(paired, singles)
+    levels = {true: [] for true, _ in paired}
+    steps = {single: [] for single in singles}
     measures = []
-    start = EDGE_PS
+    for number, (measured, state) in enumerate(schedule):
+        begin = number * WINDOW_PS
+        toggle = begin + SETTLE_PS
+        for true, _ in paired:
+            levels[true].append((begin, high if state[true] else low))
+            if true == measured:
+                levels[true].append((toggle, high))
+        for single in singles:
+            steps[single].append((begin, BIAS_LEVEL))
+            if single == measured:
+                steps[single].append((toggle, BIAS_LEVEL + BIAS_STEP))
+        window = (toggle - EDGE_PS // 2, toggle + WINDOW_PS - SETTLE_PS - EDGE_PS)
+        if measured in levels:
+            complement = f"{measured}_N"
+            measures += [(measured, number, *window, high - low), (complement, number, *window, low - high)]
+        else:
+            measures.append((measured, number, *window, BIAS_STEP))
+
+    # Write each source as a piecewise-linear wave with edges of EDGE_PS
+    def pwl(points, other=None):
+        words, level = [], points[0][1]
+        for time, value in points:
+            value = other(value) if other else value
+            if time == 0:
+                words += ["0", f"{value}"]
+            else:
+                words += [f"{time}p", f"{level}", f"{time + EDGE_PS}p", f"{value}"]
+            level = value
+        return f"pwl({' '.join(words)})"
+
     for true, complement in paired:
-        t1, t2 = start, start + EDGE_PS
-        lines.append(f"v{true} {true} 0 pwl(0 {low} {t1}p {low} {t2}p {high})")
-        lines.append(f"v{complement} {complement} 0 pwl(0 {high} {t1}p {high} {t2}p {low})")
-        measures.append((true, start - EDGE_PS // 2, start + WINDOW_PS - EDGE_PS, high - low))
-        measures.append((complement, start - EDGE_PS // 2, start + WINDOW_PS - EDGE_PS, low - high))
-        start += WINDOW_PS
+        lines.append(f"v{true} {true} 0 {pwl(levels[true])}")
+        lines.append(f"v{complement} {complement} 0 {pwl(levels[true], lambda value: low + high - value)}")
     for single in singles:
-        t1, t2 = start, start + EDGE_PS
-        lines.append(f"v{single} {single} 0 pwl(0 {BIAS_LEVEL} {t1}p {BIAS_LEVEL} {t2}p {BIAS_LEVEL + BIAS_STEP})")
-        measures.append((single, start - EDGE_PS // 2, start + WINDOW_PS - EDGE_PS, BIAS_STEP))
-        start += WINDOW_PS
+        lines.append(f"v{single} {single} 0 {pwl(steps[single])}")
     lines.append(f"x1 {' '.join(circuit.ports)} {cell}")
-    control = ngspice.transient("0.5p", f"{start}p")
-    for port, t1, t2, swing in measures:
-        control.append(f"meas tran q_{port} integ i(v{port}) from={t1}p to={t2}p")
-        control.append(f"let cap_{port} = -1e15 * q_{port} / ({swing})")
-        control.append(f"print cap_{port}")
-    return "\n".join(lines + ngspice.control(control)), [port for port, *_ in measures]
+
+    # Take each window's charge over swing
+    control = ngspice.transient("0.5p", f"{len(schedule) * WINDOW_PS}p")
+    for port, number, t1, t2, swing in measures:
+        control.append(f"meas tran q_{port}_{number} integ i(v{port}) from={t1}p to={t2}p")
+        control.append(f"let cap_{port}_{number} = -1e15 * q_{port}_{number} / ({swing})")
+        control.append(f"print cap_{port}_{number}")
+    return "\n".join(lines + ngspice.control(control)), [(port, number) for port, number, *_ in measures]
 
 
 def measure(cell, corner_name, netlist, folder):
@@ -55,14 +103,17 @@ def measure(cell, corner_name, netlist, folder):
     if not Path(netlist).is_file():
         raise ngspice.SimulationError(f"no extracted netlist {netlist}")
 
-    text, ports = deck(cell, corner, netlist)
+    text, measured = deck(cell, corner, netlist)
     output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, folder)
-    found = ngspice.values(output, [f"cap_{port}" for port in ports])
-    caps = {port: round(found[f"cap_{port}"], 4) for port in ports}
-    bad = {port: value for port, value in caps.items() if not 0 < value < 1000}
+    found = ngspice.values(output, [f"cap_{port}_{number}" for port, number in measured])
+    bad = {f"{port} in window {number + 1}": found[f"cap_{port}_{number}"] for port, number in measured
+           if not 0 < found[f"cap_{port}_{number}"] < 1000}
     if bad:
         raise ngspice.SimulationError(f"{cell} at {corner_name}: pin capacitances {bad} fF are out of range")
-    return caps
+
+    # Take each pin's mean over the states it was measured in
+    ports = list(dict.fromkeys(port for port, _ in measured))
+    return {port: round(statistics.mean(found[f"cap_{p}_{n}"] for p, n in measured if p == port), 4) for port in ports}
 
 
 def write(cell, corner_name, netlist, out_dir):

@@ -1,5 +1,6 @@
 # Liberty writer
 import json
+import math
 from pathlib import Path
 
 from satlink import SatlinkError, cells, corners
@@ -9,6 +10,11 @@ GENERATOR = "satlink.writers.liberty"
 # Map outputs to Liberty functions
 FUNCTIONS = {
     "satlink_buf_1": {"Y": "A", "Y_N": "!A"},
+    "satlink_latch_1": {"Q": "IQ", "Q_N": "IQN"},
+}
+# Describe each latch's state by its enable and data pins
+LATCHES = {
+    "satlink_latch_1": {"enable": "CLK", "data_in": "D"},
 }
 
 
@@ -38,7 +44,8 @@ def read_caps(path, cell, corner, ports):
     # Check cell, corner and ports
     if data.get("cell") != cell or data.get("corner") != corner:
         raise LibertyError(f"{path} holds {data.get('cell')} at {data.get('corner')}, not {cell} at {corner}")
-    missing = [port for port in ports if not isinstance(caps.get(port), (int, float))]
+    missing = [port for port in ports if isinstance(caps.get(port), bool) or not isinstance(caps.get(port), (int, float))
+               or not math.isfinite(caps[port])]
     if missing:
         raise LibertyError(f"{path} has no capacitance for {missing}")
     return caps
@@ -98,6 +105,11 @@ def cell_group(name, area, caps):
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD ;", "      pg_type : primary_power ;", "    }"]
     lines += ["    pg_pin (VSS) {", "      voltage_name : VSS ;", "      pg_type : primary_ground ;", "    }"]
 
+    # State a latch's storage
+    if name in LATCHES:
+        latch = LATCHES[name]
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{latch["enable"]}" ;', f'      data_in : "{latch["data_in"]}" ;', "    }"]
+
     # Describe the signal pins
     for port in circuit.ports:
         direction = circuit.direction(port)
@@ -122,8 +134,11 @@ def area_of(lef_path):
     """A cell's area from the SIZE of its LEF."""
     for line in Path(lef_path).read_text().splitlines():
         words = line.split()
-        if words[:1] == ["SIZE"] and len(words) >= 4:
-            return float(words[1]) * float(words[3])
+        if words[:1] == ["SIZE"]:
+            try:
+                return float(words[1]) * float(words[3])
+            except (IndexError, ValueError) as error:
+                raise LibertyError(f"{lef_path}: '{line.strip()}' is no SIZE of two numbers") from error
     raise LibertyError(f"{lef_path} has no SIZE")
 
 

@@ -2,14 +2,14 @@
 from pathlib import Path
 
 from satlink import cells
-from satlink.writers.liberty import FUNCTIONS
+from satlink.writers.liberty import FUNCTIONS, LATCHES
 
 GENERATOR = "satlink.writers.verilog"
 
 
 def verilog_expression(function):
-    """Turn a Liberty function into a Verilog expression."""
-    return function.replace("!", "~")
+    """Turn a Liberty function into a Verilog expression, a latch's IQN into the complement of its IQ."""
+    return function.replace("!", "~").replace("IQN", "~IQ")
 
 
 def module(name):
@@ -22,6 +22,12 @@ def module(name):
     # Declare ports, assign outputs
     for port in signals:
         lines.append(f"  {circuit.direction(port)} {port};")
+
+    # Store a latch's data while it is enabled
+    if name in LATCHES:
+        latch = LATCHES[name]
+        lines += ["  reg IQ;", f"  always @({latch['enable']} or {latch['data_in']})",
+                  f"    if ({latch['enable']}) IQ = {latch['data_in']};"]
     for port, function in FUNCTIONS[name].items():
         lines.append(f"  assign {port} = {verilog_expression(function)};")
     lines += ["endmodule", ""]
