@@ -16,12 +16,12 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A stacked cell whose unselected branch pulls the other output swings (2s - 1) I R. At a target of 0.25 VDD with s = 85% it reaches 189 mV at ss, below the 250 mV limit.
      - high
      - Swing target of 0.28 VDD (302 mV at ss). Every stacked cell steers s >= 95% at every corner.
-     - Open. The swing rows of latch, mux2, and2 and xor2 at ss on extracted netlists come with those cells (todo:cell entries).
+     - The latch bench at tt and ss on the extracted latch: the latch holding against an opposite D swings 321.9 mV at ss at worst, with VSS raised 2 mV, and steers 98.4% (make signoff at commit 182da99). The swing rows of mux2, and2 and xor2 come with those cells (todo:cell entries).
    * - R2
      - An NMOS source follower used as a level shift leaves the tail 0.0 to 0.1 V at ss, so its current falls to 98 to 114 uA.
      - high
      - No source followers. A stacked cell that needs a shift uses a pre-stage whose loads hang from one shared rppd resistor.
-     - Open. The DC steering and headroom bench of the latch at ss comes with satlink_latch_1.
+     - The latch bench's DC states at tt and ss: steering 98.4% or more, tail margin 92.3 mV or more (the pre-stage's tail included) and tails of 157.6 to 210.0 uA at ss, each also with the latch's VSS raised 2 mV (make signoff at commit 182da99).
    * - R3
      - A replica of a two-level stage sees a tail drain of 0.45 to 0.58 V, a stacked cell about 0.25 V, so stacked cells swing 234 to 241 mV at ss.
      - high
@@ -76,7 +76,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A 1 ns transient holds about one period of a divided output, so a free-running CML divider can pass a swing and edge count.
      - high
      - Every divider search simulates 20 output periods after settling and requires one output transition a clock period at a steady phase, with the swing in every period.
-     - Open. Comes with the latch's fmax, satlink_dff_1, satlink_div2_1 and the toggle study (todo:case:divider_periods).
+     - The latch bench's fmax: the divider judge over 20 output periods, the settling counted from the clock's first crossing at the divider's own CLK pin (make signoff at commit 182da99). satlink_dff_1, satlink_div2_1 and the toggle study come later (todo:case:divider_periods).
    * - P1
      - Buffer fmax. After extraction, with 5 fF of wiring on each net, the buffer reaches 7.34 GHz at tt and 5.73 GHz at ss against 10 GHz. The load's RC (about 1.7 kohm at ss with the output node's capacitance) sets it, and a wider pair, which the swing at ss needs, lowers it further.
      - high
@@ -151,7 +151,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A tail-less latch's current moves with its VSS. With the clock's high level made as a drop from VDD, 2 mV of VSS rise and the chain's clock level give 280 to 289 uA against 280.
      - high
      - The clock's high level comes from a diode-connected copy of the clock device on the latch's own VSS, fed from a current that VBN sets. The latch's DC bench runs with VSS raised 2 mV and the clock from a chain.
-     - Open. Comes with the latch scheme study and the latch bench (todo:cell:satlink_latch_1).
+     - The latch bench runs both DC states also with the latch's VSS raised 2 mV and its clock from a chain of buffers: the core tail falls from 210.0 to 206.3 uA at ss and the steering stays at 98.4% (make signoff at commit 182da99). The tail-less latch was not chosen.
    * - U4
      - VBC had no source or handling in sign-off: no ideal loop in the fixture, no bias declaration, no ports, rated load or benches, and no share of the bias cell's 300 uA.
      - medium
@@ -171,32 +171,32 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - The latch holding against an opposite D steers 92.9% at ss at the replica's levels, and 94.3% with D from a latch, the clock from a buffer and VSS raised 2 mV, against 95%. The off clock device, at 0.44 V of gate-source voltage at 125 C, leaks 7.6 uA, 3.7% of the tail.
      - high
      - A larger clock swing: the chosen latch has a clock pre-stage with loads of l = 5.5 um.
-     - The second run of the latch study: the plain latch steers 93.76% at ss in the hold state, the chosen latch 98.41% at worst (Satlink design notes, section Stacked cells). The latch's own bench checks it again after extraction (todo:cell:satlink_latch_1).
+     - The second run of the latch study: the plain latch steers 93.76% at ss in the hold state, the chosen latch 98.41% at worst. The extracted latch steers 98.4% at worst at ss in its bench (make signoff at commit 182da99).
    * - V3
      - One buffer drives 24 um of clock-pair gate on each net, six times its like load. At that node a 4 GHz clock keeps 168 mV at tt and a 2.5 GHz clock 198 mV at ss. A divider clocked through 24 buffers and loaded by one latch divides at 3.5 GHz but not at 4.0 GHz at tt, and at 2.0 GHz but not at 2.5 GHz at ss. A buffer driving an 8 um data pair takes 33.0 ps at ss against 30.
      - high
      - The chosen latch's pre-stage makes each latch's clock input a 4.02 um pair. Data nets of stacked cells still need drivers sized for their 8 um pairs.
-     - The second run of the latch study: the plain latch divides only to 1.72 GHz at ss through 24 buffers, the chosen latch to 3.41 GHz. The data drivers stay open (todo:case:clock_driver, todo:drive:4).
+     - Open (todo:case:clock_driver). The review runs on the extracted cells (python -m satlink.studies.latch_review): a buffer driving the latch's data inputs takes 30.4 ps at ss and 26.6 ps at tt, and the inputs load it like 1.59 buffer inputs (Satlink design notes, section satlink_latch_1).
    * - V4
      - At power-up at ss, with the clock from buffers, the divider starts in its balanced state (every output at 915.1 mV), and kicks of up to 0.75 fC die away at 1 and 2 GHz, so it does not divide. A kick of 2.5 fC starts it. With three clock buffers in parallel, or at tt, 25 aC starts it.
      - high
-     - None yet. A clock driver as in V3, and a start-up offset or reset in the flip-flop and divider.
-     - Open (todo:case:divider_startup). The latch study starts every divider from a held state.
+     - The pre-stage's wider clock swing. The drawn latch's divider starts from its balanced state by itself.
+     - The review runs on the extracted cells (python -m satlink.studies.latch_review): from the balanced state at both corners the split grows to 130 to 200 mV within two clock periods and the divider divides. The flip-flop and divider cells repeat the case (todo:case:divider_startup).
    * - V5
      - Delays that the plan did not state. D to Q, driven by a buffer and loaded by one latch, takes 60.3 ps at tt and 69.8 ps at ss against 40. The clock to Q takes 86.7 and 91.5 ps against 45, and the same with an ideal clock. A mux of the same sizes takes 41.1 to 42.8 ps at tt and 44.7 to 52.1 ps at ss from data to Y against 40.
      - high
      - None yet. Less capacitance or resistance on the output node, with the delays shown at both corners before a stacked cell is drawn.
-     - Open (satlink:spec:latch_delay and satlink:spec:latch_clk_q in signoff/pending with these figures).
+     - Open (satlink:spec:latch_delay and satlink:spec:latch_clk_q). The latch bench on the extracted latch gives 70.3 ps from D to Q and 169.7 ps from CLK to Q at ss, and the review runs split the latter into 69.4 ps in the pre-stage and 100.4 ps in the core (Satlink design notes, section satlink_latch_1).
    * - V6
      - The plan's own figures at ss miss the 5 GHz rows of the latch, the flip-flop and the divider, and the plan did not name the miss. With an ideal clock and a latch load the divider passes at 3.5 GHz and fails at 3.75 GHz at ss.
      - high
      - The miss is named in the design notes and in signoff/pending (satlink:spec:latch_fmax), with the figures of the study.
-     - satlink:spec:latch_fmax in signoff/pending.
+     - satlink:spec:latch_fmax in signoff/pending: 3.09 GHz at ss and 4.24 GHz at tt on the extracted latch (make signoff at commit 182da99).
    * - V7
      - The plan gave the wrong cause for the I (2s - 1) miss. The latch's tail drain sits higher than the buffer's, not lower (431.3 against 399.2 mV at tt, 323.1 against 289.3 mV at ss). The causes are the tail of 13 fingers against the replica's 14 (-5.3% and -4.8% of current) and the wider pair's steering (+2.8% and +7.8%). A series device cannot raise the buffer's tail drain, and one that drops more than 30 mV breaks the buffer's margin at ss (80.1 mV).
      - medium
      - The design notes give the measured causes. The fix is to size each stacked cell's tail for its own drain voltage and steering, which the architecture allows, rather than to move the buffer's tail drain.
-     - Open (todo:bias:tail_drain, reworded).
+     - Open (todo:bias:tail_drain, and satlink:spec:latch_tail_replica with the extracted latch's 0.923 to 0.945 of the replica's current).
    * - V8
      - The fixture's loop, started by a 10 ns VDD ramp with 32 latch tails on VBN, brings VBN within 2% only after 418 ns at ss and 481 ns at tt, against the 200 ns limit of the bias cell, because of its 5 kohm and 100 pF pole.
      - medium

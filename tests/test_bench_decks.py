@@ -3,7 +3,8 @@ import pytest
 
 from satlink import corners, fixture
 from satlink.char import ngspice, pincap
-from satlink.studies import latch
+from satlink.benches import latch as latch_bench
+from satlink.studies import latch, latch_review
 
 from decks import HEADER, NETLIST, control, multiplied
 
@@ -12,13 +13,19 @@ PATHS = {"header": HEADER, "buffer": NETLIST, "latch": "/study/latch.spice"}
 
 
 def every_deck(request):
-    """Each deck writer's text: the benches, the crosscheck, the fixture, pin capacitance and the latch study."""
+    """Each deck writer's text: the benches, the crosscheck, the fixture, pin capacitance and the latch's studies."""
     yield from ("\n".join(request.getfixturevalue(name)) for name in DECKS)
     yield fixture.startup_deck(corners.corner("ss"))
     yield pincap.deck("satlink_buf_1", corners.corner("tt"), NETLIST)[0]
     yield latch.divider_deck(PATHS, 1.2, 3.0, True)[0]
     yield latch.dc_deck(PATHS, 1.08, True, 0.002)[0]
     yield latch.still_deck(PATHS, 1.2, True)[0]
+    devices = {"tl": ["x1", "x2"], "tp": ["x3"]}
+    yield latch_bench.dc_deck(HEADER, NETLIST, 1.08, True, 0.002, devices)
+    yield latch_bench.transparent_deck(HEADER, NETLIST, 1.2, 1.5)[0]
+    yield latch_bench.divider_deck(HEADER, NETLIST, 1.2, 3.0)[0]
+    yield latch_review.transparent_deck(HEADER, NETLIST, "/study/latch.spice", 1.08, 1.5)[0]
+    yield latch_review.divider_deck(HEADER, NETLIST, "/study/latch.spice", 1.08, 2.0, held=False, kick=(1e-15, 1.0))[0]
 
 
 @pytest.mark.parametrize("deck", DECKS)

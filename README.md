@@ -4,7 +4,11 @@ Satlink is a library of current-mode logic (CML) cells for the IHP SG13G2 proces
 
 ## Cells
 
-Only `satlink_buf_1` is built at present. It is a buffer (Y = A) with these ports:
+Two cells are built at present: the buffer `satlink_buf_1` and the D-latch `satlink_latch_1`.
+
+### satlink_buf_1
+
+`satlink_buf_1` is a buffer (Y = A) with these ports:
 
 | Port | Direction | Layer | Function |
 |---|---|---|---|
@@ -15,8 +19,6 @@ Only `satlink_buf_1` is built at present. It is a buffer (Y = A) with these port
 | VBN | input | Metal3 | tail bias |
 | VDD | power | Metal1 | middle rail |
 | VSS | ground | Metal1 | bottom and top rails |
-
-The other cells that the library plans (the latch, the multiplexer, the bias and termination cells and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
 
 The table below gives every figure of the buffer that you need to place it and to bias it. The electrical figures are taken after extraction, at the fixed point of a chain of 24 like cells, with VBN from the ideal replica loop (section Electrical levels). The last column names the run that made each figure.
 
@@ -33,7 +35,46 @@ The table below gives every figure of the buffer that you need to place it and t
 | VBN that the ideal replica loop sets | 0.467 V | 0.475 V | | the start-up runs of the loop in tests/test_fixture.py at commit 32ecd3d, which check it within 1 mV |
 | Load resistance (R1 and R2, rppd w = 0.5 um, l = 2.6 um) | 1476 ohm | | | the rppd sheet and head resistance in satlink/circuit.py |
 
-The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met. The Design review (the project's review table) keeps every finding on the design with the test or run that covers it. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
+The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met.
+
+### satlink_latch_1
+
+`satlink_latch_1` is a D-latch, transparent while CLK is high. Inside it, a clock pre-stage turns CLK and CLK_N into a wider swing for the latch's clock pair, so each clock input loads its driver like a buffer's input. Its ports are these:
+
+| Port | Direction | Layer | Function |
+|---|---|---|---|
+| D | input | Metal1 | true data input |
+| D_N | input | Metal1 | complement of D |
+| CLK | input | Metal1 | true clock; the latch passes D while CLK is high and holds while it is low |
+| CLK_N | input | Metal1 | complement of CLK |
+| Q | output | Metal2 | true output |
+| Q_N | output | Metal2 | complement of Q |
+| VBN | input | Metal3 | tail bias of the latch and of its pre-stage |
+| VDD | power | Metal1 | middle rail |
+| VSS | ground | Metal1 | bottom and top rails |
+
+The table below gives the latch's figures after extraction, with VBN from the ideal replica loop. The DC figures are taken with D and CLK from chains of buffers and Q loaded by a like latch, holding against an opposite D and passing D, each also with the latch's VSS raised 2 mV, and each cell gives the range over those four states. fmax is the highest clock frequency at which two latches divide by 2 with their clock through 24 buffers. The Satlink design notes (section satlink_latch_1) say how each figure is measured and why four of them miss their limits. The review runs of the latch on its extracted netlist (`python -m satlink.studies.latch_review`, about 90 s a corner on two cores, outside `make` and CI) split its delays and repeat the review's cases on its data driver and its start-up.
+
+| Figure | tt | ss | Limit | Run |
+|---|---|---|---|---|
+| Width | 44.16 um (92 sites) | | | lef/satlink_latch_1.lef, written by `make cells` |
+| Single-ended swing | 340.5 to 349.3 mV | 321.9 to 328.6 mV | 250 to 400 mV | `make signoff` at commit 182da99 |
+| Core tail current | 235.3 to 240.8 uA | 205.4 to 210.0 uA | 140 to 280 uA | `make signoff` at commit 182da99 |
+| Pre-stage tail current | 180.3 to 184.2 uA | 157.6 to 160.4 uA | 140 to 280 uA | `make signoff` at commit 182da99 |
+| Supply current | 415.6 to 425.1 uA | 363.1 to 370.6 uA | | `make signoff` at commit 182da99 |
+| Steering | 99.4 to 99.8% | 98.4 to 98.7% | at least 95% | `make signoff` at commit 182da99 |
+| Least tail margin (drain less saturation voltage) | 247.2 mV | 92.3 mV | at least 50 mV | `make signoff` at commit 182da99 |
+| Core tail over the replica's | 0.923 to 0.945 | 0.923 to 0.944 | 0.95 to 1.05, not met | `make signoff` at commit 182da99 |
+| D to Q, while transparent | 62.5 ps | 70.3 ps | at most 40 ps, not met | `make signoff` at commit 182da99 |
+| CLK to Q | 153.6 ps | 169.7 ps | at most 45 ps, not met | `make signoff` at commit 182da99 |
+| fmax, as a divide-by-2 | 4.24 GHz | 3.09 GHz | at least 5 GHz, not met | `make signoff` at commit 182da99 |
+| Pin capacitance of D and D_N | 13.7 and 10.2 fF | 12.2 and 12.4 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 182da99 |
+| Pin capacitance of CLK and CLK_N | 9.3 and 9.3 fF | 8.6 and 8.8 fF | | as above |
+| Pin capacitance of VBN | 166.0 fF | 144.8 fF | | as above |
+
+The other cells that the library plans (the multiplexer, the bias and termination cells and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
+
+The Design review (the project's review table) keeps every finding on the design with the test or run that covers it. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
 
 ## Views
 
@@ -129,7 +170,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 
 | Variable | Value |
 |---|---|
-| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef) |
+| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef) |
 | ADDITIONAL_LIBS | lib/satlink_tt.lib, or lib/satlink_ss.lib for the slow corner |
 | ADDITIONAL_GDS | build/gds/*.gds, after you have run `make cells` |
 | ADDITIONAL_SITES | satlink_site |

@@ -224,6 +224,79 @@ At ss the chain of buffers costs the chosen divider 17% of its speed (3.41 GHz a
 
 The design review of this choice (rows V1 to V8) found, besides these, that a divider can start in its balanced state at power-up at ss (row V4), and that the ideal fixture's own start-up with 32 latch tails says nothing of the bias cell's, which must meet its 200 ns at the rated load (row V8). Both stay open in signoff/pending.
 
+## satlink_latch_1
+
+The latch is drawn at the scheme's sizes (section Stacked cells) in one row of NMOS devices along the lower substrate band, with its four loads in two rows of the upper band. The row holds, from left to right, the pre-stage (MP1, MPT, MP2) and then the latch (MD1, MD2, MC1, MT, MC2, MH1, MH2), 0.40 um apart and 0.55 um from each side, so the cell is 92 sites wide (44.16 um). One ptap1 of 42.6 um by 0.3 um runs under the whole row, and one ntap1 sits under the VDD rail.
+
+Shared sources are joined on Metal2 straps at y = 1.15 um (TP, NT and NH), and the tail's drain on a second strap at y = 1.66 um (TL), which crosses the clock pair between the other two. Each device's drains are joined on Metal2 above its strap. The nets that cross the cell run on Metal3 tracks above the row, 0.26 um wide and 0.5 um apart as wide Metal3 needs: CK at y = 3.535 um, CK_N at 4.035 um, Q at 4.535 um and Q_N at 5.035 um. Each drain line and each gate that such a net feeds rises to its track on Metal2. VBN joins both tails' gate bars on one Metal3 pin.
+
+| Pin | Layer | Rectangle (um) |
+|---|---|---|
+| D | Metal1 | 12.87 2.79 15.00 3.05 |
+| D_N | Metal1 | 16.12 2.79 18.25 3.05 |
+| CLK | Metal1 | 0.91 2.53 2.02 2.79 |
+| CLK_N | Metal1 | 10.64 2.53 11.75 2.79 |
+| Q | Metal2 | 42.90 2.145 43.18 5.00 |
+| Q_N | Metal2 | 13.03 2.145 13.31 5.185 |
+| VBN | Metal3 | 6.03 2.905 28.15 3.165 |
+
+The extraction at commit 182da99 puts 12.8 fF of wiring on Q and 10.9 fF on Q_N, against about 2 fF on a buffer's output, because each output runs most of the cell's width on its track.
+
+### Latch bench
+
+The latch bench (`[[bench]] latch`, satlink/benches/latch.py) simulates the extracted latch and buffer, with VBN from the ideal replica loop. Its cells come from `signoff extract` as one netlist, because the bench names both cells.
+
+| Step | What it does | Fails when |
+|---|---|---|
+| DC states | D and CLK through chains of 8 buffers, Q loaded by a like latch; holding against an opposite D and passing D, each also with the latch's VSS raised 2 mV. A short transient lets the latch pass a low D, closes it and raises D, and reads the state at 2.5 ns, because a nodeset or a DC sweep lets the operating point fall to the balanced state. | Q is in the wrong state or no CML state, Q still moves 0.1 mV or more over the last 0.1 ns, or the replica is more than 1% off |
+| D to Q | D through 24 buffers at 1.5 GHz into the transparent latch, run until Q has settled and one period more | Q does not settle or never crosses |
+| CLK to Q | a divide-by-2 of two latches at 1.5 GHz, its clock through 24 buffers, over 3 judged output periods; each latch's opening clock edge to its Q's next crossing | the divider does not divide, or Q does not cross within half a clock period |
+| fmax | the divide-by-2 searched on the grid of 2% steps from the committed figure, 20 judged output periods counted from the clock's first crossing at the divider's own CLK pin | as for the buffer's search (section Benches), or a divider run that ends before its periods |
+
+Steering is taken from the two load drops, as in the buffer. The tail currents and margins come from every finger of both tails, found in the extracted netlist by their gate on VBN and their channel between TL or TP and VSS. The tail margin is each finger's drain-source voltage less its saturation voltage, the least of the fingers. tail_ratio compares the core tail with the replica's.
+
+The figures are in the table of the Satlink README, section satlink_latch_1, from `make signoff` at commit 182da99. The swing, both tails, the steering and the tail margin meet their limits at both corners, the VSS-raised states included. Four figures miss:
+
+| Figure | Miss | Why |
+|---|---|---|
+| tail_ratio | 0.923 to 0.945 of the replica's against 0.95 | the core tail has 13 fingers against the replica's 14, and its drain sits higher (design review, row V7); a tail sized for its own drain voltage is the next step (todo:bias:tail_drain) |
+| delay_ps | 62.5 ps at tt and 70.3 ps at ss against 40 | each output carries the drains of a tracking and a hold pair of 8 um, the gate of the other hold pair, a like latch's D pin (10.2 to 13.7 fF) and 11 to 13 fF of wiring |
+| clk_q_ps | 153.6 ps at tt and 169.7 ps at ss against 45 | the figure runs from CLK at the pins, through the pre-stage, to Q |
+| fmax_ghz | 4.24 GHz at tt and 3.09 GHz at ss against 5 | the same loads; the scheme study's schematic reached 4.78 and 3.41 GHz |
+
+`make crosscheck` compares three of the latch's figure kinds at tt with hand figures or a second simulation. At commit 182da99 all three agreed:
+
+| Figure | Bench | Second value | Ratio |
+|---|---|---|---|
+| swing_mv | 349.3 mV | 353.1 mV, (2s - 1) I R with the state's steering and core tail and R1 = 1476 ohm, the furthest of the four states | 0.989 |
+| tail_ua | 235.6 uA | 235.8 uA, the supply less the pre-stage's tail, the furthest of the four states | 0.999 |
+| fmax_ghz | 4.24 GHz | divides at 4.03 GHz and not at 4.46 GHz with the clock through 32 buffers | |
+
+The latch has no mismatch rows yet, because 30 samples of its four DC states at both corners would take about 2400 s on two cores. It stays listed in signoff/pending (todo:bench:latch_mismatch).
+
+In the extracted latch, Q couples 2.94 fF to CK_N and 5.06 fF to Q_N, while Q_N couples 0.19 fF to CK and 0.34 fF to CK_N, because the Q track lies beside the CK_N track. That coupling loads Q more than Q_N and puts an offset between them, so it stays listed in signoff/pending (todo:layout:latch_tracks) until the tracks are reordered or shielded.
+
+### Review runs on the extracted latch
+
+The review runs repeat design review rows V3, V4 and V5 on the extracted buffer and latch, with VBN from the ideal replica loop (`python -m satlink.studies.latch_review --corner tt` and `--corner ss`, satlink/studies/latch_review.py, on the extraction of commit 182da99, 86 s and 94 s on two cores). Each delay is taken at 1.5 GHz from differential crossing to differential crossing, in periods after the output has settled, as the buffer bench takes it (section Benches).
+
+| Figure | tt | ss |
+|---|---|---|
+| Buffer into a like buffer | 22.2 ps | 25.4 ps |
+| Buffer into the transparent latch's D and D_N | 26.6 ps | 30.4 ps |
+| Buffer into a drive-2 buffer (two buffers in parallel) | 29.6 ps | 33.9 ps |
+| Drive-2 buffer into the latch's D and D_N | 18.7 ps | 21.0 ps |
+| D to Q while transparent | 62.6 ps | 70.3 ps |
+| CLK to CK - CK_N (pre-stage) | 61.4 ps | 69.4 ps |
+| CK - CK_N to Q (core) | 92.3 ps | 100.4 ps |
+| CLK to Q | 153.7 ps | 169.8 ps |
+
+A buffer that drives the latch's data inputs takes 30.4 ps at ss, over the buffer's 30 ps limit (row V3), and meets it at tt. The data inputs load a buffer like 1.59 buffer inputs at both corners. Each buffer input adds 8.5 ps at ss, so the limit allows 1.54. A drive-2 buffer drives the latch in 21.0 ps, but the buffer in front of it then takes 33.9 ps, so the next step is a narrower data pair: if the load follows the finger count, 4 fingers would bring it to about 1.27 inputs, and the latch scheme study must then show the steering at ss again.
+
+The divider of two latches starts from its balanced state at both corners (row V4). With the clock held and no initial condition, every latch output sits at 1029.7 mV at tt and 916.1 mV at ss, and each latch's outputs lie less than 0.01 mV apart. With the clock running through 24 buffers (3 GHz at tt, 2 GHz at ss), the split grows from about 2 mV at the clock's first rising edge at the divider to 32 to 47 mV one clock period later and to 130 to 200 mV after two, and the divider judge finds that it divides. The plain latch of the review did not start, and the pre-stage's wider clock swing is the difference. The flip-flop and the divider must show the same start in their own benches.
+
+At ss the pre-stage alone (69.4 ps) and the core alone (100.4 ps) each exceed the 45 ps clock-to-Q limit, and D to Q must fall by 43% to meet its 40 ps (row V5). The core takes about 30 ps longer than D to Q at both corners, the time for the current to move from the hold pair to the tracking pair. No resizing within the scheme closes that gap, so the next step is to add D to Q and both parts of the clock-to-Q delay to the latch scheme study and search narrower pairs, a lower-resistance pre-stage and a narrower clock pair there before the latch is drawn again.
+
 ## Taps
 
 Because `signoff` treats ntap1 and ptap1 as wires, `make taps` checks the ties of every cell with the kit's KLayout LVS, and the tap report (doc/taps.md) gives the result. The README, section Taps, tells you how the check reads the result of the kit's LVS and how you run it on single cells.
@@ -261,16 +334,18 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from runs of .ci/run on a clean clone, with an empty HOME, under `taskset -c 0,1`. Each run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
-| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) |
-|---|---|---|
-| install | 4 | 5 |
-| unit | 70 | 50 |
-| cells | 4 | 3 |
-| characterise | 3 | 2 |
-| taps | 5 | 4 |
-| signoff | 1470 | 170 |
-| crosscheck | 291 | 17 |
-| total | 1848 | 252 |
+| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) |
+|---|---|---|---|
+| install | 4 | 5 | 4 |
+| unit | 70 | 50 | 69 |
+| cells | 4 | 3 | 4 |
+| characterise | 3 | 2 | 6 |
+| taps | 5 | 4 | 4 |
+| signoff | 1470 | 170 | 313 |
+| crosscheck | 291 | 17 | 63 |
+| total | 1848 | 252 | 464 |
+
+The latch added 143 s to the signoff stage and 46 s to the crosscheck, 189 s in all against the 480 s planned below, because its DC states run as short transients of 2.5 ns and its clock-to-Q divider judges 3 output periods. In the run of commit 182da99 the spec check took 302 s of the signoff stage.
 
 In the run of commit eb1adb0 the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 154 s of the signoff stage, and the DRC, abutment, logic and arcs checks ran beside it on the same two cores. Before, every deck started OpenMP threads that spun while they waited, which stretched the characterise stage to 58 s on two cores, and the spec check ran seven chain decks a corner of 20 counted periods, five of them on a grid from 1.5 GHz. Other work ran on the machine's other cores during both runs.
 
@@ -291,7 +366,7 @@ A search that starts on the committed figure takes one pair of decks, run side b
 |---|---|---|---|
 | install, unit tests, cells, characterise, taps | | 120 | 1020 |
 | buffer with its mismatch rows | 2 DC, 2 delay and 4 fmax chains, 60 mismatch DC chains | 170 (measured) | 180 |
-| latch with its mismatch rows | 4 DC, 4 delay chains, 8 divider decks, 60 mismatch DC decks of two states | 480 | 300 |
+| latch with its mismatch rows | 4 DC states, a D-to-Q chain, a short and 2 to 4 searching divider decks a corner, and 60 mismatch samples of the hold state | 190 measured without mismatch, 340 with it | 300 |
 | mux2 (three inputs) | 4 DC, 6 delay and 8 search chains, 4 confirming chains | 130 | 100 |
 | and2 and xor2 (two inputs each) | 4 DC, 4 delay and 8 search chains, 2 confirming chains, for each cell | 210 | 200 |
 | cmos2cml | 2 DC, 2 delay and 8 search chains | 60 | 100 |
@@ -300,9 +375,9 @@ A search that starts on the committed figure takes one pair of decks, run side b
 | termination | 2 DC runs | 10 | 20 |
 | routed block, place and route and its checks | | 420 | 420 |
 | crosscheck of every cell that has one | | 120 | 300 |
-| total | | 2140 | 3280 |
+| total | | 2000 | 3280 |
 
-The whole first release and second wave come to about 36 minutes on two cores, under the 55 minutes of the architecture's plan, so no bench is cut down. The latch is over its own figure because its 60 mismatch samples solve two states each, and the sequential cells are under theirs because a divider search that starts on the committed figure needs few decks. The architecture's figure for the first row is the sum of its stage budgets for install and unit tests, layout, characterisation and taps. Each cell's issue times its stage on two cores against this table and writes the table again.
+The whole first release and second wave come to about 33 minutes on two cores, under the 55 minutes of the architecture's plan, so no bench is cut down. The latch's mismatch rows are planned on its hold state alone, its worst, where one sample's DC transient takes about 10 s, and the sequential cells are under their figures because a divider search that starts on the committed figure needs few decks. The architecture's figure for the first row is the sum of its stage budgets for install and unit tests, layout, characterisation and taps. Each cell's issue times its stage on two cores against this table and writes the table again.
 
 You can run the same measurement with:
 
