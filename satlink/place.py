@@ -27,8 +27,9 @@ class MosPlaced:
         self.device = device
         self.activ = placed.extent("Activ")
 
-        # Split sources and drains
-        self.stripes = sorted(placed.boxes("Metal1"), key=lambda box: box.x1)
+        # Split sources and drains, once each, because the kit's PMOS PCell draws some stripes twice
+        unique = {(box.x1, box.y1, box.x2, box.y2): box for box in placed.boxes("Metal1")}
+        self.stripes = sorted(unique.values(), key=lambda box: box.x1)
         self.source = self.stripes[0::2]
         self.drain = self.stripes[1::2]
 

@@ -8,7 +8,7 @@ from satlink import cells, corners, fixture
 from satlink.benches import cml, crosscheck, measure
 from satlink.char import ngspice
 
-from common import CELL
+from common import CASES, CELL
 from decks import HEADER, NETLIST, check_chain_deck, control, instance, replaced, write_waves
 
 FIGURES = ["swing_mv", "tail_ua", "delay_ps", "fmax_ghz"]
@@ -187,7 +187,7 @@ def test_replica_deck_holds_loop_alone(replica_lines):
     assert f".include {HEADER}" in replica_lines
     assert all(line in replica_lines for line in fixture.LINES)
     assert not [line for line in replica_lines if line.endswith(CELL)]
-    assert "print replica_difference replica_tail" in control(replica_lines)
+    assert "print replica_difference replica_tail vbn" in control(replica_lines)
 
 
 def test_check_of_good_set_passes(simulations, values_path, tmp_path):
@@ -369,3 +369,75 @@ def test_main_without_values_file_fails_with_message(simulations, tmp_path, caps
     assert printed.err == f"python -m satlink.benches.crosscheck: {CELL}: no {values}; run signoff first\n"
     assert printed.out == ""
     assert simulations == {}
+
+
+# The bias cell's hand checks
+
+BIAS_CASES = CASES / "bias"
+
+
+@pytest.mark.parametrize("zeta", [0.4, 0.5, 0.7])
+def test_second_order_overshoot_of_a_margin_is_that_of_its_damping(zeta):
+    margin = math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+    assert crosscheck.second_order_overshoot(margin) == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=1e-6)
+
+
+def test_second_order_overshoot_falls_as_the_margin_grows():
+    assert crosscheck.second_order_overshoot(45) > crosscheck.second_order_overshoot(65) > crosscheck.second_order_overshoot(80)
+
+
+@pytest.mark.parametrize("margin", [0, -4.0, 90, float("nan")])
+def test_second_order_overshoot_of_a_margin_out_of_range_fails(margin):
+    with pytest.raises((measure.MeasureError, crosscheck.CrossCheckError)):
+        crosscheck.second_order_overshoot(margin)
+
+
+@pytest.mark.parametrize("overshoot, ok", [(0.64 * 4.34, False), (0.66 * 4.34, True), (1.34 * 4.34, True), (1.36 * 4.34, False)])
+def test_overshoot_agrees_within_its_tolerance_only(overshoot, ok):
+    assert crosscheck.agree(overshoot, 4.34, crosscheck.OVERSHOOT_TOLERANCE)[0] == ok
+
+
+def test_bias_schematic_feeds_each_branch_through_its_own_source():
+    lines = crosscheck.bias_schematic()
+    for name in crosscheck.BIAS_BRANCHES:
+        assert f"v{name.lower()} VDD vdd_{name.lower()} 0" in lines
+    devices = [line for line in lines if line.startswith("X")]
+    # Only gates and bodies stay on VDD itself, and no tap is left
+    assert not [line for line in devices if "tap1" in line or " sub! " in line or " well " in line]
+
+
+def test_bias_schematic_without_a_branch_fails(monkeypatch):
+    monkeypatch.setattr(crosscheck, "BIAS_BRANCHES", crosscheck.BIAS_BRANCHES + ["MNOSUCH"])
+    with pytest.raises(crosscheck.CrossCheckError, match="no device MNOSUCH"):
+        crosscheck.bias_schematic()
+
+
+def test_check_bias_fails_on_a_log_without_phase_margins(tmp_path):
+    (tmp_path / "bias" / "tt").mkdir(parents=True)
+    (tmp_path / "bias_loop" / "tt").mkdir(parents=True)
+    # tests/cases/bias/bias_tt.out is the bias bench's log at tt
+    (tmp_path / "bias" / "tt" / "command.log").write_text((BIAS_CASES / "bias_tt.out").read_text())
+    (tmp_path / "bias_loop" / "tt" / "command.log").write_text("phase_margin_deg = 65.5\n")
+    with pytest.raises(crosscheck.CrossCheckError, match="1 phase margins, not one a load end"):
+        crosscheck.check_bias(tmp_path, tmp_path / "run")
+
+
+def test_check_bias_fails_without_its_logs(tmp_path):
+    with pytest.raises(crosscheck.CrossCheckError, match="no bench log"):
+        crosscheck.check_bias(tmp_path, tmp_path / "run")
+
+
+def test_check_bias_reads_the_benches_logs_of_a_run(tmp_path, monkeypatch):
+    # tests/cases/bias holds the two bias benches' logs at tt; the simulations are replaced by fixed outputs
+    for bench in ("bias", "bias_loop"):
+        (tmp_path / bench / "tt").mkdir(parents=True)
+        (tmp_path / bench / "tt" / "command.log").write_text((BIAS_CASES / f"{bench}_tt.out").read_text())
+    branches = "\n".join(f"branch_{name.lower()} = {value}" for name, value in zip(crosscheck.BIAS_BRANCHES, [20e-6, 18e-6, 60e-6, 11e-6, 33e-6, 11e-6, 11.16e-6]))
+
+    def simulate(label, deck, folder, stream=None):
+        return f"vbn = 0.470\nsupply = 164.16e-6\n{branches}\n" if "schematic" in label else "replica_difference = 0.36\nreplica_tail = 1e-4\nvbn = 0.4672\n"
+
+    monkeypatch.setattr(ngspice, "simulate", simulate)
+    results = crosscheck.check_bias(tmp_path, tmp_path / "run")
+    assert [name for name, *_ in results] == ["vbn_mv tt", "supply_ua tt", "overshoot_light_pct tt", "vbn_mv ss"]
+    assert all(ok for *_, ok in results)

@@ -6,7 +6,7 @@ import pytest
 
 from satlink.writers import liberty
 
-from common import CELL
+from common import CELL, ROOT
 
 INPUTS = ["A", "A_N", "VBN"]
 
@@ -268,3 +268,30 @@ def test_latch_lef_with_garbled_size_fails(tmp_path, cases, size):
 
     with pytest.raises(liberty.LibertyError, match="SIZE"):
         liberty.write("tt", [LATCH], folder, folder, tmp_path / "lib")
+
+
+# The bias cell has no logic: its outputs are analog and carry no function
+@pytest.fixture
+def bias_library(tmp_path):
+    caps_file(tmp_path / "satlink_bias_1.tt.json", "satlink_bias_1", "tt", {})
+    return liberty.write("tt", ["satlink_bias_1"], ROOT / "lef", tmp_path, tmp_path / "lib").read_text()
+
+
+@pytest.mark.parametrize("port", ["VBN", "REF"])
+def test_bias_outputs_carry_no_function(bias_library, port):
+    group = pin_group(bias_library, port)
+    assert "direction : output ;" in group
+    assert "function" not in group
+
+
+def test_bias_output_with_a_function_fails(tmp_path, monkeypatch):
+    caps_file(tmp_path / "satlink_bias_1.tt.json", "satlink_bias_1", "tt", {})
+    monkeypatch.setitem(liberty.FUNCTIONS, "satlink_bias_1", {"VBN": "1"})
+    with pytest.raises(liberty.LibertyError, match="cell with no logic has a function"):
+        liberty.write("tt", ["satlink_bias_1"], ROOT / "lef", tmp_path, tmp_path / "lib")
+
+
+def test_logic_output_without_a_function_still_fails(tmp_path, cases, monkeypatch):
+    monkeypatch.setitem(liberty.FUNCTIONS, CELL, {"Y": "A"})
+    with pytest.raises(liberty.LibertyError, match="output Y_N has no function"):
+        liberty.write("tt", [CELL], cases / "liberty", cases / "liberty", tmp_path)

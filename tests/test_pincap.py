@@ -144,3 +144,10 @@ def test_measure_on_partial_kit_fails_before_simulating(netlist, tmp_path, monke
 
     with pytest.raises(ngspice.SimulationError, match=rf"PDK_ROOT={root} holds no IHP SG13G2 kit \(no ihp-sg13g2/libs\.tech/ngspice/models/cornerMOSlv\.lib\)"):
         pincap.measure("satlink_buf_1", "tt", netlist, tmp_path / "run")
+
+
+def test_cell_without_inputs_has_no_capacitance_to_measure(tmp_path):
+    netlist = tmp_path / "satlink_bias_1.spice"
+    netlist.write_text(".subckt satlink_bias_1 VBN REF VDD VSS\n.ends\n")
+    assert pincap.measure("satlink_bias_1", "tt", netlist, tmp_path / "run") == {}
+    assert not (tmp_path / "run").exists()

@@ -30,3 +30,24 @@ def test_finger_longer_than_the_band_is_refused():
 
     with pytest.raises(ValueError, match="does not fit under the NWell band"):
         place.LowerBand(None).mos(device, 0.55)
+
+
+class Drawn:
+    """A placed PCell's shapes, as the kit's PMOS PCell draws them: its first stripes twice."""
+
+    def __init__(self, stripes):
+        from satlink.layout import Box
+        self.metal = [Box(x, 0.0, x + 0.16, 1.6) for x in stripes]
+        self.activ = Box(0.0, 0.0, stripes[-1] + 0.23, 1.6)
+
+    def extent(self, layer):
+        return self.activ
+
+    def boxes(self, layer):
+        return self.metal
+
+
+def test_stripes_drawn_twice_count_once_so_sources_and_drains_alternate():
+    placed = place.MosPlaced(Drawn([0.07, 0.07, 0.95, 0.95, 1.83, 2.71]), None)
+    assert [round(stripe.x1, 2) for stripe in placed.source] == [0.07, 1.83]
+    assert [round(stripe.x1, 2) for stripe in placed.drain] == [0.95, 2.71]

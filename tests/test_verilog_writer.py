@@ -85,6 +85,17 @@ def test_committed_latch_module_is_the_writers(tmp_path):
 
 
 def test_module_of_a_cell_that_is_not_in_the_library_fails(tmp_path):
-    with pytest.raises(UnknownName, match="unknown cell 'satlink_nosuch_1'; the library has satlink_buf_1, satlink_latch_1"):
+    with pytest.raises(UnknownName, match="unknown cell 'satlink_nosuch_1'; the library has satlink_buf_1, satlink_latch_1, satlink_bias_1"):
         verilog.write("satlink_nosuch_1", tmp_path)
     assert not list(tmp_path.iterdir())
+
+
+def test_bias_module_declares_its_analog_outputs_and_drives_nothing(tmp_path):
+    lines = verilog.write("satlink_bias_1", tmp_path).read_text().splitlines()
+    assert "module satlink_bias_1 (VBN, REF);" in lines
+    assert "  output VBN;" in lines and "  output REF;" in lines
+    assert not [line for line in lines if "assign" in line or "reg" in line.split()]
+
+
+def test_committed_bias_module_is_the_writers(tmp_path):
+    assert (ROOT / "verilog" / "satlink_bias_1.v").read_text() == verilog.write("satlink_bias_1", tmp_path).read_text()

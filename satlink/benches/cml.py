@@ -405,6 +405,27 @@ def print_figures(found):
             print(f"{name} = {value:.7g}")
 
 
+def environment(prog):
+    """What signoff sets for a bench command: the header, the netlist, VDD and the run's folder.
+
+    Prints a line that starts with the command's name and returns None when one is missing or VDD is no finite
+    positive number.
+    """
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, folder = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"{prog}: {error.args[0]} is not set; signoff sets it", file=sys.stderr)
+        return None
+    except ValueError:
+        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
+        return None
+    if not (math.isfinite(vdd) and vdd > 0):
+        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a finite positive number", file=sys.stderr)
+        return None
+    return header, netlist, vdd, folder
+
+
 def main(cell, argv=None):
     """Run as a signoff bench command and print each figure as 'name = number'."""
     # Name failures by the command that runs this bench
@@ -415,18 +436,10 @@ def main(cell, argv=None):
         return 2
 
     # Read what signoff sets
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, folder = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"{prog}: {error.args[0]} is not set; signoff sets it", file=sys.stderr)
+    found = environment(prog)
+    if found is None:
         return 2
-    except ValueError:
-        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
-        return 2
-    if not (math.isfinite(vdd) and vdd > 0):
-        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a finite positive number", file=sys.stderr)
-        return 2
+    header, netlist, vdd, folder = found
 
     def figures():
         print_figures((run_mismatch if argv == ["mismatch"] else run)(cell, header, netlist, vdd, folder))

@@ -1,11 +1,13 @@
 # Second checks of the bench figures
 import csv
+import math
 import sys
 from pathlib import Path
 
 from satlink import SatlinkError, cells, cli, corners, fixture
-from satlink.benches import cml, divider, latch, measure
+from satlink.benches import bias, cml, divider, latch, measure
 from satlink.char import ngspice
+from satlink.circuit import Mos, Rppd
 
 RING_STAGES = 5
 RING_NS = 3.0
@@ -19,6 +21,14 @@ FMAX_MARGIN = 0.05
 SUPPLY_TOLERANCE = 0.02
 VALUES = "build/signoff/satlink/spec/values.csv"
 LATCH_LOG = "build/signoff/satlink/spec/latch/tt/command.log"
+# The bias benches' logs, under the sign-off run's spec folder
+BIAS_SPEC = "build/signoff/satlink/spec"
+# Branches that draw the bias cell's current from VDD, by the schematic's devices
+BIAS_BRANCHES = ["RR1", "RR2", "RD1", "MBP", "MAT", "MF1", "MF2"]
+# Take the overshoot that a second-order loop of the measured phase margin gives within this share
+OVERSHOOT_TOLERANCE = 0.35
+# Hold the bias cell's VBN within 2% of the ideal fixture's at each corner
+VBN_TOLERANCE = 0.02
 
 PROG = "python -m satlink.benches.crosscheck"
 SIMULATIONS = 4
@@ -87,8 +97,8 @@ def ring_deck(cell, header, netlist, vdd):
 def replica_deck(vdd, header):
     """The fixture's loop alone, with nothing else on VBN."""
     lines = ["* replica loop alone", f".include {header}", f"vdd VDD 0 {vdd}", "vss VSS 0 0"] + fixture.LINES + [fixture.nodeset(vdd)]
-    control = ["op", f"let replica_difference = {fixture.DIFFERENCE}", f"let replica_tail = {fixture.TAIL}",
-               "print replica_difference replica_tail"]
+    control = ["op", f"let replica_difference = {fixture.DIFFERENCE}", f"let replica_tail = {fixture.TAIL}", "let vbn = v(VBN)",
+               "print replica_difference replica_tail vbn"]
     return "\n".join(lines + ngspice.control(control))
 
 
@@ -218,6 +228,99 @@ def check_latch(corner_name, log_path, netlist, buffer_netlist, folder):
     return results
 
 
+def bias_schematic():
+    """The bias cell's devices as a subcircuit to simulate, each branch from VDD fed through a source of its own.
+
+    The taps are left out, the substrate is VSS and the NWell VDD.
+    """
+    circuit = cells.circuit(bias.BIAS)
+    lines = [f".subckt {bias.BIAS} {' '.join(circuit.ports)}"]
+    for device in circuit.devices:
+        if isinstance(device, (Mos, Rppd)):
+            words = device.spice().replace(" sub! ", " VSS ").replace(" well ", " VDD ").split()
+            if device.name in BIAS_BRANCHES:
+                # Feed the branch's channel end on VDD through its own source
+                channel = (1, 3) if isinstance(device, Mos) else (1, 2)
+                ends = [k for k in channel if words[k] == "VDD"]
+                if len(ends) != 1:
+                    raise CrossCheckError(f"{bias.BIAS}: {device.name} has {len(ends)} channel ends on VDD, not one")
+                words[ends[0]] = f"vdd_{device.name.lower()}"
+                lines.append(f"v{device.name.lower()} VDD vdd_{device.name.lower()} 0")
+            lines.append(" ".join(words))
+    missing = [name for name in BIAS_BRANCHES if not any(line.split()[0] == f"v{name.lower()}" for line in lines[1:])]
+    if missing:
+        raise CrossCheckError(f"{bias.BIAS} has no device {', '.join(missing)}")
+    return lines + [f".ends {bias.BIAS}"]
+
+
+def bias_op_deck(vdd, header):
+    """The bias cell's schematic alone, printing VBN, its supply and the current of each branch from VDD."""
+    lines = ["* satlink_bias_1 alone", f".include {header}", *bias_schematic(), f"vdd VDD 0 {vdd}", "vss VSS 0 0",
+             f"xb VBN REF VDD VSS {bias.BIAS}", f".nodeset v(VBN)={0.39 * vdd:.4g}"]
+    control = ["op", "let vbn = v(VBN)", "let supply = -i(vdd)", "print vbn supply"]
+    for name in BIAS_BRANCHES:
+        control += [f"let branch_{name.lower()} = i(v.xb.v{name.lower()})", f"print branch_{name.lower()}"]
+    return "\n".join(lines + ngspice.control(control, klu=False))
+
+
+def second_order_overshoot(margin_deg):
+    """The step overshoot in % of a two-pole loop of a phase margin: its damping by bisection, then exp(-pi z / sqrt(1 - z^2))."""
+    margin_deg = measure.finite("phase margin", margin_deg)
+    if not 0 < margin_deg < 90:
+        raise CrossCheckError(f"a phase margin of {margin_deg:g} degrees has no second-order overshoot")
+
+    def margin(zeta):
+        return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+    low, high = 1e-6, 1 - 1e-9
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) < margin_deg else (low, middle)
+    zeta = (low + high) / 2
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+
+
+def check_bias(spec_folder, folder):
+    """Compare the bias cell's supply with the sum of its branches, its overshoot with its phase margin, and its VBN
+    with the ideal fixture's at each corner."""
+    response = read_log(Path(spec_folder) / "bias" / "tt" / "command.log")
+    loop = read_log(Path(spec_folder) / "bias_loop" / "tt" / "command.log")
+    for name, found in (("supply_ua", response), ("overshoot_light_pct", response), ("phase_margin_deg", loop)):
+        if name not in found:
+            raise CrossCheckError(f"the bias benches' logs in {spec_folder} print no {name}")
+    if len(loop["phase_margin_deg"]) != len(bias.ENDS):
+        raise CrossCheckError(f"the bias loop's log prints {len(loop['phase_margin_deg'])} phase margins, not one a load end")
+    results = []
+    for corner_name in corners.CORNERS:
+        corner = corners.corner(corner_name)
+        header = (Path(folder) / corner_name / "header.spice").resolve()
+        header.parent.mkdir(parents=True, exist_ok=True)
+        header.write_text("\n".join(ngspice.header(corner)) + "\n")
+        title = f"crosscheck {bias.BIAS} {corner_name}"
+        output = ngspice.simulate(f"{title}: schematic alone", bias_op_deck(corner.vdd, header), Path(folder) / corner_name / "alone", sys.stderr)
+        alone = ngspice.values(output, ["vbn", "supply"] + [f"branch_{name.lower()}" for name in BIAS_BRANCHES])
+        output = ngspice.simulate(f"{title}: ideal fixture alone", replica_deck(corner.vdd, header), Path(folder) / corner_name / "fixture", sys.stderr)
+        fixture_vbn = ngspice.values(output, ["replica_difference", "vbn"])["vbn"]
+        ok, ratio = agree(1000 * alone["vbn"], 1000 * fixture_vbn, VBN_TOLERANCE)
+        results.append((f"vbn_mv {corner_name}", 1000 * alone["vbn"], f"the ideal fixture's VBN ({1000 * fixture_vbn:.1f} mV)", ratio, ok))
+        if corner_name != "tt":
+            continue
+
+        # The supply at tt against the sum of the branches from VDD
+        branches = 1e6 * sum(alone[f"branch_{name.lower()}"] for name in BIAS_BRANCHES)
+        supply = response["supply_ua"][0]
+        ok, ratio = agree(supply, branches, SUPPLY_TOLERANCE)
+        results.append(("supply_ua tt", supply, f"the sum of {len(BIAS_BRANCHES)} branches from VDD in the schematic ({branches:.1f} uA)", ratio, ok))
+
+        # The one-tail overshoot at tt against a second-order loop of the one-tail phase margin
+        margin = loop["phase_margin_deg"][bias.ENDS.index("one")]
+        expected = second_order_overshoot(margin)
+        overshoot = response["overshoot_light_pct"][0]
+        ok, ratio = agree(overshoot, expected, OVERSHOOT_TOLERANCE)
+        results.append(("overshoot_light_pct tt", overshoot, f"a second-order loop of {margin:.1f} degrees ({expected:.2f}%)", ratio, ok))
+    return results
+
+
 def report(cell, values, netlist, folder):
     """Print each comparison on stdout, and a failure in one line on stderr."""
 
@@ -225,10 +328,13 @@ def report(cell, values, netlist, folder):
         cells.module(cell)
         if cell == latch.LATCH:
             results = check_latch("tt", values, netlist, Path(netlist).with_name(f"{latch.BUFFER}.spice"), folder)
+        elif cell == bias.BIAS:
+            results = check_bias(values, folder)
         else:
             results = check(cell, "tt", values, netlist, folder)
         failed = [figure for figure, _, _, _, ok in results if not ok]
-        print(f"crosscheck: {cell} tt, the figures of the sign-off run in {values} on {netlist}")
+        simulated = "the bias cell's schematic" if cell == bias.BIAS else netlist
+        print(f"crosscheck: {cell} tt, the figures of the sign-off run in {values} on {simulated}")
         for figure, value, against, ratio, ok in results:
             print(f"crosscheck: {cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
         print(f"crosscheck: {len(results) - len(failed)} passed, {len(failed)} failed")
@@ -243,12 +349,12 @@ def report(cell, values, netlist, folder):
 def main(argv=None):
     parser = cli.Parser(prog=PROG)
     parser.add_argument("cell")
-    parser.add_argument("--values", help="the sign-off values, or the latch bench's log (default: those of the last sign-off run)")
+    parser.add_argument("--values", help="the sign-off values, the latch bench's log, or for the bias cell the spec folder (default: those of the last sign-off run)")
     parser.add_argument("--netlist")
     parser.add_argument("--folder", default="build/crosscheck")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice").resolve()
-    values = args.values or (LATCH_LOG if args.cell == latch.LATCH else VALUES)
+    values = args.values or {latch.LATCH: LATCH_LOG, bias.BIAS: BIAS_SPEC}.get(args.cell, VALUES)
     return report(args.cell, values, netlist, Path(args.folder) / args.cell)
 
 

@@ -1,5 +1,4 @@
 # Bench of satlink_latch_1
-import math
 import os
 import re
 import sys
@@ -403,18 +402,10 @@ def main(argv=None):
         return 2
 
     # Read what signoff sets
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd, folder = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"{prog}: {error.args[0]} is not set; signoff sets it", file=sys.stderr)
+    found = cml.environment(prog)
+    if found is None:
         return 2
-    except ValueError:
-        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number", file=sys.stderr)
-        return 2
-    if not (math.isfinite(vdd) and vdd > 0):
-        print(f"{prog}: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a finite positive number", file=sys.stderr)
-        return 2
+    header, netlist, vdd, folder = found
 
     def figures():
         found = run(header, netlist, vdd, folder, cml.label(LATCH), os.environ.get("SIGNOFF_CORNER", ""))

@@ -3,8 +3,8 @@ import importlib
 
 from satlink import UnknownName
 
-CELLS = ["satlink_buf_1", "satlink_latch_1"]
-MODULES = {"satlink_buf_1": "satlink.cells.buf", "satlink_latch_1": "satlink.cells.latch"}
+CELLS = ["satlink_buf_1", "satlink_latch_1", "satlink_bias_1"]
+MODULES = {"satlink_buf_1": "satlink.cells.buf", "satlink_latch_1": "satlink.cells.latch", "satlink_bias_1": "satlink.cells.bias"}
 
 
 def module(name):

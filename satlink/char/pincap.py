@@ -103,6 +103,10 @@ def measure(cell, corner_name, netlist, folder):
     if not Path(netlist).is_file():
         raise ngspice.SimulationError(f"no extracted netlist {netlist}")
 
+    # A cell with no inputs, such as the bias cell, has no capacitance to measure
+    paired, singles = pairs(cells.circuit(cell))
+    if not paired and not singles:
+        return {}
     text, measured = deck(cell, corner, netlist)
     output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, folder)
     found = ngspice.values(output, [f"cap_{port}_{number}" for port, number in measured])

@@ -11,6 +11,11 @@ GENERATOR = "satlink.writers.liberty"
 FUNCTIONS = {
     "satlink_buf_1": {"Y": "A", "Y_N": "!A"},
     "satlink_latch_1": {"Q": "IQ", "Q_N": "IQN"},
+    "satlink_bias_1": {},
+}
+# Cells with no logic, whose outputs are analog and have no function, with the reason
+NO_LOGIC = {
+    "satlink_bias_1": "VBN is the tail bias and REF its reference, both analog",
 }
 # Describe each latch's state by its enable and data pins
 LATCHES = {
@@ -121,10 +126,12 @@ def cell_group(name, area, caps):
             lines.append(f"      capacitance : {fmt(caps[port])} ;")
             if f"{port}_N" in circuit.ports:
                 lines.append(f'      complementary_pin : "{port}_N" ;')
-        else:
+        elif name not in NO_LOGIC:
             if port not in functions:
                 raise LibertyError(f"{name}: output {port} has no function")
             lines.append(f'      function : "{functions[port]}" ;')
+        elif port in functions:
+            raise LibertyError(f"{name}: output {port} of a cell with no logic has a function")
         lines.append("    }")
     lines.append("  }")
     return lines

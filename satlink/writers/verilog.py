@@ -2,7 +2,7 @@
 from pathlib import Path
 
 from satlink import cells
-from satlink.writers.liberty import FUNCTIONS, LATCHES
+from satlink.writers.liberty import FUNCTIONS, LATCHES, NO_LOGIC
 
 GENERATOR = "satlink.writers.verilog"
 
@@ -22,6 +22,8 @@ def module(name):
     # Declare ports, assign outputs
     for port in signals:
         lines.append(f"  {circuit.direction(port)} {port};")
+    if name in NO_LOGIC:
+        lines.append(f"  // No logic: {NO_LOGIC[name]}; the outputs are left undriven")
 
     # Store a latch's data while it is enabled
     if name in LATCHES:
