@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - The bias loop is checked only at the rated load of 32 tails. With one tail on VBN its dominant pole rises more than ten times, and the loop can ring.
      - high
      - The loop must be stable from one drive-1 tail with short wiring up to the rated load, and the settling and overshoot benches run at both ends against the same limits.
-     - Open. Comes with satlink_bias_1 (todo:case:bias_light_load).
+     - The bias benches at tt and ss on the extracted cell, at one buffer's tail with 5 fF of wiring and at 16 latches with 200 um of Metal3: settling 18.7 to 69.4 ns, overshoot 3.65% at most, phase margin 65.5 degrees at least (make signoff at commit 63187d3). The planted fault bias_no_compensation, the cell without its capacitors, fails the phase margin row with -4.0 degrees at tt.
    * - S2
      - and2 and xor2 delay and fmax can pass on the fast upper input alone, because the rows name no input.
      - medium
@@ -116,7 +116,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A cross-coupled replica has a balanced and a mirror solution besides the intended one, on which the loop sets twice the current or runs VBN to a rail.
      - high
      - The fixture's replica is the buffer's stage with one gate at VDD and the other at VDD less 0.30 VDD, not cross-coupled, and the loop regulates its differential output. Every bench fails when that output lies more than 1% from 0.30 VDD at the end of a run.
-     - tests/test_fixture.py starts the loop from VBN = 0 V at tt and ss and checks its output within 1%, and shows a stuck amplifier failing. The bias cell's settle bench at both load ends is open (todo:cell:satlink_bias_1, todo:case:bias_light_load).
+     - tests/test_fixture.py starts the loop from VBN = 0 V at tt and ss and checks its output within 1%, and shows a stuck amplifier failing. satlink_bias_1's replica is not cross-coupled either; the bias bench starts it from a 10 ns VDD ramp at both load ends and corners, within 2% after 18.7 to 69.4 ns (make signoff at commit 63187d3), and its design review started it from 14 all-off states (row X1's review).
    * - T3
      - The revised gate misses the locked fmax rows by about two times. A 10 GHz square wave at ss leaves 50 ps to reach 200 of 324 mV.
      - high
@@ -201,7 +201,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - The fixture's loop, started by a 10 ns VDD ramp with 32 latch tails on VBN, brings VBN within 2% only after 418 ns at ss and 481 ns at tt, against the 200 ns limit of the bias cell, because of its 5 kohm and 100 pF pole.
      - medium
      - The ideal fixture is not the bias cell and its start-up is not a sign-off figure. satlink_bias_1 must meet 200 ns at its rated load, which is now 32 latch tails of about 0.1 pF each.
-     - Open (todo:cell:satlink_bias_1, todo:case:bias_light_load).
+     - The bias bench's start from a 10 ns VDD ramp at the rated load of 16 latches and 200 um of Metal3: within 2% after 33.5 ns at tt and 69.4 ns at ss (make signoff at commit 63187d3).
    * - Q1
      - CI failed on two cores. ngspice ignores OMP_NUM_THREADS and starts OpenMP threads that spin while they wait, so the two pin-capacitance runs took 56.5 s side by side instead of 0.54 s, and sign-off's arcs and abutment checks took over 900 s. A 600 s guard then killed a valid chain deck of the buffer bench, and sign-off failed.
      - high
@@ -241,9 +241,24 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Sequential decks can overload one bias cell. A constraint deck of 18 latches puts about 3.6 pF on VBN, up to 2.2 times the rated load, and the ideal fixture's 100 pF hides that.
      - medium
      - A deck holds one bias cell for every 32 drive-1 tails or fewer, a latch counting as two.
-     - Open. The test on the deck text comes with the move of every bench onto satlink_bias_1 (todo:bias:fixture), and the bias bench at both load ends with the bias cell (todo:case:bias_light_load).
+     - Open for the other benches: the test on their deck text comes with the move of every bench onto satlink_bias_1 (todo:bias:fixture). The bias benches' own decks hold one bias cell and 32 tails at the rated load (tests/test_bias_bench.py).
    * - W6
      - The plan with the latch came to 3372 s on two cores against 3600 s, with the buffer's sign-off stage at 1352 s and its crosscheck at 240 s, so the first release and the second wave could not fit.
      - high
      - KLU in every deck where it converges, one chain a deck stopped a fixed count of periods after settling, a 5 ps step, a search from the committed figure, and a DC chain of 8 cells.
      - .ci/run on a clean clone under taskset -c 0,1, with the stage times and the budget of every cell kind in the Satlink design notes, section CI time.
+   * - X1
+     - The bias cell regulates its replica's on side to REF, while the architecture and the fixture regulate the difference of both sides. The off side's droop (1.05 mV at tt, 3.92 mV at ss) and the amplifier's systematic offset (-0.36 and +2.39 mV at rn, from the mirror's drains 42 mV apart at ss) leave rp - rn at 99.8% of 0.30 VDD at tt and 98.05% at ss, under the fixture's 1%. Mismatch adds about 8 mV of offset at rn (sigma over 200 samples a corner), 2.3 to 2.5% of the swing, the worst sample at 0.914 of the target at ss. A chain at the replica's scale swings 2.4% low at ss with this VBN.
+     - medium
+     - No fix yet. Sensing the difference needs a second input pair whose inputs, followers of rp and VDD, sit about 0.8 V below VDD to share the amplifier's range; a 0.3 um by 4 um follower at 5 uA drops 0.89 V at tt and 1.04 V at ss (operating points of that follower alone with the kit's models, at the design stage), so no single follower serves both corners, and a resistive shift adds its current's mismatch to the offset. The error is written down and the chain's swing with this VBN is a sign-off figure.
+     - Open (todo:bias:replica_difference, todo:bias:offset). The bias bench's swing row, a DC chain of buffers on the cell's VBN at the rated load: 371.7 mV at tt and 291.7 mV at ss (make signoff at commit 63187d3).
+   * - X2
+     - The followers' sinks MS1 and MS2 sit below saturation: a drain of 0.304 V against 0.310 V at tt, and 0.276 V against 0.316 V at ss, 77 mV short with REF 50 mV lower.
+     - low
+     - No fix. Both sinks see equal drains once the loop balances, so their triode operation adds no offset; it lowers the followers' gain to 0.78, which the opened loop's AC run includes. A fix that the reviewer checked, the sinks on a diode of their own, costs 13 uA.
+     - The bias_loop bench's phase margin and loop gain at both load ends and corners, and the bias bench's steps of 50 mV on REF in both directions (make signoff at commit 63187d3).
+   * - X3
+     - On the first extracted layout the loop at one buffer's tail had 49.7 degrees of phase margin at tt and overshot by 20.7% after a 50 mV step on REF, against 10%, while the schematic gave about 63 degrees: the extracted wiring lowers the poles at the followers' outputs and the mirror.
+     - high
+     - A second capacitor MCB, 46.8 um of sg13_lv_nmos in 26 fingers, fills the rest of the lower row, which brings VBN's capacitance to about 0.95 pF and the one-tail crossover from 113 to 68 MHz at tt.
+     - The bias_loop bench: 65.5 degrees at tt and 74.0 degrees at ss at one tail; the bias bench: overshoot 3.65% at tt and 0.01% at ss at one tail (make signoff at commit 63187d3). The fault bias_no_compensation fails the phase margin row.

@@ -4,7 +4,7 @@ Satlink is a library of current-mode logic (CML) cells for the IHP SG13G2 proces
 
 ## Cells
 
-Two cells are built at present: the buffer `satlink_buf_1` and the D-latch `satlink_latch_1`.
+Three cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlink_latch_1` and the bias reference `satlink_bias_1`.
 
 ### satlink_buf_1
 
@@ -72,7 +72,33 @@ The table below gives the latch's figures after extraction, with VBN from the id
 | Pin capacitance of CLK and CLK_N | 9.3 and 9.3 fF | 8.6 and 8.8 fF | | as above |
 | Pin capacitance of VBN | 166.0 fF | 144.8 fF | | as above |
 
-The other cells that the library plans (the multiplexer, the bias and termination cells and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
+### satlink_bias_1
+
+`satlink_bias_1` makes VBN for up to 32 drive-1 tails (a latch counts as two) on up to 200 um of Metal3. A replica of the latch's current path at 2/13 of its widths carries the current that VBN sets, and an amplifier drives VBN until the replica's on-side output sits at REF, 0.70 VDD from a divider inside the cell, so that every tail that copies the replica's current density swings 0.30 VDD. It has no logic: its Verilog module declares VBN and REF and drives neither, and its Liberty pins carry no function. Its ports are these:
+
+| Port | Direction | Layer | Function |
+|---|---|---|---|
+| VBN | output | Metal3 | tail bias of every cell of the domain |
+| REF | output | Metal2 | the reference; leave it open in a block |
+| VDD | power | Metal1 | middle rail |
+| VSS | ground | Metal1 | bottom and top rails, joined inside the cell |
+
+The table gives its figures after extraction, at tt and ss, at one buffer's tail with short wiring and at the rated load of 16 latches behind 200 um of Metal3. The Satlink design notes (section satlink_bias_1) say how each is measured, and the design review (rows X1 to X3) what its review found.
+
+| Figure | tt | ss | Limit | Run |
+|---|---|---|---|---|
+| Width | 95.04 um (198 sites) | | | lef/satlink_bias_1.lef, written by `make cells` |
+| A buffer chain's swing with VBN from the cell, rated load | 371.7 mV | 291.7 mV | 250 to 400 mV | `make signoff` at commit 63187d3 |
+| The cell's own current | 164.2 uA | 112.5 uA | at most 300 uA | `make signoff` at commit 63187d3 |
+| Settling after a 10 ns VDD ramp, to 2%, one tail and rated load | 18.7 and 33.5 ns | 32.0 and 69.4 ns | at most 200 ns | `make signoff` at commit 63187d3 |
+| Overshoot after a 50 mV step on REF, one tail and rated load | 3.65% and 0% | 0.01% and 0% | at most 10% | `make signoff` at commit 63187d3 |
+| Phase margin, one tail and rated load | 65.5 and 83.1 degrees | 74.0 and 85.6 degrees | at least 45 degrees (project's rule) | `make signoff` at commit 63187d3 |
+| VBN | 470.0 mV | 468.8 mV | | the bias bench's log at commit 63187d3 |
+| The replica's rp - rn | 359.3 mV | 317.6 mV | 0.30 VDD (360 and 324 mV), not met at ss | the bias bench's log at commit 63187d3 |
+
+The replica regulates its on side, so the off side's droop and the amplifier's offset leave its swing 1.95% short at ss, and mismatch spreads it by 2.3 to 2.5% (one sigma, in the design review's 200 mismatch runs of the schematic a corner); signoff/pending lists both.
+
+The other cells that the library plans (the multiplexer, the termination cell and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
 
 The Design review (the project's review table) keeps every finding on the design with the test or run that covers it. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
 
@@ -107,7 +133,7 @@ The tests are run with:
 make test
 ```
 
-`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the buffer's figures at tt with a hand calculation or a second simulation.
+`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the figures of the buffer and the latch at tt, and those of the bias cell, with a hand calculation or a second simulation.
 
 After a change to a cell or a writer, run `make views` and commit the refreshed views with the change. `make views` builds, extracts, characterises and checks the taps of every cell against the schematics just built in build/spice, and only when all of that has passed does it copy every built view over its committed copy. When any step fails, no committed file is touched. Sign-off compares each committed view with the copy just built, so a stale committed view fails its rebuilt check. `make pending` prints the open items.
 
@@ -170,7 +196,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 
 | Variable | Value |
 |---|---|
-| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef) |
+| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef, lef/satlink_bias_1.lef) |
 | ADDITIONAL_LIBS | lib/satlink_tt.lib, or lib/satlink_ss.lib for the slow corner |
 | ADDITIONAL_GDS | build/gds/*.gds, after you have run `make cells` |
 | ADDITIONAL_SITES | satlink_site |
@@ -188,7 +214,7 @@ Each Satlink cell spans one R0 row of the kit and the MX row above it, so the fi
 
 Each differential input pair (A and A_N) is two pins that always switch together. Connect A to the true output of the driving cell and A_N to its complement. The router treats the two as separate nets.
 
-VBN is an ordinary net, routed to the Metal3 pin of each cell. It is driven by the bias cell `satlink_bias_1`. Until that cell exists, you must drive VBN with a bias source of your own.
+VBN is an ordinary net, routed to the Metal3 pin of each cell. One `satlink_bias_1` drives it for up to 32 drive-1 tails, a latch counting as two, on up to 200 um of Metal3. Leave its REF pin open.
 
 Gaps between Satlink cells can be filled with the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8. The abutment check of sign-off places these cells beside each Satlink cell.
 
@@ -200,4 +226,4 @@ A CML output is high at VDD and low at VDD less its swing. The architecture targ
 
 The benches and sign-off drive inputs at CML levels from 0.70 VDD to VDD. The buffer's measured swing, steering, tail current, load resistance and VBN are in the table of section Cells.
 
-Each output has an rppd load, and VBN sets the tail current. Until `satlink_bias_1` exists, sign-off and the benches drive VBN from an ideal replica loop, a copy of the buffer's stage whose differential output a behavioural amplifier holds at 0.30 VDD. signoff/pending lists it until the bias cell replaces it. In a block of your own, you must drive VBN with a bias source that holds the same swing.
+Each output has an rppd load, and VBN sets the tail current. `satlink_bias_1` makes VBN. The buffer and latch benches still drive VBN from an ideal replica loop, a copy of the buffer's stage whose differential output a behavioural amplifier holds at 0.30 VDD, and signoff/pending lists it until every bench uses the bias cell. In a block of your own, drive VBN from `satlink_bias_1`.

@@ -85,7 +85,7 @@ Every point at 0.33 VDD swings about 396 mV at tt, so no mismatch spread fits un
 
 ### Benches
 
-The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The cell under test is driven by a chain of like cells from an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the cell under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the ideal replica loop (section Bias until satlink_bias_1 exists). Every deck runs on one thread with the KLU solver.
+The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The cell under test is driven by a chain of like cells from an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the cell under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the ideal replica loop (section Bias until every bench uses satlink_bias_1). Every deck runs on one thread with the KLU solver.
 
 | Step | What it does | Fails when |
 |---|---|---|
@@ -146,16 +146,16 @@ The crosscheck names the sign-off values and the netlist that it compares with. 
 | delay_ps | 22.19 ps | 21.3 ps a stage | 1.042 |
 | fmax_ghz | 5.49 GHz | 217 mV at 5.22 GHz, 60 mV at 5.77 GHz | |
 
-### Bias until satlink_bias_1 exists
+### Bias until every bench uses satlink_bias_1
 
-Sign-off and every bench drive VBN from an ideal replica loop. The replica is a copy of the buffer's stage (M1, M2, M3, R1 and R2 with the buffer's sizes), with the gate of M1 at VDD and that of M2 at 0.70 VDD. It is not cross-coupled. A behavioural amplifier drives VBN through a dominant pole of 5 kohm and 100 pF until the replica's output Y less Y_N equals 0.30 VDD. Its output is clamped between 0 V and VDD by a tanh with a gain of 2000. The 100 pF is far larger than the tail gates of every bench (about 0.1 pF each), so the pole does not move with the load on VBN.
+Sign-off and every bench but the bias cell's drive VBN from an ideal replica loop. The replica is a copy of the buffer's stage (M1, M2, M3, R1 and R2 with the buffer's sizes), with the gate of M1 at VDD and that of M2 at 0.70 VDD. It is not cross-coupled. A behavioural amplifier drives VBN through a dominant pole of 5 kohm and 100 pF until the replica's output Y less Y_N equals 0.30 VDD. Its output is clamped between 0 V and VDD by a tanh with a gain of 2000. The 100 pF is far larger than the tail gates of every bench (about 0.1 pF each), so the pole does not move with the load on VBN.
 
 | Item | tt | ss |
 |---|---|---|
 | Replica output | 360.1 mV | 324.1 mV |
 | Replica tail current | 254.9 uA | 222.5 uA |
 
-The replica's output is that 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners, and the VBN that those runs reach is in the README's table of the buffer. The test checks the output within 1% and VBN within 1 mV. The replica's tail current is the figure replica_tail_ua of the sign-off run above. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and satlink_bias_1 does not exist yet. Both items stay open in signoff/pending.
+The replica's output is that 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners, and the VBN that those runs reach is in the README's table of the buffer. The test checks the output within 1% and VBN within 1 mV. The replica's tail current is the figure replica_tail_ua of the sign-off run above. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and the buffer and latch benches do not yet take VBN from satlink_bias_1, which now exists (section satlink_bias_1). Both items stay open in signoff/pending.
 
 ## Stacked cells
 
@@ -297,6 +297,107 @@ The divider of two latches starts from its balanced state at both corners (row V
 
 At ss the pre-stage alone (69.4 ps) and the core alone (100.4 ps) each exceed the 45 ps clock-to-Q limit, and D to Q must fall by 43% to meet its 40 ps (row V5). The core takes about 30 ps longer than D to Q at both corners, the time for the current to move from the hold pair to the tracking pair. No resizing within the scheme closes that gap, so the next step is to add D to Q and both parts of the clock-to-Q delay to the latch scheme study and search narrower pairs, a lower-resistance pre-stage and a narrower clock pair there before the latch is drawn again.
 
+## satlink_bias_1
+
+The bias cell makes VBN for every cell of a bias domain. A replica of the latch's current path, scaled down, carries the current that VBN sets, and an error amplifier drives VBN until the replica's on-side output sits at REF = 0.70 VDD, so that the replica swings 0.30 VDD. Every cell whose tail copies the replica's current density then swings the same.
+
+| Port | Direction | Layer | Function |
+|---|---|---|---|
+| VBN | output | Metal3 | tail bias of every cell of the domain |
+| REF | output | Metal2 | the reference, 0.70 VDD from the cell's divider; left open in a block, overridden by a bench's source to step it |
+| VDD | power | Metal1 | middle rail |
+| VSS | ground | Metal1 | bottom and top rails |
+
+### Circuit
+
+| Part | Devices | Size | Nets |
+|---|---|---|---|
+| replica tail | MRT | sg13_lv_nmos 3.43 um in 2 fingers, l = 0.3 um (2 of the latch tail's 13 fingers) | rl VBN VSS |
+| replica clock device, on | MRC | sg13_lv_nmos 1.845 um, l = 0.13 um (2/13 of the latch's clock device) | rt VDD rl |
+| replica upper pair | MRU1 (on), MRU2 (off) | sg13_lv_nmos 1.23 um, l = 0.13 um (2/13 of the latch's data device) | rn VDD rt, rp REF rt |
+| replica loads | RR1, RR2 | rppd w = 0.5 um, l = 18.4 um (6.5 times the latch's load, 9.59 kohm typical) | VDD rn, VDD rp |
+| reference divider | RD1 to RD10 | 10 equal rppd units, w = 0.5 um, l = 3.62 um (2 kohm each); REF after the third from VDD | VDD to VSS |
+| bias | MBP, MBN | sg13_lv_pmos 4.05 um in 3 fingers, l = 1 um, diode; sg13_lv_nmos 1 um, l = 2 um, diode; in series from VDD to VSS | vbp |
+| level shifts | MF1, MF2 | sg13_lv_nmos 1 um, l = 1 um, followers from rn and REF | fn, fr |
+| follower sinks | MS1, MS2 | sg13_lv_nmos 1 um, l = 2 um, on vbp | fn, fr |
+| amplifier tail | MAT | sg13_lv_pmos 12 um in 8 fingers, l = 1 um, on vbp | ta |
+| amplifier pair | MA1, MA2 | sg13_lv_pmos 8 um in 5 fingers, l = 0.5 um | ma fn ta, VBN fr ta |
+| amplifier mirror | MN1 (diode), MN2 | sg13_lv_nmos 2 um in 2 fingers, l = 1 um | ma, VBN |
+| compensation | MCC, MCB | sg13_lv_nmos 48 um in 30 fingers and 46.8 um in 26 fingers, l = 1 um, gate on VBN, source, drain and body on VSS (about 0.95 pF at tt together) | VBN |
+
+The replica copies the latch's path from the load through the on data device and the on clock device to the tail, at 2/13 of its widths and 13/2 of its load resistance, so that its tail sits at the latch's current density and its tail drain at the latch's. The on data device and the clock device have their gates at VDD, and the off data device at REF. The loop regulates the on side rn to REF, so the replica swings REF below VDD on its on side, and its off side droops by the share of the current that the off device still carries. The fixture's ideal loop regulates the difference of both sides instead (section Bias until every bench uses satlink_bias_1), so this cell sets VBN a little lower at equal steering.
+
+The amplifier is one stage, so that the load on VBN is its dominant pole and a larger load only makes the loop more stable. Its input pair is PMOS, because VBN must reach 0.46 V, below what the drain of an NMOS pair whose gates sit at 0.70 VDD can reach. Two NMOS followers shift rn and REF down by about 0.5 V into the PMOS pair's input range. The amplifier's bias comes from a PMOS and an NMOS diode in series across the supply, not from VBN, so the loop starts by itself: at VBN = 0 V the replica carries no current, rn sits at VDD, MA1 is off and MA2 drives VBN up with the whole tail current.
+
+### Hand figures
+
+These figures come from an operating point of the schematic above, with the kit's models (a design run outside the project's benches, at the design stage).
+
+| Figure | tt | ss |
+|---|---|---|
+| replica tail current | 38.1 uA | 30.7 uA |
+| amplifier tail current | 32.8 uA | 16.5 uA |
+| followers | 2 x 10.6 uA | 2 x 5.2 uA |
+| bias diodes | 11.4 uA | 5.7 uA |
+| reference divider | 60.0 uA | 49.3 uA |
+| the cell's own current, the sum of the branches | 164 uA | 113 uA |
+| VBN | 0.470 V | 0.469 V |
+| replica gain, gm(MRT) R s | 420 uS x 9.59 kohm x 0.99 = 4.0 | 287 uS x 9.59 kohm x 0.98 = 2.7 |
+| follower gain | 0.78 | 0.78 |
+| amplifier gain, gm(MA2) / (gds(MA2) + gds(MN2)) | 181 / 8.0 = 22.6 | 98 / 4.5 = 21.8 |
+| loop gain at DC | 70 | 46 |
+| amplifier output resistance | 124 kohm | 222 kohm |
+
+The design first had MCC alone, and the figures of this paragraph are for it. The capacitance on VBN is MCC's 0.48 pF, the replica tail's 5 fF and the load: one drive-1 tail with short wiring is 0.10 pF, and the rated load of 32 latch-sized tails (16 latches, whose VBN pin is 0.17 pF at tt) with 200 um of Metal3 is 2.7 pF. The dominant pole lies at VBN, at 1/(2 pi Ro C): 2.2 MHz at one tail and 0.40 MHz at the rated load at tt. The loop crosses unity at about the loop gain times that pole, 150 MHz at one tail and 28 MHz at the rated load. The next poles lie at the follower outputs, gm(MF1) over the pair's gate capacitance (about 550 MHz), and at the mirror node ma, gm(MN1) over about 30 fF (about 720 MHz); the replica's output rn, 9.6 kohm and about 5 fF, lies near 3 GHz. The phase margin is therefore about 60 degrees at one tail and 85 degrees at the rated load. Without MCC the one-tail crossover rises about five times and the margin falls under 30 degrees, which the bench must show.
+
+The extracted layout fell short of these figures at one tail: 49.7 degrees and an overshoot of 20.7% at tt, because the extracted wiring adds capacitance at the followers' outputs and at the mirror node and brings those poles down (design review, row X3). A second capacitor, MCB, fills the rest of the lower row and nearly doubles the capacitance on VBN, which moved the one-tail crossover at tt from 113 to 68 MHz and the margin to 65.5 degrees. At the rated load the tails' 2.7 pF still dominate, so the settling there grew only from 28.4 to 33.5 ns at tt.
+
+The amplifier's tail current sets the slew rate: 33 uA at tt and 16.5 uA at ss move the rated load's 3.2 pF by VBN's 0.47 V in about 45 ns and 90 ns, and the small-signal loop then settles within 2% in about four time constants of the rated crossover. A start from a 10 ns VDD ramp therefore settles within 2% in about 130 ns at ss, under the specification's 200 ns.
+
+
+### Layout
+
+The cell is a double-height row cell of 198 sites (95.04 um), drawn by satlink/cells/bias.py. The lower row holds, from the left, the replica and the followers, the PMOS amplifier and bias diode in one NWell island that reaches up to the NWell band, with one pSD over the island and its ntap1 under the VDD rail at the island's middle, then the sinks, the NMOS diode, the mirror and MCB. The upper band holds MCC, whose gate bar lies under its Activ so that its channel rises to the upper VSS rail, the two replica loads and the ten divider units in two rows. Eight Metal3 tracks between the bands carry VBN, REF, rn, rp, fn, fr, vbp and ma; VBN's track is the pin, and REF is a Metal2 pin on the divider's joint. A Metal2 column in the gap before the island joins the two VSS rails, so that the capacitor's and the divider's returns reach the lower rail inside the cell and the kit's LVS sees one VSS. The kit's PMOS PCell draws some Metal1 stripes twice, and the placement counts each stripe once so that sources and drains alternate.
+
+### Bench
+
+Two benches judge the cell on its extracted netlist at tt and ss, with VBN's load at each end: one buffer's tail with 5 fF of wiring, and the rated load of 16 latches (32 drive-1 tails) at the far end of 200 um of Metal3, a ladder of four sections of 25.75 ohm and 4.6 fF from the tech LEF's Metal3 at 0.2 um. Every load cell sits still with its inputs at the library's levels.
+
+- `bias` (satlink/benches/bias.py) runs a DC chain of 8 buffers in each state with 6 latches on the cell's VBN, 32 tails in all, and prints the chain's swing and the cell's own current from its own VDD source. It starts the cell at each end by a 10 ns ramp of VDD from 0 V with REF open, and takes the last time VBN lies outside 2% of its final value; VBN must hold within 0.2% over the run's last 200 ns, or the bench fails as never settled. It steps REF, held by a source at 0.70 VDD, up by 50 mV and back, and takes the worse overshoot of the two steps as a share of VBN's move; each step must move VBN by 1 mV and settle within 1% of its move. The rated end gives overshoot_pct, the specification's row, and one tail overshoot_light_pct, a project row of at most 10%.
+- `bias_loop` cuts the loop at the gate of the follower MF1, which it makes a port of a copy of the extracted subcircuit, biases that port at a closed copy's rn, and takes the phase margin where the opened loop's gain crosses unity. A project row holds it at 45 degrees or more at both ends. It stands apart from `bias` so that a loop that oscillates in the transients still has its margin measured.
+
+The planted fault bias_no_compensation (tests/faults/bias_no_compensation.patch) leaves both capacitors out of the schematic and the layout, and must fail the phase margin row.
+
+| Figure | tt | ss | Limit |
+|---|---|---|---|
+| swing_mv, a buffer chain's fixed point at the rated load | 371.7 mV | 291.7 mV | 250 to 400 mV |
+| supply_ua, the cell's own current | 164.2 uA | 112.5 uA | 300 uA at most |
+| settle_ns, one tail and rated load | 18.7 and 33.5 ns | 32.0 and 69.4 ns | 200 ns at most |
+| overshoot_pct, rated load | 0% | 0% | 10% at most |
+| overshoot_light_pct, one tail | 3.65% | 0.01% | 10% at most (project row) |
+| phase_margin_deg, one tail and rated load | 65.5 and 83.1 degrees | 74.0 and 85.6 degrees | 45 degrees at least (project row) |
+| loop gain at 10 kHz | 66.6 | 44.9 | |
+| crossover, one tail and rated load | 67.8 and 24.4 MHz | 27.7 and 9.9 MHz | |
+| VBN, and the replica's rp - rn | 470.0 mV, 359.3 mV | 468.8 mV, 317.6 mV | |
+
+The figures come from `make signoff` at commit 63187d3, run by .ci/run on a clean clone on two cores, and the last three rows from the two benches' logs of that run.
+
+### Hand checks
+
+`python -m satlink.benches.crosscheck satlink_bias_1`, part of `make crosscheck`, reads the benches' logs of the last sign-off run and simulates the cell's schematic alone at both corners, with each branch from VDD fed through a source of its own:
+
+- The supply at tt, 164.16 uA, against the sum of the seven branches from VDD (the two replica loads, the divider, the PMOS diode, the amplifier's tail and the two followers), 164.2 uA, within 2%.
+- The one-tail overshoot at tt, 3.65%, against a two-pole loop of the measured 65.5 degrees, whose damping of 0.70 overshoots by 4.34%, within 35%: a factor of 2, or a step read in the wrong sense, falls outside.
+- VBN against the ideal fixture's loop alone, within 2%: 470.0 mV against 467.2 mV at tt (+0.6%) and 468.8 mV against 475.4 mV at ss (-1.4%). The two loops differ in what they copy and in what they sense. The fixture holds the difference of a copy of the buffer's stage, its tail alone under the pair, at 0.30 VDD; the cell holds the on side of a copy of the latch's path, its tail under a clock device and the pair, at REF. At ss the design review's runs held the cell's difference exactly and found VBN at 471.2 mV, so the on-side sensing (row X1) accounts for 2.4 mV of the 6.6 mV and the copied path for the other 4.2 mV. At tt the sensing errs by 0.2% of the swing, so the copied path accounts for nearly all of the +2.8 mV. The copied path's share moves with the tail sizing of the stacked cells, which stays open (todo:bias:tail_drain).
+
+### Review
+
+One helper, who saw only the requirements and the design with MCC alone, worked its cases through it on the schematic (design review, rows X1 and X2). It found the cell sound in headroom, in stability at both load ends, and in start-up from VBN = 0 V and from 14 all-off states at both load ends and corners, where the slowest start reached its operating point in 115 ns at ss at the rated load. It found two faults: the replica's on-side sensing (X1, open) and the followers' sinks below saturation (X2, no fix, with the reason). The bench then found the extracted one-tail margin short (X3, fixed by MCB). MCB came after that review and has not been through one; the benches' runs at both corners and load ends are what cover it.
+
+### Cost
+
+On two cores the two benches take about 30 s a corner: the starts and steps at the rated load 15 to 17 s each, those at one tail 5 to 6 s, the DC chain 2 s and the AC runs 5 s, run two at a time.
+
 ## Taps
 
 Because `signoff` treats ntap1 and ptap1 as wires, `make taps` checks the ties of every cell with the kit's KLayout LVS, and the tap report (doc/taps.md) gives the result. The README, section Taps, tells you how the check reads the result of the kit's LVS and how you run it on single cells.
@@ -334,18 +435,18 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from runs of .ci/run on a clean clone, with an empty HOME, under `taskset -c 0,1`. Each run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
-| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) |
-|---|---|---|---|
-| install | 4 | 5 | 4 |
-| unit | 70 | 50 | 69 |
-| cells | 4 | 3 | 4 |
-| characterise | 3 | 2 | 6 |
-| taps | 5 | 4 | 4 |
-| signoff | 1470 | 170 | 313 |
-| crosscheck | 291 | 17 | 63 |
-| total | 1848 | 252 | 464 |
+| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) |
+|---|---|---|---|---|
+| install | 4 | 5 | 4 | 3 |
+| unit | 70 | 50 | 69 | 59 |
+| cells | 4 | 3 | 4 | 4 |
+| characterise | 3 | 2 | 6 | 6 |
+| taps | 5 | 4 | 4 | 7 |
+| signoff | 1470 | 170 | 313 | 352 |
+| crosscheck | 291 | 17 | 63 | 67 |
+| total | 1848 | 252 | 464 | 499 |
 
-The latch added 143 s to the signoff stage and 46 s to the crosscheck, 189 s in all against the 480 s planned below, because its DC states run as short transients of 2.5 ns and its clock-to-Q divider judges 3 output periods. In the run of commit 182da99 the spec check took 302 s of the signoff stage.
+The bias cell added 39 s to the signoff stage, 25 s of them in the spec check (327 s against 302 s) and the rest in its fault and its drawn checks, and 4 s to the crosscheck, 35 s in all. Its decks took 208 s of one core's time in that run, where they shared the two cores with the other checks; alone on two idle cores the two benches took about 30 s a corner (section satlink_bias_1, Cost). The latch added 143 s to the signoff stage and 46 s to the crosscheck, 189 s in all against the 480 s planned below, because its DC states run as short transients of 2.5 ns and its clock-to-Q divider judges 3 output periods. In the run of commit 182da99 the spec check took 302 s of the signoff stage.
 
 In the run of commit eb1adb0 the spec check (the buffer bench at tt and ss, and the 60 mismatch samples of the DC chain) took 154 s of the signoff stage, and the DRC, abutment, logic and arcs checks ran beside it on the same two cores. Before, every deck started OpenMP threads that spun while they waited, which stretched the characterise stage to 58 s on two cores, and the spec check ran seven chain decks a corner of 20 counted periods, five of them on a grid from 1.5 GHz. Other work ran on the machine's other cores during both runs.
 
@@ -371,7 +472,7 @@ A search that starts on the committed figure takes one pair of decks, run side b
 | and2 and xor2 (two inputs each) | 4 DC, 4 delay and 8 search chains, 2 confirming chains, for each cell | 210 | 200 |
 | cmos2cml | 2 DC, 2 delay and 8 search chains | 60 | 100 |
 | dff and div2, with the toggle study sharing div2's search | 8 divider decks, 4 delay chains and 2 DC for each cell | 360 | 480 |
-| bias cell at both load ends | 8 start-up and step runs of the cell and its load | 60 | 160 |
+| bias cell at both load ends | 2 DC chains, 8 start and step runs and 4 AC runs | 60 planned; about 60 measured alone, 39 added to the signoff stage at commit 63187d3 | 160 |
 | termination | 2 DC runs | 10 | 20 |
 | routed block, place and route and its checks | | 420 | 420 |
 | crosscheck of every cell that has one | | 120 | 300 |
