@@ -84,21 +84,22 @@ def latch_count(other_tails=0):
     return count
 
 
-def load(end, vbn="VBN", high="VDD", low="LOW", vdd="VDD", tag="l", latches=None):
-    """The load on VBN at one end: static cells whose inputs sit at the library's levels, each output with wiring."""
+def load(end, latches=None):
+    """The load on VBN at one end: static cells whose inputs sit at VDD and LOW, the library's levels, each output with
+    wiring; latches makes the rated load of fewer latches beside other tails."""
     if end not in ENDS:
         raise BiasError(f"no load end {end!r}; the ends are {', '.join(ENDS)}")
     lines = []
     if end == "one":
-        ports = {"A": high, "A_N": low, "Y": f"y{tag}", "Y_N": f"yn{tag}", "VBN": vbn, "VDD": vdd, "VSS": "VSS"}
-        lines.append(f"x{tag}_buf {' '.join(ports[port] for port in cells.circuit(BUFFER).ports)} {BUFFER}")
-        lines += [f"c{tag}_y y{tag} 0 {cml.WIRING_FF}f", f"c{tag}_yn yn{tag} 0 {cml.WIRING_FF}f"]
+        ports = {"A": "VDD", "A_N": "LOW", "Y": "yl", "Y_N": "ynl", "VBN": "VBN", "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"xl_buf {' '.join(ports[port] for port in cells.circuit(BUFFER).ports)} {BUFFER}")
+        lines += [f"cl_y yl 0 {cml.WIRING_FF}f", f"cl_yn ynl 0 {cml.WIRING_FF}f"]
         return lines
     for k in range(latch_count() if latches is None else latches):
-        ports = {"D": high, "D_N": low, "CLK": high, "CLK_N": low, "Q": f"q{tag}{k}", "Q_N": f"qn{tag}{k}",
-                 "VBN": vbn, "VDD": vdd, "VSS": "VSS"}
-        lines.append(f"x{tag}_latch{k} {' '.join(ports[port] for port in cells.circuit(LATCH).ports)} {LATCH}")
-        lines += [f"c{tag}_q{k} q{tag}{k} 0 {cml.WIRING_FF}f", f"c{tag}_qn{k} qn{tag}{k} 0 {cml.WIRING_FF}f"]
+        ports = {"D": "VDD", "D_N": "LOW", "CLK": "VDD", "CLK_N": "LOW", "Q": f"ql{k}", "Q_N": f"qnl{k}",
+                 "VBN": "VBN", "VDD": "VDD", "VSS": "VSS"}
+        lines.append(f"xl_latch{k} {' '.join(ports[port] for port in cells.circuit(LATCH).ports)} {LATCH}")
+        lines += [f"cl_q{k} ql{k} 0 {cml.WIRING_FF}f", f"cl_qn{k} qnl{k} 0 {cml.WIRING_FF}f"]
     return lines
 
 
@@ -114,8 +115,8 @@ class Source:
 
     fraction = corners.SWING_OF_VDD
 
-    def __init__(self, tag="l"):
-        self.lines = [f"vddb VDDB 0 {{vdd}}", f"xbias VBN0 REF VDDB VSS {BIAS}"] + wire("VBN0", "VBN", tag)
+    def __init__(self):
+        self.lines = [f"vddb VDDB 0 {{vdd}}", f"xbias VBN0 REF VDDB VSS {BIAS}"] + wire("VBN0", "VBN", "l")
 
     def nodeset(self, vdd):
         return f".nodeset v(VBN0)={0.39 * vdd:.4g} v(VBN)={0.39 * vdd:.4g}"

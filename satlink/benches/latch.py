@@ -59,6 +59,17 @@ class LatchDeck(cml.Deck):
         nets = {"VBN": "VBN", "VDD": vdd, "VSS": vss, **pins}
         self.lines.append(f"x{name} {' '.join(nets[port] for port in PORTS)} {LATCH}")
 
+    def transparent(self, data):
+        """A latch under test held transparent with its clock high, fed D by a pair of nets and loaded by a like latch,
+        its Q and Q_N guessed low and high and their difference named dut_diff."""
+        low, high = cml.levels(self.vdd, self.loop.fraction)
+        self.lines += [f"vclk clk 0 {high}", f"vclk_n clk_n 0 {low}"]
+        self.latch("dut", {"D": data[0], "D_N": data[1], "CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "qn"})
+        self.latch("load", {"D": "q", "D_N": "qn", "CLK": "clk", "CLK_N": "clk_n", "Q": "q2", "Q_N": "qn2"})
+        self.wiring("q", "qn")
+        self.lines.append(".nodeset v(q)={0} v(qn)={1} v(q2)={0} v(qn2)={1}".format(low, high))
+        self.lines.append("bdut_diff dut_diff 0 v=v(q)-v(qn)")
+
     def divider(self, tag, clock):
         """Two latches as a divide-by-2, each loading the other; returns both latches' output pairs."""
         low, high = cml.levels(self.vdd, self.loop.fraction)
@@ -192,12 +203,7 @@ def transparent_deck(header, netlist, vdd, frequency, includes=()):
     low, high = cml.levels(vdd)
     deck = LatchDeck(f"D to Q at {frequency:g} GHz through a transparent latch", header, netlist, vdd, includes)
     data = deck.buffers("d", cml.square(low, high, frequency), CHAIN_CELLS)
-    deck.lines += [f"vclk clk 0 {high}", f"vclk_n clk_n 0 {low}"]
-    deck.latch("dut", {"D": data[0], "D_N": data[1], "CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "qn"})
-    deck.latch("load", {"D": "q", "D_N": "qn", "CLK": "clk", "CLK_N": "clk_n", "Q": "q2", "Q_N": "qn2"})
-    deck.wiring("q", "qn")
-    deck.lines.append(".nodeset v(q)={0} v(qn)={1} v(q2)={0} v(qn2)={1}".format(low, high))
-    deck.lines.append("bdut_diff dut_diff 0 v=v(q)-v(qn)")
+    deck.transparent(data)
 
     # The source starts low, so D and Q start low and Q's first crossing rises
     arrival = cml.arrival_ns(CHAIN_CELLS + 1)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from satlink import SatlinkError, corners, fixture
 from satlink.benches import cml, divider, measure
+from satlink.benches import latch as latch_bench
 from satlink.char import ngspice
 from satlink.circuit import Mos, Rppd
 from satlink.studies import gate
@@ -172,45 +173,13 @@ def bound_ns(frequency, chained):
 
 
 def span_ns(frequency):
-    """Run from the clock's arrival: the settling and judged output periods, and one clock period to spare."""
-    return (2 * (divider.SETTLING_PERIODS + divider.PERIODS) + 1) / frequency
+    """Run from the clock's arrival: the latch bench's span of settling and judged output periods."""
+    return latch_bench.span_ns(frequency)
 
 
 def divider_control(frequency, chained, names):
-    """Control lines that run a divider from its clock's arrival through its judged periods, then write its waves.
-
-    The run stops first where the divider's own clock crosses, or at the bound on that crossing, and then at that
-    crossing plus span_ns. The judge finds the same crossing again in the written waveform.
-    """
-    bound = bound_ns(frequency, chained)
-    stop = f"{bound + span_ns(frequency) + 1 / frequency:.4f}n"
-    limit = ngspice.points(f"{cml.STEP_PS}p", stop, f"{cml.STEP_PS}p")
-    return [
-        # Run to the clock's arrival, or to the bound on it
-        f"stop after {limit}",
-        "stop when v(clock_diff) > 0",
-        f"stop when time > {bound:.4f}n",
-        f"tran {cml.STEP_PS}p {stop} 0 {cml.STEP_PS}p",
-        "let first = -1",
-        "let moved = vecmax(v(clock_diff))",
-        "if moved > 0",
-        "  meas tran first when v(clock_diff)=0 rise=1",
-        "end",
-
-        # Run the settling and judged periods from the arrival
-        "if first > 0",
-        f"  let finish = first + {span_ns(frequency):.6g}n",
-        "  delete all",
-        f"  stop after {limit}",
-        "  stop when time > $&finish",
-        "  resume",
-        "end",
-        "let divider_first = first",
-        "print divider_first",
-
-        # Write the waves
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(names)}",
-    ]
+    """The latch bench's control lines of a divider run, bounded by this study's clock arrival."""
+    return latch_bench.divider_control(frequency, names, bound_ns(frequency, chained))
 
 
 def divider_deck(paths, vdd, frequency, chained):

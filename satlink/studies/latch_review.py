@@ -86,12 +86,7 @@ def transparent_deck(header, buffer, latch, vdd, frequency, drive=1):
     deck.wiring(*data)
 
     # Hold the clock high, and load Q with a like latch
-    deck.lines += [f"vclk clk 0 {high}", f"vclk_n clk_n 0 {low}"]
-    deck.latch("dut", {"D": data[0], "D_N": data[1], "CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "qn"})
-    deck.latch("load", {"D": "q", "D_N": "qn", "CLK": "clk", "CLK_N": "clk_n", "Q": "q2", "Q_N": "qn2"})
-    deck.wiring("q", "qn")
-    deck.lines.append(".nodeset v(q)={0} v(qn)={1} v(q2)={0} v(qn2)={1}".format(low, high))
-    deck.lines.append("bdut_diff dut_diff 0 v=v(q)-v(qn)")
+    deck.transparent(data)
 
     # List D first, as the bench's reader of D to Q takes it
     names = [f"v({net})" for net in (*data, "q", "qn", "rep_y", "rep_y_n", *stage(CHAIN_CELLS - 1), *stage(CHAIN_CELLS - 2))]
