@@ -132,13 +132,16 @@ class Circuit:
     ports: list
     devices: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
+    inouts: list = field(default_factory=list)
 
     def direction(self, port):
-        """Direction of a port, which is power, ground, output or input."""
+        """Direction of a port, which is power, ground, output, inout or input."""
         if port not in self.ports:
             raise CircuitError(f"{self.name}: no port {port}")
         if port in SUPPLIES:
             return SUPPLIES[port]
+        if port in self.inouts:
+            return "inout"
         return "output" if port in self.outputs else "input"
 
     def device(self, name):
@@ -163,9 +166,13 @@ class Circuit:
             used.update(each.nets)
 
         # Check ports against devices
-        stray = [port for port in self.outputs if port not in self.ports]
-        if stray:
-            raise CircuitError(f"{self.name}: outputs {stray} are not ports")
+        for kind, named in (("outputs", self.outputs), ("inouts", self.inouts)):
+            stray = [port for port in named if port not in self.ports]
+            if stray:
+                raise CircuitError(f"{self.name}: {kind} {stray} are not ports")
+        both = [port for port in self.inouts if port in self.outputs]
+        if both:
+            raise CircuitError(f"{self.name}: ports {both} are both outputs and inouts")
         missing = [port for port in self.ports if port not in used]
         if missing:
             raise CircuitError(f"{self.name}: ports {missing} reach no device")

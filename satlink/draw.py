@@ -21,7 +21,7 @@ def draw(cell, out):
         raise SatlinkError(f"KLayout has not loaded the kit's {LIBRARY} library; run klayout -zz with KLAYOUT_PATH={tech.KLAYOUT_TECH}")
 
     # Draw the cell and write it flat
-    canvas = Canvas(cell, module.SITES)
+    canvas = Canvas(cell, module.SITES, getattr(module, "HEIGHT", tech.CELL_HEIGHT))
     module.draw(canvas)
     canvas.flatten()
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -10,10 +10,12 @@ CUTS = {
     "Cont": (tech.RULES["Cnt_a"], tech.RULES["Cnt_b"]),
     "Via1": (tech.RULES["V1_a"], tech.RULES["V1_b"]),
     "Via2": (0.19, 0.22),
+    "Via3": (0.19, 0.22),
+    "Via4": (0.19, 0.22),
 }
 
 # Enclose vias at their sides
-VIA_SIDE = {"Via1": 0.01, "Via2": 0.005}
+VIA_SIDE = {"Via1": 0.01, "Via2": 0.005, "Via3": 0.005, "Via4": 0.005}
 # Use Via1's metal endcap for Via2 too, because the kit gives both 0.05 um
 VIA_ENDCAP = tech.RULES["V1_c1"]
 
@@ -90,9 +92,9 @@ class Placed(Shapes):
 
 
 class Canvas:
-    """One cell under construction, on the Satlink site."""
+    """One cell under construction, on the Satlink site, or a block of its own height."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, height=tech.CELL_HEIGHT):
         self.layout = pya.Layout()
         self.layout.dbu = tech.DBU_UM
         self.layout.technology_name = "sg13g2"
@@ -100,7 +102,7 @@ class Canvas:
         self.name = name
         self.sites = sites
         self.width = round(sites * tech.SITE_WIDTH, 6)
-        self.height = tech.CELL_HEIGHT
+        self.height = height
         self.pins = []
 
     def index(self, layer):

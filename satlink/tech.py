@@ -28,6 +28,14 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
     "NWell": (31, 0),
     "NWell.pin": (31, 2),
     "nBuLay": (32, 0),
@@ -41,6 +49,8 @@ METALS = {
     "Metal1": ("Metal1.pin", "Metal1.text"),
     "Metal2": ("Metal2.pin", "Metal2.text"),
     "Metal3": ("Metal3.pin", "Metal3.text"),
+    "Metal4": ("Metal4.pin", "Metal4.text"),
+    "Metal5": ("Metal5.pin", "Metal5.text"),
 }
 
 # Database unit of the kit (1 nm) and the manufacturing grid
@@ -106,6 +116,8 @@ RULES = {
 # Current-density rating of the tech LEF (mA per um of width)
 METAL_MA_PER_UM = 1.0
 RPPD_MA_PER_UM = 0.6
+# Rate Via1 to Via4 at the tech LEF's DCCURRENTDENSITY AVERAGE of 0.4, taken as mA for each cut
+VIA_MA_PER_CUT = 0.4
 
 
 def require_kit():

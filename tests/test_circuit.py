@@ -115,3 +115,27 @@ def test_rppd_of_double_length_is_less_than_double_resistance():
     # Expect the shortfall to be the contacts, 2 * 35 / 0.5 ohm
     assert long.ohms < 2 * short.ohms
     assert 2 * short.ohms - long.ohms == pytest.approx(140.0)
+
+
+def test_inout_port_has_its_own_direction():
+    circuit = Circuit(name="ends", ports=["P", "VDD", "VSS"], inouts=["P"],
+                      devices=[Rppd("R1", a="VDD", b="P", w=10.0, l=1.655), Tap("T1", "ptap1", net="VSS", w=0.3, l=1.0)])
+    print("checking a circuit with an inout port")
+    assert circuit.check() is circuit
+    assert [circuit.direction(port) for port in circuit.ports] == ["inout", "power", "ground"]
+
+
+def test_check_fails_on_inout_that_is_no_port():
+    circuit = small_circuit()
+    circuit.inouts = ["Z"]
+
+    with pytest.raises(CircuitError, match=r"inouts \['Z'\] are not ports"):
+        circuit.check()
+
+
+def test_check_fails_on_port_that_is_output_and_inout():
+    circuit = small_circuit()
+    circuit.inouts = ["Y"]
+
+    with pytest.raises(CircuitError, match=r"ports \['Y'\] are both outputs and inouts"):
+        circuit.check()

@@ -7,7 +7,8 @@ from satlink import SatlinkError, cells, cli, tech
 
 GENERATOR = "satlink.writers.lef"
 HEADER = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
-USES = {"power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"), "input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL")}
+USES = {"power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND"), "input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
+        "inout": ("INOUT", "SIGNAL")}
 
 
 class LefError(SatlinkError, ValueError):
@@ -67,14 +68,16 @@ def pins_of(layout, cell):
 
 
 def macro(gds, name):
+    """A cell's MACRO: a row cell on the Satlink site, or a block (CLASS BLOCK) of its own size."""
     circuit = cells.circuit(name)
+    row = getattr(cells.module(name), "ROW", True)
     layout, cell = read_cell(gds, name)
     boundary = layer_region(layout, cell, "prBoundary")
     if boundary.is_empty():
         raise LefError(f"{name} has no prBoundary")
     box = boundary.bbox()
     width, height = box.width() * tech.DBU_UM, box.height() * tech.DBU_UM
-    if abs(height - tech.CELL_HEIGHT) > 1e-6 or abs(width / tech.SITE_WIDTH - round(width / tech.SITE_WIDTH)) > 1e-6:
+    if row and (abs(height - tech.CELL_HEIGHT) > 1e-6 or abs(width / tech.SITE_WIDTH - round(width / tech.SITE_WIDTH)) > 1e-6):
         raise LefError(f"{name} is {width} by {height} um, not whole sites of {tech.SITE_NAME}")
     pins = pins_of(layout, cell)
     missing = [port for port in circuit.ports if port not in pins]
@@ -82,12 +85,14 @@ def macro(gds, name):
     if missing or extra:
         raise LefError(f"{name}: pins {missing} have no label, labels {extra} are no port")
 
-    lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
-             f"  SIZE {fmt(width)} BY {fmt(height)} ;", "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
+    lines = [f"MACRO {name}", f"  CLASS {'CORE' if row else 'BLOCK'} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {fmt(width)} BY {fmt(height)} ;"]
+    if row:
+        lines += ["  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
     for port in circuit.ports:
         direction, use = USES[circuit.direction(port)]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
+        if row and use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal, region in pins[port].items():
