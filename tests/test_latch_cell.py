@@ -69,7 +69,7 @@ def circuit():
 
 def test_registry_holds_the_latch_beside_the_buffer_and_before_the_bias_cell():
     print("reading the cell registry")
-    assert cells.CELLS == ["satlink_buf_1", LATCH, "satlink_bias_1"]
+    assert cells.CELLS == ["satlink_buf_1", LATCH, "satlink_bias_1", "satlink_term_1"]
     assert cells.module(LATCH) is latch
     assert cells.circuit(LATCH) is latch.CIRCUIT
 

@@ -156,3 +156,70 @@ def test_site_has_size_and_symmetry(tmp_path):
 
     assert "SIZE 0.48 BY 7.56" in text
     assert "SYMMETRY X Y" in text
+
+
+# The termination is a block: CLASS BLOCK of its drawn size, with no site and no abutting rails
+
+TERM = "satlink_term_1"
+
+
+@pytest.fixture(scope="module")
+def block_macro(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("gds") / f"{TERM}.gds"
+
+    # Draw the termination with the kit's PCells
+    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH))
+    print(f"lef test: drawing {TERM}")
+    subprocess.run(["klayout", "-zz", "-r", "satlink/draw.py", "-rd", f"cell={TERM}", "-rd", f"out={gds}"],
+                   cwd=ROOT, env=env, check=True, capture_output=True, text=True)
+
+    return lef.macro(gds, TERM)
+
+
+def pin_words(lines, port):
+    """The lines of one PIN, from its name to its END."""
+    start = lines.index(f"  PIN {port}")
+    return lines[start:lines.index(f"  END {port}", start) + 1]
+
+
+def test_block_macro_is_class_block_of_its_drawn_size(block_macro):
+    print(f"macro head {block_macro[:5]}")
+    assert block_macro[:5] == [f"MACRO {TERM}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {TERM} 0 0 ;",
+                               "  SIZE 13.44 BY 27.43 ;"]
+
+
+def test_block_macro_has_no_site_symmetry_or_abutment(block_macro):
+    words = [line.split()[0] for line in block_macro if line.split()]
+    print(f"macro keywords {sorted(set(words))}")
+    assert "SITE" not in words and "SYMMETRY" not in words
+    assert "    SHAPE ABUTMENT ;" not in block_macro
+
+
+@pytest.mark.parametrize("port, direction, use, layer", [
+    ("P", "INOUT", "SIGNAL", "Metal5"), ("N", "INOUT", "SIGNAL", "Metal5"),
+    ("VDD", "INOUT", "POWER", "Metal5"), ("VSS", "INOUT", "GROUND", "Metal1")])
+def test_block_pins_have_their_direction_use_and_layer(block_macro, port, direction, use, layer):
+    lines = pin_words(block_macro, port)
+    print(f"{port}: {lines}")
+    assert f"    DIRECTION {direction} ;" in lines
+    assert f"    USE {use} ;" in lines
+    assert {entry for entry, _ in pin_rects(block_macro)[port]} == {layer}
+
+
+def test_block_pins_are_in_port_order(block_macro):
+    assert list(pin_rects(block_macro)) == ["P", "N", "VDD", "VSS"]
+
+
+def test_block_of_a_height_off_the_site_is_no_fault(tmp_path):
+    # A row cell of this outline fails on its size, while a block fails only on its missing labels
+    gds = small_gds(tmp_path / "short.gds", height=tech.ROW_HEIGHT, name=TERM)
+    print("writing a block 3.78 um tall")
+    with pytest.raises(lef.LefError, match=r"pins \['P', 'N', 'VDD', 'VSS'\] have no label, labels \['A'\] are no port"):
+        lef.macro(gds, TERM)
+
+
+def test_row_cell_keeps_its_core_class_site_and_abutment(built_macro):
+    print(f"buffer macro head {built_macro[:7]}")
+    assert "  CLASS CORE ;" in built_macro
+    assert "  SYMMETRY X Y ;" in built_macro
+    assert built_macro.count("    SHAPE ABUTMENT ;") == 2

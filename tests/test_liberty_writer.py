@@ -295,3 +295,22 @@ def test_logic_output_without_a_function_still_fails(tmp_path, cases, monkeypatc
     monkeypatch.setitem(liberty.FUNCTIONS, CELL, {"Y": "A"})
     with pytest.raises(liberty.LibertyError, match="output Y_N has no function"):
         liberty.write("tt", [CELL], cases / "liberty", cases / "liberty", tmp_path)
+
+
+# The termination has no logic and no input: its line ends carry a direction only
+@pytest.fixture
+def term_library(tmp_path):
+    caps_file(tmp_path / "satlink_term_1.tt.json", "satlink_term_1", "tt", {})
+    return liberty.write("tt", ["satlink_term_1"], ROOT / "lef", tmp_path, tmp_path / "lib").read_text()
+
+
+@pytest.mark.parametrize("port", ["P", "N"])
+def test_termination_pins_carry_a_direction_only(term_library, port):
+    group = pin_group(term_library, port)
+    print(f"{port}: {group.strip()}")
+    assert "direction : inout ;" in group
+    assert "function" not in group and "capacitance" not in group
+
+
+def test_termination_area_is_its_block_size(term_library):
+    assert "    area : 368.6592 ;" in term_library

@@ -99,3 +99,16 @@ def test_bias_module_declares_its_analog_outputs_and_drives_nothing(tmp_path):
 
 def test_committed_bias_module_is_the_writers(tmp_path):
     assert (ROOT / "verilog" / "satlink_bias_1.v").read_text() == verilog.write("satlink_bias_1", tmp_path).read_text()
+
+
+def test_termination_module_declares_its_line_ends_as_inouts_and_drives_nothing(tmp_path):
+    lines = verilog.write("satlink_term_1", tmp_path).read_text().splitlines()
+    print("\n".join(lines))
+    assert "module satlink_term_1 (P, N);" in lines
+    assert "  inout P;" in lines and "  inout N;" in lines
+    assert "  // No logic: P and N each end a line in 50 ohm to VDD; the ports are left undriven" in lines
+    assert not [line for line in lines if "assign" in line or "reg" in line.split()]
+
+
+def test_committed_termination_module_is_the_writers(tmp_path):
+    assert (ROOT / "verilog" / "satlink_term_1.v").read_text() == verilog.write("satlink_term_1", tmp_path).read_text()

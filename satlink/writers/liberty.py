@@ -12,10 +12,12 @@ FUNCTIONS = {
     "satlink_buf_1": {"Y": "A", "Y_N": "!A"},
     "satlink_latch_1": {"Q": "IQ", "Q_N": "IQN"},
     "satlink_bias_1": {},
+    "satlink_term_1": {},
 }
 # Cells with no logic, whose outputs are analog and have no function, with the reason
 NO_LOGIC = {
     "satlink_bias_1": "VBN is the tail bias and REF its reference, both analog",
+    "satlink_term_1": "P and N each end a line in 50 ohm to VDD",
 }
 # Describe each latch's state by its enable and data pins
 LATCHES = {
