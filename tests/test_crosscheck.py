@@ -441,3 +441,106 @@ def test_check_bias_reads_the_benches_logs_of_a_run(tmp_path, monkeypatch):
     results = crosscheck.check_bias(tmp_path, tmp_path / "run")
     assert [name for name, *_ in results] == ["vbn_mv tt", "supply_ua tt", "overshoot_light_pct tt", "vbn_mv ss"]
     assert all(ok for *_, ok in results)
+
+
+# The termination's hand check
+
+TERM_CASES = CASES / "term"
+
+
+@pytest.fixture
+def term_spec(tmp_path):
+    """A spec folder with the term bench's logs of a sign-off run at tt and ss."""
+    for corner in ("tt", "ss"):
+        (tmp_path / "term" / corner).mkdir(parents=True)
+        # tests/cases/term/bench_tt.out and bench_ss.out are the term bench's logs on the extracted cell
+        (tmp_path / "term" / corner / "command.log").write_text((TERM_CASES / f"bench_{corner}.out").read_text())
+    return tmp_path
+
+
+def test_rppd_figures_are_the_kits_at_each_corner():
+    tt, ss = (crosscheck.rppd_figures(corners.corner(name)) for name in ("tt", "ss"))
+    print(f"tt {tt}, ss {ss}")
+    assert (tt["sheet"], ss["sheet"]) == (260.0, 286.0)
+    assert tt["head"] == pytest.approx(35.0) and tt["gain"] == pytest.approx(0.012)
+    assert (tt["tc1"], tt["tc2"], tt["tc1rc"]) == (170e-6, 0.4e-6, -950e-6)
+
+
+@pytest.mark.parametrize("corner, ohms", [("tt", 49.97858), ("ss", 54.59544)])
+def test_rppd_ohms_of_ten_um_by_1655_is_the_models_within_a_tenth_of_a_percent(corner, ohms):
+    # The bench's figures at each corner, from tests/cases/term/op_tt.out and op_ss.out
+    found = crosscheck.rppd_ohms(10.0, 1.655, crosscheck.rppd_figures(corners.corner(corner)), corners.corner(corner).temp)
+    print(f"{corner}: hand {found:.4f} ohm against the model's {ohms}")
+    assert found == pytest.approx(ohms, rel=1e-3)
+
+
+def test_rppd_ohms_of_the_buffers_load_is_the_models():
+    # ngspice gives 1460.318 ohm for w = 0.5 um, l = 2.6 um at tt and 27 C, with the width gain counted twice
+    found = crosscheck.rppd_ohms(0.5, 2.6, crosscheck.rppd_figures(corners.corner("tt")), crosscheck.NOMINAL_C)
+    print(f"hand {found:.3f} ohm")
+    assert found == pytest.approx(1460.318, rel=1e-4)
+
+
+def test_check_term_passes_both_sides_at_both_corners(term_spec):
+    results = crosscheck.check_term(term_spec)
+    print("\n".join(f"{name} = {value}: {ratio:.4f}" for name, value, _, ratio, _ in results))
+    assert [name for name, *_ in results] == ["r_ohm P tt", "r_ohm N tt", "r_ohm P ss", "r_ohm N ss"]
+    assert all(ok for *_, ok in results)
+    assert all(ratio == pytest.approx(1.0, abs=1e-3) for _, _, _, ratio, _ in results)
+
+
+@pytest.mark.parametrize("order", [(2.0, 1.0), (1.0, 2.0)])
+def test_check_term_fails_the_side_that_is_twice_its_hand_value(term_spec, order):
+    path = term_spec / "term" / "tt" / "command.log"
+    path.write_text("".join(f"r_ohm = {scale * 49.97858}\n" for scale in order))
+    results = crosscheck.check_term(term_spec)
+    failed = [name for name, *_, ok in results if not ok]
+    print(f"scales {order}: failed {failed}")
+    assert failed == ["r_ohm P tt" if order[0] == 2.0 else "r_ohm N tt"]
+
+
+@pytest.mark.parametrize("share, ok", [(1.0201, False), (1.0199, True), (0.9799, False), (0.9801, True)])
+def test_check_term_holds_each_side_within_two_percent(term_spec, share, ok):
+    expected = crosscheck.rppd_ohms(10.0, 1.655, crosscheck.rppd_figures(corners.corner("ss")), 125)
+    (term_spec / "term" / "ss" / "command.log").write_text(f"r_ohm = {expected}\nr_ohm = {share * expected}\n")
+    results = crosscheck.check_term(term_spec)
+    print(f"N at ss {share} of its hand value: {results[-1][4]}")
+    assert results[-1][0] == "r_ohm N ss" and results[-1][4] == ok
+    assert all(each[4] for each in results[:-1])
+
+
+@pytest.mark.parametrize("text, says", [("r_ohm = 49.98\n", "prints 1 r_ohm figures"), ("", "prints 0 r_ohm figures"),
+                                        ("r_ohm = 49.98\nr_ohm = 4e.1\n", "is no figure")])
+def test_check_term_fails_on_a_log_without_both_sides(term_spec, text, says):
+    (term_spec / "term" / "ss" / "command.log").write_text(text)
+    print(f"reading a log of {text!r}")
+    with pytest.raises(crosscheck.CrossCheckError, match=says):
+        crosscheck.check_term(term_spec)
+
+
+def test_check_term_fails_without_its_logs(tmp_path):
+    with pytest.raises(crosscheck.CrossCheckError, match="no bench log"):
+        crosscheck.check_term(tmp_path)
+
+
+def test_rppd_figures_fail_without_the_kits_model(tmp_path, monkeypatch):
+    monkeypatch.setattr(crosscheck, "RES_MODELS", tmp_path)
+    with pytest.raises(crosscheck.CrossCheckError, match="no kit model file"):
+        crosscheck.rppd_figures(corners.corner("tt"))
+
+
+def test_rppd_figures_fail_on_a_model_without_its_sheet(tmp_path, monkeypatch):
+    (tmp_path / "cornerRES.lib").write_text(".LIB res_typ\n.param rsh_rhigh = 1360\n.ENDL res_typ\n")
+    (tmp_path / "resistors_mod.lib").write_text((crosscheck.RES_MODELS / "resistors_mod.lib").read_text())
+    monkeypatch.setattr(crosscheck, "RES_MODELS", tmp_path)
+    with pytest.raises(crosscheck.CrossCheckError, match="gives rsh_rppd 0 times"):
+        crosscheck.rppd_figures(corners.corner("tt"))
+
+
+def test_main_of_the_termination_prints_four_comparisons(term_spec, capsys):
+    assert crosscheck.main(["satlink_term_1", "--values", str(term_spec)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[0] == f"crosscheck: satlink_term_1 tt and ss, the figures of the sign-off run in {term_spec} against the kit's rppd model"
+    assert lines[1].startswith("crosscheck: satlink_term_1 r_ohm P tt = 49.9786 against 260 ohm/sq over 1.655 by 10 um")
+    assert lines[-1] == "crosscheck: 4 passed, 0 failed"

@@ -1,11 +1,12 @@
 # Second checks of the bench figures
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
-from satlink import SatlinkError, cells, cli, corners, fixture
-from satlink.benches import bias, cml, divider, latch, measure
+from satlink import SatlinkError, cells, cli, corners, fixture, tech
+from satlink.benches import bias, cml, divider, latch, measure, term
 from satlink.char import ngspice
 from satlink.circuit import Mos, Rppd
 
@@ -21,14 +22,20 @@ FMAX_MARGIN = 0.05
 SUPPLY_TOLERANCE = 0.02
 VALUES = "build/signoff/satlink/spec/values.csv"
 LATCH_LOG = "build/signoff/satlink/spec/latch/tt/command.log"
-# The bias benches' logs, under the sign-off run's spec folder
-BIAS_SPEC = "build/signoff/satlink/spec"
+# The bias and termination benches' logs, under the sign-off run's spec folder
+SPEC = "build/signoff/satlink/spec"
 # Branches that draw the bias cell's current from VDD, by the schematic's devices
 BIAS_BRANCHES = ["RR1", "RR2", "RD1", "MBP", "MAT", "MF1", "MF2"]
 # Take the overshoot that a second-order loop of the measured phase margin gives within this share
 OVERSHOOT_TOLERANCE = 0.35
 # Hold the bias cell's VBN within 2% of the ideal fixture's at each corner
 VBN_TOLERANCE = 0.02
+
+# Hold each termination side within 2% of its sheet and head resistance, which the rppd model adds up to 0.1%
+TERM_TOLERANCE = 0.02
+RES_MODELS = tech.KIT / "libs.tech" / "ngspice" / "models"
+# Count the model's temperature coefficients from ngspice's default TNOM, which the kit's rppd model keeps
+NOMINAL_C = 27.0
 
 PROG = "python -m satlink.benches.crosscheck"
 SIMULATIONS = 4
@@ -321,6 +328,72 @@ def check_bias(spec_folder, folder):
     return results
 
 
+def model_number(text, name, where):
+    """The one number that a model text gives a parameter."""
+    found = re.findall(rf"(?<![\w.]){name}\s*=\s*([-+0-9.eE]+)", text)
+    if len(found) != 1:
+        raise CrossCheckError(f"{where} gives {name} {len(found)} times, not once")
+    try:
+        return measure.finite(name, float(found[0]))
+    except ValueError as error:
+        raise CrossCheckError(f"{where} gives {name} = {found[0]}, which is no number") from error
+
+
+def model_block(path, start, end):
+    """The lines of a model file from a line that matches start to the next that matches end."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossCheckError(f"no kit model file {path}")
+    found = re.search(rf"^{start}.*?^{end}", path.read_text(), re.M | re.S | re.I)
+    if not found:
+        raise CrossCheckError(f"{path.name} holds no block from {start!r} to {end!r}")
+    return found.group(0)
+
+
+def rppd_figures(corner):
+    """The kit's rppd figures at a corner: the sheet (ohm/sq) of its corner library, and from the model the head
+    (ohm um for each end), the width gain (um) and the body's and heads' temperature coefficients."""
+    library = model_block(RES_MODELS / "cornerRES.lib", rf"\.LIB\s+{corner.res_lib}\b", r"\.ENDL")
+    device = model_block(RES_MODELS / "resistors_mod.lib", r"\.subckt\s+rppd\b", r"\.ends\s+rppd\b")
+    where = f"the kit's rppd model at {corner.name}"
+    gain = re.findall(r"weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", device)
+    if len(gain) != 1:
+        raise CrossCheckError(f"{where} gives no single weff = w + number")
+
+    # Count the width gain twice, because the subcircuit adds it to w and the model adds its xw again
+    return {"sheet": model_number(library, "rsh_rppd", where), "head": 1e6 * model_number(device, "rzspec", where),
+            "gain": 1e6 * float(gain[0]) + model_number(device, "xw", where), "tc1": model_number(device, "tc1", where),
+            "tc2": model_number(device, "tc2", where), "tc1rc": model_number(device, "tc1rc", where)}
+
+
+def rppd_ohms(w, l, figures, temperature):
+    """An unbent rppd's resistance from its sheet, its squares and its two heads, at a temperature in C."""
+    rise = temperature - NOMINAL_C
+    body = figures["sheet"] * l / (w + figures["gain"]) * (1 + figures["tc1"] * rise + figures["tc2"] * rise ** 2)
+    return body + 2 * figures["head"] / w * (1 + figures["tc1rc"] * rise)
+
+
+def check_term(spec_folder):
+    """Compare each side's resistance at each corner with its drawn squares and the kit's sheet and head resistance."""
+    circuit = cells.circuit(term.TERM)
+    results = []
+    for corner_name in corners.CORNERS:
+        corner = corners.corner(corner_name)
+        path = Path(spec_folder) / "term" / corner_name / "command.log"
+        found = read_log(path).get("r_ohm", [])
+        if len(found) != len(term.SIDES):
+            raise CrossCheckError(f"{path} prints {len(found)} r_ohm figures, not one for each of {' and '.join(term.SIDES)}")
+        figures = rppd_figures(corner)
+        for side, value in zip(term.SIDES, found):
+            [resistor] = [device for device in circuit.devices if isinstance(device, Rppd) and side in (device.a, device.b)]
+            expected = rppd_ohms(resistor.w, resistor.l, figures, corner.temp)
+            ok, ratio = agree(value, expected, TERM_TOLERANCE)
+            against = (f"{figures['sheet']:g} ohm/sq over {resistor.l:g} by {resistor.w:g} um and two heads of "
+                       f"{figures['head'] / resistor.w:g} ohm, at {corner.temp:g} C ({expected:.3f} ohm)")
+            results.append((f"r_ohm {side} {corner_name}", value, against, ratio, ok))
+    return results
+
+
 def report(cell, values, netlist, folder):
     """Print each comparison on stdout, and a failure in one line on stderr."""
 
@@ -330,16 +403,23 @@ def report(cell, values, netlist, folder):
             results = check_latch("tt", values, netlist, Path(netlist).with_name(f"{latch.BUFFER}.spice"), folder)
         elif cell == bias.BIAS:
             results = check_bias(values, folder)
+        elif cell == term.TERM:
+            results = check_term(values)
         else:
             results = check(cell, "tt", values, netlist, folder)
         failed = [figure for figure, _, _, _, ok in results if not ok]
         simulated = "the bias cell's schematic" if cell == bias.BIAS else netlist
-        print(f"crosscheck: {cell} tt, the figures of the sign-off run in {values} on {simulated}")
+        # Name the termination's corners in its figures, because its hand check holds at both
+        where, lead = ("tt and ss", cell) if cell == term.TERM else ("tt", f"{cell} tt")
+        if cell == term.TERM:
+            print(f"crosscheck: {cell} {where}, the figures of the sign-off run in {values} against the kit's rppd model")
+        else:
+            print(f"crosscheck: {cell} tt, the figures of the sign-off run in {values} on {simulated}")
         for figure, value, against, ratio, ok in results:
-            print(f"crosscheck: {cell} tt {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
+            print(f"crosscheck: {lead} {figure} = {value:g} against {against}: ratio {ratio:.3f}, {'agrees' if ok else 'DISAGREES'}")
         print(f"crosscheck: {len(results) - len(failed)} passed, {len(failed)} failed")
         if failed:
-            print(f"{PROG}: {cell}: {len(failed)} of {len(results)} figures disagree at tt: {', '.join(failed)}", file=sys.stderr)
+            print(f"{PROG}: {cell}: {len(failed)} of {len(results)} figures disagree at {where}: {', '.join(failed)}", file=sys.stderr)
             return 1
         return 0
 
@@ -349,12 +429,12 @@ def report(cell, values, netlist, folder):
 def main(argv=None):
     parser = cli.Parser(prog=PROG)
     parser.add_argument("cell")
-    parser.add_argument("--values", help="the sign-off values, the latch bench's log, or for the bias cell the spec folder (default: those of the last sign-off run)")
+    parser.add_argument("--values", help="the sign-off values, the latch bench's log, or for the bias and termination cells the spec folder (default: those of the last sign-off run)")
     parser.add_argument("--netlist")
     parser.add_argument("--folder", default="build/crosscheck")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice").resolve()
-    values = args.values or {latch.LATCH: LATCH_LOG, bias.BIAS: BIAS_SPEC}.get(args.cell, VALUES)
+    values = args.values or {latch.LATCH: LATCH_LOG, bias.BIAS: SPEC, term.TERM: SPEC}.get(args.cell, VALUES)
     return report(args.cell, values, netlist, Path(args.folder) / args.cell)
 
 
