@@ -1,10 +1,10 @@
 # Satlink
 
-Satlink is a library of current-mode logic (CML) cells for the IHP SG13G2 process. Each gate is a source-coupled pair of sg13_lv_nmos transistors with rppd load resistors to VDD, fed by an sg13_lv_nmos tail transistor whose gate is the bias net VBN, and the cells run at 1.2 V. Every cell is a double-height row cell, 7.56 um tall (two rows of the kit), drawn on the 0.48 um site `satlink_site`. Each cell comes with layout, schematic, LEF, Liberty and Verilog views.
+Satlink is a library of current-mode logic (CML) cells for the IHP SG13G2 process. Each gate is a source-coupled pair of sg13_lv_nmos transistors with rppd load resistors to VDD, fed by an sg13_lv_nmos tail transistor whose gate is the bias net VBN, and the cells run at 1.2 V. Every logic and bias cell is a double-height row cell, 7.56 um tall (two rows of the kit), drawn on the 0.48 um site `satlink_site`. The line termination is a block that you place as a macro. Each cell comes with layout, schematic, LEF, Liberty and Verilog views.
 
 ## Cells
 
-Three cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlink_latch_1` and the bias reference `satlink_bias_1`.
+Four cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlink_latch_1`, the bias reference `satlink_bias_1` and the line termination `satlink_term_1`.
 
 ### satlink_buf_1
 
@@ -98,7 +98,32 @@ The table gives its figures after extraction, at tt and ss, at one buffer's tail
 
 The replica regulates its on side, so the off side's droop and the amplifier's offset leave its swing 1.95% short at ss, and mismatch spreads it by 2.3 to 2.5% (one sigma, in the design review's 200 mismatch runs of the schematic a corner); signoff/pending lists both.
 
-The other cells that the library plans (the multiplexer, the termination cell and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
+### satlink_term_1
+
+`satlink_term_1` ends a differential line in 50 ohm from each side to VDD. It holds one rppd resistor, 10 um wide and 1.655 um long, from P to VDD and one from N to VDD, so that each side carries the 6 mA that the architecture's 300 mV drop draws. It is a block (LEF CLASS BLOCK) rather than a row cell, and it has no logic: its Verilog module declares P and N as inouts and drives neither, and its Liberty pins carry a direction only. Its ports are these:
+
+| Port | Direction | Layer | Function |
+|---|---|---|---|
+| P | inout | Metal5 | true line end, 50 ohm to VDD |
+| N | inout | Metal5 | complement line end, 50 ohm to VDD |
+| VDD | power | Metal5 | supply of both resistors |
+| VSS | ground | Metal1 | substrate tie along the left side |
+
+The table gives its figures. The resistance is taken on the extracted cell with P and N held 300 mV under VDD. The Satlink design notes (section satlink_term_1) say how the cell is drawn and how each figure is checked.
+
+| Figure | tt | ss | Limit | Run |
+|---|---|---|---|---|
+| Size | 13.44 by 27.43 um | | | lef/satlink_term_1.lef, written by `make cells` at commit db686d6 |
+| Resistance, P to VDD and N to VDD | 49.98 ohm each | 54.60 ohm each | 40 to 60 ohm | `signoff sim` of the bench term at commit db686d6 |
+| Current of each side at a 300 mV drop | 6.003 mA | 5.495 mA | | the bench term's ngspice output at commit db686d6 |
+| Resistance by the kit's sheet and head figures | 49.98 ohm | 54.59 ohm | within 2% of the bench | `python -m satlink.benches.crosscheck satlink_term_1` at commit db686d6 |
+| Narrow side of the Metal5 pins | 6 um (P and N), 12 um (VDD) | | 6 and 12 um at 1 mA/um | lef/satlink_term_1.lef |
+| Via cuts on each resistor head, each of Via1 to Via4 | 24 (9.6 mA at 0.4 mA a cut) | | 15 for 6 mA | tests/test_term_cell.py at commit db686d6 |
+| Wiring capacitance after extraction | 22.37 fF | | | `signoff run` with the pex check at commit db686d6 |
+
+VDD carries both sides' current, 12 mA at tt, so its pin is 12 um wide on its narrow side.
+
+The other cells that the library plans (the multiplexer and the second-wave logic) are not built yet, and signoff/pending lists each of them. The Liberty files give pin capacitances but hold no timing tables yet.
 
 The Design review (the project's review table) keeps every finding on the design with the test or run that covers it. The buffer's sizes come from the gate study, which you run with `python -m satlink.studies.gate` (about 30 minutes on 8 cores, outside `make` and CI). Its table is doc/gate_study.md. The latch scheme study (`python -m satlink.studies.latch`, about 30 minutes on 8 cores, also outside `make` and CI) chose the three-level scheme with a clock pre-stage that the stacked cells will use, and its table is doc/latch_study.md.
 
@@ -133,7 +158,7 @@ The tests are run with:
 make test
 ```
 
-`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the figures of the buffer and the latch at tt, and those of the bias cell, with a hand calculation or a second simulation.
+`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the figures of the buffer and the latch at tt, and those of the bias cell and the termination, with a hand calculation or a second simulation.
 
 After a change to a cell or a writer, run `make views` and commit the refreshed views with the change. `make views` builds, extracts, characterises and checks the taps of every cell against the schematics just built in build/spice, and only when all of that has passed does it copy every built view over its committed copy. When any step fails, no committed file is touched. Sign-off compares each committed view with the copy just built, so a stale committed view fails its rebuilt check. `make pending` prints the open items.
 
@@ -196,7 +221,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 
 | Variable | Value |
 |---|---|
-| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef, lef/satlink_bias_1.lef) |
+| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef, lef/satlink_bias_1.lef, lef/satlink_term_1.lef) |
 | ADDITIONAL_LIBS | lib/satlink_tt.lib, or lib/satlink_ss.lib for the slow corner |
 | ADDITIONAL_GDS | build/gds/*.gds, after you have run `make cells` |
 | ADDITIONAL_SITES | satlink_site |
@@ -205,7 +230,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 
 The design must be given as a structural netlist of Satlink and kit cells, because CML nets must not be synthesised or buffered. For the same reason, timing repair must not act on CML nets.
 
-Each Satlink cell spans one R0 row of the kit and the MX row above it, so the first Satlink row must be placed on an R0 row. The rails lie on the row boundaries of the kit, where the platform draws its Metal1 follow-pin straps:
+Each Satlink row cell spans one R0 row of the kit and the MX row above it, so the first Satlink row must be placed on an R0 row. The rails lie on the row boundaries of the kit, where the platform draws its Metal1 follow-pin straps:
 
 | Rail | Layer | Position in the cell |
 |---|---|---|
@@ -215,6 +240,8 @@ Each Satlink cell spans one R0 row of the kit and the MX row above it, so the fi
 Each differential input pair (A and A_N) is two pins that always switch together. Connect A to the true output of the driving cell and A_N to its complement. The router treats the two as separate nets.
 
 VBN is an ordinary net, routed to the Metal3 pin of each cell. One `satlink_bias_1` drives it for up to 32 drive-1 tails, a latch counting as two, on up to 200 um of Metal3. Leave its REF pin open.
+
+`satlink_term_1` is a block with no site. Place it as a macro near the pads of its line, and connect P, N and VDD on Metal5 with wires at least 6 um wide (12 um for VDD), and VSS on Metal1.
 
 Gaps between Satlink cells can be filled with the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8. The abutment check of sign-off places these cells beside each Satlink cell.
 

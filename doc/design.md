@@ -398,6 +398,33 @@ One helper, who saw only the requirements and the design with MCC alone, worked 
 
 On two cores the two benches take about 30 s a corner: the starts and steps at the rated load 15 to 17 s each, those at one tail 5 to 6 s, the DC chain 2 s and the AC runs 5 s, run two at a time.
 
+## satlink_term_1
+
+The termination holds one rppd resistor from P to VDD and one from N to VDD. A 300 mV drop over 50 ohm draws 6 mA, and rppd carries 0.6 mA for each um of width, so each resistor is 10 um wide. The kit's typical sheet resistance of 260 ohm/sq and head resistance of 35 ohm um at each end then give 50 ohm for a length of 1.655 um. Neither resistor is bent (b = 0).
+
+### Layout
+
+The cell is a block of 13.44 by 27.43 um, drawn by satlink/cells/term.py with the kit's rppd and ptap1 PCells. Both resistors lie with their bodies along y, one above the other, centred under three Metal5 pins that are each 12 um wide. P covers the bottom of the cell and reaches over R1's lower head. VDD covers the middle and reaches over R1's upper head and R2's lower head. N covers the top and reaches over R2's upper head. Each pin ends 0.5 um past the vias of its heads, which leaves 1.215 um between pins. P and N are 6 um tall and VDD 12 um, because VDD carries both sides' current.
+
+Each head's Metal1 (9.96 by 0.30 um) carries one row of Via1 cuts, and Metal2, Metal3 and Metal4 pads of the head's length carry Via2, Via3 and Via4 rows straight above it. Every row holds 24 cuts of 0.19 um at a space of 0.22 um. A single row keeps each cut's neighbours to two, so the wider space that the kit's rule V1.b1 asks of larger arrays does not apply. The current ratings are those of the kit's tech LEF. Via1 to Via4 carry DCCURRENTDENSITY AVERAGE 0.4, which the design takes as 0.4 mA for each cut, so a stack needs 15 cuts for 6 mA and its 24 cuts carry 9.6 mA. The pins follow the architecture's 1 mA for each um of width, which is the tech LEF's figure for Metal1, while the tech LEF rates Metal5 at 2 mA for each um. The tech LEF gives no rating for Cont, so the contact bar that the rppd PCell draws across each head (9.86 um long) is not checked against a figure, and signoff/pending lists it.
+
+A ptap1 of 0.3 by 26.4 um along the left side ties the substrate, and its Metal1, widened to 0.44 um, is the VSS pin. Its implant keeps 0.6 um from the resistors'. The cell has no NWell and no MOS device, so it needs no ntap1.
+
+### Bench
+
+The bench term (satlink/benches/term.py) runs one operating point on the extracted cell at each corner, with P and N held 300 mV under VDD by voltage sources. It prints r_ohm, the drop over the current, for P and then for N, and the locked row term_resistance holds each between 40 and 60 ohm. It fails when a side's drop or current is not positive, and when VDD's current differs from the two sides' sum by more than 0.1%, which would mean another path.
+
+| Figure | tt | ss |
+|---|---|---|
+| r_ohm, P and N | 49.97858 ohm | 54.59544 ohm |
+| current of each side | 6.003 mA | 5.495 mA |
+
+These figures come from `signoff sim` of the bench at each corner, on a copy of the sign-off configuration with this cell alone, at commit db686d6. The bench takes 0.2 s a corner.
+
+### Hand check
+
+`python -m satlink.benches.crosscheck satlink_term_1`, part of `make crosscheck`, reads the bench's logs of the last sign-off run at tt and ss and compares each side with the resistance of its drawn squares. It reads the sheet resistance of the corner's resistor library (260 ohm/sq typical, 286 ohm/sq worst) and the rppd model's head resistance, width gain and temperature coefficients from the kit's model files. The model adds its width gain of 0.006 um twice, once in the subcircuit and again in the model, and counts its temperature coefficients from 27 C. The body's coefficients raise it by 2.05% at 125 C, and the heads' coefficient lowers them by 9.3%. The hand figures are 49.977 ohm at tt and 54.594 ohm at ss, and each side agrees with them within 0.01%. The check allows 2%, so a factor of two or a lost head fails it.
+
 ## Taps
 
 Because `signoff` treats ntap1 and ptap1 as wires, `make taps` checks the ties of every cell with the kit's KLayout LVS, and the tap report (doc/taps.md) gives the result. The README, section Taps, tells you how the check reads the result of the kit's LVS and how you run it on single cells.
