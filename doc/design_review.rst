@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +240,8 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
    * - W5
      - Sequential decks can overload one bias cell. A constraint deck of 18 latches puts about 3.6 pF on VBN, up to 2.2 times the rated load, and the ideal fixture's 100 pF hides that.
      - medium
-     - A deck holds one bias cell for every 32 drive-1 tails or fewer, a latch counting as two.
-     - Open for the other benches: the test on their deck text comes with the move of every bench onto satlink_bias_1 (todo:bias:fixture). The bias benches' own decks hold one bias cell and 32 tails at the rated load (tests/test_bias_bench.py).
+     - A deck holds one bias cell for every 32 drive-1 tails or fewer, a latch counting as two. Every bench deck is checked for it before it is simulated (satlink.fixture.check_bias), and the crosscheck's longer chains hold 30 buffers, and its dividers' clock chains 28, to stay within one bias cell.
+     - tests/test_bench_decks.py counts the tails and bias cells of every deck that the benches and the crosscheck build, and shows 32 tails passing and 33 failing, 16 latches passing and 16 latches with a buffer failing, and a deck without the bias cell failing before ngspice runs.
    * - W6
      - The plan with the latch came to 3372 s on two cores against 3600 s, with the buffer's sign-off stage at 1352 s and its crosscheck at 240 s, so the first release and the second wave could not fit.
      - high
@@ -262,3 +262,28 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - high
      - A second capacitor MCB, 46.8 um of sg13_lv_nmos in 26 fingers, fills the rest of the lower row, which brings VBN's capacitance to about 0.95 pF and the one-tail crossover from 113 to 68 MHz at tt.
      - The bias_loop bench: 65.5 degrees at tt and 74.0 degrees at ss at one tail; the bias bench: overshoot 3.65% at tt and 0.01% at ss at one tail (make signoff at commit 63187d3). The fault bias_no_compensation fails the phase margin row.
+   * - Y1
+     - The bias cell's replica copies the latch's path, which steers about 99%, while the buffer steers less at ss. On the bias cell the buffer's chain settles at 291.8 mV at ss instead of 319.8 mV with its own ideal replica, steers 93.48% against 95, and reaches 3.22 GHz instead of 3.77 GHz. The latch's divider, clocked through buffers, falls from 3.09 to 2.69 GHz at ss.
+     - high
+     - No fix yet. This is row U1's case, now measured: the buffer's (2s - 1) must come within 2% of the replica's, which the next gate revision takes.
+     - Open (satlink:spec:buf_steering, satlink:spec:buf_fmax, satlink:spec:latch_fmax). The buf and latch benches on the extracted bias cell at both corners.
+   * - Y2
+     - A chain that starts toggling kicks VBN down by about 4 mV, and the loop restores it with a time constant of about 5 ns at tt and 10 ns at ss. A bench that judged the first periods measured the kicked bias. At tt the buffer's chain at 5.38 GHz then differed by 2.56% between its last two stages, and the replica lay 3.8% low at the end of the run, while 60 ns later both were back at their operating point.
+     - medium
+     - Every transient on the bias cell first runs 30 ns with its source toggling, then judges only the periods after that, and fails unless the replica ends within 0.5% of its state at the operating point, to which the loop returns. A burst after idle still sees the dip, which the block's users should know.
+     - tests/test_cml_bench.py and tests/test_latch_bench.py (the warm-up in every chain, transparent and divider deck, crossings during the warm-up ignored, a replica just past 0.5% from its operating point failing in both directions). The buf and latch benches at both corners end within the 0.5%.
+   * - Y3
+     - The ideal fixture's check that the replica lies within 1% of 0.30 VDD cannot hold the bias cell, which sits at 98.02% at ss and, with its offset under mismatch, 5 to 7% off in some samples. Applied to every run, it would fail the ss benches and drop the mismatch samples whose figures matter most.
+     - medium
+     - The replica's accuracy is the project row bias_replica (99 to 101% at the rated load), which misses at ss and is pending. The benches fail a run only where the replica lies 20% or more off, a loop that never started or sits at a rail. A first value of 5% failed 11 of the 120 mismatch runs on real offsets, and was widened for that reason.
+     - Open (satlink:spec:bias_replica). tests/test_fixture.py holds both checks just inside and just past their limits.
+   * - Y4
+     - With the gates' VSS 2 mV above the bias cell's, the buffer's tail falls 1.8% and its swing 3.2% at ss (204.7 against 208.5 uA, 282.4 against 291.8 mV). At 5 mV the tail falls 4.5% (199.1 uA) and the swing 8.1% (268.2 mV), almost the whole 5% band of the tail rule, which is why the block keeps VSS within 2 mV.
+     - low
+     - The 2 mV case is judged by every buffer row, and the 5 mV case is printed apart (swing_vss5_mv, tail_vss5_ua, tail_ratio_vss5).
+     - The buf bench at both corners.
+   * - Y5
+     - The buffer's tail carries 1.0557 of the replica's current at tt, because its 14 fingers sit at a higher drain than the replica's 13 at the latch's drain.
+     - medium
+     - No fix yet (todo:bias:tail_drain). The latch, whose path the replica copies, now lies within 0.978 to 1.000 at tt and 0.972 to 0.995 at ss.
+     - Open (satlink:spec:buf_tail_replica). The buf and latch benches at both corners.

@@ -14,7 +14,7 @@ from satlink.benches import cml, crosscheck  # noqa: E402
 # Rewrite the helpers' asserts, so that a failure shows its values
 pytest.register_assert_rewrite("decks")
 
-from decks import HEADER, NETLIST  # noqa: E402
+from decks import BIAS, BIAS_NETLIST, BUFFER_NETLIST, HEADER, NETLIST  # noqa: E402
 
 
 @pytest.fixture
@@ -29,17 +29,18 @@ def cases():
 
 @pytest.fixture
 def dc_lines():
-    return cml.dc_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
+    return cml.dc_deck(CELL, HEADER, NETLIST, 1.2, BIAS).splitlines()
 
 
 @pytest.fixture
 def chain_lines():
-    return cml.chain_deck(CELL, HEADER, NETLIST, 1.2, 5.0).splitlines()
+    return cml.chain_deck(CELL, HEADER, NETLIST, 1.2, 5.0, bias=BIAS).splitlines()
 
 
 @pytest.fixture
 def ring_lines():
-    return crosscheck.ring_deck(CELL, HEADER, NETLIST, 1.2).splitlines()
+    # Read the bias cell from the netlists, since the ring takes no other bias
+    return crosscheck.ring_deck(CELL, HEADER, BUFFER_NETLIST, 1.2, [BIAS_NETLIST]).splitlines()
 
 
 @pytest.fixture

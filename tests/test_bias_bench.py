@@ -7,10 +7,12 @@ import sys
 
 import pytest
 
+from satlink import cells, fixture
 from satlink.benches import bias, cml, measure
 from satlink.char import ngspice
 
 from common import CASES, ROOT
+from decks import BIAS_NETLIST, control, joined
 
 HEADER = "/signoff/run/tt/header.sp"
 NETLIST = "/signoff/run/tt/cells.spice"
@@ -272,7 +274,7 @@ def tails(lines):
 
 def test_rated_load_holds_32_tails_in_every_deck():
     assert tails(bias.load("rated")) == bias.RATED_TAILS
-    assert tails(bias.dc_deck(HEADER, NETLIST, VDD).splitlines()) == bias.RATED_TAILS
+    assert tails(bias.dc_deck(HEADER, NETLIST, VDD, bias=fixture.BiasCell("x77", supply="VDDB")).splitlines()) == bias.RATED_TAILS
     for make in (bias.start_deck, bias.step_deck):
         assert tails(make(HEADER, NETLIST, VDD, "rated").splitlines()) == bias.RATED_TAILS
         assert tails(make(HEADER, NETLIST, VDD, "one").splitlines()) == 1
@@ -293,12 +295,50 @@ def test_load_fails_on_an_unknown_end():
 
 
 def test_rated_wiring_is_200_um_of_metal3_by_the_tech_lef():
-    lines = bias.wire("a", "b", "t")
+    lines = fixture.wire("a", "b", "t")
     ohms = sum(float(line.split()[3]) for line in lines if line.startswith("r"))
     farads = sum(float(line.split()[3]) for line in lines if line.startswith("c"))
     # 1000 squares of 0.103 ohm, and 200 um of 0.2 um wide Metal3 at 1.2e-5 pF/um2 with two edges of 4.48e-5 pF/um
     assert ohms == pytest.approx(103.0)
     assert farads == pytest.approx(200 * (0.2 * 1.2e-5 + 2 * 4.48e-5) * 1e-12)
+
+
+def test_rated_end_and_bench_decks_share_the_rating_of_the_fixture():
+    print(f"rating {bias.RATED_TAILS} tails, a latch as {bias.LATCH_TAILS}")
+    assert (bias.RATED_TAILS, bias.LATCH_TAILS) == (fixture.RATED_TAILS, fixture.TAILS[bias.LATCH]) == (32, 2)
+    assert bias.reach("rated", "VBN0", "VBN", "l") == fixture.wire("VBN0", "VBN", "l")
+
+
+def test_ports_give_the_opened_cell_the_bias_cells_ports_and_the_cut_gate():
+    found = bias.ports()
+    print(f"{bias.OPEN}: {found[bias.OPEN]}")
+
+    assert found[bias.OPEN] == cells.circuit(bias.BIAS).ports + [bias.BROKEN_PORT]
+    assert found[bias.BUFFER] == cells.circuit(bias.BUFFER).ports
+
+
+def test_dc_deck_powers_the_bias_cell_from_its_own_vddb(tmp_path):
+    # Read the bias cell from the bench's joined netlist
+    netlist = joined(tmp_path / "cells.spice", BIAS_NETLIST)
+    lines = bias.dc_deck(HEADER, netlist, VDD).splitlines()
+    print(f"{len(lines)} lines, the bias cell: {[line for line in lines if line.startswith('xbias ')]}")
+
+    assert f"xbias VBN0 bias_ref VDDB VSS {bias.BIAS}" in lines
+    assert "vvddb VDDB 0 {vdd}" in lines
+    assert lines == bias.dc_deck(HEADER, netlist, VDD, bias=fixture.BiasCell("x77", supply="VDDB")).splitlines()
+
+    # Measure its own supply and its replica's outputs
+    commands = control(lines)
+    assert commands[-5:] == ["let supply = -i(vvddb)", "let vbn = v(VBN)", "let replica_high = v(xbias.rp)",
+                             "let replica_low = v(xbias.rn)", "print supply vbn replica_high replica_low"]
+
+
+def test_dc_deck_without_the_bias_cell_in_its_netlist_fails(tmp_path):
+    netlist = joined(tmp_path / "cells.spice", CASES / "netlists" / "buffer.spice")
+    print("writing the bias bench's DC deck on a netlist without the bias cell")
+
+    with pytest.raises(fixture.FixtureError, match="0 of the netlists hold satlink_bias_1, not one"):
+        bias.dc_deck(HEADER, netlist, VDD)
 
 
 def test_step_deck_steps_ref_by_50_mv_from_070_vdd_and_back():
@@ -330,6 +370,54 @@ def test_dc_figures_read_a_run_of_the_extracted_cell():
     found = bias.dc_figures((CASES / "bias" / "dc_tt.out").read_text(), VDD)
     assert found["swing_mv"] == pytest.approx(371.69, abs=0.01)
     assert found["supply_ua"] == pytest.approx(164.16, abs=0.01)
+
+
+@pytest.mark.parametrize("replica_mv, vdd, percent", [(317.6, 1.08, 98.02), (324.0, 1.08, 100.0), (360.0, 1.2, 100.0),
+                                                     (363.6, 1.2, 101.0), (356.4, 1.2, 99.0)])
+def test_replica_pct_is_rp_less_rn_over_030_vdd(replica_mv, vdd, percent):
+    print(f"{replica_mv} mV at {vdd} V")
+    assert bias.replica_pct(replica_mv, vdd) == pytest.approx(percent, abs=0.005)
+
+
+def test_dc_figures_take_the_replica_of_a_run_of_the_extracted_cell():
+    # tests/cases/bias/dc_tt.out prints the replica's outputs at 1.198947 and 0.8396864 V
+    found = bias.dc_figures((CASES / "bias" / "dc_tt.out").read_text(), VDD)
+    print(f"replica {found['replica_mv']:.2f} mV, {bias.replica_pct(found['replica_mv'], VDD):.3f}%")
+
+    assert found["replica_mv"] == pytest.approx(1000 * (1.198947 - 0.8396864))
+    assert bias.replica_pct(found["replica_mv"], VDD) == pytest.approx(100 * 0.3592606 / 0.36, abs=1e-4)
+
+
+@pytest.mark.parametrize("name", ["replica_high", "replica_low"])
+def test_dc_figures_without_a_replica_output_fail(name):
+    text = "".join(line for line in (CASES / "bias" / "dc_tt.out").read_text().splitlines(keepends=True) if not line.startswith(f"{name} "))
+    print(f"reading the DC output without {name}")
+
+    with pytest.raises(ngspice.SimulationError, match=f"{name} printed 0 times"):
+        bias.dc_figures(text, VDD)
+
+
+def test_judge_gives_the_replica_with_the_dc_start_and_step_figures(tmp_path):
+    # Write a first-order start at each end, and a step up and back down
+    up, down, stop = bias.step_times()
+    start_times, start_values = ramp(10.0)
+    step_times, step_values = second_order(0.6, move=0.01, start_ns=up, stop_ns=down)
+    later_times, later = second_order(0.6, move=-0.01, start_ns=0.0, stop_ns=stop - down, initial=step_values[-1])
+    step_times += [1e-9 * down + t for t in later_times[1:]]
+    step_values += later[1:]
+    for end in bias.ENDS:
+        for name, (times, values) in (("start", (start_times, start_values)), ("step", (step_times, step_values))):
+            (tmp_path / f"{name}_{end}").mkdir()
+            rows = ["time v(vbn0)"] + [f"{t:.9e} {v:.9e}" for t, v in zip(times, values)]
+            (tmp_path / f"{name}_{end}" / "waves.txt").write_text("\n".join(rows) + "\n")
+    print(f"judging {len(start_times)} start and {len(step_times)} step points at each end")
+
+    found = bias.judge(tmp_path, {"dc": (CASES / "bias" / "dc_tt.out").read_text()}, VDD)
+
+    assert list(found) == ["swing_mv", "supply_ua", "replica_pct", "settle_ns", "overshoot_pct", "overshoot_light_pct"]
+    assert found["replica_pct"] == pytest.approx([100 * 0.3592606 / 0.36], abs=1e-4)
+    assert found["settle_ns"] == pytest.approx([10.0 * math.log(50)] * 2, abs=0.05)
+    assert len(found["overshoot_pct"]) == len(found["overshoot_light_pct"]) == 1
 
 
 def test_dc_figures_fail_on_a_garbled_output():

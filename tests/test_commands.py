@@ -8,12 +8,14 @@ from satlink import corners
 from satlink.char import ngspice
 
 from common import CASES
+from decks import BIAS_SCHEMATIC, joined
 from project import NETLISTS, copy_project, digest, environment, failure_line, run
 
 BUILD = [sys.executable, "-m", "satlink.build"]
 BENCH = [sys.executable, "-m", "satlink.benches.buf"]
 CROSSCHECK = [sys.executable, "-m", "satlink.benches.crosscheck"]
 EXTRACTED = "build/extracted/satlink_buf_1.spice"
+BIAS_EXTRACTED = "build/extracted/satlink_bias_1.spice"
 
 
 @pytest.fixture
@@ -25,6 +27,11 @@ def place(project, source, target):
     path = project / target
     path.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(source, path)
+
+
+def place_cells(project, netlist):
+    """Place a buffer's netlist joined with the bias cell's schematic, as signoff joins a bench's cells."""
+    joined(project / EXTRACTED, NETLISTS / netlist, BIAS_SCHEMATIC)
 
 
 def failed(project, command, prefix, kit=True, stream="stderr", **extra):
@@ -151,7 +158,7 @@ def bench_environment(project):
 
 
 @pytest.mark.parametrize("netlist, kit, said", [
-    (None, True, "Error: Could not find include file"),
+    (None, True, f"the netlist {{project}}/{EXTRACTED} can't be read ("),
     ("garbled.spice", True, "Error: unknown subckt"),
     ("truncated.spice", True, "Error: Mismatch of .subckt ... .ends statements!"),
     ("buffer.spice", False, "holds no IHP SG13G2 kit"),
@@ -160,7 +167,8 @@ def bench_environment(project):
 ])
 def test_bench_fails_in_one_line_before_any_transient(project, bench_environment, netlist, kit, said):
     if netlist:
-        place(project, NETLISTS / netlist, EXTRACTED)
+        place_cells(project, netlist)
+    said = said.format(project=project)
 
     status, line = failed(project, BENCH, "python3 -m satlink.benches.buf: ", kit, **bench_environment)
 
@@ -170,17 +178,21 @@ def test_bench_fails_in_one_line_before_any_transient(project, bench_environment
 
 
 def test_bench_prints_progress_of_its_first_step(project, bench_environment):
-    place(project, NETLISTS / "pinned_output.spice", EXTRACTED)
+    place_cells(project, "pinned_output.spice")
 
     done = run(project, BENCH, environment(project, **bench_environment))
 
-    lines = done.stderr.splitlines()
-    assert lines[0] == "buf tt: fixed point at DC started"
-    assert lines[1].startswith("buf tt: fixed point at DC ended in ")
+    # Start and end each DC deck, which run side by side, so that their lines may come in any order
+    text = done.stderr
+    print(text)
+    assert text.startswith("buf tt: fixed point at DC ")
+    for what in ("", " with VSS 2 mV above the bias cell's", " with VSS 5 mV above the bias cell's"):
+        assert f"buf tt: fixed point at DC{what} started" in text
+        assert text.index(f"buf tt: fixed point at DC{what} started") < text.index(f"buf tt: fixed point at DC{what} ended in ")
 
 
 def test_bench_with_folder_that_is_a_file_fails_in_one_line(project, bench_environment):
-    place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    place_cells(project, "buffer.spice")
     place(project, NETLISTS / "buffer.spice", "build/bench")
 
     status, line = failed(project, BENCH, "python3 -m satlink.benches.buf: ", **bench_environment)
@@ -221,6 +233,8 @@ def crosscheck(netlist=None):
     ("buffer.spice", False, "holds no IHP SG13G2 kit"),
 ])
 def test_crosscheck_fails_in_one_line(project, netlist, kit, said):
+    # Place the bias cell's schematic beside the buffer's netlist
+    place(project, BIAS_SCHEMATIC, BIAS_EXTRACTED)
     if netlist:
         place(project, NETLISTS / netlist, EXTRACTED)
 
@@ -232,6 +246,7 @@ def test_crosscheck_fails_in_one_line(project, netlist, kit, said):
 
 def test_crosscheck_with_folder_that_is_a_file_fails_in_one_line(project):
     place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    place(project, BIAS_SCHEMATIC, BIAS_EXTRACTED)
     place(project, NETLISTS / "buffer.spice", "build/crosscheck/satlink_buf_1")
 
     status, line = failed(project, crosscheck(), "python -m satlink.benches.crosscheck: ")

@@ -1,5 +1,6 @@
 # Tests of the bench cross-checks
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,13 +10,17 @@ from satlink.benches import cml, crosscheck, measure
 from satlink.char import ngspice
 
 from common import CASES, CELL
-from decks import HEADER, NETLIST, check_chain_deck, control, instance, replaced, write_waves
+from decks import BIAS_NETLIST, BUFFER_NETLIST, HEADER, NETLIST, bias_load, check_chain_deck, control, instance, replaced, write_waves
 
 FIGURES = ["swing_mv", "tail_ua", "delay_ps", "fmax_ghz"]
 FMAX = 5.2336
 FREQUENCIES = [round((1 - crosscheck.FMAX_MARGIN) * FMAX, 4), round((1 + crosscheck.FMAX_MARGIN) * FMAX, 4)]
 # Swing of the long chain's last two stages at 0.95 and 1.05 fmax, in mV
 PASSING = [(231.0, 230.0), (178.0, 176.0)]
+# Read by hand from tests/cases/bench/buf_dc.out, the bench's DC run on the bias cell: swing, tail and steering at tt
+SWING, TAIL, STEERING = 371.6873, 261.5377, 98.66453
+# Read by hand from tests/cases/crosscheck/alone.out: one buffer's tail alone on the bias cell
+ALONE = 262.2682
 
 
 @pytest.fixture
@@ -25,13 +30,35 @@ def crosscheck_cases(cases):
 
 # Load a copy of build/signoff/satlink/spec/values.csv from a sign-off run
 @pytest.fixture
-def values_path(crosscheck_cases):
+def signoff_values(crosscheck_cases):
     return crosscheck_cases / "values_signoff_run.csv"
 
 
 @pytest.fixture
+def values_path(signoff_values, tmp_path):
+    """The sign-off values with the swing, tail and steering at tt of the bench's DC run on the bias cell, since the
+    sign-off run biased the buffer from the ideal loop."""
+    text = signoff_values.read_text()
+    for row, value in (("buf_swing,tt", SWING), ("buf_tail,tt", TAIL), ("buf_steering,tt", STEERING)):
+        text = replaced(text, row, f"{value}")
+    path = tmp_path / "values" / "values.csv"
+    path.parent.mkdir()
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    """The buffer's netlist with the bias cell's beside it, as build/extracted holds them."""
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    shutil.copy(BIAS_NETLIST, folder / f"{fixture.BIAS}.spice")
+    return Path(shutil.copy(BUFFER_NETLIST, folder / f"{CELL}.spice"))
+
+
+@pytest.fixture
 def outputs(crosscheck_cases):
-    return {name: (crosscheck_cases / f"{name}.out").read_text() for name in ("ring", "replica")}
+    return {name: (crosscheck_cases / f"{name}.out").read_text() for name in ("ring", "alone")}
 
 
 @pytest.fixture
@@ -69,15 +96,15 @@ def failing(results):
     return [figure for figure, _, _, _, ok in results if not ok]
 
 
-def test_read_values_returns_rows_of_asked_corner(values_path):
-    tt = crosscheck.read_values(values_path, "tt")
+def test_read_values_returns_rows_of_asked_corner(signoff_values):
+    tt = crosscheck.read_values(signoff_values, "tt")
     assert tt["buf_swing"] == [359.2196]
     assert tt["buf_delay"] == [24.28335, 24.27599]
     assert tt["buf_steering"] == [98.87879]
 
     # Leave out the mismatch samples, whose where is not the corner alone
     assert "buf_swing_mismatch" not in tt
-    assert crosscheck.read_values(values_path, "ss")["buf_fmax"] == [3.2034]
+    assert crosscheck.read_values(signoff_values, "ss")["buf_fmax"] == [3.2034]
 
 
 def test_read_values_of_missing_file_fails(tmp_path):
@@ -94,9 +121,9 @@ def test_read_values_without_columns_fails(tmp_path, text):
 
 @pytest.mark.parametrize("line", ["buf_swing,tt,n/a,mV,layout", "buf_swing,tt,,mV,layout", 'buf_swing,tt,"359,2",mV,layout', "buf_swing,tt"],
                          ids=["word", "empty", "decimal_comma", "cut_short"])
-def test_read_values_with_value_that_is_no_number_fails(values_path, tmp_path, line):
+def test_read_values_with_value_that_is_no_number_fails(signoff_values, tmp_path, line):
     # Garble the swing at tt
-    text = values_path.read_text().replace("buf_swing,tt,359.2196,mV,layout", line)
+    text = signoff_values.read_text().replace("buf_swing,tt,359.2196,mV,layout", line)
 
     with pytest.raises(crosscheck.CrossCheckError, match="buf_swing = .* is not a number"):
         crosscheck.read_values(written(tmp_path, text), "tt")
@@ -145,8 +172,9 @@ def test_agree_with_nan_fails(measured, expected):
 
 def test_ring_deck_starts_with_title_and_includes(ring_lines):
     assert ring_lines[0] == f"* ring of 5 {CELL}"
-    assert ring_lines[1:3] == [f".include {HEADER}", f".include {NETLIST}"]
-    assert all(line in ring_lines for line in fixture.LINES)
+    assert ring_lines[1:4] == [f".include {HEADER}", f".include {BUFFER_NETLIST}", f".include {BIAS_NETLIST}"]
+    assert all(line in ring_lines for line in fixture.BiasCell("x77").lines)
+    assert not [line for line in ring_lines if line in fixture.LINES]
 
 
 def test_ring_deck_chains_five_stages_and_crosses_last(ring_lines):
@@ -190,25 +218,66 @@ def test_replica_deck_holds_loop_alone(replica_lines):
     assert "print replica_difference replica_tail vbn" in control(replica_lines)
 
 
-def test_check_of_good_set_passes(simulations, values_path, tmp_path):
-    results = crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+def alone_lines():
+    return crosscheck.alone_deck(CELL, HEADER, NETLIST, BIAS_NETLIST, 1.2).splitlines()
+
+
+def test_alone_deck_holds_one_cell_at_the_replicas_levels_on_the_bias_cell():
+    lines = alone_lines()
+    [cell] = [line for line in lines if line.endswith(f" {CELL}")]
+    nets = dict(zip(cells.circuit(CELL).ports, cell.split()[1:-1]))
+    print(cell)
+
+    # Hold A at VDD and A_N at 0.70 VDD, and take the tail at the cell's own VSS
+    assert lines[:4] == [f"* one {CELL} alone on {fixture.BIAS}", f".include {HEADER}", f".include {NETLIST}", f".include {BIAS_NETLIST}"]
+    assert (nets["A"], nets["A_N"], nets["VBN"], nets["VDD"]) == ("VDD", "a_n", "VBN", "VDD")
+    assert "va_n a_n 0 0.84" in lines
+    assert f"vtail {nets['VSS']} VSS 0" in lines
+    assert f"cw_y {nets['Y']} 0 5f" in lines and f"cw_yn {nets['Y_N']} 0 5f" in lines
+
+    # Bias it from the bias cell of its netlist, through the wire
+    assert all(line in lines for line in fixture.BiasCell("x77").lines)
+    assert bias_load("\n".join(lines)) == (1, 1, 1)
+    assert control(lines)[-4:] == ["op", "let tail = i(vtail)", "let replica_difference = v(xbias.rp) - v(xbias.rn)",
+                                   "print tail replica_difference"]
+
+
+def test_alone_deck_reads_the_bias_cell_from_its_own_netlist_alone():
+    # Name a buffer's netlist that is never read
+    print("writing the alone deck on a made-up buffer netlist and on a bias netlist without the bias cell")
+    assert crosscheck.alone_deck(CELL, HEADER, "/nowhere/satlink_buf_1.spice", BIAS_NETLIST, 1.2)
+    with pytest.raises(fixture.FixtureError, match="0 of the netlists hold satlink_bias_1"):
+        crosscheck.alone_deck(CELL, HEADER, BIAS_NETLIST, BUFFER_NETLIST, 1.2)
+
+
+def test_check_of_good_set_passes(simulations, values_path, netlist, tmp_path):
+    results = crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)
 
     assert [figure for figure, *_ in results] == FIGURES
     assert failing(results) == []
 
     # Compare with each row's worst and its second value
-    assert [value for _, value, *_ in results] == [359.2196, 247.357, 24.28335, FMAX]
+    assert [value for _, value, *_ in results] == [SWING, TAIL, 24.28335, FMAX]
     ohms = cells.circuit(CELL).device("R1").ohms
-    swing = (2 * 0.9887879 - 1) * 247.357e-3 * ohms
-    assert [ratio for _, _, _, ratio, _ in results] == pytest.approx([359.2196 / swing, 247.357 / 247.7206, 24.28335 / 25.0, 230 / 200])
+    swing = (2 * STEERING / 100 - 1) * TAIL * 1e-3 * ohms
+    assert [ratio for _, _, _, ratio, _ in results] == pytest.approx([SWING / swing, TAIL / ALONE, 24.28335 / 25.0, 230 / 200])
 
 
-def test_check_simulates_replica_ring_and_long_chains_around_fmax(simulations, values_path, tmp_path):
-    crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+def test_check_simulates_alone_ring_and_long_chains_around_fmax(simulations, values_path, netlist, tmp_path):
+    print("running the crosscheck and recording its decks")
+    crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)
 
     chains = [f"chain_{frequency:g}" for frequency in FREQUENCIES]
-    assert sorted(simulations) == sorted(["replica", "ring"] + chains)
+    assert sorted(simulations) == sorted(["alone", "ring"] + chains)
     assert simulations["ring"].startswith("* ring of 5 ")
+
+    # Bias each deck from the bias cell beside the buffer's netlist
+    header = (tmp_path / "header.spice").resolve()
+    beside = netlist.with_name(f"{fixture.BIAS}.spice")
+    assert simulations["alone"] == crosscheck.alone_deck(CELL, header, netlist, beside, 1.2)
+    assert simulations["ring"] == crosscheck.ring_deck(CELL, header, netlist, 1.2, [beside])
+    for name in ["ring"] + chains:
+        assert f".include {beside}" in simulations[name].splitlines()
 
     # Find both long chains at 0.95 and 1.05 fmax
     header = tmp_path / "header.spice"
@@ -227,111 +296,130 @@ def test_check_simulates_replica_ring_and_long_chains_around_fmax(simulations, v
     ([(231.0, 230.0), (201.0, 200.1)], False),
     ([(200.5, 199.9), (201.0, 200.1)], False)],
     ids=["limit_met_below_missed_above", "just_under_below", "limit_reached_above", "both_wrong"])
-def test_check_of_long_chain_needs_limit_below_and_not_above(simulations, chain_swings, values_path, tmp_path, swings, ok):
+def test_check_of_long_chain_needs_limit_below_and_not_above(simulations, chain_swings, values_path, netlist, tmp_path, swings, ok):
     chain_swings[:] = swings
 
-    results = crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+    results = crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)
 
     assert failing(results) == ([] if ok else ["fmax_ghz"])
 
 
-def test_check_of_long_chain_with_replica_off_fails(simulations, values_path, tmp_path, monkeypatch):
-    # Shift the replica's output in the written waves by 2%
+@pytest.mark.parametrize("replica_mv, start_mv, said", [
+    (1.2001 * 360, None, r"the bias cell's replica at the end of chain_4\.9719 is 432\.0 mV, \+20\.01%"),
+    (0.9949 * 360, 360.0, r"the bias cell's replica, against its operating point, at the end of chain_4\.9719 is 358\.2 mV, -0\.51%")],
+    ids=["regulation", "recovery"])
+def test_check_of_long_chain_with_replica_off_fails(simulations, values_path, netlist, tmp_path, monkeypatch, replica_mv, start_mv, said):
+    # Shift the replica's output in the written waves
     original = crosscheck.cml.read_chain
 
     def read_chain(folder, frequency, vdd, cells_in_chain, *arguments):
-        write_waves(Path(folder) / "waves.txt", frequency, [230.0], cells_in_chain, replica_mv=1.02 * 360)
+        write_waves(Path(folder) / "waves.txt", frequency, [230.0], cells_in_chain, replica_mv=replica_mv, start_mv=start_mv)
         return original(folder, frequency, vdd, cells_in_chain, *arguments)
 
     monkeypatch.setattr(crosscheck.cml, "read_chain", read_chain)
 
-    with pytest.raises(fixture.FixtureError, match="replica output at the end of chain_4.9719 is 367.2 mV"):
-        crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+    with pytest.raises(fixture.FixtureError, match=said):
+        crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)
 
 
-def test_check_with_stage_delay_half_bench_delay_gives_ratio_two(simulations, outputs, values_path, tmp_path):
+def test_check_with_stage_delay_half_bench_delay_gives_ratio_two(simulations, outputs, values_path, netlist, tmp_path):
     # Halve the ring period
     times = ngspice.values(outputs["ring"], ["ring_t1", "ring_t2"])
     half = times["ring_t1"] + (times["ring_t2"] - times["ring_t1"]) / 2
     outputs["ring"] = replaced(outputs["ring"], "ring_t2", f"{half:.6e}")
 
-    results = crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+    results = crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)
 
     assert failing(results) == ["delay_ps"]
     assert results[2][3] == pytest.approx(2 * 24.28335 / 25.0, rel=0.001)
 
 
-def test_check_with_swing_twice_hand_value_fails(simulations, values_path, tmp_path):
+def test_check_with_swing_twice_hand_value_fails(simulations, values_path, netlist, tmp_path):
     ohms = cells.circuit(CELL).device("R1").ohms
-    swing = 2 * (2 * 0.9887879 - 1) * 247.357e-3 * ohms
+    swing = 2 * (2 * STEERING / 100 - 1) * TAIL * 1e-3 * ohms
     text = replaced(values_path.read_text(), "buf_swing,tt", f"{swing:.1f}")
 
-    results = crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+    results = crosscheck.check(CELL, "tt", written(tmp_path, text), netlist, tmp_path)
 
     assert failing(results) == ["swing_mv"]
     assert results[0][3] == pytest.approx(2.0, rel=0.001)
 
 
-def test_check_with_steering_that_halves_hand_value_fails(simulations, values_path, tmp_path):
-    text = replaced(values_path.read_text(), "buf_steering,tt", "74.4")
+def test_check_with_steering_that_halves_hand_value_fails(simulations, values_path, netlist, tmp_path):
+    # Halve 2s - 1
+    halved = 50 * (1 + (2 * STEERING / 100 - 1) / 2)
+    text = replaced(values_path.read_text(), "buf_steering,tt", f"{halved:.4f}")
+    ohms = cells.circuit(CELL).device("R1").ohms
+    print(f"steering {halved:.4f}% against {STEERING}%")
 
-    results = crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+    results = crosscheck.check(CELL, "tt", written(tmp_path, text), netlist, tmp_path)
 
     assert failing(results) == ["swing_mv"]
-    assert results[0][3] == pytest.approx(2.0, rel=0.01)
+    assert results[0][3] == pytest.approx(2 * SWING / ((2 * STEERING / 100 - 1) * TAIL * 1e-3 * ohms), rel=0.001)
 
 
-def test_check_with_steering_of_one_half_fails(simulations, values_path, tmp_path):
+def test_check_with_steering_of_one_half_fails(simulations, values_path, netlist, tmp_path):
     text = replaced(values_path.read_text(), "buf_steering,tt", "50")
 
     with pytest.raises(crosscheck.CrossCheckError, match="expected value 0.0 is not positive"):
-        crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+        crosscheck.check(CELL, "tt", written(tmp_path, text), netlist, tmp_path)
 
 
-@pytest.mark.parametrize("tail, ok", [(1.0499 * 247.7206, True), (1.0501 * 247.7206, False), (0.9501 * 247.7206, True),
-                                      (0.9499 * 247.7206, False)])
-def test_check_holds_tail_within_five_percent_of_replica(simulations, values_path, tmp_path, tail, ok):
+@pytest.mark.parametrize("tail, ok", [(1.0499 * ALONE, True), (1.0501 * ALONE, False), (0.9501 * ALONE, True), (0.9499 * ALONE, False)])
+def test_check_holds_tail_within_five_percent_of_one_cell_alone(simulations, values_path, netlist, tmp_path, tail, ok):
     # Move the swing with the tail, so that only the tail disagrees
     text = replaced(values_path.read_text(), "buf_tail,tt", f"{tail:.4f}")
-    text = replaced(text, "buf_swing,tt", f"{359.2196 * tail / 247.357:.4f}")
+    text = replaced(text, "buf_swing,tt", f"{SWING * tail / TAIL:.4f}")
+    print(f"tail {tail:.4f} uA against {ALONE} uA alone")
 
-    results = crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+    results = crosscheck.check(CELL, "tt", written(tmp_path, text), netlist, tmp_path)
 
     assert failing(results) == ([] if ok else ["tail_ua"])
 
 
-def test_check_with_replica_alone_off_target_fails(simulations, outputs, values_path, tmp_path):
-    outputs["replica"] = replaced(outputs["replica"], "replica_difference", "3.500000e-01")
+@pytest.mark.parametrize("difference, said", [("2.879640e-01", r"288\.0 mV, -20\.01%"), ("4.320360e-01", r"432\.0 mV, \+20\.01%")])
+def test_check_with_bias_cell_off_target_with_one_cell_fails(simulations, outputs, values_path, netlist, tmp_path, difference, said):
+    print(f"the bias cell's replica at {difference} V with one cell")
+    outputs["alone"] = replaced(outputs["alone"], "replica_difference", difference)
 
-    with pytest.raises(fixture.FixtureError, match="replica output alone is 350.0 mV"):
-        crosscheck.check(CELL, "tt", values_path, NETLIST, tmp_path)
+    with pytest.raises(fixture.FixtureError, match=f"the bias cell's replica with one cell is {said} from its target 360.0 mV"):
+        crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)
+    assert list(simulations) == ["alone"]
 
 
-def test_check_without_steering_row_fails(simulations, values_path, tmp_path):
+@pytest.mark.parametrize("difference", ["3.420360e-01", "3.779640e-01"])
+def test_check_with_bias_cell_just_inside_its_target_with_one_cell_passes(simulations, outputs, values_path, netlist, tmp_path, difference):
+    print(f"the bias cell's replica at {difference} V with one cell")
+    outputs["alone"] = replaced(outputs["alone"], "replica_difference", difference)
+
+    assert failing(crosscheck.check(CELL, "tt", values_path, netlist, tmp_path)) == []
+
+
+def test_check_without_steering_row_fails(simulations, values_path, netlist, tmp_path):
     text = "\n".join(line for line in values_path.read_text().splitlines() if not line.startswith("buf_steering,")) + "\n"
 
     with pytest.raises(crosscheck.CrossCheckError, match="no buf_steering figure"):
-        crosscheck.check(CELL, "tt", written(tmp_path, text), NETLIST, tmp_path)
+        crosscheck.check(CELL, "tt", written(tmp_path, text), netlist, tmp_path)
 
     assert simulations == {}
 
 
-def test_check_at_ss_fails(simulations, values_path, tmp_path):
+def test_check_at_ss_fails(simulations, values_path, netlist, tmp_path):
     with pytest.raises(crosscheck.CrossCheckError, match="hold at tt"):
-        crosscheck.check(CELL, "ss", values_path, NETLIST, tmp_path)
+        crosscheck.check(CELL, "ss", values_path, netlist, tmp_path)
 
     assert simulations == {}
 
 
-def test_check_at_unknown_corner_fails(simulations, values_path, tmp_path):
+def test_check_at_unknown_corner_fails(simulations, values_path, netlist, tmp_path):
     with pytest.raises(KeyError, match="nokit"):
-        crosscheck.check(CELL, "nokit", values_path, NETLIST, tmp_path)
+        crosscheck.check(CELL, "nokit", values_path, netlist, tmp_path)
 
     assert simulations == {}
 
 
-def test_main_prints_each_figure_and_passes(simulations, values_path, tmp_path, capsys):
-    arguments = [CELL, "--values", str(values_path), "--netlist", NETLIST, "--folder", str(tmp_path)]
+def test_main_prints_each_figure_and_passes(simulations, values_path, netlist, tmp_path, capsys):
+    arguments = [CELL, "--values", str(values_path), "--netlist", str(netlist), "--folder", str(tmp_path)]
 
     assert crosscheck.main(arguments) == 0
 
@@ -340,7 +428,7 @@ def test_main_prints_each_figure_and_passes(simulations, values_path, tmp_path, 
     assert len(lines) == 6
 
     # Name the run that the figures come from
-    assert lines.pop(0) == f"crosscheck: {CELL} tt, the figures of the sign-off run in {values_path} on {NETLIST}"
+    assert lines.pop(0) == f"crosscheck: {CELL} tt, the figures of the sign-off run in {values_path} on {netlist}"
     for line, figure in zip(lines, FIGURES):
         assert line.startswith(f"crosscheck: {CELL} tt {figure} = ")
         assert line.endswith(", agrees")
@@ -348,14 +436,14 @@ def test_main_prints_each_figure_and_passes(simulations, values_path, tmp_path, 
     assert "python -m satlink.benches.crosscheck" not in printed.err
 
 
-def test_main_with_one_figure_disagreeing_fails(simulations, chain_swings, values_path, tmp_path, capsys):
+def test_main_with_one_figure_disagreeing_fails(simulations, chain_swings, values_path, netlist, tmp_path, capsys):
     chain_swings[:] = [(231.0, 230.0), (201.0, 200.1)]
 
-    assert crosscheck.main([CELL, "--values", str(values_path), "--folder", str(tmp_path)]) == 1
+    assert crosscheck.main([CELL, "--values", str(values_path), "--netlist", str(netlist), "--folder", str(tmp_path)]) == 1
 
     printed = capsys.readouterr()
     lines = printed.out.splitlines()
-    assert lines[4].startswith(f"crosscheck: {CELL} tt fmax_ghz = 5.2336 against 230 mV at 4.9719 GHz, 200 mV at 5.4953 GHz, 32 cells")
+    assert lines[4].startswith(f"crosscheck: {CELL} tt fmax_ghz = 5.2336 against 230 mV at 4.9719 GHz, 200 mV at 5.4953 GHz, {crosscheck.LONG_CHAIN} cells")
     assert lines[4].endswith(", DISAGREES")
     assert lines[-1] == "crosscheck: 3 passed, 1 failed"
     assert printed.err.splitlines()[-1] == f"python -m satlink.benches.crosscheck: {CELL}: 1 of 4 figures disagree at tt: fmax_ghz"

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from satlink import SatlinkError, corners
+from satlink import SatlinkError, corners, fixture
 from satlink.benches import cml, measure
 from satlink.char import ngspice
 from satlink.studies import gate
@@ -280,7 +280,7 @@ def chain_waves(deck, fmax_ghz, delays_ps, never_crosses=False):
                [vdd - swing * (1 - level) for level in last], [vdd - swing * level for level in last],
                [vdd] * len(time), [vdd * (1 - corners.SWING_OF_VDD)] * len(time)]
     rows = [" ".join(f"{value:.9e}" for value in [t] + [column[i] for column in columns]) for i, t in enumerate(time)]
-    return "\n".join([" ".join(["time"] + cml.probes())] + rows) + "\n"
+    return "\n".join([" ".join(["time"] + cml.probes(bias=fixture.LOOP))] + rows) + "\n"
 
 
 def fake_chains(monkeypatch, fmax_ghz, delays_ps=(RISING_PS, FALLING_PS), never_crosses=False):

@@ -14,7 +14,7 @@ from satlink.benches import cml, divider, latch, measure
 from satlink.char import ngspice
 
 from common import CASES, ROOT
-from decks import HEADER, control, replaced
+from decks import BIAS, BIAS_NETLIST, BUFFER_NETLIST, HEADER, WARMUP_S, control, joined, replaced
 
 LATCH = "satlink_latch_1"
 BUFFER = "satlink_buf_1"
@@ -33,15 +33,22 @@ DEVICES = {"tl": TL, "tp": TP}
 # Read by hand from tests/cases/latch/dc_hold_ss.out, a hold state at ss, where every finger of a tail prints alike
 VDD = 1.08
 LOW, HIGH = 0.756, 1.08
-Q, QN, Q_BEFORE, QN_BEFORE = 7.464914e-01, 1.075089e+00, 7.465153e-01, 1.075032e+00
-SUPPLY, REPLICA_TAIL = 3.706446e-04, 2.225397e-04
-TL_IDS, TL_VDS, TL_VDSS = 1.615641e-05, 3.110954e-01, 2.092289e-01
-TP_IDS, TP_VDS, TP_VDSS = 1.604426e-05, 3.015969e-01, 2.092288e-01
+Q, QN, Q_BEFORE, QN_BEFORE = 7.681250e-01, 1.073448e+00, 7.681599e-01, 1.073389e+00
+SUPPLY, REPLICA_TAIL = 3.491292e-04, 3.055759e-05
+TL_IDS, TL_VDS, TL_VDSS = 1.520465e-05, 3.170358e-01, 2.058694e-01
+TP_IDS, TP_VDS, TP_VDSS = 1.513349e-05, 3.105894e-01, 2.058693e-01
+# Scale the bias cell's clock device to the full path
+REPLICA = 6.5 * REPLICA_TAIL
+# The bias cell's replica just past and just inside its regulation and its recovery, in mV at 1.08 V
+REGULATION_PAST = [(388.8324, r"388\.8 mV, \+20\.01%"), (259.1676, r"259\.2 mV, -20\.01%")]
+REGULATION_INSIDE = [388.7676, 259.2324]
+RECOVERY_PAST = [(325.6524, r"325\.7 mV, \+0\.51%"), (322.3476, r"322\.3 mV, -0\.51%")]
+RECOVERY_INSIDE = [325.5876, 322.4124]
 
 # Ramp synthetic edges over 20 ps, sampled every 2 ps, so that each crossing lies between two samples of one ramp
 EDGE_S = 20e-12
 STEP_S = 2e-12
-# Start the synthetic D at 0.2 ns, and the synthetic divider's clock at 1 ns, inside the bound on its arrival
+# Start the synthetic D 0.2 ns, and the synthetic divider's clock 1 ns, after the bias cell's warm-up, inside the bound on its arrival
 DATA_START_S = 0.2e-9
 ARRIVAL_S = 1.0e-9
 
@@ -61,6 +68,12 @@ def dc_output(cases):
 @pytest.fixture
 def extracted():
     return EXTRACTED.read_text()
+
+
+@pytest.fixture
+def netlist(tmp_path):
+    """The bench's cells in one netlist: the extracted latch case and the cut-down extracted bias cell."""
+    return joined(tmp_path / "netlist" / "cells.spice", EXTRACTED, BIAS_NETLIST)
 
 
 def without(text, name):
@@ -148,7 +161,7 @@ def test_tails_with_a_vbn_device_on_another_net_fail(extracted, channel, said):
 
 # The DC deck
 
-def dc_lines(hold=True, vss_rise=0.0, includes=(), vdd=VDD):
+def dc_lines(hold=True, vss_rise=0.0, includes=(BIAS_NETLIST,), vdd=VDD):
     return latch.dc_deck(HEADER, NETLIST, vdd, hold, vss_rise, DEVICES, includes).splitlines()
 
 
@@ -169,19 +182,26 @@ def pwl_times(lines, name):
 
 @pytest.mark.parametrize("hold, title", [(True, "* latch at DC, holding against an opposite D"), (False, "* latch at DC, transparent")])
 def test_dc_deck_starts_with_title_and_includes(hold, title):
-    lines = dc_lines(hold, includes=["/signoff/run/ss/satlink_buf_1.extracted.spice"])
+    lines = dc_lines(hold, includes=[BUFFER_NETLIST, BIAS_NETLIST])
     print(lines[0])
 
-    assert lines[:4] == [title, f".include {HEADER}", f".include {NETLIST}", ".include /signoff/run/ss/satlink_buf_1.extracted.spice"]
-    assert dc_lines(hold)[:4] == [title, f".include {HEADER}", f".include {NETLIST}", f"vdd VDD 0 {VDD}"]
+    assert lines[:5] == [title, f".include {HEADER}", f".include {NETLIST}", f".include {BUFFER_NETLIST}", f".include {BIAS_NETLIST}"]
+    assert dc_lines(hold)[:5] == [title, f".include {HEADER}", f".include {NETLIST}", f".include {BIAS_NETLIST}", f"vdd VDD 0 {VDD}"]
 
 
-def test_dc_deck_holds_replica_loop_and_its_nodeset():
+def test_dc_deck_holds_the_bias_cell_of_its_netlists_and_its_nodeset():
     lines = dc_lines()
-    print(f"checking {len(fixture.LINES)} replica lines")
+    print(f"checking {len(BIAS.lines)} bias lines")
 
-    assert all(line in lines for line in fixture.LINES)
-    assert fixture.nodeset(VDD) in lines
+    assert all(line in lines for line in BIAS.lines)
+    assert BIAS.nodeset(VDD) in lines
+    assert not [line for line in lines if line in fixture.LINES]
+
+
+def test_dc_deck_without_the_bias_cell_in_its_netlists_fails():
+    print("writing the DC deck on the latch's netlist alone")
+    with pytest.raises(fixture.FixtureError, match="0 of the netlists hold satlink_bias_1, not one"):
+        dc_lines(includes=())
 
 
 @pytest.mark.parametrize("tag", ["d", "c"], ids=["data", "clock"])
@@ -262,14 +282,14 @@ def test_dc_deck_saves_every_fingers_current_and_voltages():
     [save] = [line for line in lines if line.startswith("save ")]
     print(f"saving {len(save.split()) - 2} probes")
 
-    assert save.split() == ["save", "all"] + [probe for _, probe in probes()]
+    assert save.split() == ["save", "all", "@n.xbias.x77.nsg13_lv_nmos[ids]"] + [probe for _, probe in probes()]
     assert len(probes()) == 3 * (13 + 10)
 
 
 def test_dc_deck_measures_every_finger_and_the_state_at_the_settled_time():
     lines = control(dc_lines())
-    vectors = [("q", "v(q)"), ("qn", "v(qn)"), ("supply", "-i(vddl)"), ("replica_difference", fixture.DIFFERENCE),
-               ("replica_tail", fixture.TAIL), ("rep_high", "v(rep_y)"), ("rep_low", "v(rep_y_n)")] + probes()
+    vectors = [("q", "v(q)"), ("qn", "v(qn)"), ("supply", "-i(vddl)"), ("replica_difference", "v(xbias.rp) - v(xbias.rn)"),
+               ("replica_tail", "@n.xbias.x77.nsg13_lv_nmos[ids]"), ("rep_high", "v(xbias.rp)"), ("rep_low", "v(xbias.rn)")] + probes()
     print(f"checking {len(vectors)} measures")
 
     for name, expression in vectors:
@@ -315,7 +335,7 @@ def test_dc_state_of_canned_hold_state(dc_output):
     assert found["steer_pct"] == pytest.approx(100 * on / (on + off))
     assert found["tail_ua"] == pytest.approx([1e6 * 13 * TL_IDS, 1e6 * 10 * TP_IDS])
     assert found["tail_margin_mv"] == pytest.approx([1000 * (TL_VDS - TL_VDSS), 1000 * (TP_VDS - TP_VDSS)])
-    assert found["tail_ratio"] == pytest.approx(13 * TL_IDS / REPLICA_TAIL)
+    assert found["tail_ratio"] == pytest.approx(13 * TL_IDS / REPLICA)
     assert found["supply_ua"] == pytest.approx(1e6 * SUPPLY)
 
 
@@ -343,17 +363,17 @@ def test_dc_state_moving_just_under_a_tenth_of_a_millivolt_passes(dc_output, nam
     assert latch.dc_state(text, DEVICES, VDD, True, "hold")["swing_mv"] == pytest.approx(1000 * (QN - Q))
 
 
-@pytest.mark.parametrize("share, said", [(0.0101, r"\+1\.01%"), (-0.0101, r"-1\.01%")])
-def test_dc_state_with_replica_just_past_one_percent_fails(dc_output, share, said):
+@pytest.mark.parametrize("share, said", [(0.2001, r"\+20\.01%"), (-0.2001, r"-20\.01%")])
+def test_dc_state_with_replica_just_past_regulation_fails(dc_output, share, said):
     text = values(dc_output, replica_difference=(1 + share) * 0.3 * VDD)
     print(f"replica {100 * share:+.2f}% from its target")
 
-    with pytest.raises(fixture.FixtureError, match=f"replica output at DC hold is .* mV, {said} from its target 324.0 mV"):
+    with pytest.raises(fixture.FixtureError, match=f"the bias cell's replica at DC hold is .* mV, {said} from its target 324.0 mV"):
         latch.dc_state(text, DEVICES, VDD, True, "hold")
 
 
-@pytest.mark.parametrize("share", [0.0099, -0.0099])
-def test_dc_state_with_replica_just_inside_one_percent_passes(dc_output, share):
+@pytest.mark.parametrize("share", [0.1999, -0.1999])
+def test_dc_state_with_replica_just_inside_regulation_passes(dc_output, share):
     text = values(dc_output, replica_difference=(1 + share) * 0.3 * VDD)
     print(f"replica {100 * share:+.2f}% from its target")
 
@@ -481,7 +501,7 @@ def test_dc_state_takes_tail_ratio_of_the_main_tail_only(dc_output):
     print("reading a pre-stage of twice the current")
 
     found = latch.dc_state(text, DEVICES, VDD, True, "hold")
-    assert found["tail_ratio"] == pytest.approx(13 * TL_IDS / REPLICA_TAIL)
+    assert found["tail_ratio"] == pytest.approx(13 * TL_IDS / REPLICA)
     assert found["tail_ua"][1] == pytest.approx(1e6 * 20 * TP_IDS)
 
 
@@ -507,9 +527,24 @@ def pair(level, swing=0.3, vdd=VDD):
     return [vdd - swing * (1 - value) for value in level], [vdd - swing * value for value in level]
 
 
-def replica(table, length, replica_mv=None, vdd=VDD):
-    difference = 0.3 * vdd if replica_mv is None else replica_mv / 1000
-    table["v(rep_y)"], table["v(rep_y_n)"] = [vdd] * length, [vdd - difference] * length
+def warmed(table, written=False, replica_mv=None, start_mv=None, vdd=VDD):
+    """A table of times from 0 moved past the bias cell's warm-up, with the bias cell's outputs, as read_divider passes
+    it on; written, it holds the warm-up's rows too, one a nanosecond with each level at its first value, as ngspice
+    writes them. The outputs differ by replica_mv, 0.30 VDD by default, and in the first row by start_mv."""
+    moved = {name: list(values) for name, values in table.items()}
+    moved["time"] = [WARMUP_S + time for time in table["time"]]
+    if written:
+        rows = [1e-9 * k for k in range(math.ceil(fixture.WARMUP_NS))]
+        moved = {name: (rows if name == "time" else [values[0]] * len(rows)) + moved[name] for name, values in table.items()}
+
+    # Hold the replica at its difference, its operating point apart
+    difference = 1000 * fixture.CELL.target(vdd) if replica_mv is None else replica_mv
+    start = difference if start_mv is None else start_mv
+    high, low = BIAS.outputs
+    length = len(moved["time"])
+    moved[high] = [vdd] * length
+    moved[low] = [vdd - start / 1000] + [vdd - difference / 1000] * (length - 1)
+    return moved
 
 
 def write_table(path, table, names):
@@ -522,11 +557,12 @@ def write_table(path, table, names):
 
 
 def transparent_names():
-    return latch.transparent_deck(HEADER, NETLIST, VDD, latch.DELAY_GHZ)[1]
+    return latch.transparent_deck(HEADER, NETLIST, VDD, latch.DELAY_GHZ, [BIAS_NETLIST])[1]
 
 
-def transparent_table(frequency=latch.DELAY_GHZ, rise_ps=30.0, fall_ps=45.0, moves=True, periods=6, replica_mv=None):
-    """Columns of a transparent run: D from a chain, starting low, and Q following each edge after its delay."""
+def transparent_table(frequency=latch.DELAY_GHZ, rise_ps=30.0, fall_ps=45.0, moves=True, periods=6, replica_mv=None, start_mv=None):
+    """Columns of a transparent run as ngspice writes them: D from a chain, starting low after the warm-up, and Q
+    following each edge after its delay."""
     names = transparent_names()
     period = 1e-9 / frequency
     end = DATA_START_S + periods * period
@@ -536,8 +572,7 @@ def transparent_table(frequency=latch.DELAY_GHZ, rise_ps=30.0, fall_ps=45.0, mov
     table = {"time": time}
     table[names[0]], table[names[1]] = pair(ramps(time, data))
     table["v(q)"], table["v(qn)"] = pair(ramps(time, output if moves else []))
-    replica(table, len(time), replica_mv)
-    return table
+    return warmed(table, True, replica_mv, start_mv)
 
 
 def write_transparent(folder, **options):
@@ -545,12 +580,14 @@ def write_transparent(folder, **options):
 
 
 def divider_names():
-    return latch.divider_deck(HEADER, NETLIST, VDD, latch.DELAY_GHZ)[1]
+    return latch.divider_deck(HEADER, NETLIST, VDD, latch.DELAY_GHZ, bias=BIAS)[1]
 
 
 def divider_table(frequency=latch.DELAY_GHZ, periods=latch.CLOCK_TO_Q_PERIODS, a_ps=(40.0, 40.0), b_ps=(55.0, 55.0),
-                  clock=True, moves=(True, True), end=None, replica_mv=None):
-    """Columns of a divider run whose clock first rises at ARRIVAL_S, and which ends as the deck stops it.
+                  clock=True, moves=(True, True), end=None, replica_mv=None, start_mv=None, written=False):
+    """Columns of a divider run whose clock first rises ARRIVAL_S after the warm-up, and which ends as the deck stops
+    it, or end after the warm-up. They start where the warm-up ends, as read_divider passes them on, or, written, with
+    the warm-up's rows, as ngspice writes them.
 
     Latch A's Q crosses after each rising clock edge and latch B's after each falling one, their first crossings
     rising; a_ps and b_ps give each latch's delay to a rising and to a falling Q.
@@ -568,8 +605,7 @@ def divider_table(frequency=latch.DELAY_GHZ, periods=latch.CLOCK_TO_Q_PERIODS, a
     for (true, complement), opening, delays, moving in ((names[4:6], edges[0::2], a_ps, moves[0]), (names[2:4], edges[1::2], b_ps, moves[1])):
         crossings = [edge + 1e-12 * delays[k % 2] for k, edge in enumerate(opening)] if moving else []
         table[true], table[complement] = pair(ramps(time, crossings, width))
-    replica(table, len(time), replica_mv)
-    return table
+    return warmed(table, written, replica_mv, start_mv)
 
 
 def period_ps(frequency=latch.DELAY_GHZ):
@@ -606,19 +642,51 @@ def test_d_to_q_of_run_ending_before_its_counted_period_fails(tmp_path):
         latch.d_to_q(tmp_path / "transparent", latch.DELAY_GHZ, transparent_names(), VDD)
 
 
-@pytest.mark.parametrize("replica_mv, said", [(327.3, r"327\.3 mV, \+1\.02%"), (320.7, r"320\.7 mV, -1\.02%")])
-def test_d_to_q_with_replica_just_past_one_percent_at_end_of_run_fails(tmp_path, replica_mv, said):
+@pytest.mark.parametrize("replica_mv, said", REGULATION_PAST)
+def test_d_to_q_with_replica_just_past_regulation_at_end_of_run_fails(tmp_path, replica_mv, said):
     write_transparent(tmp_path / "transparent", replica_mv=replica_mv)
+    print(f"D to Q with the replica at {replica_mv} mV")
 
-    with pytest.raises(fixture.FixtureError, match=f"replica output at the end of transparent is {said} from its target 324.0 mV"):
+    with pytest.raises(fixture.FixtureError, match=f"the bias cell's replica at the end of transparent is {said} from its target 324.0 mV"):
         latch.d_to_q(tmp_path / "transparent", latch.DELAY_GHZ, transparent_names(), VDD)
 
 
-@pytest.mark.parametrize("replica_mv", [327.2, 320.8])
-def test_d_to_q_with_replica_just_inside_one_percent_at_end_of_run_passes(tmp_path, replica_mv):
+@pytest.mark.parametrize("replica_mv", REGULATION_INSIDE)
+def test_d_to_q_with_replica_just_inside_regulation_at_end_of_run_passes(tmp_path, replica_mv):
     write_transparent(tmp_path / "transparent", replica_mv=replica_mv)
+    print(f"D to Q with the replica at {replica_mv} mV")
 
     assert latch.d_to_q(tmp_path / "transparent", latch.DELAY_GHZ, transparent_names(), VDD) == pytest.approx([30.0, 45.0], abs=0.01)
+
+
+@pytest.mark.parametrize("replica_mv, said", RECOVERY_PAST)
+def test_d_to_q_with_replica_ending_just_past_half_a_percent_from_its_operating_point_fails(tmp_path, replica_mv, said):
+    write_transparent(tmp_path / "transparent", replica_mv=replica_mv, start_mv=324.0)
+    print(f"D to Q with the replica from 324 to {replica_mv} mV")
+
+    with pytest.raises(fixture.FixtureError, match=f"the bias cell's replica, against its operating point, at the end of transparent is "
+                                                   f"{said} from its target 324.0 mV"):
+        latch.d_to_q(tmp_path / "transparent", latch.DELAY_GHZ, transparent_names(), VDD)
+
+
+@pytest.mark.parametrize("replica_mv", RECOVERY_INSIDE)
+def test_d_to_q_with_replica_ending_just_inside_half_a_percent_from_its_operating_point_passes(tmp_path, replica_mv):
+    write_transparent(tmp_path / "transparent", replica_mv=replica_mv, start_mv=324.0)
+    print(f"D to Q with the replica from 324 to {replica_mv} mV")
+
+    assert latch.d_to_q(tmp_path / "transparent", latch.DELAY_GHZ, transparent_names(), VDD) == pytest.approx([30.0, 45.0], abs=0.01)
+
+
+def test_d_to_q_of_run_ending_in_the_warm_up_fails(tmp_path):
+    # Keep the warm-up's rows alone
+    table = transparent_table()
+    kept = [k for k, time in enumerate(table["time"]) if time < WARMUP_S]
+    write_table(tmp_path / "transparent" / "waves.txt", {name: [values[k] for k in kept] for name, values in table.items()},
+                transparent_names())
+    print(f"D to Q of a run of {len(kept)} rows in the warm-up")
+
+    with pytest.raises(measure.MeasureError, match=r"the run ends 29\.0000 ns in, before its warm-up of 30 ns is over"):
+        latch.d_to_q(tmp_path / "transparent", latch.DELAY_GHZ, transparent_names(), VDD)
 
 
 def test_d_to_q_without_waves_fails(tmp_path):
@@ -646,8 +714,9 @@ def test_divider_table_divides_by_two():
     print(f"judging a synthetic divider of {len(clock)} points")
 
     verdict = divider.judge_run(table["time"], clock, table[names[2]], table[names[3]], 1e-9 / latch.DELAY_GHZ,
-                                1e-9 * latch.bound_ns(latch.DELAY_GHZ), latch.CLOCK_TO_Q_PERIODS)
+                                table["time"][0] + 1e-9 * latch.bound_ns(latch.DELAY_GHZ), latch.CLOCK_TO_Q_PERIODS)
     assert verdict.divides, verdict.reason
+    assert table["time"][0] == WARMUP_S
 
 
 @pytest.mark.parametrize("a_ps, b_ps", [((40.0, 40.0), (55.0, 55.0)), ((55.0, 55.0), (40.0, 40.0))], ids=["b_slower", "a_slower"])
@@ -721,6 +790,132 @@ def test_clock_to_q_of_run_ending_before_its_judged_periods_fails():
         latch.clock_to_q(divider_table(end=end), divider_names(), latch.DELAY_GHZ)
 
 
+# A divider run read from its waves
+
+def write_divider(folder, **options):
+    """Write a divider run as ngspice writes it, with the warm-up's rows; options are those of divider_table."""
+    return write_table(Path(folder) / "waves.txt", divider_table(written=True, **options), divider_names())
+
+
+def read_divider(folder):
+    return latch.read_divider(folder, latch.DELAY_GHZ, divider_names(), VDD, latch.bound_ns(latch.DELAY_GHZ), latch.CLOCK_TO_Q_PERIODS)
+
+
+def test_read_divider_judges_the_run_after_the_warm_up(tmp_path):
+    write_divider(tmp_path / "clock_to_q_1.5")
+    print("reading a divider run that divides after the warm-up")
+
+    table, verdict = read_divider(tmp_path / "clock_to_q_1.5")
+
+    assert verdict.divides, verdict.reason
+    assert min(table["time"]) >= WARMUP_S
+    assert latch.clock_to_q(table, divider_names(), latch.DELAY_GHZ) == pytest.approx([40.0] * 5 + [55.0] * 5, abs=0.01)
+
+
+@pytest.mark.parametrize("replica_mv, said", REGULATION_PAST)
+def test_read_divider_with_replica_just_past_regulation_at_end_of_run_fails(tmp_path, replica_mv, said):
+    write_divider(tmp_path / "clock_to_q_1.5", replica_mv=replica_mv)
+    print(f"reading a divider run with the replica at {replica_mv} mV")
+
+    with pytest.raises(fixture.FixtureError, match=f"the bias cell's replica at the end of clock_to_q_1.5 is {said} from its target 324.0 mV"):
+        read_divider(tmp_path / "clock_to_q_1.5")
+
+
+@pytest.mark.parametrize("replica_mv", REGULATION_INSIDE)
+def test_read_divider_with_replica_just_inside_regulation_at_end_of_run_passes(tmp_path, replica_mv):
+    write_divider(tmp_path / "clock_to_q_1.5", replica_mv=replica_mv)
+    print(f"reading a divider run with the replica at {replica_mv} mV")
+
+    assert read_divider(tmp_path / "clock_to_q_1.5")[1].divides
+
+
+@pytest.mark.parametrize("replica_mv, said", RECOVERY_PAST)
+def test_read_divider_with_replica_ending_just_past_half_a_percent_from_its_operating_point_fails(tmp_path, replica_mv, said):
+    write_divider(tmp_path / "clock_to_q_1.5", replica_mv=replica_mv, start_mv=324.0)
+    print(f"reading a divider run with the replica from 324 to {replica_mv} mV")
+
+    with pytest.raises(fixture.FixtureError, match=f"the bias cell's replica, against its operating point, at the end of clock_to_q_1.5 "
+                                                   f"is {said} from its target 324.0 mV"):
+        read_divider(tmp_path / "clock_to_q_1.5")
+
+
+@pytest.mark.parametrize("replica_mv", RECOVERY_INSIDE)
+def test_read_divider_with_replica_ending_just_inside_half_a_percent_from_its_operating_point_passes(tmp_path, replica_mv):
+    write_divider(tmp_path / "clock_to_q_1.5", replica_mv=replica_mv, start_mv=324.0)
+    print(f"reading a divider run with the replica from 324 to {replica_mv} mV")
+
+    assert read_divider(tmp_path / "clock_to_q_1.5")[1].divides
+
+
+def test_read_divider_counts_the_bound_on_the_clock_from_the_end_of_the_warm_up(tmp_path):
+    # Run without a clock past the bound: the deck's look of a period and a half past the warm-up
+    bound = cml.LOOK_PERIODS / latch.DELAY_GHZ
+    write_divider(tmp_path / "clock_to_q_1.5", clock=False, moves=(False, False), end=1e-9 * bound + 10 * STEP_S)
+    print(f"reading a divider run without a clock that ends {bound:.4f} ns after the warm-up")
+
+    _, verdict = read_divider(tmp_path / "clock_to_q_1.5")
+
+    assert not verdict.divides
+    assert verdict.reason.startswith("the clock never crosses at the divider by ")
+    assert float(re.search(r"by (\S+) ns", verdict.reason).group(1)) == pytest.approx(1e9 * WARMUP_S + bound, abs=0.01)
+
+
+def test_read_divider_of_run_without_a_clock_ending_before_the_bound_fails(tmp_path):
+    # End the run before the deck's look past the warm-up is over
+    bound = cml.LOOK_PERIODS / latch.DELAY_GHZ
+    write_divider(tmp_path / "clock_to_q_1.5", clock=False, moves=(False, False), end=1e-9 * bound - 10 * STEP_S)
+    print("reading a divider run without a clock that ends before its bound")
+
+    with pytest.raises(latch.LatchError, match="clock_to_q_1.5: the clock never rises through 0 V, and the run ends at"):
+        read_divider(tmp_path / "clock_to_q_1.5")
+
+
+def test_read_divider_of_run_stopped_where_the_deck_gives_up_on_its_clock_does_not_divide(tmp_path):
+    # End the run as the deck stops it without a crossing: a period and a half after the warm-up
+    end = 1.5e-9 / latch.DELAY_GHZ + STEP_S
+    write_divider(tmp_path / "clock_to_q_1.5", clock=False, moves=(False, False), end=end)
+    print(f"reading a divider run without a clock that ends {1e9 * end:.4f} ns after the warm-up, as the deck stops it")
+
+    _, verdict = read_divider(tmp_path / "clock_to_q_1.5")
+
+    assert not verdict.divides
+    assert "the clock never crosses at the divider" in verdict.reason
+
+
+# The divider deck's run
+
+def test_divider_deck_runs_through_the_warm_up_to_the_clocks_first_rise_after_it():
+    deck, names = latch.divider_deck(HEADER, NETLIST, VDD, 3.0, bias=BIAS)
+    lines = control(deck.splitlines())
+    stop = fixture.WARMUP_NS + latch.bound_ns(3.0) + latch.span_ns(3.0) + 1 / 3.0
+    print(f"the run starts {lines[:3]}")
+
+    assert lines[:3] == ["set num_threads=1", f"stop after {ngspice.points('5p', f'{stop:.4f}n', '5p')}", "stop when time > 30.5000n"]
+    assert "  meas tran first when v(clock_diff)=0 rise=1 td=30n" in lines
+    assert not [line for line in lines if line.startswith("stop when v(")]
+    assert names[-2:] == ["v(xbias.rp)", "v(xbias.rn)"]
+    ngspice.check_deck(deck)
+
+
+def test_divider_deck_on_the_loop_runs_to_the_clocks_arrival_or_its_bound():
+    deck, names = latch.divider_deck(HEADER, NETLIST, VDD, 3.0, bias=fixture.LOOP)
+    lines = control(deck.splitlines())
+    print(f"the run starts {lines[:4]}")
+
+    assert lines[2:4] == ["stop when v(clock_diff) > 0", f"stop when time > {latch.bound_ns(3.0):.4f}n"]
+    assert "  meas tran first when v(clock_diff)=0 rise=1" in lines
+    assert names[-2:] == ["v(rep_y)", "v(rep_y_n)"]
+
+
+@pytest.mark.parametrize("warmup", [0, 30])
+def test_divider_control_runs_the_same_span_from_the_first_rise(warmup):
+    lines = latch.divider_control(3.0, ["v(a)"], warmup=warmup)
+    print(f"{len(lines)} control lines with a warm-up of {warmup} ns")
+
+    assert f"  let finish = first + {latch.span_ns(3.0):.6g}n" in lines
+    assert lines[-1] == "wrdata waves.txt v(a)"
+
+
 # The whole bench with a stand-in for ngspice
 
 def frequency_of(deck):
@@ -751,10 +946,10 @@ class Simulator:
             return ""
         frequency = frequency_of(deck)
         if folder.name.startswith("clock_to_q_"):
-            table = divider_table(frequency, latch.CLOCK_TO_Q_PERIODS, **self.clock_to_q)
+            table = divider_table(frequency, latch.CLOCK_TO_Q_PERIODS, written=True, **self.clock_to_q)
         else:
             moves = frequency <= self.divides_to
-            table = divider_table(frequency, divider.PERIODS, moves=(moves, moves))
+            table = divider_table(frequency, divider.PERIODS, moves=(moves, moves), written=True)
         write_table(folder / "waves.txt", table, names)
         return ""
 
@@ -779,16 +974,16 @@ def start(monkeypatch, tmp_path):
     return path
 
 
-def run(folder, corner="ss"):
-    return latch.run(HEADER, NETLIST, VDD, folder, "latch", corner)
+def run(folder, netlist, corner="ss"):
+    return latch.run(HEADER, netlist, VDD, folder, "latch", corner)
 
 
-def test_run_takes_every_figure_from_its_decks(simulator, start, tmp_path):
+def test_run_takes_every_figure_from_its_decks(simulator, start, netlist, tmp_path):
     simulator.transparent = {"rise_ps": 31.0, "fall_ps": 33.0}
     simulator.clock_to_q = {"a_ps": (41.0, 42.0), "b_ps": (43.0, 44.0)}
     print("running the bench on canned and synthetic results")
 
-    found = run(tmp_path)
+    found = run(tmp_path, netlist)
 
     # Take four DC states, each with both tails
     hold = latch.dc_state(simulator.outputs["dc_hold"], DEVICES, VDD, True, "hold")
@@ -806,54 +1001,66 @@ def test_run_takes_every_figure_from_its_decks(simulator, start, tmp_path):
     assert found["fmax_ghz"] == [FMAX]
 
 
-def test_run_simulates_each_deck_in_its_own_folder(simulator, start, tmp_path):
+def test_run_simulates_each_deck_in_its_own_folder(simulator, start, netlist, tmp_path):
     print("running the bench and recording its decks")
-    run(tmp_path)
+    run(tmp_path, netlist)
 
     assert sorted(simulator.decks) == sorted(["dc_hold", "dc_hold_vss", "dc_track", "dc_track_vss", "transparent", "clock_to_q_1.5"]
                                              + [f"fmax_{frequency:g}" for frequency in SEARCHED])
     for hold in (True, False):
         for rise, suffix in ((0.0, ""), (latch.VSS_RISE_V, "_vss")):
             name = f"dc_{'hold' if hold else 'track'}{suffix}"
-            assert simulator.decks[name] == latch.dc_deck(HEADER, NETLIST, VDD, hold, rise, DEVICES)
-    assert simulator.decks["transparent"] == latch.transparent_deck(HEADER, NETLIST, VDD, 1.5)[0]
-    assert simulator.decks["clock_to_q_1.5"] == latch.divider_deck(HEADER, NETLIST, VDD, 1.5, periods=latch.CLOCK_TO_Q_PERIODS)[0]
+            assert simulator.decks[name] == latch.dc_deck(HEADER, netlist, VDD, hold, rise, DEVICES)
+    assert simulator.decks["transparent"] == latch.transparent_deck(HEADER, netlist, VDD, 1.5)[0]
+    assert simulator.decks["clock_to_q_1.5"] == latch.divider_deck(HEADER, netlist, VDD, 1.5, periods=latch.CLOCK_TO_Q_PERIODS)[0]
     for frequency in SEARCHED:
-        assert simulator.decks[f"fmax_{frequency:g}"] == latch.divider_deck(HEADER, NETLIST, VDD, frequency)[0]
+        assert simulator.decks[f"fmax_{frequency:g}"] == latch.divider_deck(HEADER, netlist, VDD, frequency)[0]
+
+    # Bias every deck from the netlist's bias cell, and probe its clock device where a deck reads the replica's tail
+    for name, deck in simulator.decks.items():
+        assert f"xbias VBN0 bias_ref VDD VSS {fixture.BIAS}" in deck.splitlines()
+        assert ("@n.xbias.x77.nsg13_lv_nmos[ids]" in deck) == name.startswith("dc_")
 
 
-def test_run_failing_at_dc_simulates_no_transient(simulator, tmp_path):
+def test_run_on_a_netlist_without_the_bias_cell_fails_before_simulating(simulator, start, tmp_path):
+    print("running the bench on the latch's netlist alone")
+    with pytest.raises(fixture.FixtureError, match="0 of the netlists hold satlink_bias_1, not one"):
+        run(tmp_path, EXTRACTED)
+    assert simulator.decks == {}
+
+
+def test_run_failing_at_dc_simulates_no_transient(simulator, netlist, tmp_path):
     simulator.outputs["dc_hold"] = without(simulator.outputs["dc_hold"], "tl_0_ids")
     print("running the bench on a DC output without a finger's current")
 
     with pytest.raises(ngspice.SimulationError, match="tl_0_ids printed 0 times"):
-        run(tmp_path)
+        run(tmp_path, netlist)
     assert list(simulator.decks) == ["dc_hold"]
 
 
-def test_run_failing_in_a_later_dc_state_names_it(simulator, tmp_path):
+def test_run_failing_in_a_later_dc_state_names_it(simulator, netlist, tmp_path):
     simulator.outputs["dc_track_vss"] = simulator.outputs["dc_hold"]
     print("running the bench on a raised passing state that holds")
 
     with pytest.raises(measure.MeasureError, match="track with VSS raised, outputs Q/Q_N true side is low"):
-        run(tmp_path)
+        run(tmp_path, netlist)
     assert list(simulator.decks) == ["dc_hold", "dc_hold_vss", "dc_track", "dc_track_vss"]
 
 
-def test_run_with_q_that_never_crosses_while_transparent_fails(simulator, tmp_path):
+def test_run_with_q_that_never_crosses_while_transparent_fails(simulator, netlist, tmp_path):
     simulator.transparent = {"moves": False}
 
     with pytest.raises(latch.LatchError, match="D to Q at 1.5 GHz: Q never crossed"):
-        run(tmp_path)
+        run(tmp_path, netlist)
     assert not simulator.dividers()
 
 
-def test_run_with_divider_that_does_not_divide_at_the_delay_frequency_fails(simulator, tmp_path):
+def test_run_with_divider_that_does_not_divide_at_the_delay_frequency_fails(simulator, netlist, tmp_path):
     simulator.clock_to_q = {"moves": (True, False)}
     print("running the bench with a still latch B")
 
     with pytest.raises(latch.LatchError, match="the divider does not divide at 1.5 GHz: clock period 1 of 6"):
-        run(tmp_path)
+        run(tmp_path, netlist)
     assert not simulator.dividers()
 
 
@@ -870,19 +1077,19 @@ def test_run_with_netlist_without_the_latch_fails_before_simulating(simulator, t
 
 
 @pytest.mark.parametrize("corner", ["", "nokit"])
-def test_run_without_starting_figure_of_its_corner_fails_before_simulating(simulator, tmp_path, corner):
+def test_run_without_starting_figure_of_its_corner_fails_before_simulating(simulator, netlist, tmp_path, corner):
     with pytest.raises(measure.MeasureError, match=f"holds no starting fmax of {LATCH} at {corner!r}"):
-        run(tmp_path, corner)
+        run(tmp_path, netlist, corner)
     assert simulator.decks == {}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_run_searches_from_the_committed_start_of_its_corner(simulator, tmp_path, corner):
+def test_run_searches_from_the_committed_start_of_its_corner(simulator, netlist, tmp_path, corner):
     start = measure.grid_index(cml.start_ghz(LATCH, corner))
     simulator.divides_to = measure.grid_frequency(start)
     print(f"running the bench at {corner}, dividing up to the start's grid point {simulator.divides_to} GHz")
 
-    found = run(tmp_path, corner)
+    found = run(tmp_path, netlist, corner)
 
     assert simulator.dividers() == sorted(f"fmax_{measure.grid_frequency(index):g}" for index in (start, start + 1))
     assert found["fmax_ghz"] == [measure.grid_frequency(start)]
@@ -914,12 +1121,60 @@ def test_main_prints_each_figure_with_seven_digits(signoff_environment, monkeypa
     assert capsys.readouterr().out.splitlines() == ["swing_mv = 328.5976", "tail_ua = 210.0333", "tail_ua = 160.4426", "fmax_ghz = 2.8563"]
 
 
-@pytest.mark.parametrize("argv", [["mismatch"], ["fmax"], ["--help"]])
+@pytest.mark.parametrize("argv", [["fmax"], ["--help"], ["mismatch", "extra"]])
 def test_main_with_an_argument_exits_with_usage(signoff_environment, monkeypatch, capsys, argv):
     monkeypatch.setattr(latch, "run", lambda *arguments: pytest.fail("the bench ran"))
+    monkeypatch.setattr(latch, "run_mismatch", lambda *arguments: pytest.fail("the bench ran"))
 
     assert latch.main(argv) == 2
-    assert capsys.readouterr().err == f"{PROG}: usage: {PROG}\n"
+    assert capsys.readouterr().err == f"{PROG}: usage: {PROG} [mismatch]\n"
+
+
+def test_main_with_mismatch_runs_the_hold_state_alone(signoff_environment, monkeypatch, capsys, tmp_path):
+    calls = []
+
+    # Record arguments, return figures
+    def bench(*arguments):
+        calls.append(arguments)
+        return {"swing_mv": [305.3], "steer_pct": [97.7]}
+
+    monkeypatch.setattr(latch, "run", lambda *arguments: pytest.fail("the whole bench ran"))
+    monkeypatch.setattr(latch, "run_mismatch", bench)
+    print("running the latch bench's mismatch part")
+
+    assert latch.main(["mismatch"]) == 0
+    assert calls == [(HEADER, NETLIST, 1.08, str(tmp_path / "bench"), "latch ss")]
+    assert capsys.readouterr().out.splitlines()[-2:] == ["swing_mv = 305.3", "steer_pct = 97.7"]
+
+
+def test_run_mismatch_takes_the_hold_state_figures(monkeypatch, tmp_path, dc_output, cases):
+    decks = []
+
+    # Join the latch and the bias cell as signoff does, and answer the one DC deck with the canned hold state
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.read_text() + "\n" + (cases / "bias" / "satlink_bias_1.spice").read_text())
+
+    def simulate(label, deck, folder, stream=None):
+        decks.append((label, deck))
+        return dc_output
+
+    monkeypatch.setattr(latch.ngspice, "simulate", simulate)
+    print("running the mismatch part on a canned hold state")
+
+    found = latch.run_mismatch(HEADER, str(netlist), VDD, tmp_path, "latch ss")
+
+    assert [label for label, _ in decks] == ["latch ss: DC hold"]
+    assert "holding against an opposite D" in decks[0][1].splitlines()[0]
+    assert "vssl vssl 0 0.0" in decks[0][1].splitlines()
+    assert found["swing_mv"] == [pytest.approx(1000 * (QN - Q))]
+    assert found["tail_ratio"] == [pytest.approx(13 * TL_IDS / REPLICA)]
+    assert found["tail_ua"] == pytest.approx([1e6 * 13 * TL_IDS, 1e6 * 10 * TP_IDS])
+    assert set(found) == {"swing_mv", "steer_pct", "tail_ua", "tail_margin_mv", "tail_ratio"}
+
+
+def test_run_mismatch_of_unreadable_netlist_fails(tmp_path):
+    with pytest.raises(latch.LatchError, match="can't be read"):
+        latch.run_mismatch(HEADER, str(tmp_path / "none.spice"), VDD, tmp_path, "latch ss")
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"])
@@ -984,7 +1239,7 @@ def test_main_with_bench_failing_on_its_netlist_prints_one_line(signoff_environm
 
 
 @pytest.mark.parametrize("argv, environment, said", [
-    (["extra"], ENVIRONMENT, f"{PROG}: usage: {PROG}"),
+    (["extra"], ENVIRONMENT, f"{PROG}: usage: {PROG} [mismatch]"),
     ([], {"SIGNOFF_NETLIST": NETLIST, "SIGNOFF_VDD": "1.08"}, f"{PROG}: SIGNOFF_HEADER is not set; signoff sets it")],
     ids=["extra_argument", "missing_variable"])
 def test_module_fails_in_one_line(tmp_path, argv, environment, said):

@@ -4,6 +4,7 @@ import re
 
 import pytest
 
+from satlink import fixture
 from satlink.benches import cml, measure
 
 from decks import first_crossing_s, shape, waves
@@ -321,8 +322,9 @@ MOST = 12
 
 
 def output(swings_mv, **options):
-    """Time, true and complement side of a synthetic chain's last stage; swings_mv and options as in decks.waves."""
-    columns = waves(FREQUENCY, swings_mv, counted=COUNTED, **options)
+    """Time, true and complement side of a synthetic chain's last stage from 0 s, without a bias cell's warm-up;
+    swings_mv and options as in decks.waves."""
+    columns = waves(FREQUENCY, swings_mv, counted=COUNTED, bias=fixture.LOOP, **options)
     _, _, y, y_n = cml.probes()[:4]
     return columns["time"], columns[y], columns[y_n]
 

@@ -6,7 +6,7 @@ from satlink.benches import cml, measure
 from satlink.char import ngspice
 
 from common import CASES, CELL
-from decks import dc_values, replaced
+from decks import BIAS_SCHEMATIC, dc_values, replaced
 
 VDD = 1.2
 
@@ -69,9 +69,9 @@ def test_operating_point_of_canned_buffer_passes(dc_output):
     cml.operating_point(CELL, dc_values(dc_output), VDD)
 
 
-# Read by hand from tests/cases/bench/buf_dc.out: the high side of every pair lies at 1.193962 V
-@pytest.mark.parametrize("changes, said", [({"y_0_8": "1.188"}, r"state 0, outputs Y/Y_N sides 6\.0 mV apart"),
-                                           ({"yn_1_7": "1.186"}, r"state 1, inputs A/A_N sides 8\.0 mV apart"),
+# Read by hand from tests/cases/bench/buf_dc.out: the high side of every pair lies at 1.1949 V
+@pytest.mark.parametrize("changes, said", [({"y_0_8": "1.188"}, r"state 0, outputs Y/Y_N sides 6\.9 mV apart"),
+                                           ({"yn_1_7": "1.186"}, r"state 1, inputs A/A_N sides 8\.9 mV apart"),
                                            ({"y_0_7": "1.193", "yn_0_7": "0.925"}, "state 0, inputs A/A_N true side is high"),
                                            ({"y_1_8": "0.925", "yn_1_8": "1.193"}, "state 1, outputs Y/Y_N true side is low")])
 def test_operating_point_names_the_pair_and_state(dc_output, changes, said):
@@ -91,12 +91,12 @@ def test_dc_figures_check_operating_point(dc_output):
 
 
 def dc_output_of(netlist, folder):
-    """Simulate the bench's DC deck on a netlist of tests/cases/netlists at ss."""
+    """Simulate the bench's DC deck on a netlist of tests/cases/netlists at ss, biased by the bias cell's schematic."""
     corner = corners.corner("ss")
     header = folder / "header.spice"
     folder.mkdir(parents=True, exist_ok=True)
     header.write_text("\n".join(ngspice.header(corner)) + "\n")
-    deck = cml.dc_deck(CELL, header, CASES / "netlists" / netlist, corner.vdd)
+    deck = cml.dc_deck(CELL, header, CASES / "netlists" / netlist, corner.vdd, includes=[BIAS_SCHEMATIC])
     return ngspice.run(deck, folder / "dc"), corner.vdd
 
 

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from satlink import cells, cli, corners
+from satlink import cells, cli, fixture
 from satlink.benches import cml, measure
 from satlink.char import ngspice
 
@@ -16,15 +16,8 @@ LATCH = "satlink_latch_1"
 
 # Load VBN at its two ends: the rated 32 drive-1 tails, a latch counting as two, with 200 um of Metal3, and one
 # buffer's tail with a net's short wiring
-RATED_TAILS = 32
-LATCH_TAILS = 2
-WIRE_UM = 200
-# Metal3 at its least width from the kit's tech LEF: RPERSQ, CPERSQDIST (pF/um2) and EDGECAPACITANCE (pF/um)
-METAL3_WIDTH_UM = 0.2
-METAL3_OHM_SQ = 0.103
-METAL3_AREA_PF = 1.2e-5
-METAL3_EDGE_PF = 4.48e-5
-WIRE_SEGMENTS = 4
+RATED_TAILS = fixture.RATED_TAILS
+LATCH_TAILS = fixture.TAILS[LATCH]
 ENDS = ("one", "rated")
 
 # Ramp VDD from 0 V and take the last time VBN lies outside 2% of its final value; the run is three times the
@@ -63,19 +56,6 @@ class BiasError(measure.MeasureError):
     pass
 
 
-def wire(a, b, tag):
-    """200 um of Metal3 from a to b, as a ladder of WIRE_SEGMENTS pi sections."""
-    ohms = METAL3_OHM_SQ * WIRE_UM / METAL3_WIDTH_UM
-    farads = (METAL3_AREA_PF * METAL3_WIDTH_UM + 2 * METAL3_EDGE_PF) * WIRE_UM * 1e-12
-    nodes = [a] + [f"w{tag}_{k}" for k in range(1, WIRE_SEGMENTS)] + [b]
-    lines = []
-    for k in range(WIRE_SEGMENTS):
-        lines += [f"rw{tag}_{k} {nodes[k]} {nodes[k + 1]} {ohms / WIRE_SEGMENTS:.6g}",
-                  f"cw{tag}_{k}a {nodes[k]} 0 {farads / WIRE_SEGMENTS / 2:.6g}",
-                  f"cw{tag}_{k}b {nodes[k + 1]} 0 {farads / WIRE_SEGMENTS / 2:.6g}"]
-    return lines
-
-
 def latch_count(other_tails=0):
     """Latches that make up the rated load beside other tails on VBN."""
     count, rest = divmod(RATED_TAILS - other_tails, LATCH_TAILS)
@@ -106,26 +86,22 @@ def load(end, latches=None):
 def reach(end, near, far, tag):
     """The wiring from the bias cell's pin to its load: 200 um of Metal3 at the rated end, a short net otherwise."""
     if end == "rated":
-        return wire(near, far, tag)
+        return fixture.wire(near, far, tag)
     return [f"rw{tag} {near} {far} 1", f"cw{tag} {far} 0 {cml.WIRING_FF}f"]
 
 
-class Source:
-    """The bias cell as a deck's source of VBN, in place of the ideal loop, with its own VDD for its current."""
-
-    fraction = corners.SWING_OF_VDD
-
-    def __init__(self):
-        self.lines = [f"vddb VDDB 0 {{vdd}}", f"xbias VBN0 REF VDDB VSS {BIAS}"] + wire("VBN0", "VBN", "l")
-
-    def nodeset(self, vdd):
-        return f".nodeset v(VBN0)={0.39 * vdd:.4g} v(VBN)={0.39 * vdd:.4g}"
+def ports():
+    """Every cell's ports, the opened bias cell's too, for the check of a deck's bias."""
+    found = {cell: cells.circuit(cell).ports for cell in cells.CELLS}
+    found[OPEN] = found[BIAS] + [BROKEN_PORT]
+    return found
 
 
-def dc_deck(header, netlist, vdd, cells_in_chain=cml.DC_CELLS):
-    """A DC chain of buffers in each state and latches up to the rated load, all on VBN from the bias cell."""
-    source = Source()
-    deck = cml.Deck(f"{BIAS} at DC with buffer chains and latches making its rated load", BUFFER, header, netlist, vdd, source)
+def dc_deck(header, netlist, vdd, cells_in_chain=cml.DC_CELLS, bias=None):
+    """A DC chain of buffers in each state and latches up to the rated load, all on VBN from the bias cell, which
+    draws its current from its own VDDB."""
+    bias = bias or fixture.BiasCell.from_netlist(netlist, supply="VDDB")
+    deck = cml.Deck(f"{BIAS} at DC with buffer chains and latches making its rated load", BUFFER, header, netlist, vdd, bias)
     low, high = cml.levels(vdd)
     prints = []
     for state, drive in (("1", (high, low)), ("0", (low, high))):
@@ -141,7 +117,8 @@ def dc_deck(header, netlist, vdd, cells_in_chain=cml.DC_CELLS):
     buffers = sum(1 for line in deck.lines if line.lower().startswith("x") and line.split()[-1] == BUFFER)
     deck.lines.append(f"vlow LOW 0 {low}")
     deck.lines += load("rated", latches=latch_count(buffers))
-    prints += ["let supply = -i(vddb)", "let vbn = v(VBN)", "let replica_high = v(xbias.rp)", "let replica_low = v(xbias.rn)",
+    high, low = bias.outputs
+    prints += ["let supply = -i(vvddb)", "let vbn = v(VBN)", f"let replica_high = {high}", f"let replica_low = {low}",
                "print supply vbn replica_high replica_low"]
     return deck.text(["op"] + prints)
 
@@ -163,6 +140,13 @@ def dc_figures(output, vdd, cells_in_chain=cml.DC_CELLS):
             "replica_mv": 1000 * (dc["replica_high"] - dc["replica_low"])}
 
 
+def checked(lines, control):
+    """A deck's text, after checking that its bias cell drives at most its rated load."""
+    text = "\n".join(lines + ngspice.control(control))
+    fixture.check_bias(text, ports(), (BIAS, OPEN))
+    return text
+
+
 def transient_lines(header, netlist, vdd_source, end, title):
     """A deck's lines up to its control section: the bias cell on a supply that a source sets, and one load end."""
     lines = [f"* {title}", f".include {header}", f".include {netlist}", vdd_source, "vss VSS 0 0",
@@ -177,7 +161,7 @@ def start_deck(header, netlist, vdd, end):
                             f"{BIAS} started by a {RAMP_NS} ns VDD ramp, load {end}")
     control = [*ngspice.transient(f"{MAX_STEP_NS[end]}n", stop, f"{MAX_STEP_NS[end]}n"),
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata waves.txt v(vbn0)"]
-    return "\n".join(lines + ngspice.control(control))
+    return checked(lines, control)
 
 
 def step_times():
@@ -195,7 +179,7 @@ def step_deck(header, netlist, vdd, end):
     lines.append(f"vref REF 0 pwl(0 {ref:.6g} {up}n {ref:.6g} {up + 0.1:g}n {high:.6g} {down}n {high:.6g} {down + 0.1:g}n {ref:.6g})")
     control = [*ngspice.transient(f"{MAX_STEP_NS[end]}n", f"{stop}n", f"{MAX_STEP_NS[end]}n"),
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata waves.txt v(vbn0)"]
-    return "\n".join(lines + ngspice.control(control))
+    return checked(lines, control)
 
 
 def subcircuit(text, cell):
@@ -234,7 +218,7 @@ def ac_deck(header, netlist, opened_path, vdd, end):
     control = ["op", f"let rn_closed = v(xclosed.{OPENED_NET})", f"let rn_open = v(xbias.{OPENED_NET})", "print rn_closed rn_open",
                f"ac {AC_POINTS}", f"let loop_re = real(-v(xbias.{OPENED_NET}))", f"let loop_im = imag(-v(xbias.{OPENED_NET}))",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "wrdata waves.txt loop_re loop_im"]
-    return "\n".join(lines + ngspice.control(control))
+    return checked(lines, control)
 
 
 def settle_ns(time, values, band=SETTLE_BAND, quiet_ns=QUIET_NS, quiet_share=QUIET_SHARE):
@@ -355,11 +339,16 @@ def run(header, netlist, vdd, folder, part="response", threads=None):
     return judge_loop(folder, outputs) if part == "loop" else judge(folder, outputs, vdd)
 
 
+def replica_pct(replica_mv, vdd):
+    """The replica's rp - rn as a share of its target, 0.30 VDD."""
+    return replica_mv / (10 * fixture.CELL.target(vdd))
+
+
 def judge(folder, outputs, vdd):
     """The DC, start and step figures from each deck's output and waveforms."""
     dc = dc_figures(outputs["dc"], vdd)
-    found = {"swing_mv": [dc["swing_mv"]], "supply_ua": [dc["supply_ua"]], "settle_ns": [], "overshoot_pct": [],
-             "overshoot_light_pct": []}
+    found = {"swing_mv": [dc["swing_mv"]], "supply_ua": [dc["supply_ua"]], "replica_pct": [replica_pct(dc["replica_mv"], vdd)],
+             "settle_ns": [], "overshoot_pct": [], "overshoot_light_pct": []}
     up, down, stop = step_times()
     for end in ENDS:
         table = ngspice.table(folder / f"start_{end}" / "waves.txt", ["time", "v(vbn0)"])

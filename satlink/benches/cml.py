@@ -26,6 +26,10 @@ ARRIVAL_PS_A_CELL = 60
 COUNTED_PERIODS = 4
 MOST_PERIODS = 12
 FMAX_LIMIT_MV = 200
+# Look this many periods past a warm-up for the first crossing
+LOOK_PERIODS = 1.5
+# Raise the gates' VSS above the bias cell's by the block's limit and by the larger rise that shows why it is 2 mV
+VSS_RISES = (0, 0.002, 0.005)
 # Take the delay in a chain at this frequency, where each half period settles fully
 DELAY_GHZ = 1.5
 # Cap each corner's fmax search, which needs 2 simulations from a start on the figure and 14 from one 2x off
@@ -45,15 +49,18 @@ def workers():
 
 
 class Deck:
-    """A deck of chains of like cells, biased by the ideal replica loop."""
+    """A deck of chains of like cells, biased by the bias cell of its netlists, or by the source that bias gives.
 
-    def __init__(self, title, cell, header, netlist, vdd, loop=fixture.LOOP):
+    includes names more netlists to read; rise holds the gates' VSS above the bias cell's.
+    """
+
+    def __init__(self, title, cell, header, netlist, vdd, bias=None, includes=(), rise=0):
         self.cell = cell
         self.circuit = cells.circuit(cell)
         self.vdd = vdd
-        self.loop = loop
-        self.lines = [f"* {title}", f".include {header}", f".include {netlist}",
-                      f"vdd VDD 0 {vdd}", "vss VSS 0 0"] + loop.lines + [loop.nodeset(vdd)]
+        self.bias = bias or fixture.BiasCell.from_netlist([netlist, *includes], "VSSB" if rise else "VSS")
+        self.lines = [f"* {title}", f".include {header}", f".include {netlist}", *(f".include {path}" for path in includes),
+                      f"vdd VDD 0 {vdd}", f"vss VSS 0 {rise:g}"] + self.bias.lines + [self.bias.nodeset(vdd)]
 
     def instance(self, name, pins, vss="VSS"):
         nets = {"VBN": "VBN", "VDD": "VDD", "VSS": vss, **pins}
@@ -76,7 +83,7 @@ class Deck:
 
         # Guess each cell's state, because Newton steps on a long chain otherwise fall back to gmin stepping; the
         # sources set the first pair, and a nodeset there stops KLU when a broken cell leaves the pair unloaded
-        low, high = levels(self.vdd, self.loop.fraction)
+        low, high = levels(self.vdd, self.bias.fraction)
         for k, (y, y_n) in enumerate(stages[1:], 1):
             up = follows(self.cell, true_high, k)
             self.lines.append(f".nodeset v({y})={high if up else low} v({y_n})={low if up else high}")
@@ -90,7 +97,11 @@ class Deck:
         return stages[:cells_in_chain + 1]
 
     def text(self, control, klu=True):
-        return "\n".join(self.lines + ngspice.control(control, klu))
+        """The deck's text, after checking that bias cells drive every tail within their rating."""
+        text = "\n".join(self.lines + ngspice.control(control, klu))
+        if isinstance(self.bias, fixture.BiasCell):
+            fixture.check_bias(text, {cell: cells.circuit(cell).ports for cell in cells.CELLS})
+        return text
 
 
 def follows(cell, true_high, stages):
@@ -109,13 +120,14 @@ def square(low, high, frequency_ghz):
             f"pulse({high} {low} 0 {EDGE_PS}p {EDGE_PS}p {width:.3f}p {period:.3f}p)")
 
 
-def dc_deck(cell, header, netlist, vdd, loop=fixture.LOOP, extra=(), cells_in_chain=DC_CELLS):
+def dc_deck(cell, header, netlist, vdd, bias=None, extra=(), cells_in_chain=DC_CELLS, includes=(), rise=0):
     """Two chains at DC, one in each state; extra names more vectors to print, as (name, expression)."""
-    low, high = levels(vdd, loop.fraction)
-    deck = Deck(f"DC swing and tail current of {cell} at a chain's fixed point", cell, header, netlist, vdd, loop)
+    deck = Deck(f"DC swing and tail current of {cell} at a chain's fixed point"
+                + (f", gates' VSS {1000 * rise:g} mV above the bias cell's" if rise else ""), cell, header, netlist, vdd, bias, includes, rise)
+    low, high = levels(vdd, deck.bias.fraction)
     prints = []
     for state, source in (("1", (high, low)), ("0", (low, high))):
-        deck.lines.append(f"vmeas_{state} vssdut_{state} 0 0")
+        deck.lines.append(f"vmeas_{state} vssdut_{state} VSS 0")
         stages = deck.chain(state, source, state == "1", cells_in_chain, dut_vss=f"vssdut_{state}")
         names = []
         for k in (cells_in_chain - 1, cells_in_chain):
@@ -123,17 +135,27 @@ def dc_deck(cell, header, netlist, vdd, loop=fixture.LOOP, extra=(), cells_in_ch
             prints += [f"let y_{state}_{k} = v({y})", f"let yn_{state}_{k} = v({y_n})"]
             names += [f"y_{state}_{k}", f"yn_{state}_{k}"]
         prints += [f"let tail_{state} = i(vmeas_{state})", f"print {' '.join(names)} tail_{state}"]
-    prints += [f"let replica_difference = {fixture.DIFFERENCE}", f"let replica_tail = {fixture.TAIL}",
+    prints += [f"let replica_difference = {deck.bias.difference}", f"let replica_tail = {deck.bias.tail}",
                "print replica_difference replica_tail"]
     for name, expression in extra:
         prints += [f"let {name} = {expression}", f"print {name}"]
     return deck.text(["op"] + prints)
 
 
-def probes(cells_in_chain=CHAIN_CELLS):
-    """Names of the waveforms that a chain deck writes: the last two stages, then the replica."""
+def probes(cells_in_chain=CHAIN_CELLS, bias=fixture.CELL):
+    """Names of the waveforms that a chain deck writes: the last two stages, then the replica's outputs."""
     return [f"v(y_{cells_in_chain - 1})", f"v(yn_{cells_in_chain - 1})", f"v(y_{cells_in_chain})", f"v(yn_{cells_in_chain})",
-            "v(rep_y)", "v(rep_y_n)"]
+            *bias.outputs]
+
+
+def after(table, start):
+    """The rows of a written run from a time on, where a warm-up ends."""
+    if not start:
+        return table
+    keep = [k for k, time in enumerate(table["time"]) if time >= start]
+    if len(keep) < 2:
+        raise measure.MeasureError(f"the run ends {1e9 * table['time'][-1]:.4f} ns in, before its warm-up of {1e9 * start:g} ns is over")
+    return {name: [values[k] for k in keep] for name, values in table.items()}
 
 
 def arrival_ns(cells_in_chain):
@@ -145,30 +167,58 @@ def stop_ns(frequency, cells_in_chain=CHAIN_CELLS, counted=COUNTED_PERIODS, arri
     return (arrival_ns(cells_in_chain) if arrival is None else arrival) + (MOST_PERIODS + counted + 2) / frequency
 
 
-def settle_control(frequency, true_high, outputs, arrival, counted):
+def first_crossing_control(frequency, rising, arrival, warmup, stop, probe="v(dut_diff)", edge="cross"):
+    """Control lines that start a deck's run of stop ns and run it to the first crossing of a probe, or to the bound on
+    it, and set first to its time, or to -1 where it never crosses.
+
+    Without a warm-up the run stops where the probe leaves its starting sense, which rising gives. With one, it runs
+    through the warm-up and a period and a half more, and takes the first crossing after the warm-up, where the probe
+    is already moving.
+    """
+    limit = ngspice.points(f"{STEP_PS}p", f"{stop:.4f}n", f"{STEP_PS}p")
+    stop = f"{stop:.4f}n"
+    true_high = not rising
+    if not warmup:
+        sense = "<" if true_high else ">"
+        return [
+            f"stop after {limit}",
+            f"stop when {probe} {sense} 0",
+            f"stop when time > {arrival:.4f}n",
+            f"tran {STEP_PS}p {stop} 0 {STEP_PS}p",
+            "let first = -1",
+            f"let moved = {'vecmin' if true_high else 'vecmax'}({probe})",
+            f"if moved {sense} 0",
+            f"  meas tran first when {probe}=0 {edge}=1",
+            "end",
+        ]
+    return [
+        f"stop after {limit}",
+        f"stop when time > {warmup + LOOK_PERIODS / frequency:.4f}n",
+        f"tran {STEP_PS}p {stop} 0 {STEP_PS}p",
+        "let first = -1",
+        f"meas tran probe_high max {probe} from={warmup:g}n",
+        f"meas tran probe_low min {probe} from={warmup:g}n",
+        "if (probe_high > 0) and (probe_low < 0)",
+        f"  meas tran first when {probe}=0 {edge}=1 td={warmup:g}n",
+        "end",
+    ]
+
+
+def settle_control(frequency, true_high, outputs, arrival, counted, warmup=0):
     """Control lines that run a chain until its last cell's outputs have settled and swung counted periods more.
 
-    The run stops first where the cell under test crosses, or at the bound on that crossing. It then goes on a
-    period at a time, and ends counted + 1 periods after two successive periods swing within SETTLED_V of each
-    other, or after MOST_PERIODS without that. The bench judges the written waveform again, so the deck only
-    chooses where to stop, with one period to spare.
+    The run stops first where the cell under test crosses, or at the bound on that crossing, after a warm-up where
+    the bias source needs one. It then goes on a period at a time, and ends counted + 1 periods after two successive
+    periods swing within SETTLED_V of each other, or after MOST_PERIODS without that. The bench judges the written
+    waveform again, so the deck only chooses where to stop, with one period to spare.
     """
     period = 1 / frequency
     y, y_n = outputs
-    stop = f"{stop_ns(frequency, counted=counted, arrival=arrival):.4f}n"
-    limit = ngspice.points(f"{STEP_PS}p", stop, f"{STEP_PS}p")
-    sense = "<" if true_high else ">"
+    stop = warmup + stop_ns(frequency, counted=counted, arrival=arrival)
+    limit = ngspice.points(f"{STEP_PS}p", f"{stop:.4f}n", f"{STEP_PS}p")
     return [
         # Run to the first crossing, or to the bound on it
-        f"stop after {limit}",
-        f"stop when v(dut_diff) {sense} 0",
-        f"stop when time > {arrival:.4f}n",
-        f"tran {STEP_PS}p {stop} 0 {STEP_PS}p",
-        "let first = -1",
-        f"let moved = {'vecmin' if true_high else 'vecmax'}(v(dut_diff))",
-        f"if moved {sense} 0",
-        "  meas tran first when v(dut_diff)=0 cross=1",
-        "end",
+        *first_crossing_control(frequency, not true_high, arrival, warmup, stop),
 
         # Swing one period at a time until settled and counted
         f"let period = {period:.6g}n",
@@ -207,15 +257,16 @@ def settle_control(frequency, true_high, outputs, arrival, counted):
     ]
 
 
-def chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP, counted=COUNTED_PERIODS):
+def chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain=CHAIN_CELLS, bias=None, counted=COUNTED_PERIODS, includes=()):
     """One chain of like cells driven by a square wave, run until its last cell has settled, writing its last two stages."""
-    low, high = levels(vdd, loop.fraction)
-    deck = Deck(f"square wave at {frequency:g} GHz through a chain of {cells_in_chain} {cell}", cell, header, netlist, vdd, loop)
+    deck = Deck(f"square wave at {frequency:g} GHz through a chain of {cells_in_chain} {cell}", cell, header, netlist, vdd, bias, includes)
+    low, high = levels(vdd, deck.bias.fraction)
     stages = deck.chain("", square(low, high, frequency), False, cells_in_chain)
     y, y_n = stages[-1]
     deck.lines.append(f"bdut_diff dut_diff 0 v=v({y})-v({y_n})")
-    control = settle_control(frequency, follows(cell, False, cells_in_chain), stages[-1], arrival_ns(cells_in_chain), counted)
-    control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(probes(cells_in_chain))}"]
+    control = settle_control(frequency, follows(cell, False, cells_in_chain), stages[-1], arrival_ns(cells_in_chain), counted,
+                             deck.bias.warmup_ns)
+    control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(probes(cells_in_chain, deck.bias))}"]
     return deck.text(control)
 
 
@@ -226,7 +277,7 @@ def operating_point(cell, dc, vdd, cells_in_chain=DC_CELLS):
             measure.cml_state(f"state {state}, {name}", dc[f"y_{state}_{k}"], dc[f"yn_{state}_{k}"], vdd, follows(cell, driven, k))
 
 
-def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP, cells_in_chain=DC_CELLS):
+def dc_figures(cell, output, vdd, converge=True, bias=fixture.CELL, cells_in_chain=DC_CELLS):
     """Swing, steering and tail current of the device under test at the chain's fixed point.
 
     converge=False leaves out the check that the last two stages agree, for mismatch samples, where each
@@ -235,7 +286,7 @@ def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP, cells_in_cha
     last = cells_in_chain
     names = [f"{side}_{state}_{k}" for state in ("1", "0") for k in (last - 1, last) for side in ("y", "yn")]
     dc = ngspice.values(output, names + ["tail_1", "tail_0", "replica_difference", "replica_tail"])
-    loop.check(dc["replica_difference"], vdd, "at DC")
+    bias.check(dc["replica_difference"], vdd, "at DC")
     operating_point(cell, dc, vdd, cells_in_chain)
 
     # Compare the last two stages' swings
@@ -249,7 +300,7 @@ def dc_figures(cell, output, vdd, converge=True, loop=fixture.LOOP, cells_in_cha
     # Take each state's steering from its load drops, which share one resistance
     steering = [measure.steering(vdd, dc[f"y_{state}_{last}"], dc[f"yn_{state}_{last}"]) for state in ("1", "0")]
     tails = [abs(dc["tail_1"]), abs(dc["tail_0"])]
-    replica = abs(dc["replica_tail"])
+    replica = bias.replica_tail(dc["replica_tail"])
     if replica <= 0:
         raise measure.MeasureError("the replica carries no tail current")
     return {
@@ -282,11 +333,12 @@ class Chain:
         return self.last.first + (self.last.judged.start - 1) / (1e9 * self.frequency)
 
 
-def read_chain(folder, frequency, vdd, cells_in_chain=CHAIN_CELLS, loop=fixture.LOOP, counted=COUNTED_PERIODS):
+def read_chain(folder, frequency, vdd, cells_in_chain=CHAIN_CELLS, bias=fixture.CELL, counted=COUNTED_PERIODS):
     """Judge a chain run's last cell from its waveforms, after checking the replica at the end of the run."""
-    names = probes(cells_in_chain)
+    names = probes(cells_in_chain, bias)
     table = ngspice.table(Path(folder) / "waves.txt", ["time"] + names)
-    loop.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
+    bias.check_run(table, vdd, f"at the end of {Path(folder).name}")
+    table = after(table, 1e-9 * bias.warmup_ns)
     period = 1e-9 / frequency
     try:
         last = measure.settled(table["time"], table[names[2]], table[names[3]], period, counted, MOST_PERIODS)
@@ -301,17 +353,17 @@ def read_chain(folder, frequency, vdd, cells_in_chain=CHAIN_CELLS, loop=fixture.
     return Chain(frequency, table, last, 1000 * before)
 
 
-def run_chains(cell, header, netlist, vdd, frequencies, folder, title, stage, loop=fixture.LOOP, counted=COUNTED_PERIODS,
-               cells_in_chain=CHAIN_CELLS, threads=None):
+def run_chains(cell, header, netlist, vdd, frequencies, folder, title, stage, bias=None, counted=COUNTED_PERIODS,
+               cells_in_chain=CHAIN_CELLS, threads=None, includes=()):
     """Simulate one chain deck a frequency, spread over the workers, and judge each."""
     folders = {frequency: Path(folder) / f"{stage}_{frequency:g}" for frequency in frequencies}
 
     def one(frequency):
         # Remove an earlier run's waveforms, so that a failed run is never read as passing
         (folders[frequency] / "waves.txt").unlink(missing_ok=True)
-        deck = chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain, loop, counted)
+        deck = chain_deck(cell, header, netlist, vdd, frequency, cells_in_chain, bias, counted, includes)
         ngspice.simulate(f"{title}: {stage} at {frequency:g} GHz", deck, folders[frequency], sys.stderr)
-        return read_chain(folders[frequency], frequency, vdd, cells_in_chain, loop, counted)
+        return read_chain(folders[frequency], frequency, vdd, cells_in_chain, bias or fixture.CELL, counted)
 
     with ThreadPoolExecutor(max_workers=min(threads or workers(), len(frequencies))) as pool:
         return dict(zip(frequencies, pool.map(one, frequencies)))
@@ -346,12 +398,12 @@ def start_ghz(cell, corner):
     return measure.finite(f"the starting fmax of {cell} at {corner}", value)
 
 
-def fmax(cell, header, netlist, vdd, folder, title, start, loop=fixture.LOOP, threads=None):
+def fmax(cell, header, netlist, vdd, folder, title, start, bias=None, threads=None):
     """Search fmax from start, and check at the result that the chain's last two stages agree."""
     found = {}
 
     def evaluate(frequencies):
-        found.update(run_chains(cell, header, netlist, vdd, frequencies, folder, title, "fmax", loop, threads=threads))
+        found.update(run_chains(cell, header, netlist, vdd, frequencies, folder, title, "fmax", bias, threads=threads))
         return [found[frequency].passes for frequency in frequencies]
 
     reported, _ = measure.search(start, evaluate, MOST_SIMULATIONS)
@@ -360,18 +412,32 @@ def fmax(cell, header, netlist, vdd, folder, title, start, loop=fixture.LOOP, th
     return reported, found
 
 
-def run(cell, header, netlist, vdd, folder, title=None, loop=fixture.LOOP, corner=None):
-    """Check the operating point at DC, take the delay at DELAY_GHZ, then search fmax from the committed figure."""
+def run(cell, header, netlist, vdd, folder, title=None, corner=None):
+    """Check the operating point at DC, also with the gates' VSS raised, take the delay at DELAY_GHZ, then search fmax
+    from the committed figure."""
     folder = Path(folder)
     title = title or label(cell)
     start = start_ghz(cell, corner or os.environ.get("SIGNOFF_CORNER", ""))
+    bias = fixture.BiasCell.from_netlist(netlist)
 
     # Print progress on stderr, because stdout carries the figures
-    output = ngspice.simulate(f"{title}: fixed point at DC", dc_deck(cell, header, netlist, vdd, loop), folder / "dc", sys.stderr)
-    found = dc_figures(cell, output, vdd, loop=loop)
-    slow = run_chains(cell, header, netlist, vdd, [DELAY_GHZ], folder, title, "delay", loop, counted=1)[DELAY_GHZ]
+    def fixed_point(rise):
+        name = f"dc_vss{round(1e3 * rise)}" if rise else "dc"
+        what = f" with VSS {1e3 * rise:g} mV above the bias cell's" if rise else ""
+        deck = dc_deck(cell, header, netlist, vdd, rise=rise)
+        return dc_figures(cell, ngspice.simulate(f"{title}: fixed point at DC{what}", deck, folder / name, sys.stderr), vdd)
+
+    with ThreadPoolExecutor(max_workers=min(workers(), len(VSS_RISES))) as pool:
+        found, within, beyond = pool.map(fixed_point, VSS_RISES)
+
+    # Judge the rise that the block allows as the nominal case, and print the larger one apart
+    for name in ("swing_mv", "tail_ua", "steering_pct", "tail_ratio"):
+        found[name] += within[name]
+    found.update({"swing_vss5_mv": beyond["swing_mv"], "tail_vss5_ua": beyond["tail_ua"], "tail_ratio_vss5": beyond["tail_ratio"]})
+
+    slow = run_chains(cell, header, netlist, vdd, [DELAY_GHZ], folder, title, "delay", bias, counted=1)[DELAY_GHZ]
     found["delay_ps"] = edge_delays(slow)
-    frequency, _ = fmax(cell, header, netlist, vdd, folder, title, start, loop)
+    frequency, _ = fmax(cell, header, netlist, vdd, folder, title, start, bias)
     found["fmax_ghz"] = [frequency]
     return found
 

@@ -16,7 +16,10 @@ TOLERANCE = 0.15
 # Hold every tail within 5% of the replica's
 TAIL_TOLERANCE = 0.05
 # Check fmax in a longer chain, 5% below and above it
-LONG_CHAIN = 32
+# Keep each longer chain within one bias cell's 32 tails: 30 buffers and their load and end cells, or a clock chain
+# of 28 buffers and the divider's two latches
+LONG_CHAIN = 30
+LONG_CLOCK_CHAIN = 28
 FMAX_MARGIN = 0.05
 # Hold the latch's core tail within 2% of its supply less the pre-stage's tail, which leakage alone separates
 SUPPLY_TOLERANCE = 0.02
@@ -83,9 +86,9 @@ def agree(measured, expected, tolerance=TOLERANCE):
     return abs(ratio - 1) <= tolerance + 1e-12, ratio
 
 
-def ring_deck(cell, header, netlist, vdd):
+def ring_deck(cell, header, netlist, vdd, includes=()):
     low, high = cml.levels(vdd)
-    deck = cml.Deck(f"ring of {RING_STAGES} {cell}", cell, header, netlist, vdd)
+    deck = cml.Deck(f"ring of {RING_STAGES} {cell}", cell, header, netlist, vdd, includes=includes)
     nets = [(f"r{n}", f"rn{n}") for n in range(RING_STAGES)]
     for n in range(RING_STAGES):
         a, a_n = nets[n]
@@ -99,6 +102,21 @@ def ring_deck(cell, header, netlist, vdd):
     control = [*ngspice.transient(f"{cml.STEP_PS}p", f"{RING_NS}n", f"{cml.STEP_PS}p"), "let ring = v(r0) - v(rn0)",
                "meas tran ring_t1 when ring=0 rise=3", "meas tran ring_t2 when ring=0 rise=4"]
     return deck.text(control)
+
+
+def alone_deck(cell, header, netlist, bias_netlist, vdd):
+    """One cell at the replica's input levels, alone on the bias cell, its tail current taken at its VSS."""
+    low, high = cml.levels(vdd)
+    source = fixture.BiasCell.from_netlist(bias_netlist)
+    nets = {"A": "VDD", "A_N": "a_n", "Y": "y", "Y_N": "y_n", "VBN": "VBN", "VDD": "VDD", "VSS": "vss_alone"}
+    lines = [f"* one {cell} alone on {fixture.BIAS}", f".include {header}", f".include {netlist}", f".include {bias_netlist}",
+             f"vdd VDD 0 {vdd}", "vss VSS 0 0", *source.lines, source.nodeset(vdd), f"va_n a_n 0 {low}", "vtail vss_alone VSS 0",
+             f"xalone {' '.join(nets[port] for port in cells.circuit(cell).ports)} {cell}", f"cw_y y 0 {cml.WIRING_FF}f",
+             f"cw_yn y_n 0 {cml.WIRING_FF}f"]
+    control = ["op", "let tail = i(vtail)", f"let replica_difference = {source.difference}", "print tail replica_difference"]
+    text = "\n".join(lines + ngspice.control(control))
+    fixture.check_bias(text, {name: cells.circuit(name).ports for name in cells.CELLS})
+    return text
 
 
 def replica_deck(vdd, header):
@@ -135,16 +153,19 @@ def check(cell, corner_name, values_path, netlist, folder):
     # Print progress on stderr, because stdout carries the comparisons
     title = f"crosscheck {cell} {corner_name}"
 
-    # Tail current against the replica's, simulated alone
-    output = ngspice.simulate(f"{title}: replica 1 of {SIMULATIONS}", replica_deck(corner.vdd, header), Path(folder) / "replica", sys.stderr)
-    replica = ngspice.values(output, ["replica_difference", "replica_tail"])
-    fixture.check(replica["replica_difference"], corner.vdd, "alone")
-    reference = 1e6 * abs(replica["replica_tail"])
+    # Tail current against one cell alone on the bias cell, its inputs at the replica's levels
+    bias_netlist = Path(netlist).with_name(f"{fixture.BIAS}.spice")
+    deck = alone_deck(cell, header, netlist, bias_netlist, corner.vdd)
+    output = ngspice.simulate(f"{title}: one cell alone 1 of {SIMULATIONS}", deck, Path(folder) / "alone", sys.stderr)
+    alone = ngspice.values(output, ["tail", "replica_difference"])
+    fixture.CELL.check(alone["replica_difference"], corner.vdd, "with one cell")
+    reference = 1e6 * abs(alone["tail"])
     ok, ratio = agree(tail, reference, TAIL_TOLERANCE)
-    results.append(("tail_ua", tail, f"the replica's tail alone ({reference:.1f} uA)", ratio, ok))
+    results.append(("tail_ua", tail, f"one cell alone on the bias cell ({reference:.1f} uA)", ratio, ok))
 
     # Delay against a ring of like cells
-    output = ngspice.simulate(f"{title}: ring 2 of {SIMULATIONS}", ring_deck(cell, header, netlist, corner.vdd), Path(folder) / "ring", sys.stderr)
+    output = ngspice.simulate(f"{title}: ring 2 of {SIMULATIONS}", ring_deck(cell, header, netlist, corner.vdd, [bias_netlist]),
+                              Path(folder) / "ring", sys.stderr)
     times = ngspice.values(output, ["ring_t1", "ring_t2"])
     period = measure.delay(times["ring_t1"], times["ring_t2"], "ring period")
     stage = 1e12 * period / (2 * RING_STAGES)
@@ -154,7 +175,8 @@ def check(cell, corner_name, values_path, netlist, folder):
     # fmax against a longer chain 5% below and above it, each run until settled as the bench runs its chains
     frequencies = [round((1 - FMAX_MARGIN) * fmax, 4), round((1 + FMAX_MARGIN) * fmax, 4)]
     chains = cml.run_chains(cell, header, netlist, corner.vdd, frequencies, Path(folder) / "chains",
-                            f"{title}: {LONG_CHAIN}-cell chains 3 and 4 of {SIMULATIONS}", "chain", cells_in_chain=LONG_CHAIN)
+                            f"{title}: {LONG_CHAIN}-cell chains 3 and 4 of {SIMULATIONS}", "chain", cells_in_chain=LONG_CHAIN,
+                            includes=[bias_netlist])
     below, above = (chains[frequency] for frequency in frequencies)
     ok = below.passes and not above.passes
     results.append(("fmax_ghz", fmax, f"{below.least_mv:.0f} mV at {frequencies[0]:g} GHz, {above.least_mv:.0f} mV at "
@@ -225,12 +247,12 @@ def check_latch(corner_name, log_path, netlist, buffer_netlist, folder):
     fmax = min(figures["fmax_ghz"])
     frequencies = [round((1 - FMAX_MARGIN) * fmax, 4), round((1 + FMAX_MARGIN) * fmax, 4)]
     runs = latch.run_dividers(header, str(buffer_netlist), corner.vdd, frequencies, Path(folder) / "dividers",
-                              f"crosscheck {latch.LATCH} {corner_name}: dividers clocked through {LONG_CHAIN} buffers", "divider",
-                              includes=[netlist], cells_in_chain=LONG_CHAIN)
+                              f"crosscheck {latch.LATCH} {corner_name}: dividers clocked through {LONG_CLOCK_CHAIN} buffers", "divider",
+                              includes=[netlist, Path(netlist).with_name(f"{fixture.BIAS}.spice")], cells_in_chain=LONG_CLOCK_CHAIN)
     below, above = (runs[frequency][2] for frequency in frequencies)
     ok = below.divides and not above.divides
     results.append(("fmax_ghz", fmax, f"{'divides' if below.divides else 'does not divide'} at {frequencies[0]:g} GHz, "
-                    f"{'divides' if above.divides else 'does not divide'} at {frequencies[1]:g} GHz, clock through {LONG_CHAIN} buffers",
+                    f"{'divides' if above.divides else 'does not divide'} at {frequencies[1]:g} GHz, clock through {LONG_CLOCK_CHAIN} buffers",
                     below.least_swing_mv / divider.LEAST_MV, ok))
     return results
 

@@ -34,12 +34,11 @@ class LatchError(measure.MeasureError):
 
 
 class LatchDeck(cml.Deck):
-    """A deck of buffer chains and latches, biased by the replica loop; includes name more netlists to read."""
+    """A deck of buffer chains and latches, biased by the bias cell of its netlists or by bias; includes name more
+    netlists to read."""
 
-    def __init__(self, title, header, netlist, vdd, includes=(), loop=fixture.LOOP):
-        super().__init__(title, BUFFER, header, netlist, vdd, loop)
-        for number, path in enumerate(includes):
-            self.lines.insert(3 + number, f".include {path}")
+    def __init__(self, title, header, netlist, vdd, includes=(), bias=None):
+        super().__init__(title, BUFFER, header, netlist, vdd, bias, includes)
 
     def buffers(self, tag, source, cells_in_chain, element="v"):
         """A chain of buffers from a source pair, each net loaded by wiring; returns the last stage's pair.
@@ -62,7 +61,7 @@ class LatchDeck(cml.Deck):
     def transparent(self, data):
         """A latch under test held transparent with its clock high, fed D by a pair of nets and loaded by a like latch,
         its Q and Q_N guessed low and high and their difference named dut_diff."""
-        low, high = cml.levels(self.vdd, self.loop.fraction)
+        low, high = cml.levels(self.vdd, self.bias.fraction)
         self.lines += [f"vclk clk 0 {high}", f"vclk_n clk_n 0 {low}"]
         self.latch("dut", {"D": data[0], "D_N": data[1], "CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "qn"})
         self.latch("load", {"D": "q", "D_N": "qn", "CLK": "clk", "CLK_N": "clk_n", "Q": "q2", "Q_N": "qn2"})
@@ -72,7 +71,7 @@ class LatchDeck(cml.Deck):
 
     def divider(self, tag, clock):
         """Two latches as a divide-by-2, each loading the other; returns both latches' output pairs."""
-        low, high = cml.levels(self.vdd, self.loop.fraction)
+        low, high = cml.levels(self.vdd, self.bias.fraction)
         a, b = (f"qa{tag}", f"qan{tag}"), (f"qb{tag}", f"qbn{tag}")
         self.latch(f"la{tag}", {"D": b[1], "D_N": b[0], "CLK": clock[0], "CLK_N": clock[1], "Q": a[0], "Q_N": a[1]})
         self.latch(f"lb{tag}", {"D": a[0], "D_N": a[1], "CLK": clock[1], "CLK_N": clock[0], "Q": b[0], "Q_N": b[1]})
@@ -139,9 +138,10 @@ def dc_deck(header, netlist, vdd, hold, vss_rise, devices, includes=()):
     deck.wiring("q", "qn")
 
     # Read the outputs, the supply, the replica and each tail finger's current and voltages at the last point
-    vectors = [("q", "v(q)"), ("qn", "v(qn)"), ("supply", "-i(vddl)"), ("replica_difference", fixture.DIFFERENCE),
-               ("replica_tail", fixture.TAIL), ("rep_high", "v(rep_y)"), ("rep_low", "v(rep_y_n)")]
-    saves = []
+    high, low = deck.bias.outputs
+    vectors = [("q", "v(q)"), ("qn", "v(qn)"), ("supply", "-i(vddl)"), ("replica_difference", deck.bias.difference),
+               ("replica_tail", deck.bias.tail), ("rep_high", high), ("rep_low", low)]
+    saves = list(deck.bias.saves)
     for net, names in devices.items():
         for number, device in enumerate(names):
             for parameter in ("ids", "vds", "vdss"):
@@ -154,13 +154,13 @@ def dc_deck(header, netlist, vdd, hold, vss_rise, devices, includes=()):
     return deck.text(control)
 
 
-def dc_state(output, devices, vdd, hold, case, loop=fixture.LOOP):
+def dc_state(output, devices, vdd, hold, case, bias=fixture.CELL):
     """One DC state's figures, after checking the replica and that Q sits in the state that the case names."""
     names = ["q", "qn", "supply", "replica_difference", "replica_tail", "rep_high", "rep_low"]
     fingers = {net: [[f"{net}_{number}_{parameter}" for parameter in ("ids", "vds", "vdss")] for number in range(len(found))]
                for net, found in devices.items()}
     values = ngspice.values(output, names + ["q_before", "qn_before"] + [name for per in fingers.values() for finger in per for name in finger])
-    loop.check(values["replica_difference"], vdd, f"at DC {case}")
+    bias.check(values["replica_difference"], vdd, f"at DC {case}")
     for name in ("q", "qn"):
         moved = abs(values[name] - values[f"{name}_before"])
         if moved >= SETTLED_V:
@@ -171,7 +171,7 @@ def dc_state(output, devices, vdd, hold, case, loop=fixture.LOOP):
     # Sum each tail's fingers, and take its least margin
     currents = {net: sum(abs(values[finger[0]]) for finger in per) for net, per in fingers.items()}
     margins = {net: min(abs(values[finger[1]]) - values[finger[2]] for finger in per) for net, per in fingers.items()}
-    replica = abs(values["replica_tail"])
+    replica = bias.replica_tail(values["replica_tail"])
     if replica <= 0:
         raise LatchError("the replica carries no tail current")
     steering = measure.steering(vdd, values["q"], values["qn"])
@@ -207,16 +207,17 @@ def transparent_deck(header, netlist, vdd, frequency, includes=()):
 
     # The source starts low, so D and Q start low and Q's first crossing rises
     arrival = cml.arrival_ns(CHAIN_CELLS + 1)
-    names = [f"v({data[0]})", f"v({data[1]})", "v(q)", "v(qn)", "v(rep_y)", "v(rep_y_n)"]
-    control = cml.settle_control(frequency, False, ("q", "qn"), arrival, 1)
+    names = [f"v({data[0]})", f"v({data[1]})", "v(q)", "v(qn)", *deck.bias.outputs]
+    control = cml.settle_control(frequency, False, ("q", "qn"), arrival, 1, deck.bias.warmup_ns)
     control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"wrdata waves.txt {' '.join(names)}"]
     return deck.text(control, klu=False), names
 
 
-def d_to_q(folder, frequency, names, vdd, loop=fixture.LOOP):
+def d_to_q(folder, frequency, names, vdd, bias=fixture.CELL):
     """The delays of both edges from D to Q in the judged periods of a transparent run."""
     table = ngspice.table(Path(folder) / "waves.txt", ["time"] + names)
-    loop.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
+    bias.check_run(table, vdd, f"at the end of {Path(folder).name}")
+    table = cml.after(table, 1e-9 * bias.warmup_ns)
     period = 1e-9 / frequency
     try:
         last = measure.settled(table["time"], table["v(q)"], table["v(qn)"], period, 1, cml.MOST_PERIODS)
@@ -245,26 +246,19 @@ def span_ns(frequency, periods=divider.PERIODS):
     return (2 * (divider.SETTLING_PERIODS + periods) + 1) / frequency
 
 
-def divider_control(frequency, names, bound=None, periods=divider.PERIODS):
+def divider_control(frequency, names, bound=None, periods=divider.PERIODS, warmup=0):
     """Control lines that run a divider from its clock's arrival through its judged periods, then write its waves.
 
-    The run stops first where the divider's own clock crosses, or at the bound on that crossing, and then at that
-    crossing plus span_ns. The judge finds the same crossing again in the written waveform.
+    The run stops first where the divider's own clock crosses, or at the bound on that crossing, after a warm-up
+    where the bias source needs one, and then at that crossing plus span_ns. The judge finds the same crossing again
+    in the written waveform.
     """
     bound = bound_ns(frequency) if bound is None else bound
-    stop = f"{bound + span_ns(frequency, periods) + 1 / frequency:.4f}n"
-    limit = ngspice.points(f"{cml.STEP_PS}p", stop, f"{cml.STEP_PS}p")
+    stop = warmup + bound + span_ns(frequency, periods) + 1 / frequency
+    limit = ngspice.points(f"{cml.STEP_PS}p", f"{stop:.4f}n", f"{cml.STEP_PS}p")
     return [
         # Run to the clock's arrival, or to the bound on it
-        f"stop after {limit}",
-        "stop when v(clock_diff) > 0",
-        f"stop when time > {bound:.4f}n",
-        f"tran {cml.STEP_PS}p {stop} 0 {cml.STEP_PS}p",
-        "let first = -1",
-        "let moved = vecmax(v(clock_diff))",
-        "if moved > 0",
-        "  meas tran first when v(clock_diff)=0 rise=1",
-        "end",
+        *cml.first_crossing_control(frequency, True, bound, warmup, stop, "v(clock_diff)", "rise"),
 
         # Run the settling and judged periods from the arrival
         "if first > 0",
@@ -282,11 +276,11 @@ def divider_control(frequency, names, bound=None, periods=divider.PERIODS):
     ]
 
 
-def divider_deck(header, netlist, vdd, frequency, includes=(), cells_in_chain=CHAIN_CELLS, periods=divider.PERIODS):
+def divider_deck(header, netlist, vdd, frequency, includes=(), cells_in_chain=CHAIN_CELLS, periods=divider.PERIODS, bias=None):
     """One divider at one clock frequency, clocked through a chain of buffers, or straight from a source with no cells."""
     low, high = cml.levels(vdd)
     deck = LatchDeck(f"divide-by-2 of two latches at {frequency:g} GHz, clock through {cells_in_chain} buffers",
-                     header, netlist, vdd, includes)
+                     header, netlist, vdd, includes, bias)
     clock = deck.buffers("c", cml.square(low, high, frequency), cells_in_chain)
     if not cells_in_chain:
         deck.wiring(*clock)
@@ -294,20 +288,31 @@ def divider_deck(header, netlist, vdd, frequency, includes=(), cells_in_chain=CH
 
     # Sense the clock at the divider's own CLK pins, where its first crossing starts the count
     deck.lines.append(f"bclock_diff clock_diff 0 v=v({clock[0]})-v({clock[1]})")
-    names = [f"v({clock[0]})", f"v({clock[1]})", f"v({b[0]})", f"v({b[1]})", f"v({a[0]})", f"v({a[1]})", "v(rep_y)", "v(rep_y_n)"]
+    names = [f"v({clock[0]})", f"v({clock[1]})", f"v({b[0]})", f"v({b[1]})", f"v({a[0]})", f"v({a[1]})", *deck.bias.outputs]
 
     # Solve without KLU, whose operating point failed with a timestep too small on the chained divider at tt,
     # where the default solver gives the same figures in the same time
-    return deck.text(divider_control(frequency, names, bound_ns(frequency, cells_in_chain), periods), klu=False), names
+    control = divider_control(frequency, names, bound_ns(frequency, cells_in_chain), periods, deck.bias.warmup_ns)
+    return deck.text(control, klu=False), names
 
 
-def read_divider(folder, frequency, names, vdd, bound, periods=divider.PERIODS, loop=fixture.LOOP):
+def arrival_bound(table, frequency, bound, bias):
+    """The latest first crossing of a divider's clock in s: bound ns into the run, or after a warm-up the look past it
+    that the deck takes."""
+    if bias.warmup_ns:
+        return 1e-9 * (bias.warmup_ns + cml.LOOK_PERIODS / frequency)
+    return table["time"][0] + 1e-9 * bound
+
+
+def read_divider(folder, frequency, names, vdd, bound, periods=divider.PERIODS, bias=fixture.CELL):
     """A divider run's table and verdict, after checking the replica at the end of the run."""
     table = ngspice.table(Path(folder) / "waves.txt", ["time"] + names)
-    loop.check(table["v(rep_y)"][-1] - table["v(rep_y_n)"][-1], vdd, f"at the end of {Path(folder).name}")
+    bias.check_run(table, vdd, f"at the end of {Path(folder).name}")
+    table = cml.after(table, 1e-9 * bias.warmup_ns)
     clock = [p - q for p, q in zip(table[names[0]], table[names[1]])]
     try:
-        verdict = divider.judge_run(table["time"], clock, table[names[2]], table[names[3]], 1e-9 / frequency, 1e-9 * bound, periods)
+        verdict = divider.judge_run(table["time"], clock, table[names[2]], table[names[3]], 1e-9 / frequency,
+                                    arrival_bound(table, frequency, bound, bias), periods)
     except measure.MeasureError as error:
         raise LatchError(f"{Path(folder).name}: {error}") from error
     return table, verdict
@@ -319,7 +324,7 @@ def clock_to_q(table, names, frequency):
     time = table["time"]
     clock = [p - q for p, q in zip(table[names[0]], table[names[1]])]
     period = 1e-9 / frequency
-    start = divider.judged_start(time, clock, period, 1e-9 * bound_ns(frequency), CLOCK_TO_Q_PERIODS)
+    start = divider.judged_start(time, clock, period, time[0] + 1e-9 * bound_ns(frequency), CLOCK_TO_Q_PERIODS)
     if start is None:
         raise LatchError(f"clock to Q at {frequency:g} GHz: the clock never reached the divider")
     delays = []
@@ -373,10 +378,7 @@ def run(header, netlist, vdd, folder, title, corner):
     """Every figure of the latch: the DC states, D to Q, the clock to Q and fmax."""
     folder = Path(folder)
     start = cml.start_ghz(LATCH, corner)
-    try:
-        devices = tails(Path(netlist).read_text())
-    except OSError as error:
-        raise LatchError(f"the netlist {netlist} can't be read ({cli.first_line(error)})") from error
+    devices = read_tails(netlist)
 
     # Print progress on stderr, because stdout carries the figures
     states = dc(header, netlist, vdd, folder, title, devices)
@@ -399,12 +401,29 @@ def run(header, netlist, vdd, folder, title, corner):
     return found
 
 
+def run_mismatch(header, netlist, vdd, folder, title):
+    """The latch holding against an opposite D, its worst DC state, alone for mismatch samples."""
+    devices = read_tails(netlist)
+    deck = dc_deck(header, netlist, vdd, True, 0.0, devices)
+    output = ngspice.simulate(f"{title}: DC hold", deck, Path(folder) / "dc_hold", sys.stderr)
+    state = dc_state(output, devices, vdd, True, "hold")
+    return {name: state[name] if isinstance(state[name], list) else [state[name]]
+            for name in ("swing_mv", "steer_pct", "tail_ua", "tail_margin_mv", "tail_ratio")}
+
+
+def read_tails(netlist):
+    try:
+        return tails(Path(netlist).read_text())
+    except OSError as error:
+        raise LatchError(f"the netlist {netlist} can't be read ({cli.first_line(error)})") from error
+
+
 def main(argv=None):
     """Run as a signoff bench command and print each figure as 'name = number'."""
     prog = "python3 -m satlink.benches.latch"
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print(f"{prog}: usage: {prog}", file=sys.stderr)
+    if argv not in ([], ["mismatch"]):
+        print(f"{prog}: usage: {prog} [mismatch]", file=sys.stderr)
         return 2
 
     # Read what signoff sets
@@ -414,7 +433,10 @@ def main(argv=None):
     header, netlist, vdd, folder = found
 
     def figures():
-        found = run(header, netlist, vdd, folder, cml.label(LATCH), os.environ.get("SIGNOFF_CORNER", ""))
+        if argv:
+            found = run_mismatch(header, netlist, vdd, folder, cml.label(LATCH))
+        else:
+            found = run(header, netlist, vdd, folder, cml.label(LATCH), os.environ.get("SIGNOFF_CORNER", ""))
         cml.print_figures(found)
         return 0
 

@@ -5,11 +5,14 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 from satlink import SatlinkError, tech
 
+# Keep progress lines of threads whole
+PROGRESS = threading.Lock()
 SPICEINIT = tech.KIT / "libs.tech" / "ngspice" / ".spiceinit"
 # Name the kit's files that every run loads: the set-up, the OSDI models that it loads and the corner libraries
 KIT_FILES = [".spiceinit", "osdi/psp103.osdi", "osdi/psp103_nqs.osdi", "osdi/r3_cmc.osdi", "osdi/mosvar.osdi",
@@ -144,15 +147,22 @@ def simulate(label, deck, folder, stream=None):
     """Run one deck and print a line as it starts and as it ends."""
     stream = stream or sys.stdout
     require_kit()
-    print(f"{label} started", file=stream, flush=True)
+    say(stream, f"{label} started")
     start = time.monotonic()
     try:
         output = run(deck, folder)
     except Exception:
-        print(f"{label} failed after {time.monotonic() - start:.1f} s", file=stream, flush=True)
+        say(stream, f"{label} failed after {time.monotonic() - start:.1f} s")
         raise
-    print(f"{label} ended in {time.monotonic() - start:.1f} s", file=stream, flush=True)
+    say(stream, f"{label} ended in {time.monotonic() - start:.1f} s")
     return output
+
+
+def say(stream, line):
+    """Write a progress line whole, so that runs side by side never split each other's lines."""
+    with PROGRESS:
+        stream.write(line + "\n")
+        stream.flush()
 
 
 def values(output, names):

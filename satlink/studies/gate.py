@@ -185,7 +185,7 @@ def dc(point, corner, folder):
     names = [name for name, _ in extra_vectors()]
     deck = cml.dc_deck(CELL, header_path, netlist_path, corner.vdd, loop, extra_vectors())
     output = ngspice.simulate(f"{point.tag} {corner.name}: DC", deck, run / "dc", sys.stderr)
-    found = cml.dc_figures(CELL, output, corner.vdd, loop=loop)
+    found = cml.dc_figures(CELL, output, corner.vdd, bias=loop)
     values = ngspice.values(output, names)
 
     # Take the least tail margin over both states and the replica
@@ -210,7 +210,7 @@ def mismatch(point, corner, folder):
         run = Path(folder) / point.tag / f"{corner.name}_seed{seed}"
         header_path, netlist_path = files(point, corner, run, seed)
         output = ngspice.run(cml.dc_deck(CELL, header_path, netlist_path, corner.vdd, loop), run / "dc")
-        swings.append(cml.dc_figures(CELL, output, corner.vdd, converge=False, loop=loop)["swing_mv"][0])
+        swings.append(cml.dc_figures(CELL, output, corner.vdd, converge=False, bias=loop)["swing_mv"][0])
     return {"sigma_mv": statistics.stdev(swings), "least_mv": min(swings), "greatest_mv": max(swings)}
 
 

@@ -76,7 +76,7 @@ def transparent_deck(header, buffer, latch, vdd, frequency, drive=1):
         raise ReviewError(f"a drive of {drive!r} buffers is no driver")
     low, high = cml.levels(vdd)
     deck = LatchDeck(f"D through {CHAIN_CELLS} buffers, the last of drive {drive}, into a transparent latch at {frequency:g} GHz",
-                     header, buffer, vdd, [latch])
+                     header, buffer, vdd, [latch], fixture.LOOP)
     before = deck.buffers("d", cml.square(low, high, frequency), CHAIN_CELLS - 1)
 
     # Repeat the last buffer for a higher drive, because ngspice can drop m= on a subcircuit
@@ -108,7 +108,7 @@ def divider_deck(header, buffer, latch, vdd, frequency, periods=divider.PERIODS,
     kick (charge in fC, time in ns) into latch A's Q; writes the bench's waves, then each latch's CK and CK_N."""
     low, high = cml.levels(vdd)
     start = "a held state" if held else "its balanced state"
-    deck = LatchDeck(f"divide-by-2 of two latches at {frequency:g} GHz, clock through a chain, from {start}", header, buffer, vdd, [latch])
+    deck = LatchDeck(f"divide-by-2 of two latches at {frequency:g} GHz, clock through a chain, from {start}", header, buffer, vdd, [latch], fixture.LOOP)
     clock = deck.buffers("c", cml.square(low, high, frequency), CHAIN_CELLS)
     a, b = deck.divider("", clock)
 
@@ -323,9 +323,9 @@ def review(corner, extracted, folder, threads=None, stream=None):
             print(line.line(corner.name) if isinstance(line, Figure) else f"{corner.name} {line}", file=stream, flush=True)
 
     def into_buffer():
-        deck = cml.chain_deck(BUFFER, header, buffer, vdd, DELAY_GHZ, counted=1)
+        deck = cml.chain_deck(BUFFER, header, buffer, vdd, DELAY_GHZ, bias=fixture.LOOP, counted=1)
         simulate(f"{title}: V3 buffer into a like buffer", deck, folder / "v3_buffer")
-        return cml.edge_delays(cml.read_chain(folder / "v3_buffer", DELAY_GHZ, vdd, counted=1))
+        return cml.edge_delays(cml.read_chain(folder / "v3_buffer", DELAY_GHZ, vdd, bias=fixture.LOOP, counted=1))
 
     def transparent(drive):
         deck, names = transparent_deck(header, buffer, latch, vdd, DELAY_GHZ, drive)
@@ -337,22 +337,22 @@ def review(corner, extracted, folder, threads=None, stream=None):
         deck, names = divider_deck(header, buffer, latch, vdd, DELAY_GHZ, bench.CLOCK_TO_Q_PERIODS)
         simulate(f"{title}: V5 divider at {DELAY_GHZ:g} GHz", deck, folder / "v5_divider")
         table, verdict = bench.read_divider(folder / "v5_divider", DELAY_GHZ, names, vdd, bench.bound_ns(DELAY_GHZ),
-                                            bench.CLOCK_TO_Q_PERIODS)
+                                            bench.CLOCK_TO_Q_PERIODS, fixture.LOOP)
         if not verdict.divides:
             raise ReviewError(f"the divider does not divide at {DELAY_GHZ:g} GHz from a held state: {verdict.reason}")
         return clock_breakdown(table, names, DELAY_GHZ)
 
     def held():
-        deck, names = bench.divider_deck(header, buffer, vdd, frequency, [latch])
+        deck, names = bench.divider_deck(header, buffer, vdd, frequency, [latch], bias=fixture.LOOP)
         simulate(f"{title}: V4 divider at {frequency:g} GHz from a held state", deck, folder / "v4_held")
-        return bench.read_divider(folder / "v4_held", frequency, names, vdd, bench.bound_ns(frequency))[1]
+        return bench.read_divider(folder / "v4_held", frequency, names, vdd, bench.bound_ns(frequency), bias=fixture.LOOP)[1]
 
     def kicked(kick):
         run = folder / ("v4_balanced" if kick is None else f"v4_kick_{kick[0]:.4g}fC")
         deck, names = divider_deck(header, buffer, latch, vdd, frequency, held=False, kick=kick)
         what = "no kick" if kick is None else f"a {kick[0]:.4g} fC kick"
         simulate(f"{title}: V4 divider at {frequency:g} GHz from its balanced state, {what}", deck, run)
-        table, verdict = bench.read_divider(run, frequency, names, vdd, bench.bound_ns(frequency))
+        table, verdict = bench.read_divider(run, frequency, names, vdd, bench.bound_ns(frequency), bias=fixture.LOOP)
         return table, names, verdict
 
     # Run every independent deck, the longest first
@@ -378,7 +378,7 @@ def review(corner, extracted, folder, threads=None, stream=None):
     edges = f"the greatest of {2 * bench.CLOCK_TO_Q_PERIODS - 1} edges"
     found["V5"] = [
         Figure("V5", f"D to Q while transparent at {DELAY_GHZ:g} GHz, rising and falling D",
-               tuple(bench.d_to_q(drive1[0], DELAY_GHZ, drive1[1], vdd)), "ps"),
+               tuple(bench.d_to_q(drive1[0], DELAY_GHZ, drive1[1], vdd, fixture.LOOP)), "ps"),
     ]
     for part, what in (("prestage", "CLK at the pins to CK - CK_N (pre-stage)"), ("core", "CK - CK_N to Q (core)"),
                        ("total", "CLK at the pins to Q")):
