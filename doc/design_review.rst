@@ -273,7 +273,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - Every transient on the bias cell first runs 30 ns with its source toggling, then judges only the periods after that, and fails unless the replica ends within 0.5% of its state at the operating point, to which the loop returns. A burst after idle still sees the dip, which the block's users should know.
      - tests/test_cml_bench.py and tests/test_latch_bench.py (the warm-up in every chain, transparent and divider deck, crossings during the warm-up ignored, a replica just past 0.5% from its operating point failing in both directions). The buf and latch benches at both corners end within the 0.5%.
    * - Y3
-     - The ideal fixture's check that the replica lies within 1% of 0.30 VDD cannot hold the bias cell, which sits at 98.02% at ss and, with its offset under mismatch, 5 to 7% off in some samples. Applied to every run, it would fail the ss benches and drop the mismatch samples whose figures matter most.
+     - The ideal fixture's check that the replica lies within 1% of 0.30 VDD cannot hold the bias cell, which sits at 98.04% at ss and, with its offset under mismatch, 5 to 7% off in some samples. Applied to every run, it would fail the ss benches and drop the mismatch samples whose figures matter most.
      - medium
      - The replica's accuracy is the project row bias_replica (99 to 101% at the rated load), which misses at ss and is pending. The benches fail a run only where the replica lies 20% or more off, a loop that never started or sits at a rail. A first value of 5% failed 11 of the 120 mismatch runs on real offsets, and was widened for that reason.
      - Open (satlink:spec:bias_replica). tests/test_fixture.py holds both checks just inside and just past their limits.

@@ -20,20 +20,21 @@ Four cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlin
 | VDD | power | Metal1 | middle rail |
 | VSS | ground | Metal1 | bottom and top rails |
 
-The table below gives every figure of the buffer that you need to place it and to bias it. The electrical figures are taken after extraction, at the fixed point of a chain of 24 like cells, with VBN from the ideal replica loop (section Electrical levels). The last column names the run that made each figure.
+The table below gives every figure of the buffer that you need to place it and to bias it. The electrical figures are taken after extraction, at the fixed point of a chain of 24 like cells, with VBN from the extracted `satlink_bias_1` (section Electrical levels). Each range covers the chain at the bias cell's VSS and with the buffers' VSS 2 mV above it, the most that a bias domain allows. The last column names the run that made each figure.
 
 | Figure | tt | ss | Limit | Run |
 |---|---|---|---|---|
 | Width | 15.84 um (33 sites) | | | lef/satlink_buf_1.lef, written by `make cells` |
-| Single-ended swing | 359.0 mV | 319.8 mV | 250 to 400 mV | `make signoff` at commit 32ecd3d |
-| Tail current | 254.2 uA | 220.3 uA | 140 to 280 uA | `make signoff` at commit 32ecd3d |
-| Steering (share of the tail current in the on device) | 98.4% | 95.1% | at least 95% | `make signoff` at commit 32ecd3d |
-| Delay | 22.2 ps | 25.4 ps | at most 30 ps | `make signoff` at commit 32ecd3d |
-| fmax | 5.49 GHz | 3.77 GHz | at least 10 GHz, not met | `make signoff` at commit 32ecd3d |
+| Single-ended swing | 362.2 to 371.7 mV | 282.4 to 291.7 mV | 250 to 400 mV | `make signoff` at commit 4c5877d |
+| Tail current | 256.0 to 261.5 uA | 204.7 to 208.5 uA | 140 to 280 uA | `make signoff` at commit 4c5877d |
+| Steering (share of the tail current in the on device) | 98.45 to 98.67% | 92.86 to 93.48% | at least 95%, not met at ss | `make signoff` at commit 4c5877d |
+| Tail current over the bias cell's replica's | 1.033 to 1.056 | 1.027 to 1.046 | 0.95 to 1.05, not met at tt | `make signoff` at commit 4c5877d |
+| Delay | 22.0 ps | 25.7 ps | at most 30 ps | `make signoff` at commit 4c5877d |
+| fmax | 5.71 GHz | 3.22 GHz | at least 10 GHz, not met | `make signoff` at commit 4c5877d |
+| Swing and tail current with VSS 5 mV above the bias cell's | 347.9 mV, 247.8 uA | 268.2 mV, 199.1 uA | shown, not judged | `make signoff` at commit 4c5877d |
 | Pin capacitance of A and of A_N | 10.0 fF | 9.0 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 32ecd3d |
 | Pin capacitance of VBN | 101.7 fF | 91.2 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 32ecd3d |
-| VBN that the ideal replica loop sets | 0.467 V | 0.475 V | | the start-up runs of the loop in tests/test_fixture.py at commit 32ecd3d, which check it within 1 mV |
-| Load resistance (R1 and R2, rppd w = 0.5 um, l = 2.6 um) | 1476 ohm | | | the rppd sheet and head resistance in satlink/circuit.py |
+| Load resistance (R1 and R2, rppd w = 0.5 um, l = 2.6 um) | 1476 ohm | | | the rppd sheet and head resistance in satlink/circuit.py, 1.1% over the kit's model (signoff/pending) |
 
 The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met.
 
@@ -53,21 +54,21 @@ The Satlink design notes (section satlink_buf_1) say how each figure is measured
 | VDD | power | Metal1 | middle rail |
 | VSS | ground | Metal1 | bottom and top rails |
 
-The table below gives the latch's figures after extraction, with VBN from the ideal replica loop. The DC figures are taken with D and CLK from chains of buffers and Q loaded by a like latch, holding against an opposite D and passing D, each also with the latch's VSS raised 2 mV, and each cell gives the range over those four states. fmax is the highest clock frequency at which two latches divide by 2 with their clock through 24 buffers. The Satlink design notes (section satlink_latch_1) say how each figure is measured and why four of them miss their limits. The review runs of the latch on its extracted netlist (`python -m satlink.studies.latch_review`, about 90 s a corner on two cores, outside `make` and CI) split its delays and repeat the review's cases on its data driver and its start-up.
+The table below gives the latch's figures after extraction, with VBN from the extracted `satlink_bias_1`. The DC figures are taken with D and CLK from chains of buffers and Q loaded by a like latch, holding against an opposite D and passing D, each also with the latch's VSS raised 2 mV, and each cell gives the range over those four states. fmax is the highest clock frequency at which two latches divide by 2 with their clock through 24 buffers. The Satlink design notes (section satlink_latch_1) say how each figure is measured and why three of them miss their limits. The review runs of the latch on its extracted netlist (`python -m satlink.studies.latch_review`, about 90 s a corner on two cores, outside `make` and CI) split its delays and repeat the review's cases on its data driver and its start-up, with the ideal replica loop.
 
 | Figure | tt | ss | Limit | Run |
 |---|---|---|---|---|
 | Width | 44.16 um (92 sites) | | | lef/satlink_latch_1.lef, written by `make cells` |
-| Single-ended swing | 340.5 to 349.3 mV | 321.9 to 328.6 mV | 250 to 400 mV | `make signoff` at commit 182da99 |
-| Core tail current | 235.3 to 240.8 uA | 205.4 to 210.0 uA | 140 to 280 uA | `make signoff` at commit 182da99 |
-| Pre-stage tail current | 180.3 to 184.2 uA | 157.6 to 160.4 uA | 140 to 280 uA | `make signoff` at commit 182da99 |
-| Supply current | 415.6 to 425.1 uA | 363.1 to 370.6 uA | | `make signoff` at commit 182da99 |
-| Steering | 99.4 to 99.8% | 98.4 to 98.7% | at least 95% | `make signoff` at commit 182da99 |
-| Least tail margin (drain less saturation voltage) | 247.2 mV | 92.3 mV | at least 50 mV | `make signoff` at commit 182da99 |
-| Core tail over the replica's | 0.923 to 0.945 | 0.923 to 0.944 | 0.95 to 1.05, not met | `make signoff` at commit 182da99 |
-| D to Q, while transparent | 62.5 ps | 70.3 ps | at most 40 ps, not met | `make signoff` at commit 182da99 |
-| CLK to Q | 153.6 ps | 169.7 ps | at most 45 ps, not met | `make signoff` at commit 182da99 |
-| fmax, as a divide-by-2 | 4.24 GHz | 3.09 GHz | at least 5 GHz, not met | `make signoff` at commit 182da99 |
+| Single-ended swing | 349.7 to 360.2 mV | 298.5 to 305.3 mV | 250 to 400 mV | `make signoff` at commit 4c5877d |
+| Core tail current | 241.7 to 247.7 uA | 193.8 to 197.7 uA | 140 to 280 uA | `make signoff` at commit 4c5877d |
+| Pre-stage tail current | 184.8 to 189.5 uA | 148.6 to 151.9 uA | 140 to 280 uA | `make signoff` at commit 4c5877d |
+| Supply current | 426.6 to 437.1 uA | 342.8 to 349.2 uA | | `make signoff` at commit 4c5877d |
+| Steering | 99.49 to 99.82% | 97.73 to 97.94% | at least 95% | `make signoff` at commit 4c5877d |
+| Least tail margin (drain less saturation voltage) | 240.8 mV | 103.5 mV | at least 50 mV | `make signoff` at commit 4c5877d |
+| Core tail over the bias cell's replica's | 0.978 to 1.000 | 0.972 to 0.995 | 0.95 to 1.05 | `make signoff` at commit 4c5877d |
+| D to Q, while transparent | 62.2 ps | 71.7 ps | at most 40 ps, not met | `make signoff` at commit 4c5877d |
+| CLK to Q | 147.0 to 152.7 ps | 164.1 to 170.4 ps | at most 45 ps, not met | `make signoff` at commit 4c5877d |
+| fmax, as a divide-by-2 | 4.42 GHz | 2.69 GHz | at least 5 GHz, not met | `make signoff` at commit 4c5877d |
 | Pin capacitance of D and D_N | 13.7 and 10.2 fF | 12.2 and 12.4 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 182da99 |
 | Pin capacitance of CLK and CLK_N | 9.3 and 9.3 fF | 8.6 and 8.8 fF | | as above |
 | Pin capacitance of VBN | 166.0 fF | 144.8 fF | | as above |
@@ -94,7 +95,7 @@ The table gives its figures after extraction, at tt and ss, at one buffer's tail
 | Overshoot after a 50 mV step on REF, one tail and rated load | 3.65% and 0% | 0.01% and 0% | at most 10% | `make signoff` at commit 63187d3 |
 | Phase margin, one tail and rated load | 65.5 and 83.1 degrees | 74.0 and 85.6 degrees | at least 45 degrees (project's rule) | `make signoff` at commit 63187d3 |
 | VBN | 470.0 mV | 468.8 mV | | the bias bench's log at commit 63187d3 |
-| The replica's rp - rn | 359.3 mV | 317.6 mV | 0.30 VDD (360 and 324 mV), not met at ss | the bias bench's log at commit 63187d3 |
+| The replica's rp - rn as a share of 0.30 VDD, rated load | 99.79% | 98.04% | 99 to 101% (project's rule), not met at ss | `make signoff` at commit 4c5877d |
 
 The replica regulates its on side, so the off side's droop and the amplifier's offset leave its swing 1.95% short at ss, and mismatch spreads it by 2.3 to 2.5% (one sigma, in the design review's 200 mismatch runs of the schematic a corner); signoff/pending lists both.
 
@@ -253,4 +254,4 @@ A CML output is high at VDD and low at VDD less its swing. The architecture targ
 
 The benches and sign-off drive inputs at CML levels from 0.70 VDD to VDD. The buffer's measured swing, steering, tail current, load resistance and VBN are in the table of section Cells.
 
-Each output has an rppd load, and VBN sets the tail current. `satlink_bias_1` makes VBN. The buffer and latch benches still drive VBN from an ideal replica loop, a copy of the buffer's stage whose differential output a behavioural amplifier holds at 0.30 VDD, and signoff/pending lists it until every bench uses the bias cell. In a block of your own, drive VBN from `satlink_bias_1`.
+Each output has an rppd load, and VBN sets the tail current. In a block, drive VBN from `satlink_bias_1`, one bias cell for every 32 drive-1 tails or fewer (a latch counts as two), and keep every cell's VSS within 2 mV of the bias cell's. Sign-off and every cell bench do the same: they simulate the extracted bias cell on VBN through 200 um of Metal3, with no more than 32 tails on it. A buffer whose VSS sits 5 mV above the bias cell's loses 4.5% of its tail current at ss. When a chain starts toggling, VBN dips by about 4 mV and recovers within about 30 ns, so the first periods of a burst after an idle spell swing a little less than the figures of section Cells, which are taken after that time. The gate study, the latch scheme study and the latch's review runs still bias their cells from an ideal replica loop on a copy of the buffer's stage.

@@ -85,12 +85,12 @@ Every point at 0.33 VDD swings about 396 mV at tt, so no mismatch spread fits un
 
 ### Benches
 
-The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The cell under test is driven by a chain of like cells from an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the cell under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the ideal replica loop (section Bias until every bench uses satlink_bias_1). Every deck runs on one thread with the KLU solver.
+The buffer bench (`[[bench]] buf`, satlink/benches/cml.py) simulates the extracted netlist from `signoff extract`. Every figure is taken at a chain's fixed point, as the architecture defines it. The cell under test is driven by a chain of like cells from an ideal source at the library's CML levels (0.70 VDD to VDD). It is loaded by one like cell, which in turn drives one more, so that the cell under test sees the load of a cell inside the chain. Every net between cells carries 5 fF of wiring. VBN comes from the extracted bias cell (section Bias of the benches). Every deck runs on one thread with the KLU solver.
 
 | Step | What it does | Fails when |
 |---|---|---|
-| DC | two chains of 8 cells, one in each input state, solved at the operating point | the replica's output lies more than 1% from 0.30 VDD, an input or output pair of the cell under test is no CML state, or the DC swings of its last two stages differ by 1% or more |
-| Delay | one chain of 24 cells at 1.5 GHz, where each half period settles fully, run until settled and one period more | the chain does not settle, or the replica is off at the end of the run |
+| DC | two chains of 8 cells, one in each input state, solved at the operating point, once at the bias cell's VSS and once each with the buffers' VSS 2 and 5 mV above it | the bias cell's replica lies 20% or more from 0.30 VDD, an input or output pair of the cell under test is no CML state, or the DC swings of its last two stages differ by 1% or more |
+| Delay | one chain of 24 cells at 1.5 GHz, where each half period settles fully, run through the bias cell's 30 ns warm-up and then until settled and one period more | the chain does not settle, or the replica has not come back within 0.5% of its operating point at the end of the run |
 | fmax search | one chain of 24 cells a frequency, two run side by side, on a grid of 2% steps from the last committed figure (satlink/benches/fmax_start.toml) | the search reaches its cap of 20 chains or a bound (0.5 or 50 GHz) without a bracket, a chain does not settle, the replica is off, or the last two stages differ by 1% or more at the reported frequency |
 
 A chain run stops where the cell under test first crosses, and then goes on a period at a time. The cell has settled once two successive periods swing within 1 mV of each other. The run then counts 4 more periods and stops one period later. A cell that has not crossed yet never counts as settled, and a cell that crosses but has not settled within 12 periods fails the bench with the frequency named, so that a run that never settles is never read as a point above fmax. The bench judges the written waveform again in the same way, and a frequency passes when both outputs of the cell under test swing 200 mV or more in each of the two settling periods and the 4 counted ones. A cell that never crosses within 60 ps a chain cell has not moved, and its frequency fails. The maximum step is 5 ps. Against 2 ps, it moved the settled swing at 3.66 GHz at ss by 0.5 mV and the delay at 1.5 GHz by 0.04%.
@@ -104,25 +104,23 @@ The DC chain is as long as its convergence needs. A 24-cell DC chain of the extr
 | tt swing (mV) | 359.317 | 359.125 | 359.059 | 359.039 | 359.032 | 359.030 | 359.030 | 359.029 |
 | ss swing (mV) | 321.842 | 320.896 | 320.369 | 320.090 | 319.939 | 319.858 | 319.814 | 319.763 |
 
-Steering is the share of the tail current in the on device, computed from the two load drops of the cell under test, which share one resistance. The tail current is the current out of the VSS pin of the cell under test, and tail_ratio compares it with the replica's tail current.
+Steering is the share of the tail current in the on device, computed from the two load drops of the cell under test, which share one resistance. The tail current is the current out of the VSS pin of the cell under test, and tail_ratio compares it with the bias cell's replica current scaled by 13/2 to the full latch path that the replica copies. The replica's current is the drain current of its clock device, which carries all of it and which the bench finds in the extracted netlist by its gate on VDD and its channel between RT and RL. The 2 mV case counts in every judged figure, because a bias domain allows that much. The 5 mV case is printed apart (swing_vss5_mv, tail_vss5_ua and tail_ratio_vss5) to show why the limit is 2 mV (design review, row Y4).
 
-A second bench, `[[bench]] buf_mismatch`, runs the DC step alone, for the 30 mismatch samples of the project rows buf_swing_mismatch, buf_steering_mismatch and buf_tail_replica_mismatch. It does not check that the last two stages agree, because with mismatch each cell differs from its neighbour by its own mismatch. The buf bench makes that check on the nominal models at both corners.
+A second bench, `[[bench]] buf_mismatch`, runs the DC step alone at the bias cell's VSS, for the 30 mismatch samples of the project rows buf_swing_mismatch, buf_steering_mismatch and buf_tail_replica_mismatch. Each sample draws the bias cell's devices too. It does not check that the last two stages agree, because with mismatch each cell differs from its neighbour by its own mismatch. The buf bench makes that check on the nominal models at both corners.
 
 ### Figures
 
-The buffer's swing, tail current, steering, delay and fmax, with its pin capacitances and width, are given once, in the table of the Satlink README, section Cells, from `make signoff` at commit 32ecd3d. That run also judged the project's own rows below. Its spec table is build/signoff/satlink/spec/table.md.
+The buffer's swing, tail current, steering, delay and fmax, with its pin capacitances and width, are given once, in the table of the Satlink README, section Cells, from `make signoff` at commit 4c5877d. That run also judged the project's own rows below. Its spec table is build/signoff/satlink/spec/table.md.
 
 | Figure | tt | ss | Limit | Status |
 |---|---|---|---|---|
-| tail_ratio | 0.997 | 0.990 | 0.95 to 1.05 of the replica's (project row) | met |
-| replica_tail_ua | 254.9 | 222.5 | at most 265 (project row) | met |
-| swing_mv, 30 mismatch samples | 335.0 to 389.6 | 286.7 to 363.2 | 250 to 400 (project row) | met |
-| steering_pct, 30 mismatch samples | 96.55 to 98.86 | 91.32 to 96.70 | at least 95 (project row) | missed at ss in 17 samples, open |
-| tail_ratio, 30 mismatch samples | 0.9582 to 1.0440 | 0.9586 to 1.0285 | 0.95 to 1.05 (project row) | met in these samples; open in signoff/pending |
+| tail_ratio | 1.033 to 1.056 | 1.027 to 1.046 | 0.95 to 1.05 of the replica's (project row) | missed at tt, open |
+| replica_tail_ua | 247.7 | 199.3 | at most 265 (project row) | met |
+| swing_mv, 30 mismatch samples | 331.9 to 395.5 | 242.1 to 316.5 | 250 to 400 (project row) | missed in 1 sample at ss, open |
+| steering_pct, 30 mismatch samples | 96.43 to 99.29 | 87.37 to 95.49 | at least 95 (project row) | missed in 27 samples at ss, open |
+| tail_ratio, 30 mismatch samples | 0.975 to 1.130 | 0.976 to 1.107 | 0.95 to 1.05 (project row) | missed in 18 samples at tt and 15 at ss, open |
 
-The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners. The gate study found no point under every rule that is faster at ss (section Gate study), so the row stays open. Against the first buffer (3.20 GHz at ss and 5.23 GHz at tt in the earlier bench), the redrawn buffer is faster at both corners, and its delay at ss is 25.4 ps instead of 28.3 ps. The steering at ss, 95.1%, lies 0.1% above the project's row, as in the study. The bench of the previous commit, with a grid from 1.5 GHz spaced by 1.25 and refined once, reported 5.47 and 3.66 GHz. Its ss grid passed at 3.66 GHz and failed from 3.83 GHz up, and its tt grid passed at 5.47 GHz and failed at 5.72 GHz, so both figures of the 2% search lie inside the old brackets.
-
-The mismatch rows take every one of the 30 samples of the DC chain at each corner. The swing holds in every sample, but at ss the steering falls under 95% in 17 samples. The tail ratio holds in these samples, but the same seeds on the earlier 27-cell chain, whose devices draw other values, left 3 samples outside it, and a draw at review with other seeds 2 a corner, so that miss stays listed in signoff/pending too. The nominal buffer steers 95.1% at ss, on the rule's edge, so the next revision of the gate takes these misses. Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, listed in signoff/pending, stayed under 30 ps.
+signoff/pending lists every sample outside a limit with its figures. On the bias cell the buffer misses more than with its own ideal replica, for two reasons. The bias cell's replica copies the latch's path, which steers about 99%, so at ss it gives the buffer, which steers less, a smaller swing at the fixed point, and the smaller swing steers less again (design review, row Y1). Its tail, with 14 fingers at a higher drain, also carries more than the replica's 13 at the latch's drain (row Y5). Both misses belong to the next revision of the gate. The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners, because the gate study found no point under every rule that is faster at ss (section Gate study). Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, with the ideal replica and listed in signoff/pending, stayed under 30 ps.
 
 The pin capacitances in the Liberty files come from `make characterise`, which runs satlink/char/pincap.py. It takes charge over swing on the extracted netlist. The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35. The redrawn buffer's 24 um tail loads VBN with about 0.1 pF, five times the first buffer's, so the bias cell's rated load of 32 tails is about 3.3 pF.
 
@@ -146,16 +144,38 @@ The crosscheck names the sign-off values and the netlist that it compares with. 
 | delay_ps | 22.19 ps | 21.3 ps a stage | 1.042 |
 | fmax_ghz | 5.49 GHz | 217 mV at 5.22 GHz, 60 mV at 5.77 GHz | |
 
-### Bias until every bench uses satlink_bias_1
+### Bias of the benches
 
-Sign-off and every bench but the bias cell's drive VBN from an ideal replica loop. The replica is a copy of the buffer's stage (M1, M2, M3, R1 and R2 with the buffer's sizes), with the gate of M1 at VDD and that of M2 at 0.70 VDD. It is not cross-coupled. A behavioural amplifier drives VBN through a dominant pole of 5 kohm and 100 pF until the replica's output Y less Y_N equals 0.30 VDD. Its output is clamped between 0 V and VDD by a tanh with a gain of 2000. The 100 pF is far larger than the tail gates of every bench (about 0.1 pF each), so the pole does not move with the load on VBN.
+Sign-off's logic check and every cell bench take VBN from the extracted `satlink_bias_1`. Sign-off's fixture is one line, `xbias VBN bias_ref VDD VSS satlink_bias_1`, and the benches' decks hold the same instance (satlink/fixture.py, `BiasCell`), with 200 um of Metal3 at its least width between the cell's VBN pin and the tails, as a ladder of four pi sections from the tech LEF's figures. A unit test holds the sign-off fixture and the decks on the same cell, instance and nets.
 
-| Item | tt | ss |
-|---|---|---|
-| Replica output | 360.1 mV | 324.1 mV |
-| Replica tail current | 254.9 uA | 222.5 uA |
+Every deck holds one bias cell for every 32 drive-1 tails or fewer, a latch counting as two, and is checked for it before it is simulated: the check follows VBN through the deck's resistors from each tail to a bias cell and counts the tails on each. A deck without the bias cell therefore fails before ngspice runs. The buffer's chain decks hold 26 tails, the latch's decks 20 to 28, the bias bench's 32, and the crosscheck's longer chains 32.
 
-The replica's output is that 2 us after a start from VBN = 0 V, in the start-up runs of satlink/fixture.py that tests/test_fixture.py makes at both corners, and the VBN that those runs reach is in the README's table of the buffer. The test checks the output within 1% and VBN within 1 mV. The replica's tail current is the figure replica_tail_ua of the sign-off run above. The benches start each transient from the operating point, where the loop already holds its target, and check the replica at the end of every run. The same lines stand in signoff/satlink.toml and are written by satlink/fixture.py, and a unit test holds them equal. The buffer's tail drain is not yet brought to that of a stacked cell, and the buffer and latch benches do not yet take VBN from satlink_bias_1, which now exists (section satlink_bias_1). Both items stay open in signoff/pending.
+When a chain starts toggling, VBN dips by about 4 mV, and the loop restores it with a time constant of about 5 ns at tt and 10 ns at ss (design review, row Y2). Each transient therefore runs 30 ns with its source toggling before it looks for the cell's first crossing, and is judged only after that. A run fails unless the replica ends within 0.5% of its state at the operating point, to which the loop returns once it has recovered. At tt a 24-cell chain at 5.38 GHz judged at once differed by 2.56% between its last two stages, while 60 ns later the replica and the chain were back at their operating point (`ngspice` on the bench's deck run for 60 ns, with the code of commit 4c5877d).
+
+A run also fails where the bias cell's replica lies 20% or more from 0.30 VDD, which tells a loop that never started or sits at a rail. The replica's accuracy is judged by the project row bias_replica at the rated load, 99 to 101%, which the cell misses at ss (98.04%, `make signoff` at commit 4c5877d) and which stays open in signoff/pending (design review, rows X1 and Y3).
+
+The table compares the figures on the ideal replica loop with those on the bias cell. The first runs are `make signoff` at commit 32ecd3d for the buffer and at commit 182da99 for the latch, and the second is `make signoff` at commit 4c5877d. The buffer's ranges on the bias cell include the case with its VSS 2 mV above the bias cell's.
+
+| Figure | Ideal loop, tt | Bias cell, tt | Ideal loop, ss | Bias cell, ss |
+|---|---|---|---|---|
+| Buffer swing | 359.0 mV | 362.2 to 371.7 mV | 319.8 mV | 282.4 to 291.7 mV |
+| Buffer tail current | 254.2 uA | 256.0 to 261.5 uA | 220.3 uA | 204.7 to 208.5 uA |
+| Buffer steering | 98.4% | 98.45 to 98.67% | 95.1% | 92.86 to 93.48% |
+| Buffer tail over the replica's | 0.997 | 1.033 to 1.056 | 0.990 | 1.027 to 1.046 |
+| Buffer delay | 22.2 ps | 22.0 ps | 25.4 ps | 25.7 ps |
+| Buffer fmax | 5.49 GHz | 5.71 GHz | 3.77 GHz | 3.22 GHz |
+| Latch swing | 340.5 to 349.3 mV | 349.7 to 360.2 mV | 321.9 to 328.6 mV | 298.5 to 305.3 mV |
+| Latch core tail current | 235.3 to 240.8 uA | 241.7 to 247.7 uA | 205.4 to 210.0 uA | 193.8 to 197.7 uA |
+| Latch steering | 99.4 to 99.8% | 99.49 to 99.82% | 98.4 to 98.7% | 97.73 to 97.94% |
+| Latch least tail margin | 247.2 mV | 240.8 mV | 92.3 mV | 103.5 mV |
+| Latch core tail over the replica's | 0.923 to 0.945 | 0.978 to 1.000 | 0.923 to 0.944 | 0.972 to 0.995 |
+| Latch D to Q | 62.5 ps | 62.2 ps | 70.3 ps | 71.7 ps |
+| Latch CLK to Q | 153.6 ps | 147.0 to 152.7 ps | 169.7 ps | 164.1 to 170.4 ps |
+| Latch fmax | 4.24 GHz | 4.42 GHz | 3.09 GHz | 2.69 GHz |
+
+At tt the bias cell sets a little more current than the ideal loop, so both cells swing more and run faster. At ss its replica, a copy of the latch's path, sets the latch's current within 3% of its own and fixes the latch's tail ratio, but the buffer, which steers less than the replica, swings 9% less and loses 15% of its fmax, and the latch's divider, clocked through such buffers, loses 13%.
+
+The gate study, the latch scheme study and the latch's review runs still take VBN from the ideal replica loop on a copy of the buffer's stage, with its 1% check, because they compare candidates before a bias cell exists for them. The loop's lines are written by satlink/fixture.py (`Loop`), and tests/test_fixture.py starts it from VBN = 0 V at both corners.
 
 ## Stacked cells
 
@@ -244,35 +264,34 @@ The extraction at commit 182da99 puts 12.8 fF of wiring on Q and 10.9 fF on Q_N,
 
 ### Latch bench
 
-The latch bench (`[[bench]] latch`, satlink/benches/latch.py) simulates the extracted latch and buffer, with VBN from the ideal replica loop. Its cells come from `signoff extract` as one netlist, because the bench names both cells.
+The latch bench (`[[bench]] latch`, satlink/benches/latch.py) simulates the extracted latch and buffer, with VBN from the extracted bias cell (section Bias of the benches). Its cells come from `signoff extract` as one netlist, because the bench names all three cells.
 
 | Step | What it does | Fails when |
 |---|---|---|
-| DC states | D and CLK through chains of 8 buffers, Q loaded by a like latch; holding against an opposite D and passing D, each also with the latch's VSS raised 2 mV. A short transient lets the latch pass a low D, closes it and raises D, and reads the state at 2.5 ns, because a nodeset or a DC sweep lets the operating point fall to the balanced state. | Q is in the wrong state or no CML state, Q still moves 0.1 mV or more over the last 0.1 ns, or the replica is more than 1% off |
-| D to Q | D through 24 buffers at 1.5 GHz into the transparent latch, run until Q has settled and one period more | Q does not settle or never crosses |
-| CLK to Q | a divide-by-2 of two latches at 1.5 GHz, its clock through 24 buffers, over 3 judged output periods; each latch's opening clock edge to its Q's next crossing | the divider does not divide, or Q does not cross within half a clock period |
-| fmax | the divide-by-2 searched on the grid of 2% steps from the committed figure, 20 judged output periods counted from the clock's first crossing at the divider's own CLK pin | as for the buffer's search (section Benches), or a divider run that ends before its periods |
+| DC states | D and CLK through chains of 8 buffers, Q loaded by a like latch; holding against an opposite D and passing D, each also with the latch's VSS raised 2 mV above the bias cell's. A short transient lets the latch pass a low D, closes it and raises D, and reads the state at 2.5 ns, because a nodeset or a DC sweep lets the operating point fall to the balanced state. | Q is in the wrong state or no CML state, Q still moves 0.1 mV or more over the last 0.1 ns, or the bias cell's replica lies 20% or more off |
+| D to Q | D through 24 buffers at 1.5 GHz into the transparent latch, run through the 30 ns warm-up and then until Q has settled and one period more | Q does not settle or never crosses, or the replica has not come back within 0.5% of its operating point |
+| CLK to Q | a divide-by-2 of two latches at 1.5 GHz, its clock through 24 buffers, over 3 judged output periods after the warm-up; each latch's opening clock edge to its Q's next crossing | the divider does not divide, or Q does not cross within half a clock period |
+| fmax | the divide-by-2 searched on the grid of 2% steps from the committed figure, 20 judged output periods counted from the clock's first crossing at the divider's own CLK pin after the warm-up | as for the buffer's search (section Benches), or a divider run that ends before its periods |
 
-Steering is taken from the two load drops, as in the buffer. The tail currents and margins come from every finger of both tails, found in the extracted netlist by their gate on VBN and their channel between TL or TP and VSS. The tail margin is each finger's drain-source voltage less its saturation voltage, the least of the fingers. tail_ratio compares the core tail with the replica's.
+Steering is taken from the two load drops, as in the buffer. The tail currents and margins come from every finger of both tails, found in the extracted netlist by their gate on VBN and their channel between TL or TP and VSS. The tail margin is each finger's drain-source voltage less its saturation voltage, the least of the fingers. tail_ratio compares the core tail with the bias cell's replica current scaled to the full path.
 
-The figures are in the table of the Satlink README, section satlink_latch_1, from `make signoff` at commit 182da99. The swing, both tails, the steering and the tail margin meet their limits at both corners, the VSS-raised states included. Four figures miss:
+The figures are in the table of the Satlink README, section satlink_latch_1, from `make signoff` at commit 4c5877d. The swing, both tails, the steering, the tail margin and the tail ratio meet their limits at both corners, the VSS-raised states included. The tail ratio, which missed with the ideal loop on a copy of the buffer, now meets its rule, because the bias cell's replica copies the latch's own path. Three figures miss:
 
 | Figure | Miss | Why |
 |---|---|---|
-| tail_ratio | 0.923 to 0.945 of the replica's against 0.95 | the core tail has 13 fingers against the replica's 14, and its drain sits higher (design review, row V7); a tail sized for its own drain voltage is the next step (todo:bias:tail_drain) |
-| delay_ps | 62.5 ps at tt and 70.3 ps at ss against 40 | each output carries the drains of a tracking and a hold pair of 8 um, the gate of the other hold pair, a like latch's D pin (10.2 to 13.7 fF) and 11 to 13 fF of wiring |
-| clk_q_ps | 153.6 ps at tt and 169.7 ps at ss against 45 | the figure runs from CLK at the pins, through the pre-stage, to Q |
-| fmax_ghz | 4.24 GHz at tt and 3.09 GHz at ss against 5 | the same loads; the scheme study's schematic reached 4.78 and 3.41 GHz |
+| delay_ps | 62.2 ps at tt and 71.7 ps at ss against 40 | each output carries the drains of a tracking and a hold pair of 8 um, the gate of the other hold pair, a like latch's D pin (10.2 to 13.7 fF) and 11 to 13 fF of wiring |
+| clk_q_ps | 147.0 to 152.7 ps at tt and 164.1 to 170.4 ps at ss against 45 | the figure runs from CLK at the pins, through the pre-stage, to Q |
+| fmax_ghz | 4.42 GHz at tt and 2.69 GHz at ss against 5 | the same loads, and at ss a clock chain of buffers that reaches only 3.22 GHz on the bias cell (design review, row Y1); the scheme study's schematic reached 4.78 and 3.41 GHz with the ideal loop |
 
-`make crosscheck` compares three of the latch's figure kinds at tt with hand figures or a second simulation. At commit 182da99 all three agreed:
+`make crosscheck` compares three of the latch's figure kinds at tt with hand figures or a second simulation. On the bench's figures from `signoff sim` with the code of commit 4c5877d, all three agreed:
 
 | Figure | Bench | Second value | Ratio |
 |---|---|---|---|
-| swing_mv | 349.3 mV | 353.1 mV, (2s - 1) I R with the state's steering and core tail and R1 = 1476 ohm, the furthest of the four states | 0.989 |
-| tail_ua | 235.6 uA | 235.8 uA, the supply less the pre-stage's tail, the furthest of the four states | 0.999 |
-| fmax_ghz | 4.24 GHz | divides at 4.03 GHz and not at 4.46 GHz with the clock through 32 buffers | |
+| swing_mv | 360.2 mV | 364.1 mV, (2s - 1) I R with the state's steering and core tail and R1 = 1476 ohm, the furthest of the four states | 0.989 |
+| tail_ua | 241.7 uA | 241.8 uA, the supply less the pre-stage's tail, the furthest of the four states | 0.999 |
+| fmax_ghz | 4.42 GHz | divides at 4.20 GHz and not at 4.64 GHz with the clock through 28 buffers | |
 
-The latch has no mismatch rows yet, because 30 samples of its four DC states at both corners would take about 2400 s on two cores. It stays listed in signoff/pending (todo:bench:latch_mismatch).
+A second bench, `[[bench]] latch_mismatch`, runs the DC state that holds against an opposite D alone, the latch's worst for steering, for the 30 mismatch samples a corner of the project rows latch_swing_mismatch, latch_steering_mismatch and latch_tail_replica_mismatch. Each sample draws the bias cell's devices too. In `make signoff` at commit 4c5877d the swing (271.4 to 385.7 mV) and the steering (95.99% or more) hold in every sample, and the tail ratio lies outside 0.95 to 1.05 in 3 samples a corner, which signoff/pending lists with their figures. The other DC states have no mismatch rows, because each adds about 4.5 s a sample.
 
 In the extracted latch, Q couples 2.94 fF to CK_N and 5.06 fF to Q_N, while Q_N couples 0.19 fF to CK and 0.34 fF to CK_N, because the Q track lies beside the CK_N track. That coupling loads Q more than Q_N and puts an offset between them, so it stays listed in signoff/pending (todo:layout:latch_tracks) until the tracks are reordered or shielded.
 
@@ -325,7 +344,7 @@ The bias cell makes VBN for every cell of a bias domain. A replica of the latch'
 | amplifier mirror | MN1 (diode), MN2 | sg13_lv_nmos 2 um in 2 fingers, l = 1 um | ma, VBN |
 | compensation | MCC, MCB | sg13_lv_nmos 48 um in 30 fingers and 46.8 um in 26 fingers, l = 1 um, gate on VBN, source, drain and body on VSS (about 0.95 pF at tt together) | VBN |
 
-The replica copies the latch's path from the load through the on data device and the on clock device to the tail, at 2/13 of its widths and 13/2 of its load resistance, so that its tail sits at the latch's current density and its tail drain at the latch's. The on data device and the clock device have their gates at VDD, and the off data device at REF. The loop regulates the on side rn to REF, so the replica swings REF below VDD on its on side, and its off side droops by the share of the current that the off device still carries. The fixture's ideal loop regulates the difference of both sides instead (section Bias until every bench uses satlink_bias_1), so this cell sets VBN a little lower at equal steering.
+The replica copies the latch's path from the load through the on data device and the on clock device to the tail, at 2/13 of its widths and 13/2 of its load resistance, so that its tail sits at the latch's current density and its tail drain at the latch's. The on data device and the clock device have their gates at VDD, and the off data device at REF. The loop regulates the on side rn to REF, so the replica swings REF below VDD on its on side, and its off side droops by the share of the current that the off device still carries. The fixture's ideal loop regulates the difference of both sides instead (section Bias of the benches), so this cell sets VBN a little lower at equal steering.
 
 The amplifier is one stage, so that the load on VBN is its dominant pole and a larger load only makes the loop more stable. Its input pair is PMOS, because VBN must reach 0.46 V, below what the drain of an NMOS pair whose gates sit at 0.70 VDD can reach. Two NMOS followers shift rn and REF down by about 0.5 V into the PMOS pair's input range. The amplifier's bias comes from a PMOS and an NMOS diode in series across the supply, not from VBN, so the loop starts by itself: at VBN = 0 V the replica carries no current, rn sits at VDD, MA1 is off and MA2 drives VBN up with the whole tail current.
 
