@@ -182,18 +182,12 @@ def step_deck(header, netlist, vdd, end):
     return checked(lines, control)
 
 
-def subcircuit(text, cell):
-    """A subcircuit's lines from .subckt to .ends, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", joined, re.M | re.S | re.I)
-    if not found:
-        raise BiasError(f"the netlist holds no subcircuit {cell}")
-    return found.group(0).splitlines()
-
-
 def opened(text):
     """The bias cell's subcircuit renamed OPEN, its loop cut at the one MOS gate on rn and that gate made a port."""
-    lines = subcircuit(text, BIAS)
+    try:
+        lines = fixture.subcircuit(text, BIAS)
+    except fixture.FixtureError as error:
+        raise BiasError(str(error)) from error
     cut = [number for number, line in enumerate(lines)
            if re.match(r"^[xm]", line, re.I) and len(line.split()) > 5 and "mos" in line.split()[5].lower()
            and line.split()[2].lower() == OPENED_NET]

@@ -150,7 +150,7 @@ Sign-off's logic check and every cell bench take VBN from the extracted `satlink
 
 Every deck holds one bias cell for every 32 drive-1 tails or fewer, a latch counting as two, and is checked for it before it is simulated: the check follows VBN through the deck's resistors from each tail to a bias cell and counts the tails on each. A deck without the bias cell therefore fails before ngspice runs. The buffer's chain decks hold 26 tails, the latch's decks 20 to 28, the bias bench's 32, and the crosscheck's longer chains 32.
 
-When a chain starts toggling, VBN dips by about 4 mV, and the loop restores it with a time constant of about 5 ns at tt and 10 ns at ss (design review, row Y2). Each transient therefore runs 30 ns with its source toggling before it looks for the cell's first crossing, and is judged only after that. A run fails unless the replica ends within 0.5% of its state at the operating point, to which the loop returns once it has recovered. At tt a 24-cell chain at 5.38 GHz judged at once differed by 2.56% between its last two stages, while 60 ns later the replica and the chain were back at their operating point (`ngspice` on the bench's deck run for 60 ns, with the code of commit 4c5877d).
+When a chain starts toggling, VBN dips by about 4 mV, and the loop restores it with a time constant of about 5 ns at tt and 10 ns at ss (design review, row Y2). Each transient therefore runs 30 ns with its source toggling before it looks for the cell's first crossing, and is judged only after that. A run fails unless the replica ends within 0.5% of its state at the operating point, to which the loop returns once it has recovered. At tt a 24-cell chain at 5.38 GHz judged at once differed by 2.56% between its last two stages, while 60 ns later the replica and the chain were back at their operating point (the bench's deck at 5.38 GHz, written before the warm-up was added and run for 60 ns with ngspice at tt).
 
 A run also fails where the bias cell's replica lies 20% or more from 0.30 VDD, which tells a loop that never started or sits at a rail. The replica's accuracy is judged by the project row bias_replica at the rated load, 99 to 101%, which the cell misses at ss (98.04%, `make signoff` at commit 4c5877d) and which stays open in signoff/pending (design review, rows X1 and Y3).
 
