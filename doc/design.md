@@ -481,16 +481,18 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from runs of .ci/run on a clean clone, with an empty HOME, under `taskset -c 0,1`. Each run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
-| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) |
-|---|---|---|---|---|
-| install | 4 | 5 | 4 | 3 |
-| unit | 70 | 50 | 69 | 59 |
-| cells | 4 | 3 | 4 | 4 |
-| characterise | 3 | 2 | 6 | 6 |
-| taps | 5 | 4 | 4 | 7 |
-| signoff | 1470 | 170 | 313 | 352 |
-| crosscheck | 291 | 17 | 63 | 67 |
-| total | 1848 | 252 | 464 | 499 |
+| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) | Commit d30c8d4, every bench on the bias cell (s) |
+|---|---|---|---|---|---|
+| install | 4 | 5 | 4 | 3 | 3 |
+| unit | 70 | 50 | 69 | 59 | 78 |
+| cells | 4 | 3 | 4 | 4 | 6 |
+| characterise | 3 | 2 | 6 | 6 | 6 |
+| taps | 5 | 4 | 4 | 7 | 8 |
+| signoff | 1470 | 170 | 313 | 352 | 1054 |
+| crosscheck | 291 | 17 | 63 | 67 | 258 |
+| total | 1848 | 252 | 464 | 499 | 1415 |
+
+Moving every bench onto the extracted bias cell made the signoff stage 702 s longer and the crosscheck 191 s longer than at commit 63187d3. Almost all of it is the 30 ns warm-up that every transient now runs before it is judged (section Bias of the benches): a chain deck of the buffer took 70 to 145 s and a divider deck of the latch about 200 s at ss in the bench runs of that code, where a chain deck took 7 to 12 s before. The buffer's and the latch's sign-off time is therefore well over the 180 s and 300 s planned for them below, which is a fault of that plan, and the warm-up is the first place to look for time. The whole run still ends in 24 minutes.
 
 The bias cell added 39 s to the signoff stage, 25 s of them in the spec check (327 s against 302 s) and the rest in its fault and its drawn checks, and 4 s to the crosscheck, 35 s in all. Its decks took 208 s of one core's time in that run, where they shared the two cores with the other checks; alone on two idle cores the two benches took about 30 s a corner (section satlink_bias_1, Cost). The latch added 143 s to the signoff stage and 46 s to the crosscheck, 189 s in all against the 480 s planned below, because its DC states run as short transients of 2.5 ns and its clock-to-Q divider judges 3 output periods. In the run of commit 182da99 the spec check took 302 s of the signoff stage.
 
