@@ -59,7 +59,7 @@ test: unit
 	$(SUBMAKE) crosscheck
 
 crosscheck:
-	$(call STAGE,$(PYTHON) -m satlink.benches.crosscheck satlink_buf_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_latch_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_bias_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_term_1)
+	$(call STAGE,$(PYTHON) -m satlink.benches.crosscheck satlink_buf_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_latch_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_mux2_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_bias_1 && $(PYTHON) -m satlink.benches.crosscheck satlink_term_1)
 
 # Build and characterise against the schematics just built, and copy the views only when all of that passed
 views:

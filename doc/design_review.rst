@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Z1 to Z6 are cases found while satlink_mux2_1 and its bench were built, each shown by a run or a test. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A stacked cell whose unselected branch pulls the other output swings (2s - 1) I R. At a target of 0.25 VDD with s = 85% it reaches 189 mV at ss, below the 250 mV limit.
      - high
      - Swing target of 0.28 VDD (302 mV at ss). Every stacked cell steers s >= 95% at every corner.
-     - The latch bench at tt and ss on the extracted latch: the latch holding against an opposite D swings 321.9 mV at ss at worst, with VSS raised 2 mV, and steers 98.4% (make signoff at commit 182da99). The swing rows of mux2, and2 and xor2 come with those cells (todo:cell entries).
+     - The latch bench at tt and ss on the extracted latch: the latch holding against an opposite D swings 321.9 mV at ss at worst, with VSS raised 2 mV, and steers 98.4% (make signoff at commit 182da99). The mux2 bench at tt and ss on the extracted multiplexer: 301.3 mV at ss at worst, with every cell's VSS raised 2 mV, steering 98.02%. The swing rows of and2 and xor2 come with those cells (todo:cell entries).
    * - R2
      - An NMOS source follower used as a level shift leaves the tail 0.0 to 0.1 V at ss, so its current falls to 98 to 114 uA.
      - high
@@ -71,7 +71,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - and2 and xor2 delay and fmax can pass on the fast upper input alone, because the rows name no input.
      - medium
      - Delay of and2 and xor2 is the greatest over both inputs, both edges and each sensitising value. fmax of and2, xor2 and mux2 is the least over all inputs, select included.
-     - Open. Comes with the second-wave cells (todo:case:two_input_worst).
+     - The mux2 bench searches fmax on S and confirms A and B with one 24-cell chain each at the result, and fails with the input named when one of them fails there (tests/test_mux2_bench.py). and2 and xor2 come with the second wave (todo:case:two_input_worst).
    * - S3
      - A 1 ns transient holds about one period of a divided output, so a free-running CML divider can pass a swing and edge count.
      - high
@@ -287,3 +287,33 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - medium
      - No fix yet (todo:bias:tail_drain). The latch, whose path the replica copies, now lies within 0.978 to 1.000 at tt and 0.972 to 0.995 at ss.
      - Open (satlink:spec:buf_tail_replica). The buf and latch benches at both corners.
+   * - Z1
+     - The architecture's cell table names the multiplexer's data inputs A0 and A1 (Y = S ? A1 : A0), while the work order names them A and B (Y = S ? B : A).
+     - low
+     - The cell takes A and B, as and2 and xor2 name their inputs. The architecture's table still reads A0 and A1.
+     - tests/test_mux2_cell.py (ports), and the logic check of satlink_mux2_1 at tt and ss against its Verilog and Liberty function.
+   * - Z2
+     - A chain through S loses its swing over its last stages near its fmax. At tt the search's last pass on 200 mV alone swung 212.2 mV at 1.67 GHz against 268.1 mV in the stage before, so the bench failed its 1% rule at the reported frequency, and at 1.49 GHz the last two stages still differed by 1.7% with 329 mV.
+     - high
+     - A frequency passes only where the last cell swings 200 mV in every period and the stage before lies within 1% of it, which keeps the search below every frequency without a fixed point. The crosscheck judges its chains at 0.95 and 1.05 times fmax the same way.
+     - tests/test_mux2_bench.py and tests/test_crosscheck_mux2.py; the mux2 bench at tt and ss (1.43 and 1.22 GHz on S).
+   * - Z3
+     - The fixture's check of a deck's bias counted tails only for the cells in its table and skipped any other cell on VBN, so a deck of multiplexers passed with any count of them on one bias cell.
+     - high
+     - The multiplexer counts two tails, and a cell on VBN that the table does not know fails the deck.
+     - tests/test_fixture.py.
+   * - Z4
+     - A cell without inputs wrote its pin capacitance file before any run had made build/char, so a clean parallel build failed when the termination came first.
+     - medium
+     - The writer makes the folder itself.
+     - tests/test_pincap.py.
+   * - Z5
+     - A 24-cell chain of the extracted multiplexer at 1.5 GHz took 320 s at ss on one core with the 30 ns warm-up and each held input through 8 buffers, against the 100 s that the architecture plans for a whole two-level cell at both corners.
+     - high
+     - Each held input comes through one buffer, the delay chains hold 8 cells with their last two stages checked within 1%, and the multiplexer's chains warm up for 20 ns, where the replica was back within 0.41% of its operating point in a 24-cell chain at ss. The bench is still far over the plan, which is a fault of the plan.
+     - The CI time table of the Satlink design notes, section CI time.
+   * - Z6
+     - The select's delay, about 150 ps, leaves a 1.5 GHz half period unsettled. At 0.75 GHz the last two stages of an 8-cell chain through S still differed by 1.01% at ss.
+     - medium
+     - The select delay is taken at 0.5 GHz.
+     - The mux2 bench at tt and ss.

@@ -28,7 +28,7 @@ TAIL = "i(vrep_tail)"
 BIAS = "satlink_bias_1"
 INSTANCE = "xbias"
 RATED_TAILS = 32
-TAILS = {"satlink_buf_1": 1, "satlink_latch_1": 2}
+TAILS = {"satlink_buf_1": 1, "satlink_latch_1": 2, "satlink_mux2_1": 2}
 # Scale the bias cell's replica to the full path that it copies
 REPLICA_SCALE = 1 / bias.REPLICA_SHARE
 # Fail a run whose bias cell's replica lies further than this share from its target, which tells a loop that
@@ -172,27 +172,39 @@ class BiasCell:
     """The bias cell as a deck's source of VBN, through 200 um of Metal3, with probes of its replica.
 
     device names the replica's clock device in the netlist, which only a deck's probe of the replica's current needs.
-    vss names the bias cell's ground, which a deck may hold apart from the gates' VSS.
+    vss names the bias cell's ground, which a deck may hold apart from the gates' VSS. instance and net name the cell
+    and the VBN that it drives, which a deck of more tails than one cell's rating needs apart from the first.
     """
 
     fraction = SWING_OF_VDD
-    outputs = (f"v({INSTANCE}.rp)", f"v({INSTANCE}.rn)")
-    difference = " - ".join(outputs)
     warmup_ns = WARMUP_NS
 
-    def __init__(self, device=None, vss="VSS", supply="VDD"):
+    def __init__(self, device=None, vss="VSS", supply="VDD", instance=INSTANCE, net="VBN"):
         self.device = device
-        self.lines = [f"{INSTANCE} VBN0 bias_ref {supply} {vss} {BIAS}"] + wire("VBN0", "VBN", "b")
+        self.instance = instance
+        self.net = net
+        self.outputs = (f"v({instance}.rp)", f"v({instance}.rn)")
+        self.difference = " - ".join(self.outputs)
+        number = instance.removeprefix(INSTANCE)
+        self.lines = [f"{instance} {net}0 bias{number}_ref {supply} {vss} {BIAS}"] + wire(f"{net}0", net, f"b{number}")
+        self.ground = vss
+        self.supply = supply
         if supply != "VDD":
             self.lines.append(f"v{supply.lower()} {supply} 0 {{vdd}}")
         if vss != "VSS":
             self.lines.append(f"v{vss.lower()} {vss} 0 0")
 
+    def another(self, number):
+        """One more bias cell on the same supplies, driving VBN{number}; its lines leave out the supplies' sources."""
+        cell = BiasCell(self.device, "VSS", "VDD", f"{INSTANCE}{number}", f"VBN{number}")
+        cell.lines[0] = f"{cell.instance} {cell.net}0 bias{number}_ref {self.supply} {self.ground} {BIAS}"
+        return cell
+
     @property
     def tail(self):
         if not self.device:
             raise FixtureError(f"no replica device of {BIAS} is named, so its current can't be probed")
-        return f"@n.{INSTANCE}.{self.device}.nsg13_lv_nmos[ids]"
+        return f"@n.{self.instance}.{self.device}.nsg13_lv_nmos[ids]"
 
     @property
     def saves(self):
@@ -214,7 +226,7 @@ class BiasCell:
         return cls(replica_device(holding[0]), vss, supply)
 
     def nodeset(self, vdd):
-        return f".nodeset v(VBN0)={0.39 * vdd:.4g} v(VBN)={0.39 * vdd:.4g}"
+        return f".nodeset v({self.net}0)={0.39 * vdd:.4g} v({self.net})={0.39 * vdd:.4g}"
 
     def target(self, vdd):
         return self.fraction * vdd
@@ -295,6 +307,8 @@ def check_bias(text, ports, sources=(BIAS,)):
             drivers[vbn] = drivers.get(vbn, 0) + 1
         elif cell in TAILS:
             loads[vbn] = loads.get(vbn, 0) + TAILS[cell]
+        else:
+            raise FixtureError(f"{name} is a {cell}, whose VBN feeds a count of tails that the fixture does not know")
     if not loads:
         raise FixtureError("the deck holds no tail on VBN")
     for net, tails in loads.items():

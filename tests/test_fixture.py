@@ -555,3 +555,53 @@ def test_check_bias_judges_each_vbn_by_its_own_bias_cells():
     assert fixture.check_bias(text, ports()) == 2
     with pytest.raises(fixture.FixtureError, match="nothing drives the VBN of 32 tails"):
         fixture.check_bias(text.replace("xbiasm VBM0", "xbiasm VBN0"), ports())
+
+
+def test_check_bias_fails_on_a_cell_on_vbn_whose_tails_it_does_not_count(monkeypatch):
+    # Leave the multiplexer out of the tail counts
+    monkeypatch.delitem(fixture.TAILS, "satlink_mux2_1")
+    text = "\n".join([*BIAS.lines, "xm A A_N B B_N S S_N Y Y_N VBN VDD VSS satlink_mux2_1"])
+    print("checking a multiplexer on VBN with no count of its tails")
+
+    with pytest.raises(fixture.FixtureError, match="xm is a satlink_mux2_1, whose VBN feeds a count of tails that the fixture does not know"):
+        fixture.check_bias(text, ports())
+
+
+@pytest.mark.parametrize("muxes, passes", [(16, True), (17, False)])
+def test_check_bias_counts_a_multiplexer_as_two_tails(muxes, passes):
+    text = "\n".join([*BIAS.lines] + [f"xm{k} a an b bn s sn y{k} yn{k} VBN VDD VSS satlink_mux2_1" for k in range(muxes)])
+    print(f"checking {muxes} multiplexers on one bias cell")
+
+    if passes:
+        assert fixture.check_bias(text, ports()) == 1
+    else:
+        with pytest.raises(fixture.FixtureError, match="1 satlink_bias_1 drive 34 tails, more than 32 each"):
+            fixture.check_bias(text, ports())
+
+
+@pytest.mark.parametrize("options, ground", [({}, "VSS"), ({"vss": "VSSB"}, "VSSB")])
+def test_another_bias_cell_drives_its_own_vbn_on_the_first_ones_supplies(options, ground):
+    first = fixture.BiasCell("x77", **options)
+    second = first.another(2)
+    print("\n".join(second.lines[:2]))
+
+    assert second.lines[0] == f"xbias2 VBN20 bias2_ref VDD {ground} satlink_bias_1"
+    assert second.lines[1:] == fixture.wire("VBN20", "VBN2", "b2")
+    assert (second.net, second.outputs, second.tail) == ("VBN2", ("v(xbias2.rp)", "v(xbias2.rn)"), "@n.xbias2.x77.nsg13_lv_nmos[ids]")
+    assert second.nodeset(1.2) == ".nodeset v(VBN20)=0.468 v(VBN2)=0.468"
+    assert first.lines[0].startswith("xbias VBN0 bias_ref ")
+
+
+def test_two_bias_cells_each_within_their_rating_pass_and_one_past_it_fails():
+    # Put 16 multiplexers on VBN and 16 or 17 on VBN2
+    second = BIAS.another(2)
+    for count, passes in ((16, True), (17, False)):
+        text = "\n".join([*BIAS.lines, *second.lines]
+                         + [f"xm{k} a an b bn s sn y{k} yn{k} VBN VDD VSS satlink_mux2_1" for k in range(16)]
+                         + [f"xn{k} a an b bn s sn z{k} zn{k} VBN2 VDD VSS satlink_mux2_1" for k in range(count)])
+        print(f"checking 16 multiplexers on xbias and {count} on xbias2")
+        if passes:
+            assert fixture.check_bias(text, ports()) == 2
+        else:
+            with pytest.raises(fixture.FixtureError, match="1 satlink_bias_1 drive 34 tails, more than 32 each"):
+                fixture.check_bias(text, ports())

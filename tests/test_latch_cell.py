@@ -1,8 +1,5 @@
 # Tests of the latch cell
-import os
-import subprocess
 
-import klayout.db as db
 import pytest
 
 from satlink import cells, tech
@@ -11,6 +8,7 @@ from satlink.circuit import Mos, Rppd, Tap
 from satlink.writers import spice
 
 from common import ROOT
+from drawn import draw, labelled, layer_shapes, region
 
 LATCH = "satlink_latch_1"
 SIGNALS = ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VBN"]
@@ -67,9 +65,9 @@ def circuit():
     return cells.circuit(LATCH)
 
 
-def test_registry_holds_the_latch_beside_the_buffer_and_before_the_bias_cell():
+def test_registry_holds_the_latch_between_the_buffer_and_the_mux():
     print("reading the cell registry")
-    assert cells.CELLS == ["satlink_buf_1", LATCH, "satlink_bias_1", "satlink_term_1"]
+    assert cells.CELLS == ["satlink_buf_1", LATCH, "satlink_mux2_1", "satlink_bias_1", "satlink_term_1"]
     assert cells.module(LATCH) is latch
     assert cells.circuit(LATCH) is latch.CIRCUIT
 
@@ -187,44 +185,11 @@ def test_committed_schematic_is_the_writers(tmp_path):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     """The latch's layout, drawn once with the kit's PCells."""
-    folder = tmp_path_factory.mktemp("drawn")
-    path = folder / f"{LATCH}.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH), TMPDIR=str(folder))
-    print(f"latch test: drawing {LATCH}")
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "satlink" / "draw.py"), "-rd", f"cell={LATCH}", "-rd", f"out={path}"],
-                   env=env, check=True, capture_output=True)
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def layer_shapes(layout, name):
-    """The top cell's boxes on one layer, in um, and its texts with their points."""
-    shapes = layout.top_cell().shapes(layout.layer(*tech.LAYERS[name]))
-    boxes = [shape.dbox for shape in shapes.each() if shape.is_box()]
-    texts = [(shape.text_string, shape.text_dpos) for shape in shapes.each() if shape.is_text()]
-    return boxes, texts
-
-
-def region(layout, name):
-    top = layout.top_cell()
-    return db.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+    return draw(LATCH, tmp_path_factory.mktemp("drawn"))
 
 
 def width_um():
     return SITES * tech.SITE_WIDTH
-
-
-def labelled(layout, net):
-    """The pin shapes that hold the net's label, on each metal, and the labels' metals."""
-    found, labels = {}, []
-    for metal, (pin_layer, text_layer) in tech.METALS.items():
-        boxes, _ = layer_shapes(layout, pin_layer)
-        _, texts = layer_shapes(layout, text_layer)
-        points = [point for string, point in texts if string == net]
-        labels += [metal] * len(points)
-        found[metal] = [box for box in boxes if any(box.contains(point) for point in points)]
-    return found, labels
 
 
 def test_drawn_cell_is_one_flat_cell(drawn):

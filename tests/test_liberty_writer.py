@@ -1,4 +1,5 @@
 # Tests of the Liberty writer
+import itertools
 import json
 import re
 
@@ -6,7 +7,7 @@ import pytest
 
 from satlink.writers import liberty
 
-from common import CELL, ROOT
+from common import CELL, ROOT, logic_level
 
 INPUTS = ["A", "A_N", "VBN"]
 
@@ -314,3 +315,46 @@ def test_termination_pins_carry_a_direction_only(term_library, port):
 
 def test_termination_area_is_its_block_size(term_library):
     assert "    area : 368.6592 ;" in term_library
+
+
+# The multiplexer's group
+
+MUX = "satlink_mux2_1"
+MUX_INPUTS = ["A", "A_N", "B", "B_N", "S", "S_N", "VBN"]
+
+
+@pytest.fixture
+def mux_library(tmp_path):
+    print(f"writing the library of {MUX} at tt")
+    caps_file(tmp_path / f"{MUX}.tt.json", MUX, "tt", {port: 10.0 for port in MUX_INPUTS})
+    return cell_text(liberty.write("tt", [MUX], ROOT / "lef", tmp_path, tmp_path / "lib").read_text(), MUX)
+
+
+def test_mux_outputs_carry_its_function(mux_library):
+    print("reading the functions of Y and Y_N")
+    assert '      function : "(A & !S) | (B & S)" ;' in pin_group(mux_library, "Y")
+    assert '      function : "!((A & !S) | (B & S))" ;' in pin_group(mux_library, "Y_N")
+
+
+@pytest.mark.parametrize("port, complement", [("A", "A_N"), ("B", "B_N"), ("S", "S_N")])
+def test_mux_true_inputs_name_their_complements(mux_library, port, complement):
+    print(f"reading the complement of {port}")
+    assert f'      complementary_pin : "{complement}" ;' in pin_group(mux_library, port)
+
+
+@pytest.mark.parametrize("port", ["A_N", "B_N", "S_N", "VBN"])
+def test_mux_other_inputs_name_no_complement(mux_library, port):
+    print(f"reading {port}")
+    assert "complementary_pin" not in pin_group(mux_library, port)
+    assert "direction : input ;" in pin_group(mux_library, port)
+
+
+def test_mux_functions_pass_b_while_s_is_high_and_a_otherwise(mux_library):
+    functions = {port: re.search(r'function : "(.*)" ;', pin_group(mux_library, port)).group(1) for port in ("Y", "Y_N")}
+
+    # Try every input vector
+    for a, b, s in itertools.product((0, 1), repeat=3):
+        expected = b if s else a
+        levels = {"A": a, "B": b, "S": s}
+        print(f"A={a} B={b} S={s}: Y should be {expected}")
+        assert (logic_level(functions["Y"], levels), logic_level(functions["Y_N"], levels)) == (expected, 1 - expected)

@@ -1,4 +1,6 @@
 # Tests of the pin capacitance measurement
+import json
+
 import pytest
 
 from satlink import cells, corners, tech
@@ -151,3 +153,15 @@ def test_cell_without_inputs_has_no_capacitance_to_measure(tmp_path):
     netlist.write_text(".subckt satlink_bias_1 VBN REF VDD VSS\n.ends\n")
     assert pincap.measure("satlink_bias_1", "tt", netlist, tmp_path / "run") == {}
     assert not (tmp_path / "run").exists()
+
+
+def test_write_of_a_cell_without_inputs_makes_its_folder(tmp_path):
+    # Write the termination's empty table first into a folder that no run has made
+    netlist = tmp_path / "satlink_term_1.spice"
+    netlist.write_text("* termination\n")
+    out = tmp_path / "build" / "char"
+    print(f"writing the termination's pin capacitances into {out}")
+
+    path = pincap.write("satlink_term_1", "tt", netlist, out)
+    assert path == out / "satlink_term_1.tt.json"
+    assert json.loads(path.read_text()) == {"cell": "satlink_term_1", "corner": "tt", "capacitance_ff": {}}

@@ -1,7 +1,5 @@
 # Tests of the termination cell
 import math
-import os
-import subprocess
 
 import klayout.db as db
 import pytest
@@ -12,6 +10,7 @@ from satlink.circuit import Rppd, Tap
 from satlink.writers import spice
 
 from common import ROOT
+from drawn import draw
 
 TERM = "satlink_term_1"
 # Name the kit's rppd body layer, which the cell's generator does not draw itself
@@ -99,15 +98,7 @@ def test_pins_are_six_um_and_vdd_twelve_on_their_narrow_side():
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     """The termination's layout, drawn once with the kit's PCells."""
-    folder = tmp_path_factory.mktemp("drawn")
-    path = folder / f"{TERM}.gds"
-    env = dict(os.environ, KLAYOUT_PATH=str(tech.KLAYOUT_TECH), TMPDIR=str(folder))
-    print(f"term test: drawing {TERM}")
-    subprocess.run(["klayout", "-zz", "-r", str(ROOT / "satlink" / "draw.py"), "-rd", f"cell={TERM}", "-rd", f"out={path}"],
-                   env=env, check=True, capture_output=True)
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout
+    return draw(TERM, tmp_path_factory.mktemp("drawn"))
 
 
 def boxes(layout, layer):

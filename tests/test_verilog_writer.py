@@ -1,10 +1,12 @@
 # Tests of the Verilog writer
+import itertools
+
 import pytest
 
 from satlink import UnknownName
 from satlink.writers import verilog
 
-from common import ROOT, written_lines
+from common import ROOT, logic_level, written_lines
 
 
 @pytest.fixture
@@ -85,7 +87,8 @@ def test_committed_latch_module_is_the_writers(tmp_path):
 
 
 def test_module_of_a_cell_that_is_not_in_the_library_fails(tmp_path):
-    with pytest.raises(UnknownName, match="unknown cell 'satlink_nosuch_1'; the library has satlink_buf_1, satlink_latch_1, satlink_bias_1"):
+    library = "satlink_buf_1, satlink_latch_1, satlink_mux2_1, satlink_bias_1, satlink_term_1"
+    with pytest.raises(UnknownName, match=f"unknown cell 'satlink_nosuch_1'; the library has {library}$"):
         verilog.write("satlink_nosuch_1", tmp_path)
     assert not list(tmp_path.iterdir())
 
@@ -112,3 +115,39 @@ def test_termination_module_declares_its_line_ends_as_inouts_and_drives_nothing(
 
 def test_committed_termination_module_is_the_writers(tmp_path):
     assert (ROOT / "verilog" / "satlink_term_1.v").read_text() == verilog.write("satlink_term_1", tmp_path).read_text()
+
+
+# The multiplexer's module
+
+MUX = "satlink_mux2_1"
+
+
+@pytest.fixture
+def mux_lines(tmp_path):
+    print(f"writing the module of {MUX}")
+    return verilog.write(MUX, tmp_path).read_text().splitlines()
+
+
+def test_mux_module_ports_leave_out_supplies(mux_lines):
+    assert f"module {MUX} (A, A_N, B, B_N, S, S_N, Y, Y_N, VBN);" in mux_lines
+
+
+def test_mux_outputs_are_its_function_and_complement(mux_lines):
+    assert [line for line in mux_lines if line.startswith("  assign")] == [
+        "  assign Y = (A & ~S) | (B & S);", "  assign Y_N = ~((A & ~S) | (B & S));"]
+
+
+def test_mux_assigns_pass_b_while_s_is_high_and_a_otherwise(mux_lines):
+    assigns = dict(line.removeprefix("  assign ").rstrip(";").split(" = ") for line in mux_lines if line.startswith("  assign"))
+
+    # Try every input vector
+    for a, b, s in itertools.product((0, 1), repeat=3):
+        expected = b if s else a
+        levels = {"A": a, "B": b, "S": s}
+        print(f"A={a} B={b} S={s}: Y should be {expected}")
+        assert (logic_level(assigns["Y"], levels), logic_level(assigns["Y_N"], levels)) == (expected, 1 - expected)
+
+
+def test_committed_mux_module_is_the_writers(tmp_path):
+    print("comparing the committed module with the writer's")
+    assert (ROOT / "verilog" / f"{MUX}.v").read_text() == verilog.write(MUX, tmp_path).read_text()

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from satlink import SatlinkError, cells, cli, corners, fixture, tech
-from satlink.benches import bias, cml, divider, latch, measure, term
+from satlink.benches import bias, cml, divider, latch, measure, mux2, term
 from satlink.char import ngspice
 from satlink.circuit import Mos, Rppd
 
@@ -25,6 +25,7 @@ FMAX_MARGIN = 0.05
 SUPPLY_TOLERANCE = 0.02
 VALUES = "build/signoff/satlink/spec/values.csv"
 LATCH_LOG = "build/signoff/satlink/spec/latch/tt/command.log"
+MUX_LOG = "build/signoff/satlink/spec/mux2/tt/command.log"
 # The bias and termination benches' logs, under the sign-off run's spec folder
 SPEC = "build/signoff/satlink/spec"
 # Branches that draw the bias cell's current from VDD, by the schematic's devices
@@ -86,9 +87,10 @@ def agree(measured, expected, tolerance=TOLERANCE):
     return abs(ratio - 1) <= tolerance + 1e-12, ratio
 
 
-def ring_deck(cell, header, netlist, vdd, includes=()):
+def ring(deck, vdd, add):
+    """Wire RING_STAGES cells into a ring that inverts once, each added by add(n, pins), started from a held state,
+    and return the deck's text that measures one period."""
     low, high = cml.levels(vdd)
-    deck = cml.Deck(f"ring of {RING_STAGES} {cell}", cell, header, netlist, vdd, includes=includes)
     nets = [(f"r{n}", f"rn{n}") for n in range(RING_STAGES)]
     for n in range(RING_STAGES):
         a, a_n = nets[n]
@@ -96,12 +98,17 @@ def ring_deck(cell, header, netlist, vdd, includes=()):
         # Cross the last stage's outputs to make the ring invert once
         if n == RING_STAGES - 1:
             y, y_n = y_n, y
-        deck.instance(f"ring{n}", {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n})
+        add(n, {"A": a, "A_N": a_n, "Y": y, "Y_N": y_n})
         deck.wiring(a, a_n)
     deck.lines.append(f".ic v(r0)={high} v(rn0)={low}")
     control = [*ngspice.transient(f"{cml.STEP_PS}p", f"{RING_NS}n", f"{cml.STEP_PS}p"), "let ring = v(r0) - v(rn0)",
                "meas tran ring_t1 when ring=0 rise=3", "meas tran ring_t2 when ring=0 rise=4"]
     return deck.text(control)
+
+
+def ring_deck(cell, header, netlist, vdd, includes=()):
+    deck = cml.Deck(f"ring of {RING_STAGES} {cell}", cell, header, netlist, vdd, includes=includes)
+    return ring(deck, vdd, lambda n, pins: deck.instance(f"ring{n}", pins))
 
 
 def alone_deck(cell, header, netlist, bias_netlist, vdd):
@@ -254,6 +261,116 @@ def check_latch(corner_name, log_path, netlist, buffer_netlist, folder):
     results.append(("fmax_ghz", fmax, f"{'divides' if below.divides else 'does not divide'} at {frequencies[0]:g} GHz, "
                     f"{'divides' if above.divides else 'does not divide'} at {frequencies[1]:g} GHz, clock through {LONG_CLOCK_CHAIN} buffers",
                     below.least_swing_mv / divider.LEAST_MV, ok))
+    return results
+
+
+def mux_ring_deck(header, netlist, vdd, includes):
+    """A ring of RING_STAGES multiplexers through A, the select and B held low by buffers, started from a held state."""
+    deck = mux2.MuxDeck(f"ring of {RING_STAGES} {mux2.MUX} through A", header, netlist, vdd, includes)
+    held = {name: deck.held(f"r{name.lower()}", 0) for name in ("S", "B")}
+
+    def add(n, pins):
+        for name, (true, complement) in held.items():
+            pins.update({name: true, f"{name}_N": complement})
+        deck.add(mux2.MUX, f"ring{n}", pins, (0, n))
+
+    return ring(deck, vdd, add)
+
+
+def buffer_into_mux_deck(header, netlist, vdd, includes):
+    """A chain of buffers whose last one drives a multiplexer's A pins, as a multiplexer drives the next in the
+    bench's data chain, the select and B held low; run as the bench runs its delay chains."""
+    low, high = cml.levels(vdd)
+    deck = mux2.MuxDeck(f"buffers at {mux2.DELAY_GHZ:g} GHz into the A pins of {mux2.MUX}", header, netlist, vdd, includes)
+    held = {name: deck.held(f"l{name.lower()}", 0) for name in ("S", "B")}
+    source = cml.square(low, high, mux2.DELAY_GHZ)
+    stages = [("y_0", "yn_0")]
+    deck.lines += [f"va y_0 0 {source[0]}", f"van yn_0 0 {source[1]}"]
+    for k in range(1, mux2.DELAY_CELLS + 1):
+        stages.append((f"y_{k}", f"yn_{k}"))
+        deck.lines.append(f".nodeset v(y_{k})={low} v(yn_{k})={high}")
+        deck.add(mux2.BUFFER, f"b{k}", {"A": stages[k - 1][0], "A_N": stages[k - 1][1], "Y": stages[k][0], "Y_N": stages[k][1]},
+                 (0, mux2.DELAY_CELLS - k))
+        deck.wiring(*stages[k])
+
+    # Load the last buffer with a multiplexer, loaded in turn by a like one
+    last = stages[-1]
+    for name, inputs, outputs in (("load", last, ("q", "qn")), ("end", ("q", "qn"), ("q2", "qn2"))):
+        pins = {"A": inputs[0], "A_N": inputs[1], "Y": outputs[0], "Y_N": outputs[1]}
+        for held_name, (true, complement) in held.items():
+            pins.update({held_name: true, f"{held_name}_N": complement})
+        deck.add(mux2.MUX, name, pins, (0, -1))
+    deck.wiring("q", "qn")
+    deck.lines.append(f"bdut_diff dut_diff 0 v=v({last[0]})-v({last[1]})")
+    control = cml.settle_control(mux2.DELAY_GHZ, False, last, cml.arrival_ns(mux2.DELAY_CELLS), 1, deck.bias.warmup_ns)
+    control += ["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+                f"wrdata waves.txt {' '.join(cml.probes(mux2.DELAY_CELLS, deck.bias))}"]
+    return deck.text(control)
+
+
+def check_mux2(corner_name, log_path, netlist, folder):
+    """Compare the multiplexer's swing, data delay and fmax with hand calculations and second simulations.
+
+    The bench prints each DC vector's swing, steering and tails in one order (the core's tail, then the
+    pre-stage's), so the swing's comparison pairs them vector by vector.
+    """
+    corner = corners.corner(corner_name)
+    if corner_name != "tt":
+        raise CrossCheckError("the hand values hold at tt, where rppd has its typical sheet resistance")
+    figures = read_log(log_path)
+    for name in ("swing_mv", "steer_pct", "tail_ua", "delay_ps", "fmax_ghz"):
+        if name not in figures:
+            raise CrossCheckError(f"{log_path} prints no {name}")
+    states = len(figures["swing_mv"])
+    if not states or len(figures["steer_pct"]) != states or len(figures["tail_ua"]) != 2 * states:
+        raise CrossCheckError(f"{log_path} prints {states} swings, {len(figures['steer_pct'])} steerings and "
+                              f"{len(figures['tail_ua'])} tails, not one of each and two tails a vector")
+    header = (Path(folder) / "header.spice").resolve()
+    header.parent.mkdir(parents=True, exist_ok=True)
+    header.write_text("\n".join(ngspice.header(corner)) + "\n")
+    includes = [Path(netlist).with_name(f"{name}.spice") for name in (mux2.BUFFER, fixture.BIAS)]
+    title = f"crosscheck {mux2.MUX} {corner_name}"
+    results = []
+
+    # Swing against (2s - 1) I R in each vector, the worst ratio reported
+    ohms = cells.circuit(mux2.MUX).device("R1").ohms
+    pairs = []
+    for k in range(states):
+        expected = (2 * figures["steer_pct"][k] / 100 - 1) * figures["tail_ua"][2 * k] * 1e-6 * ohms * 1e3
+        pairs.append((figures["swing_mv"][k], expected, agree(figures["swing_mv"][k], expected)))
+    swing, expected, (ok, ratio) = max(pairs, key=lambda pair: abs(pair[2][1] - 1))
+    ok = all(pair[2][0] for pair in pairs)
+    results.append(("swing_mv", swing, f"(2s - 1) I R with R1 = {ohms:.0f} ohm ({expected:.1f} mV), the furthest of {states} DC cases", ratio, ok))
+
+    # Data delay against a ring of like cells through A
+    delay = max(figures["delay_ps"])
+    output = ngspice.simulate(f"{title}: ring through A", mux_ring_deck(header, netlist, corner.vdd, includes), Path(folder) / "ring", sys.stderr)
+    times = ngspice.values(output, ["ring_t1", "ring_t2"])
+    stage = 1e12 * measure.delay(times["ring_t1"], times["ring_t2"], "ring period") / (2 * RING_STAGES)
+    ok, ratio = agree(delay, stage)
+    results.append(("delay_ps", delay, f"ring period / {2 * RING_STAGES} through A ({stage:.1f} ps)", ratio, ok))
+
+    # Data delay against a buffer's into the same load, which must be shorter
+    deck = buffer_into_mux_deck(header, netlist, corner.vdd, includes)
+    where = Path(folder) / "buffer_into_mux"
+    (where / "waves.txt").unlink(missing_ok=True)
+    ngspice.simulate(f"{title}: buffers into a multiplexer", deck, where, sys.stderr)
+    # Leave the last two stages unmatched, because only the last buffer drives a multiplexer
+    chain = cml.read_chain(where, mux2.DELAY_GHZ, corner.vdd, mux2.DELAY_CELLS, mux2.BIAS, 1)
+    buffer = max(cml.edge_delays(chain, mux2.DELAY_CELLS))
+    results.append(("delay_ps", delay, f"a buffer into the same load ({buffer:.1f} ps), which must be shorter", delay / buffer, buffer < delay))
+
+    # fmax on the select against chains 5% below and above it
+    fmax = min(figures["fmax_ghz"])
+    frequencies = [round((1 - FMAX_MARGIN) * fmax, 4), round((1 + FMAX_MARGIN) * fmax, 4)]
+    drive = mux2.FMAX_DRIVES[mux2.SLOWEST]
+    chains = mux2.run_chains(header, netlist, corner.vdd, [(drive, frequency) for frequency in frequencies], Path(folder) / "chains",
+                             f"{title}: chains through {drive.toggled}", "chain", includes=includes)
+    below, above = (chains[(drive, frequency)] for frequency in frequencies)
+    ok = mux2.holds(below) and not mux2.holds(above)
+    results.append(("fmax_ghz", fmax, f"{below.least_mv:.0f} mV at {frequencies[0]:g} GHz ({below.before_mv:.0f} mV in the stage before), "
+                    f"{above.least_mv:.0f} mV at {frequencies[1]:g} GHz ({above.before_mv:.0f} mV before), {mux2.CHAIN_CELLS} cells through "
+                    f"{drive.toggled}, each passing only where its last two stages agree within 1%", below.least_mv / cml.FMAX_LIMIT_MV, ok))
     return results
 
 
@@ -421,7 +538,9 @@ def report(cell, values, netlist, folder):
 
     def compare():
         cells.module(cell)
-        if cell == latch.LATCH:
+        if cell == mux2.MUX:
+            results = check_mux2("tt", values, netlist, folder)
+        elif cell == latch.LATCH:
             results = check_latch("tt", values, netlist, Path(netlist).with_name(f"{latch.BUFFER}.spice"), folder)
         elif cell == bias.BIAS:
             results = check_bias(values, folder)
@@ -451,12 +570,12 @@ def report(cell, values, netlist, folder):
 def main(argv=None):
     parser = cli.Parser(prog=PROG)
     parser.add_argument("cell")
-    parser.add_argument("--values", help="the sign-off values, the latch bench's log, or for the bias and termination cells the spec folder (default: those of the last sign-off run)")
+    parser.add_argument("--values", help="the sign-off values, the latch's or the multiplexer's bench log, or for the bias and termination cells the spec folder (default: those of the last sign-off run)")
     parser.add_argument("--netlist")
     parser.add_argument("--folder", default="build/crosscheck")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice").resolve()
-    values = args.values or {latch.LATCH: LATCH_LOG, bias.BIAS: SPEC, term.TERM: SPEC}.get(args.cell, VALUES)
+    values = args.values or {latch.LATCH: LATCH_LOG, mux2.MUX: MUX_LOG, bias.BIAS: SPEC, term.TERM: SPEC}.get(args.cell, VALUES)
     return report(args.cell, values, netlist, Path(args.folder) / args.cell)
 
 

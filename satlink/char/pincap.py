@@ -124,5 +124,7 @@ def write(cell, corner_name, netlist, out_dir):
     folder = Path(out_dir) / "runs" / f"pincap.{cell}.{corner_name}"
     caps = measure(cell, corner_name, netlist, folder)
     path = Path(out_dir) / f"{cell}.{corner_name}.json"
+    # Make the folder here, because a cell with no input pin runs nothing that would make it
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"cell": cell, "corner": corner_name, "capacitance_ff": caps}, indent=1) + "\n")
     return path

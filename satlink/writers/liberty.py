@@ -11,6 +11,7 @@ GENERATOR = "satlink.writers.liberty"
 FUNCTIONS = {
     "satlink_buf_1": {"Y": "A", "Y_N": "!A"},
     "satlink_latch_1": {"Q": "IQ", "Q_N": "IQN"},
+    "satlink_mux2_1": {"Y": "(A & !S) | (B & S)", "Y_N": "!((A & !S) | (B & S))"},
     "satlink_bias_1": {},
     "satlink_term_1": {},
 }

@@ -4,7 +4,7 @@ Satlink is a library of current-mode logic (CML) cells for the IHP SG13G2 proces
 
 ## Cells
 
-Four cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlink_latch_1`, the bias reference `satlink_bias_1` and the line termination `satlink_term_1`.
+Five cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlink_latch_1`, the 2:1 multiplexer `satlink_mux2_1`, the bias reference `satlink_bias_1` and the line termination `satlink_term_1`.
 
 ### satlink_buf_1
 
@@ -72,6 +72,43 @@ The table below gives the latch's figures after extraction, with VBN from the ex
 | Pin capacitance of D and D_N | 13.7 and 10.2 fF | 12.2 and 12.4 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 182da99 |
 | Pin capacitance of CLK and CLK_N | 9.3 and 9.3 fF | 8.6 and 8.8 fF | | as above |
 | Pin capacitance of VBN | 166.0 fF | 144.8 fF | | as above |
+
+### satlink_mux2_1
+
+`satlink_mux2_1` is a 2:1 multiplexer, Y = S ? B : A. It is the latch's circuit with the hold pair's gates taken out to the A inputs, so a select pre-stage inside the cell turns S and S_N into a wider swing for the select pair, as the latch's clock pre-stage does. Its ports are these:
+
+| Port | Direction | Layer | Function |
+|---|---|---|---|
+| A | input | Metal1 | true data input, passed while S is low |
+| A_N | input | Metal1 | complement of A |
+| B | input | Metal1 | true data input, passed while S is high |
+| B_N | input | Metal1 | complement of B |
+| S | input | Metal1 | true select |
+| S_N | input | Metal1 | complement of S |
+| Y | output | Metal2 | true output |
+| Y_N | output | Metal2 | complement of Y |
+| VBN | input | Metal3 | tail bias of the multiplexer and of its pre-stage |
+| VDD | power | Metal1 | middle rail |
+| VSS | ground | Metal1 | bottom and top rails |
+
+The table below gives the multiplexer's figures after extraction, with VBN from the extracted `satlink_bias_1`. The DC figures come from chains of 8 multiplexers through A (S low) and through B (S high), with the other data input held high and held low by a buffer, in both states, each also with every cell's VSS raised 2 mV above the bias cell's. So each cell gives the range over all eight input vectors. The delays are taken in chains of 8 like cells, the data delays at 1.5 GHz and the select delay at 0.5 GHz. fmax is the highest frequency at which a 24-cell chain through S settles with 200 mV in every period and its last two stages within 1%, and chains through A and through B pass at that frequency. The Satlink design notes (section satlink_mux2_1) say how each figure is measured and why three of them miss their limits.
+
+| Figure | tt | ss | Limit | Run |
+|---|---|---|---|---|
+| Width | 44.16 um (92 sites) | | | lef/satlink_mux2_1.lef, written by `make cells` |
+| Single-ended swing | 351.9 to 360.0 mV | 301.3 to 309.9 mV | 250 to 400 mV | `signoff sim signoff/satlink.toml mux2` at commit MUXCODE |
+| Core tail current | 242.6 to 247.9 uA | 195.0 to 198.7 uA | 140 to 280 uA | as above |
+| Pre-stage tail current | 185.4 to 189.3 uA | 149.6 to 152.2 uA | 140 to 280 uA | as above |
+| Steering | 99.67 to 99.72% | 98.02 to 98.46% | at least 95% | as above |
+| Least tail margin (drain less saturation voltage) | 239.8 mV | 107.3 mV | at least 50 mV | as above |
+| Core tail over the bias cell's replica's | 0.979 to 1.001 | 0.979 to 0.997 | 0.95 to 1.05 | as above |
+| Data delay, A or B to Y, the greatest | 51.0 ps | 58.7 ps | at most 40 ps, not met | as above |
+| Select delay, S to Y, the greatest | 146.2 ps | 170.8 ps | at most 45 ps, not met | as above |
+| fmax, the least over A, B and S (on S) | 1.43 GHz | 1.22 GHz | at least 8 GHz, not met | as above |
+| Pin capacitance of A and A_N | 13.9 and 12.8 fF | 13.0 and 12.3 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` |
+| Pin capacitance of B and B_N | 13.8 and 12.2 fF | 13.0 and 11.6 fF | | as above |
+| Pin capacitance of S and S_N | 9.2 and 9.3 fF | 8.6 and 8.8 fF | | as above |
+| Pin capacitance of VBN | 171.4 fF | 145.0 fF | | as above |
 
 ### satlink_bias_1
 
@@ -159,7 +196,7 @@ The tests are run with:
 make test
 ```
 
-`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the figures of the buffer and the latch at tt, and those of the bias cell and the termination, with a hand calculation or a second simulation.
+`make test` runs the unit tests of the project's Python code with pytest, then everything that `make` does, and then `make crosscheck`, which compares the figures of the buffer, the latch and the multiplexer at tt, and those of the bias cell and the termination, with a hand calculation or a second simulation.
 
 After a change to a cell or a writer, run `make views` and commit the refreshed views with the change. `make views` builds, extracts, characterises and checks the taps of every cell against the schematics just built in build/spice, and only when all of that has passed does it copy every built view over its committed copy. When any step fails, no committed file is touched. Sign-off compares each committed view with the copy just built, so a stale committed view fails its rebuilt check. `make pending` prints the open items.
 
@@ -222,7 +259,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 
 | Variable | Value |
 |---|---|
-| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef, lef/satlink_bias_1.lef, lef/satlink_term_1.lef) |
+| ADDITIONAL_LEFS | lef/satlink.lef first, then the LEF of each cell (lef/satlink_buf_1.lef, lef/satlink_latch_1.lef, lef/satlink_mux2_1.lef, lef/satlink_bias_1.lef, lef/satlink_term_1.lef) |
 | ADDITIONAL_LIBS | lib/satlink_tt.lib, or lib/satlink_ss.lib for the slow corner |
 | ADDITIONAL_GDS | build/gds/*.gds, after you have run `make cells` |
 | ADDITIONAL_SITES | satlink_site |
@@ -240,7 +277,7 @@ Each Satlink row cell spans one R0 row of the kit and the MX row above it, so th
 
 Each differential input pair (A and A_N) is two pins that always switch together. Connect A to the true output of the driving cell and A_N to its complement. The router treats the two as separate nets.
 
-VBN is an ordinary net, routed to the Metal3 pin of each cell. One `satlink_bias_1` drives it for up to 32 drive-1 tails, a latch counting as two, on up to 200 um of Metal3. Leave its REF pin open.
+VBN is an ordinary net, routed to the Metal3 pin of each cell. One `satlink_bias_1` drives it for up to 32 drive-1 tails, a latch or a multiplexer counting as two, on up to 200 um of Metal3. Leave its REF pin open.
 
 `satlink_term_1` is a block with no site. Place it as a macro near the pads of its line, and connect P, N and VDD on Metal5 with wires at least 6 um wide (12 um for VDD), and VSS on Metal1.
 
@@ -254,4 +291,4 @@ A CML output is high at VDD and low at VDD less its swing. The architecture targ
 
 The benches and sign-off drive inputs at CML levels from 0.70 VDD to VDD. The buffer's measured swing, steering, tail current, load resistance and VBN are in the table of section Cells.
 
-Each output has an rppd load, and VBN sets the tail current. In a block, drive VBN from `satlink_bias_1`, one bias cell for every 32 drive-1 tails or fewer (a latch counts as two), and keep every cell's VSS within 2 mV of the bias cell's. Sign-off and every cell bench do the same: they simulate the extracted bias cell on VBN through 200 um of Metal3, with no more than 32 tails on it. A buffer whose VSS sits 5 mV above the bias cell's loses 4.5% of its tail current at ss. When a chain starts toggling, VBN dips by about 4 mV and recovers within about 30 ns, so the first periods of a burst after an idle spell swing a little less than the figures of section Cells, which are taken after that time. The gate study, the latch scheme study and the latch's review runs still bias their cells from an ideal replica loop on a copy of the buffer's stage.
+Each output has an rppd load, and VBN sets the tail current. In a block, drive VBN from `satlink_bias_1`, one bias cell for every 32 drive-1 tails or fewer (a latch or a multiplexer counts as two), and keep every cell's VSS within 2 mV of the bias cell's. Sign-off and every cell bench do the same: they simulate the extracted bias cell on VBN through 200 um of Metal3, with no more than 32 tails on it. A buffer whose VSS sits 5 mV above the bias cell's loses 4.5% of its tail current at ss. When a chain starts toggling, VBN dips by about 4 mV and recovers within about 30 ns, so the first periods of a burst after an idle spell swing a little less than the figures of section Cells, which are taken after that time. The gate study, the latch scheme study and the latch's review runs still bias their cells from an ideal replica loop on a copy of the buffer's stage.

@@ -316,6 +316,75 @@ The divider of two latches starts from its balanced state at both corners (row V
 
 At ss the pre-stage alone (69.4 ps) and the core alone (100.4 ps) each exceed the 45 ps clock-to-Q limit, and D to Q must fall by 43% to meet its 40 ps (row V5). The core takes about 30 ps longer than D to Q at both corners, the time for the current to move from the hold pair to the tracking pair. No resizing within the scheme closes that gap, so the next step is to add D to Q and both parts of the clock-to-Q delay to the latch scheme study and search narrower pairs, a lower-resistance pre-stage and a narrower clock pair there before the latch is drawn again.
 
+## satlink_mux2_1
+
+The multiplexer is the latch's circuit with its hold pair's gates taken out to the A inputs (section Stacked cells). The B pair sits where the latch's tracking pair does and passes while S is high, and the A pair sits where the hold pair does and passes while S is low. The select pre-stage is the latch's clock pre-stage, so S and S_N load their driver like a buffer's input. Every device keeps the latch's size in the same role, so the bias cell's replica, which copies the latch's path, copies the multiplexer's too. The architecture's cell table names the data inputs A0 and A1, while the cell follows the work order's A and B, as and2 and xor2 name theirs (design review, row Z1).
+
+| Device | Nets (d g s) | Size |
+|---|---|---|
+| MB1, MB2 (B pair) | Y_N B NB, Y B_N NB | 8.0 um, l = 0.13 um, 5 fingers |
+| MA1, MA2 (A pair) | Y_N A NA, Y A_N NA | 8.0 um, l = 0.13 um, 5 fingers |
+| MS1, MS2 (select pair) | NB SB TL, NA SA TL | 12.005 um, l = 0.13 um, 7 fingers |
+| MT (tail) | TL VBN VSS | 22.295 um, l = 0.3 um, 13 fingers |
+| R1, R2 | VDD Y_N, VDD Y | rppd w = 0.5 um, l = 2.6 um |
+| MP1, MP2 (pre-stage pair) | SA S TP, SB S_N TP | 4.02 um, l = 0.13 um, 3 fingers |
+| MPT (pre-stage tail) | TP VBN VSS | 17.15 um, l = 0.3 um, 10 fingers |
+| RP1, RP2 | VDD SA, VDD SB | rppd w = 0.5 um, l = 5.5 um |
+
+The layout is drawn by the latch's generator (satlink/cells/stacked.py), which now draws both cells from their roles, and the latch's layout is unchanged by the move. The row, the straps, the loads and the Metal3 tracks are the latch's, with SB, SA, Y and Y_N on the tracks of CK, CK_N, Q and Q_N. The A pair's gates are Metal1 pins instead of rising to the output tracks. The cell is 92 sites wide (44.16 um).
+
+| Pin | Layer | Rectangle (um) |
+|---|---|---|
+| A | Metal1 | 37.45 2.79 39.58 3.05 |
+| A_N | Metal1 | 40.70 2.79 42.83 3.05 |
+| B | Metal1 | 12.87 2.79 15.00 3.05 |
+| B_N | Metal1 | 16.12 2.79 18.25 3.05 |
+| S | Metal1 | 0.91 2.53 2.02 2.79 |
+| S_N | Metal1 | 10.64 2.53 11.75 2.79 |
+| Y | Metal2 | 42.90 2.145 43.18 5.00 |
+| Y_N | Metal2 | 13.03 2.145 13.31 5.185 |
+| VBN | Metal3 | 6.03 2.905 28.15 3.165 |
+
+As in the latch, Y runs beside the SA track and couples 2.93 fF to it in the extraction, while Y_N couples 0.34 fF (todo:layout:latch_tracks).
+
+### Multiplexer bench
+
+The mux2 bench (`[[bench]] mux2`, satlink/benches/mux2.py) simulates the extracted multiplexer, buffer and bias cell. Every chain drives one input of every cell and holds the others, each held input through one buffer from a source at the library's levels, so that a cell drives it. One bias cell drives at most 32 tails, a multiplexer counting as two, so the decks hold as many bias cells as they need, each on its own VBN through 200 um of Metal3. The cells under test, their loads and their neighbours sit on the first one, whose replica the deck probes.
+
+| Step | What it does | Fails when |
+|---|---|---|
+| DC | chains of 8 multiplexers through A with S low and through B with S high, the other data input held high and held low, in both states, solved at the operating point, each once at the bias cell's VSS and once with every cell's VSS 2 mV above it: all eight input vectors | the replica lies 20% or more off, an input or output pair of a cell under test is no CML state that its drive gives, or the last two stages differ by 1% or more |
+| Data delay | chains of 8 cells at 1.5 GHz through A (S low, B held high and low) and through B (S high, A held high and low), both edges of each, after a 20 ns warm-up | a chain does not settle, its last two stages differ by 1% or more, or the replica has not come back within 0.5% of its operating point |
+| Select delay | chains of 8 cells at 0.5 GHz through S, with A low and B high (Y follows S) and with A high and B low (Y follows S_N), both edges of each, the output's edge taken in the sense that the data give | as for the data delay |
+| fmax | a search on 24-cell chains through S (A low, B high) on the grid of 2% steps from the committed figure, then one 24-cell chain through A and one through B at the result | as for the buffer's search, a data input's chain that fails at the result, which the bench names |
+
+The bench prints delay_ps and select_delay_ps as the greatest of their cases, and every case in delay_each_ps and select_delay_each_ps. A frequency passes only where the last cell swings 200 mV in every judged period and the stage before lies within 1% of it, because near its fmax a chain through S loses its swing over its last stages (design review, row Z2). The select is searched in full because it was expected to be the slowest input, and in the runs below chains through A and B at its result swing 354 to 355 mV at tt and 291 mV at ss, against 334 and 279 mV through S. The multiplexer's chains warm up for 20 ns instead of the fixture's 30 (design review, row Z5). The tails, their margins and the tail ratio are read finger by finger as in the latch bench.
+
+The figures are in the table of the Satlink README, section satlink_mux2_1, from the bench run named there. Swing, both tails, steering, tail margin and tail ratio meet their limits at both corners in all eight vectors. The unequal vectors swing least (301.3 mV at ss with VSS raised), and the equal ones 1.5 mV more at ss, because the select pair steers about 99.9% with the pre-stage's wide swing and most of the loss lies in the data pairs. Three figures miss:
+
+| Figure | Miss | Why |
+|---|---|---|
+| delay_ps | 51.0 ps at tt and 58.7 ps at ss against 40 | each output carries the drains of two data pairs of 8 um, the next cell's 8 um data pair and 8.8 fF (Y_N) or 10.9 fF (Y) of extracted wiring, the latch's output without its hold pair's gate |
+| select_delay_ps | 146.2 ps at tt and 170.8 ps at ss against 45 | the pre-stage takes about 61 to 69 ps (the latch's review runs), and the current then moves from one data pair to the other, as the latch's clock to Q does |
+| fmax_ghz | 1.43 GHz at tt and 1.22 GHz at ss against 8 | the chain through S, whose stage delay is three times a data input's |
+
+### Hand checks of the multiplexer
+
+`make crosscheck` compares the multiplexer's figures at tt with hand figures or second simulations (satlink/benches/crosscheck.py, check_mux2). On the bench's figures from `signoff sim` of the mux2 bench at tt, with the code of the commit that added the cell, all four agreed:
+
+| Figure | Bench | Second value | Ratio |
+|---|---|---|---|
+| swing_mv | 360.0 mV | 363.9 mV, (2s - 1) I R with the case's steering and core tail and R1 = 1476 ohm, the furthest of the 16 DC cases | 0.989 |
+| delay_ps | 51.0 ps | 49.2 ps, a ring of 5 multiplexers through A, its period over 10 | 1.038 |
+| delay_ps | 51.0 ps | 26.9 ps, a buffer into the same load, which must be shorter | 1.896 |
+| fmax_ghz | 1.43 GHz | 24-cell chains through S swing 340 mV at 1.3568 GHz with 339 mV in the stage before, and 325 mV at 1.4996 GHz with 332 mV before, so only the lower one holds | |
+
+The data delay is compared with a buffer's into the same load: a chain of 8 buffers at 1.5 GHz whose last buffer drives a multiplexer's A pins, that multiplexer loaded by another, as in the bench's data chain. The buffer is faster into the same load because its own output node carries one 4.02 um pair's drains and 1.2 to 1.4 fF of extracted wiring, where the multiplexer's carries two 8 um pairs' drains and 8.8 to 10.9 fF, with the same load resistance and swing. By 0.69 R C with R = 1476 ohm, the difference of 24.1 ps at tt is about 24 fF more on the multiplexer's output node. Its extra extracted wiring gives 7.4 to 9.7 fF of that, and the rest lies in the drains of its two 8 um pairs against the buffer's one 4.02 um pair, which this check does not measure apart.
+
+### Cost
+
+On one core, a 24-cell chain of the multiplexer at 1.5 GHz with the fixture's 30 ns warm-up and each held input through 8 buffers took 320 s at ss, and an 8-cell chain 141 s, where the architecture plans 100 s for a whole two-level cell at both corners. With one buffer a held input and the 20 ns warm-up, an 8-cell delay chain took 56 to 67 s and a 24-cell fmax chain 128 to 186 s in the bench runs above. A corner then takes 8 DC decks of 3 to 5 s, 6 delay chains, 2 searching chains when the search starts on its figure and 2 confirming chains, about 1100 s of one core, so the bench takes far longer than its plan, which is a fault of the plan (section CI time).
+
 ## satlink_bias_1
 
 The bias cell makes VBN for every cell of a bias domain. A replica of the latch's current path, scaled down, carries the current that VBN sets, and an error amplifier drives VBN until the replica's on-side output sits at REF = 0.70 VDD, so that the replica swings 0.30 VDD. Every cell whose tail copies the replica's current density then swings the same.
@@ -474,7 +543,7 @@ These rules come from a second review of the plan (the design review, rows S1 to
 |---|---|
 | satlink_bias_1 | The loop is stable with any load from one drive-1 tail with short wiring up to the rated load (32 tails and 200 um of Metal3). The settling and overshoot benches run at both ends of that range against the same limits. |
 | satlink_and2_1, satlink_xor2_1 | delay_ps is the greatest over both inputs, both edges and each value of the other input that lets the edge through. |
-| satlink_and2_1, satlink_xor2_1, satlink_mux2_1 | fmax_ghz is the least over all inputs, the select input included. |
+| satlink_and2_1, satlink_xor2_1 | fmax_ghz is the least over all inputs, as the mux2 bench takes it (section satlink_mux2_1). |
 | Latch, flip-flop and divider fmax, toggle study | Every divider search simulates at least 20 output periods after settling, and requires one output transition a clock period, at a steady phase to the clock, with the swing limit met in every period. |
 
 ## CI time

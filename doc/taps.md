@@ -10,6 +10,7 @@ The table below comes from `make taps`, which runs `python -m satlink.taps lvs` 
 |---|---|---|---|---|---|---|---|
 | satlink_buf_1 | 1 | 1 | ntap1 T2, 0.3, 2.6; ptap1 T1, 4.26, 29 | 3 | 20 | 10.0 | match |
 | satlink_latch_1 | 1 | 1 | ntap1 T2, 0.3, 2.6; ptap1 T1, 12.78, 85.8 | 10 | 63 | 31.5 | match |
+| satlink_mux2_1 | 1 | 1 | ntap1 T2, 0.3, 2.6; ptap1 T1, 12.78, 85.8 | 10 | 63 | 31.5 | match |
 | satlink_bias_1 | 1 | 1 | ntap1 T2, 0.3, 2.6; ptap1 T1, 18.51, 124.6 | 17 | 91 | 45.5 | match |
 | satlink_term_1 | 1 | 0 | ptap1 T1, 7.92, 53.4 | 0 | 0 | 0.0 | match |
 
