@@ -16,7 +16,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A stacked cell whose unselected branch pulls the other output swings (2s - 1) I R. At a target of 0.25 VDD with s = 85% it reaches 189 mV at ss, below the 250 mV limit.
      - high
      - Swing target of 0.28 VDD (302 mV at ss). Every stacked cell steers s >= 95% at every corner.
-     - The latch bench at tt and ss on the extracted latch: the latch holding against an opposite D swings 321.9 mV at ss at worst, with VSS raised 2 mV, and steers 98.4% (make signoff at commit 182da99). The mux2 bench at tt and ss on the extracted multiplexer: 301.3 mV at ss at worst, with every cell's VSS raised 2 mV, steering 98.02%. The swing rows of and2 and xor2 come with those cells (todo:cell entries).
+     - The latch bench at tt and ss on the extracted latch: the latch holding against an opposite D swings 321.9 mV at ss at worst, with VSS raised 2 mV, and steers 98.4% (make signoff at commit 182da99). The mux2 bench at tt and ss on the extracted multiplexer: 301.3 mV at ss at worst, with every cell's VSS raised 2 mV, steering 98.02% (make signoff at commit 88d4c39). The swing rows of and2 and xor2 come with those cells (todo:cell entries).
    * - R2
      - An NMOS source follower used as a level shift leaves the tail 0.0 to 0.1 V at ss, so its current falls to 98 to 114 uA.
      - high
@@ -296,7 +296,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A chain through S loses its swing over its last stages near its fmax. At tt the search's last pass on 200 mV alone swung 212.2 mV at 1.67 GHz against 268.1 mV in the stage before, so the bench failed its 1% rule at the reported frequency, and at 1.49 GHz the last two stages still differed by 1.7% with 329 mV.
      - high
      - A frequency passes only where the last cell swings 200 mV in every period and the stage before lies within 1% of it, which keeps the search below every frequency without a fixed point. The crosscheck judges its chains at 0.95 and 1.05 times fmax the same way.
-     - tests/test_mux2_bench.py and tests/test_crosscheck_mux2.py; the mux2 bench at tt and ss (1.43 and 1.22 GHz on S).
+     - tests/test_mux2_bench.py and tests/test_crosscheck_mux2.py; the mux2 bench at tt and ss, 1.43 and 1.22 GHz on S (make signoff at commit 88d4c39).
    * - Z3
      - The fixture's check of a deck's bias counted tails only for the cells in its table and skipped any other cell on VBN, so a deck of multiplexers passed with any count of them on one bias cell.
      - high
@@ -311,9 +311,9 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A 24-cell chain of the extracted multiplexer at 1.5 GHz took 320 s at ss on one core with the 30 ns warm-up and each held input through 8 buffers, against the 100 s that the architecture plans for a whole two-level cell at both corners.
      - high
      - Each held input comes through one buffer, the delay chains hold 8 cells with their last two stages checked within 1%, and the multiplexer's chains warm up for 20 ns, where the replica was back within 0.41% of its operating point in a 24-cell chain at ss. The bench is still far over the plan, which is a fault of the plan.
-     - The CI time table of the Satlink design notes, section CI time.
+     - Open as a fault of the plan (todo:plan:bench_cost). The CI run of commit 88d4c39 on two cores: the mux2 bench took 1111 s at tt and 1170 s at ss, and CI 2717 s in all (Satlink design notes, section CI time).
    * - Z6
      - The select's delay, about 150 ps, leaves a 1.5 GHz half period unsettled. At 0.75 GHz the last two stages of an 8-cell chain through S still differed by 1.01% at ss.
      - medium
      - The select delay is taken at 0.5 GHz.
-     - The mux2 bench at tt and ss.
+     - The mux2 bench at tt and ss (make signoff at commit 88d4c39).

@@ -96,7 +96,7 @@ The table below gives the multiplexer's figures after extraction, with VBN from 
 | Figure | tt | ss | Limit | Run |
 |---|---|---|---|---|
 | Width | 44.16 um (92 sites) | | | lef/satlink_mux2_1.lef, written by `make cells` |
-| Single-ended swing | 351.9 to 360.0 mV | 301.3 to 309.9 mV | 250 to 400 mV | `signoff sim signoff/satlink.toml mux2` at commit MUXCODE |
+| Single-ended swing | 351.9 to 360.0 mV | 301.3 to 309.9 mV | 250 to 400 mV | `make signoff` at commit 88d4c39 |
 | Core tail current | 242.6 to 247.9 uA | 195.0 to 198.7 uA | 140 to 280 uA | as above |
 | Pre-stage tail current | 185.4 to 189.3 uA | 149.6 to 152.2 uA | 140 to 280 uA | as above |
 | Steering | 99.67 to 99.72% | 98.02 to 98.46% | at least 95% | as above |
@@ -105,7 +105,7 @@ The table below gives the multiplexer's figures after extraction, with VBN from 
 | Data delay, A or B to Y, the greatest | 51.0 ps | 58.7 ps | at most 40 ps, not met | as above |
 | Select delay, S to Y, the greatest | 146.2 ps | 170.8 ps | at most 45 ps, not met | as above |
 | fmax, the least over A, B and S (on S) | 1.43 GHz | 1.22 GHz | at least 8 GHz, not met | as above |
-| Pin capacitance of A and A_N | 13.9 and 12.8 fF | 13.0 and 12.3 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` |
+| Pin capacitance of A and A_N | 13.9 and 12.8 fF | 13.0 and 12.3 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 88d4c39 |
 | Pin capacitance of B and B_N | 13.8 and 12.2 fF | 13.0 and 11.6 fF | | as above |
 | Pin capacitance of S and S_N | 9.2 and 9.3 fF | 8.6 and 8.8 fF | | as above |
 | Pin capacitance of VBN | 171.4 fF | 145.0 fF | | as above |

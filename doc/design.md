@@ -358,7 +358,7 @@ The mux2 bench (`[[bench]] mux2`, satlink/benches/mux2.py) simulates the extract
 | Select delay | chains of 8 cells at 0.5 GHz through S, with A low and B high (Y follows S) and with A high and B low (Y follows S_N), both edges of each, the output's edge taken in the sense that the data give | as for the data delay |
 | fmax | a search on 24-cell chains through S (A low, B high) on the grid of 2% steps from the committed figure, then one 24-cell chain through A and one through B at the result | as for the buffer's search, a data input's chain that fails at the result, which the bench names |
 
-The bench prints delay_ps and select_delay_ps as the greatest of their cases, and every case in delay_each_ps and select_delay_each_ps. A frequency passes only where the last cell swings 200 mV in every judged period and the stage before lies within 1% of it, because near its fmax a chain through S loses its swing over its last stages (design review, row Z2). The select is searched in full because it was expected to be the slowest input, and in the runs below chains through A and B at its result swing 354 to 355 mV at tt and 291 mV at ss, against 334 and 279 mV through S. The multiplexer's chains warm up for 20 ns instead of the fixture's 30 (design review, row Z5). The tails, their margins and the tail ratio are read finger by finger as in the latch bench.
+The bench prints delay_ps and select_delay_ps as the greatest of their cases, and every case in delay_each_ps and select_delay_each_ps. A frequency passes only where the last cell swings 200 mV in every judged period and the stage before lies within 1% of it, because near its fmax a chain through S loses its swing over its last stages (design review, row Z2). The select is searched in full because it was expected to be the slowest input, and in `make signoff` at commit 88d4c39 chains through A and B at its result swing 354 to 355 mV at tt and 291 mV at ss, against 334 and 279 mV through S. The multiplexer's chains warm up for 20 ns instead of the fixture's 30 (design review, row Z5). The tails, their margins and the tail ratio are read finger by finger as in the latch bench.
 
 The figures are in the table of the Satlink README, section satlink_mux2_1, from the bench run named there. Swing, both tails, steering, tail margin and tail ratio meet their limits at both corners in all eight vectors. The unequal vectors swing least (301.3 mV at ss with VSS raised), and the equal ones 1.5 mV more at ss, because the select pair steers about 99.9% with the pre-stage's wide swing and most of the loss lies in the data pairs. Three figures miss:
 
@@ -370,7 +370,7 @@ The figures are in the table of the Satlink README, section satlink_mux2_1, from
 
 ### Hand checks of the multiplexer
 
-`make crosscheck` compares the multiplexer's figures at tt with hand figures or second simulations (satlink/benches/crosscheck.py, check_mux2). On the bench's figures from `signoff sim` of the mux2 bench at tt, with the code of the commit that added the cell, all four agreed:
+`make crosscheck` compares the multiplexer's figures at tt with hand figures or second simulations (satlink/benches/crosscheck.py, check_mux2). In `make crosscheck` at commit 88d4c39, on the bench's figures from `make signoff` in the same run, all four agreed:
 
 | Figure | Bench | Second value | Ratio |
 |---|---|---|---|
@@ -383,7 +383,7 @@ The data delay is compared with a buffer's into the same load: a chain of 8 buff
 
 ### Cost
 
-On one core, a 24-cell chain of the multiplexer at 1.5 GHz with the fixture's 30 ns warm-up and each held input through 8 buffers took 320 s at ss, and an 8-cell chain 141 s, where the architecture plans 100 s for a whole two-level cell at both corners. With one buffer a held input and the 20 ns warm-up, an 8-cell delay chain took 56 to 67 s and a 24-cell fmax chain 128 to 186 s in the bench runs above. A corner then takes 8 DC decks of 3 to 5 s, 6 delay chains, 2 searching chains when the search starts on its figure and 2 confirming chains, about 1100 s of one core, so the bench takes far longer than its plan, which is a fault of the plan (section CI time).
+On one core, a 24-cell chain of the multiplexer at 1.5 GHz with the fixture's 30 ns warm-up and each held input through 8 buffers took 320 s at ss, and an 8-cell chain 141 s, where the architecture plans 100 s for a whole two-level cell at both corners. With one buffer a held input and the 20 ns warm-up, an 8-cell delay chain took 56 to 67 s and a 24-cell fmax chain 128 to 186 s, in `signoff sim` runs of the bench with the code of commit 88d4c39, each corner on two cores of its own. A corner then takes 8 DC decks of 3 to 5 s, 6 delay chains, 2 searching chains when the search starts on its figure and 2 confirming chains, about 1100 s of one core alone. In the CI run of commit 88d4c39 the bench took 1111 s at tt and 1170 s at ss, side by side with the other checks on two cores, far over its plan, which is a fault of the plan (section CI time).
 
 ## satlink_bias_1
 
@@ -550,16 +550,18 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from runs of .ci/run on a clean clone, with an empty HOME, under `taskset -c 0,1`. Each run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
-| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) | Commit d30c8d4, every bench on the bias cell (s) |
-|---|---|---|---|---|---|
-| install | 4 | 5 | 4 | 3 | 3 |
-| unit | 70 | 50 | 69 | 59 | 78 |
-| cells | 4 | 3 | 4 | 4 | 6 |
-| characterise | 3 | 2 | 6 | 6 | 6 |
-| taps | 5 | 4 | 4 | 7 | 8 |
-| signoff | 1470 | 170 | 313 | 352 | 1054 |
-| crosscheck | 291 | 17 | 63 | 67 | 258 |
-| total | 1848 | 252 | 464 | 499 | 1415 |
+| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) | Commit d30c8d4, every bench on the bias cell (s) | Commit 88d4c39, with the multiplexer (s) |
+|---|---|---|---|---|---|---|
+| install | 4 | 5 | 4 | 3 | 3 | 3 |
+| unit | 70 | 50 | 69 | 59 | 78 | 81 |
+| cells | 4 | 3 | 4 | 4 | 6 | 7 |
+| characterise | 3 | 2 | 6 | 6 | 6 | 19 |
+| taps | 5 | 4 | 4 | 7 | 8 | 11 |
+| signoff | 1470 | 170 | 313 | 352 | 1054 | 2084 |
+| crosscheck | 291 | 17 | 63 | 67 | 258 | 511 |
+| total | 1848 | 252 | 464 | 499 | 1415 | 2717 |
+
+At commit 88d4c39 the signoff stage took 1030 s and the crosscheck 253 s longer than at commit d30c8d4, almost all of it the multiplexer's bench and crosscheck, and the whole run ends in 45 minutes. In the run of commit 88d4c39 the mux2 bench took 1111 s at tt and 1170 s at ss, side by side with the other checks, and its 18 decks a corner took 2084 s and 1986 s of one core's time: 8 DC decks of about 7 s, 6 delay chains of about 120 s, and 2 searching and 2 confirming 24-cell chains of 280 to 340 s each. Alone on two cores the same decks took about half as long (section satlink_mux2_1, Cost). The architecture plans 100 s for a two-level cell at both corners and the table below 130 s, so the multiplexer's stage is far over its plan, which is a fault of the plan. A multiplexer chain costs about three buffer chains, and every deck still runs its 20 ns warm-up, so the warm-up and the six delay chains a corner are the first places to look for time. The crosscheck's added time is the multiplexer's ring, its buffer chain into a multiplexer and its two 24-cell chains around fmax.
 
 Moving every bench onto the extracted bias cell made the signoff stage 702 s longer and the crosscheck 191 s longer than at commit 63187d3. Almost all of it is the 30 ns warm-up that every transient now runs before it is judged (section Bias of the benches): a chain deck of the buffer took 70 to 145 s and a divider deck of the latch about 200 s at ss in the bench runs of that code, where a chain deck took 7 to 12 s before. The buffer's and the latch's sign-off time is therefore well over the 180 s and 300 s planned for them below, which is a fault of that plan, and the warm-up is the first place to look for time. The whole run still ends in 24 minutes.
 
@@ -585,7 +587,7 @@ A search that starts on the committed figure takes one pair of decks, run side b
 | install, unit tests, cells, characterise, taps | | 120 | 1020 |
 | buffer with its mismatch rows | 2 DC, 2 delay and 4 fmax chains, 60 mismatch DC chains | 170 (measured) | 180 |
 | latch with its mismatch rows | 4 DC states, a D-to-Q chain, a short and 2 to 4 searching divider decks a corner, and 60 mismatch samples of the hold state | 190 measured without mismatch, 340 with it | 300 |
-| mux2 (three inputs) | 4 DC, 6 delay and 8 search chains, 4 confirming chains | 130 | 100 |
+| mux2 (three inputs) | 16 DC, 12 delay, 4 search and 4 confirming chains | 130 planned; about 1030 more in the signoff stage and 253 more in the crosscheck at commit 88d4c39 | 100 |
 | and2 and xor2 (two inputs each) | 4 DC, 4 delay and 8 search chains, 2 confirming chains, for each cell | 210 | 200 |
 | cmos2cml | 2 DC, 2 delay and 8 search chains | 60 | 100 |
 | dff and div2, with the toggle study sharing div2's search | 8 divider decks, 4 delay chains and 2 DC for each cell | 360 | 480 |
