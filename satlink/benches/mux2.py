@@ -12,7 +12,6 @@ from satlink.char import ngspice
 
 MUX = "satlink_mux2_1"
 BUFFER = "satlink_buf_1"
-PORTS = cells.circuit(MUX).ports
 
 # Hold each static input through one buffer from a source at the library's levels, so that a cell drives it
 HELD_CELLS = 1
@@ -32,7 +31,7 @@ SELECT_DELAY_GHZ = 0.5
 WARMUP_NS = 20
 BIAS = fixture.BiasCell()
 BIAS.warmup_ns = WARMUP_NS
-# Raise the cell under test's VSS against the bias by this much in the DC vectors that run again
+# Raise every cell's VSS against the bias cells' by this much in the DC vectors that run again
 VSS_RISE_V = 0.002
 # Search fmax fully on the select, which passes through the pre-stage and moves the current between the two data
 # pairs, the latch's slowest path, and confirm each data input with one chain at the result
@@ -108,21 +107,21 @@ class MuxDeck(cml.Deck):
         self.bias.warmup_ns = WARMUP_NS
         self.pending = []
 
-    def add(self, cell, name, pins, rank, vss="VSS"):
+    def add(self, cell, name, pins, rank):
         """A cell to write, nearer the first bias cell the lower its rank."""
-        self.pending.append((rank, len(self.pending), cell, name, pins, vss))
+        self.pending.append((rank, len(self.pending), cell, name, pins))
 
     def place(self):
         """Write every pending cell with the VBN of a bias cell that has room for its tails, adding bias cells."""
         groups = [[self.bias, 0]]
-        for rank, order, cell, name, pins, vss in sorted(self.pending, key=lambda item: item[:2]):
+        for rank, order, cell, name, pins in sorted(self.pending, key=lambda item: item[:2]):
             tails = fixture.TAILS[cell]
             if groups[-1][1] + tails > fixture.RATED_TAILS:
                 source = self.bias.another(len(groups) + 1)
                 self.lines += source.lines + [source.nodeset(self.vdd)]
                 groups.append([source, 0])
             groups[-1][1] += tails
-            nets = {"VDD": "VDD", "VSS": vss, **pins, "VBN": groups[-1][0].net}
+            nets = {"VDD": "VDD", "VSS": "VSS", **pins, "VBN": groups[-1][0].net}
             self.lines.append(f"x{name} {' '.join(nets[port] for port in cells.circuit(cell).ports)} {cell}")
         self.pending = []
         return len(groups)
