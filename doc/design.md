@@ -561,7 +561,7 @@ The project's CI must finish within 60 minutes on a machine of 2 cores. Each mak
 | crosscheck | 291 | 17 | 63 | 67 | 258 | 511 |
 | total | 1848 | 252 | 464 | 499 | 1415 | 2717 |
 
-At commit 88d4c39 the signoff stage took 1030 s and the crosscheck 253 s longer than at commit d30c8d4, almost all of it the multiplexer's bench and crosscheck, and the whole run ends in 45 minutes. In the run of commit 88d4c39 the mux2 bench took 1111 s at tt and 1170 s at ss, side by side with the other checks, and its 18 decks a corner took 2084 s and 1986 s of one core's time: 8 DC decks of about 7 s, 6 delay chains of about 120 s, and 2 searching and 2 confirming 24-cell chains of 280 to 340 s each. Alone on two cores the same decks took about half as long (section satlink_mux2_1, Cost). The architecture plans 100 s for a two-level cell at both corners and the table below 130 s, so the multiplexer's stage is far over its plan, which is a fault of the plan. A multiplexer chain costs about three buffer chains, and every deck still runs its 20 ns warm-up, so the warm-up and the six delay chains a corner are the first places to look for time. The crosscheck's added time is the multiplexer's ring, its buffer chain into a multiplexer and its two 24-cell chains around fmax.
+At commit 88d4c39 the signoff stage took 1030 s and the crosscheck 253 s longer than at commit d30c8d4, almost all of it the multiplexer's bench and crosscheck, and the whole run ends in 45 minutes. In the run of commit 88d4c39 the mux2 bench took 1111 s at tt and 1170 s at ss, side by side with the other checks, and its 18 decks a corner took 2084 s and 1986 s of one core's time: 8 DC decks of about 7 s, 6 delay chains of about 120 s, and 2 searching and 2 confirming 24-cell chains of 280 to 340 s each. Alone on two cores the same decks took about half as long (section satlink_mux2_1, Cost). The architecture plans 100 s for a two-level cell at both corners and the table below 130 s, so the multiplexer's stage is far over its plan, which is a fault of the plan. A second run of .ci/run on a clean clone at commit 3344e52, whose decks are those of commit 88d4c39, took 3327 s (signoff 2680 s, crosscheck 508 s, unit 98 s) with the same count of decks, each about 30% slower on the same two cores, so the whole run now lies between 45 and 56 minutes, near the limit of 60. A multiplexer chain costs about three buffer chains, and every deck still runs its 20 ns warm-up, so the warm-up and the six delay chains a corner are the first places to look for time. The crosscheck's added time is the multiplexer's ring, its buffer chain into a multiplexer and its two 24-cell chains around fmax.
 
 Moving every bench onto the extracted bias cell made the signoff stage 702 s longer and the crosscheck 191 s longer than at commit 63187d3. Almost all of it is the 30 ns warm-up that every transient now runs before it is judged (section Bias of the benches): a chain deck of the buffer took 70 to 145 s and a divider deck of the latch about 200 s at ss in the bench runs of that code, where a chain deck took 7 to 12 s before. The buffer's and the latch's sign-off time is therefore well over the 180 s and 300 s planned for them below, which is a fault of that plan, and the warm-up is the first place to look for time. The whole run still ends in 24 minutes.
 
