@@ -53,10 +53,11 @@ def test_deck_has_one_source_per_input(deck_lines):
     assert sources == ["vdd", "vss", "vA", "vA_N", "vVBN"]
 
 
-def test_deck_has_one_measure_per_input(deck_lines):
+def test_deck_has_one_charge_per_input_and_reads_vbn_at_its_pin(deck_lines):
     measures = [line.split()[2] for line in deck_lines if line.startswith("meas ")]
 
-    assert measures == ["q_A_0", "q_A_N_0", "q_VBN_1"]
+    assert measures == ["q_A_0", "q_A_N_0", "q_VBN_1", "from_VBN_1", "to_VBN_1"]
+    assert "let cap_VBN_1 = -1e15 * q_VBN_1 / (to_VBN_1 - from_VBN_1)" in deck_lines
 
 
 def test_deck_returns_measured_ports(netlist):

@@ -1,6 +1,7 @@
 # Input pin capacitance, as charge over swing
 import json
 import statistics
+from dataclasses import dataclass
 from pathlib import Path
 
 from satlink import cells, corners
@@ -12,6 +13,28 @@ SETTLE_PS = 200
 EDGE_PS = 50
 BIAS_STEP = 0.05
 BIAS_LEVEL = 0.60
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The source of VBN: level above net while another input is measured, and low to high in VBN's own window.
+
+    lines are what the deck adds for net, such as a bias cell that drives it.
+    """
+
+    level: float
+    low: float
+    high: float
+    net: str = "0"
+    lines: tuple = ()
+
+    @classmethod
+    def about(cls, level, net="0", lines=()):
+        """A drive that steps VBN by BIAS_STEP about its level."""
+        return cls(level, level - BIAS_STEP / 2, level + BIAS_STEP / 2, net, tuple(lines))
+
+
+HELD = Drive(BIAS_LEVEL, BIAS_LEVEL, BIAS_LEVEL + BIAS_STEP)
 
 
 def pairs(circuit):
@@ -39,14 +62,22 @@ def windows(paired, singles):
     return found
 
 
-def deck(cell, corner, netlist):
+def deck(cell, corner, netlist, drive=HELD, header=None, probes=()):
+    """A deck of every window of a cell, and the (port, window) of each capacitance that it prints.
+
+    header gives the lines that load the models, by default the corner's; probes are more control lines, in which {end}
+    stands for the end of the last window.
+    """
     circuit = cells.circuit(cell)
     paired, singles = pairs(circuit)
+    undriven = [single for single in singles if single != "VBN"]
+    if undriven:
+        raise ngspice.SimulationError(f"{cell}: the deck has no source for the single input {undriven[0]}")
     low, high = corner.low, corner.vdd
-    lines = [f"* pin capacitance of {cell} at {corner.name}"] + ngspice.header(corner)
-    lines += [f".include {Path(netlist).resolve()}", f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0"]
+    lines = [f"* pin capacitance of {cell} at {corner.name}"] + (ngspice.header(corner) if header is None else list(header))
+    lines += [f".include {Path(netlist).resolve()}", f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0", *drive.lines]
 
-    # Step each pair into each window's state, and toggle or step the measured input
+    # Step each pair into each window's state, and toggle the measured pair or step VBN
     schedule = windows(paired, singles)
     levels = {true: [] for true, _ in paired}
     steps = {single: [] for single in singles}
@@ -59,15 +90,15 @@ def deck(cell, corner, netlist):
             if true == measured:
                 levels[true].append((toggle, high))
         for single in singles:
-            steps[single].append((begin, BIAS_LEVEL))
+            steps[single].append((begin, drive.low if single == measured else drive.level))
             if single == measured:
-                steps[single].append((toggle, BIAS_LEVEL + BIAS_STEP))
+                steps[single].append((toggle, drive.high))
         window = (toggle - EDGE_PS // 2, toggle + WINDOW_PS - SETTLE_PS - EDGE_PS)
         if measured in levels:
             complement = f"{measured}_N"
             measures += [(measured, number, *window, high - low), (complement, number, *window, low - high)]
         else:
-            measures.append((measured, number, *window, BIAS_STEP))
+            measures.append((measured, number, *window, None))
 
     # Write each source as a piecewise-linear wave with edges of EDGE_PS
     def pwl(points, other=None):
@@ -75,9 +106,9 @@ def deck(cell, corner, netlist):
         for time, value in points:
             value = other(value) if other else value
             if time == 0:
-                words += ["0", f"{value}"]
+                words += ["0", f"{value:.6g}"]
             else:
-                words += [f"{time}p", f"{level}", f"{time + EDGE_PS}p", f"{value}"]
+                words += [f"{time}p", f"{level:.6g}", f"{time + EDGE_PS}p", f"{value:.6g}"]
             level = value
         return f"pwl({' '.join(words)})"
 
@@ -85,16 +116,33 @@ def deck(cell, corner, netlist):
         lines.append(f"v{true} {true} 0 {pwl(levels[true])}")
         lines.append(f"v{complement} {complement} 0 {pwl(levels[true], lambda value: low + high - value)}")
     for single in singles:
-        lines.append(f"v{single} {single} 0 {pwl(steps[single])}")
+        lines.append(f"v{single} {single} {drive.net} {pwl(steps[single])}")
     lines.append(f"x1 {' '.join(circuit.ports)} {cell}")
 
-    # Take each window's charge over swing
-    control = ngspice.transient("0.5p", f"{len(schedule) * WINDOW_PS}p")
+    # Take each window's charge over swing, VBN's swing as read at the pin
+    stop = len(schedule) * WINDOW_PS
+    control = ngspice.transient("0.5p", f"{stop}p")
     for port, number, t1, t2, swing in measures:
         control.append(f"meas tran q_{port}_{number} integ i(v{port}) from={t1}p to={t2}p")
+        if swing is None:
+            control += [f"meas tran from_{port}_{number} find v({port}) at={t1}p",
+                        f"meas tran to_{port}_{number} find v({port}) at={t2}p"]
+            swing = f"to_{port}_{number} - from_{port}_{number}"
         control.append(f"let cap_{port}_{number} = -1e15 * q_{port}_{number} / ({swing})")
         control.append(f"print cap_{port}_{number}")
+    control += [line.format(end=f"{measures[-1][3]}p") for line in probes]
     return "\n".join(lines + ngspice.control(control)), [(port, number) for port, number, *_ in measures]
+
+
+def means(output, measured, name):
+    """Each pin's mean capacitance over the windows it was measured in, after checking every one."""
+    found = ngspice.values(output, [f"cap_{port}_{number}" for port, number in measured])
+    bad = {f"{port} in window {number + 1}": found[f"cap_{port}_{number}"] for port, number in measured
+           if not 0 < found[f"cap_{port}_{number}"] < 1000}
+    if bad:
+        raise ngspice.SimulationError(f"{name}: pin capacitances {bad} fF are out of range")
+    ports = list(dict.fromkeys(port for port, _ in measured))
+    return {port: round(statistics.mean(found[f"cap_{p}_{n}"] for p, n in measured if p == port), 4) for port in ports}
 
 
 def measure(cell, corner_name, netlist, folder):
@@ -109,15 +157,7 @@ def measure(cell, corner_name, netlist, folder):
         return {}
     text, measured = deck(cell, corner, netlist)
     output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, folder)
-    found = ngspice.values(output, [f"cap_{port}_{number}" for port, number in measured])
-    bad = {f"{port} in window {number + 1}": found[f"cap_{port}_{number}"] for port, number in measured
-           if not 0 < found[f"cap_{port}_{number}"] < 1000}
-    if bad:
-        raise ngspice.SimulationError(f"{cell} at {corner_name}: pin capacitances {bad} fF are out of range")
-
-    # Take each pin's mean over the states it was measured in
-    ports = list(dict.fromkeys(port for port, _ in measured))
-    return {port: round(statistics.mean(found[f"cap_{p}_{n}"] for p, n in measured if p == port), 4) for port in ports}
+    return means(output, measured, f"{cell} at {corner_name}")
 
 
 def write(cell, corner_name, netlist, out_dir):
