@@ -90,7 +90,7 @@ build/extracted/%.spice: build/gds/%.gds $(SCHEMATICS)/%.spice
 	$(SIGNOFF) extract -D schematics=$(SCHEMATICS) signoff/satlink.toml $*
 
 .SECONDEXPANSION:
-build/char/%.json: build/extracted/$$(basename $$*).spice
+build/char/%.json: build/extracted/$$(basename $$*).spice build/extracted/satlink_bias_1.spice
 	$(PYTHON) -m satlink.build pincap $(basename $*) $(subst .,,$(suffix $*))
 
 build/lib/satlink_%.lib: $(PINCAP) $(LEF)

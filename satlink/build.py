@@ -10,6 +10,9 @@ from satlink.writers import lef, liberty, spice, verilog
 PROG = "python -m satlink.build"
 STEPS = ["spice", "lef", "site", "verilog", "pincap", "liberty", "views", "cells"]
 
+# Take VBN for every cell's pin capacitances from the extracted bias cell
+BIAS_NETLIST = "build/extracted/satlink_bias_1.spice"
+
 # Committed copies refreshed by 'make views', with the build folder each comes from
 VIEWS = {"spice": "build/spice", "lef": "build/lef", "lib": "build/lib", "verilog": "build/verilog", "doc": "build/doc"}
 
@@ -74,7 +77,7 @@ def step(name, names):
             print(f"verilog: {verilog.write(cell, 'build/verilog')}")
     elif name == "pincap":
         cell, corner = counted(names, 2, "a cell and a corner")
-        print(f"pincap: {pincap.write(cell, corner, f'build/extracted/{cell}.spice', 'build/char')}")
+        print(f"pincap: {pincap.write(cell, corner, f'build/extracted/{cell}.spice', BIAS_NETLIST, 'build/char')}")
     elif name == "liberty":
         [corner] = counted(names, 1, "one corner")
         print(f"liberty: {liberty.write(corner, cells.CELLS, 'build/lef', 'build/char', 'build/lib')}")

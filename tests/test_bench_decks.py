@@ -5,6 +5,7 @@ from satlink import cells, corners, fixture
 from satlink.benches import bias as bias_bench
 from satlink.benches import cml, crosscheck
 from satlink.benches import latch as latch_bench
+from satlink.benches import pincap as pincap_bench
 from satlink.char import ngspice, pincap
 from satlink.studies import latch, latch_review
 
@@ -21,7 +22,9 @@ def every_deck(request):
     """Each deck writer's text: the benches, the crosscheck, the fixture, pin capacitance and the latch's studies."""
     yield from ("\n".join(request.getfixturevalue(name)) for name in DECKS)
     yield fixture.startup_deck(corners.corner("ss"))
-    yield pincap.deck("satlink_buf_1", corners.corner("tt"), NETLIST)[0]
+    yield pincap.deck("satlink_buf_1", corners.corner("tt"), NETLIST, pincap.Drive.about(0.47))[0]
+    yield pincap.bias_deck(corners.corner("tt"), BIAS_NETLIST)[0]
+    yield pincap_bench.deck("satlink_buf_1", corners.corner("ss"), HEADER, BIAS_NETLIST, 1.08)[0]
     yield latch.divider_deck(PATHS, 1.2, 3.0, True)[0]
     yield latch.dc_deck(PATHS, 1.08, True, 0.002)[0]
     yield latch.still_deck(PATHS, 1.2, True)[0]

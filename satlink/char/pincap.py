@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from satlink import cells, corners
+from satlink import cells, corners, fixture
 from satlink.char import ngspice
 
 # Give each state a window: the other pairs move at its start, the measured pair toggles SETTLE_PS later
@@ -12,7 +12,6 @@ WINDOW_PS = 400
 SETTLE_PS = 200
 EDGE_PS = 50
 BIAS_STEP = 0.05
-BIAS_LEVEL = 0.60
 
 
 @dataclass(frozen=True)
@@ -33,8 +32,6 @@ class Drive:
         """A drive that steps VBN by BIAS_STEP about its level."""
         return cls(level, level - BIAS_STEP / 2, level + BIAS_STEP / 2, net, tuple(lines))
 
-
-HELD = Drive(BIAS_LEVEL, BIAS_LEVEL, BIAS_LEVEL + BIAS_STEP)
 
 
 def pairs(circuit):
@@ -62,7 +59,7 @@ def windows(paired, singles):
     return found
 
 
-def deck(cell, corner, netlist, drive=HELD, header=None, probes=()):
+def deck(cell, corner, netlist, drive, header=None, probes=()):
     """A deck of every window of a cell, and the (port, window) of each capacitance that it prints.
 
     header gives the lines that load the models, by default the corner's; probes are more control lines, in which {end}
@@ -77,7 +74,7 @@ def deck(cell, corner, netlist, drive=HELD, header=None, probes=()):
     lines = [f"* pin capacitance of {cell} at {corner.name}"] + (ngspice.header(corner) if header is None else list(header))
     lines += [f".include {Path(netlist).resolve()}", f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0", *drive.lines]
 
-    # Step each pair into each window's state, and toggle the measured pair or step VBN
+    # Step each pair into each window's state, and toggle the measured pair or step VBN about its level
     schedule = windows(paired, singles)
     levels = {true: [] for true, _ in paired}
     steps = {single: [] for single in singles}
@@ -145,7 +142,28 @@ def means(output, measured, name):
     return {port: round(statistics.mean(found[f"cap_{p}_{n}"] for p, n in measured if p == port), 4) for port in ports}
 
 
-def measure(cell, corner_name, netlist, folder):
+def bias_deck(corner, netlist):
+    """The extracted bias cell alone at its operating point, printing VBN and its replica's output."""
+    bias = fixture.BiasCell.from_netlist(netlist)
+    lines = [f"* operating point of {fixture.BIAS} at {corner.name}"] + ngspice.header(corner)
+    lines += [f".include {Path(netlist).resolve()}", f"vdd VDD 0 {corner.vdd}", "vss VSS 0 0", *bias.lines, bias.nodeset(corner.vdd)]
+    control = ["op", f"let vbn = v({bias.net})", f"let replica = {bias.difference}", "print vbn replica"]
+    return "\n".join(lines + ngspice.control(control)), bias
+
+
+def bias_level(corner, netlist, folder):
+    """VBN at the extracted bias cell's operating point, after checking that its replica regulates."""
+    if not Path(netlist).is_file():
+        raise ngspice.SimulationError(f"no extracted netlist {netlist} of {fixture.BIAS}")
+    text, bias = bias_deck(corner, netlist)
+    output = ngspice.simulate(f"pincap {fixture.BIAS} {corner.name}: operating point", text, Path(folder) / "bias")
+    found = ngspice.values(output, ["vbn", "replica"])
+    bias.check(found["replica"], corner.vdd, f"at {corner.name}")
+    return found["vbn"]
+
+
+def measure(cell, corner_name, netlist, bias_netlist, folder):
+    """Each input's capacitance in fF, with VBN at the bias cell's operating point, and that VBN in volts."""
     corner = corners.corner(corner_name)
     cells.circuit(cell)
     if not Path(netlist).is_file():
@@ -154,17 +172,21 @@ def measure(cell, corner_name, netlist, folder):
     # A cell with no inputs, such as the bias cell, has no capacitance to measure
     paired, singles = pairs(cells.circuit(cell))
     if not paired and not singles:
-        return {}
-    text, measured = deck(cell, corner, netlist)
-    output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, folder)
-    return means(output, measured, f"{cell} at {corner_name}")
+        return {}, None
+
+    # Hold VBN where the bias cell sets it, and step it about that level for its own figure
+    level = bias_level(corner, bias_netlist, folder)
+    text, measured = deck(cell, corner, netlist, Drive.about(level))
+    output = ngspice.simulate(f"pincap {cell} {corner_name}: transient 1 of 1", text, Path(folder) / "transient")
+    return means(output, measured, f"{cell} at {corner_name}"), level
 
 
-def write(cell, corner_name, netlist, out_dir):
+def write(cell, corner_name, netlist, bias_netlist, out_dir):
     folder = Path(out_dir) / "runs" / f"pincap.{cell}.{corner_name}"
-    caps = measure(cell, corner_name, netlist, folder)
+    caps, level = measure(cell, corner_name, netlist, bias_netlist, folder)
     path = Path(out_dir) / f"{cell}.{corner_name}.json"
     # Make the folder here, because a cell with no input pin runs nothing that would make it
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": cell, "corner": corner_name, "capacitance_ff": caps}, indent=1) + "\n")
+    table = {"cell": cell, "corner": corner_name, "vbn_v": None if level is None else round(level, 6), "capacitance_ff": caps}
+    path.write_text(json.dumps(table, indent=1) + "\n")
     return path
