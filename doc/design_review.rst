@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Z1 to Z6 are cases found while satlink_mux2_1 and its bench were built, each shown by a run or a test. Rows Q1 to Q3 are findings of a review of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Z1 to Z6 are cases found while satlink_mux2_1 and its bench were built, each shown by a run or a test. Rows Q1 to Q4 are findings of reviews of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +200,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
    * - V8
      - The fixture's loop, started by a 10 ns VDD ramp with 32 latch tails on VBN, brings VBN within 2% only after 418 ns at ss and 481 ns at tt, against the 200 ns limit of the bias cell, because of its 5 kohm and 100 pF pole.
      - medium
-     - The ideal fixture is not the bias cell and its start-up is not a sign-off figure. satlink_bias_1 must meet 200 ns at its rated load, which is now 32 latch tails of about 0.1 pF each.
+     - The ideal fixture is not the bias cell and its start-up is not a sign-off figure. satlink_bias_1 must meet 200 ns at its rated load, which is now 32 latch tails of about 0.07 pF each.
      - The bias bench's start from a 10 ns VDD ramp at the rated load of 16 latches and 200 um of Metal3: within 2% after 33.5 ns at tt and 69.4 ns at ss (make signoff at commit 63187d3).
    * - Q1
      - CI failed on two cores. ngspice ignores OMP_NUM_THREADS and starts OpenMP threads that spin while they wait, so the two pin-capacitance runs took 56.5 s side by side instead of 0.54 s, and sign-off's arcs and abutment checks took over 900 s. A 600 s guard then killed a valid chain deck of the buffer bench, and sign-off failed.
@@ -217,6 +217,11 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - low
      - Each figure is shown by a named test or run, or removed. The fixture's start-up test checks VBN within 1 mV at both corners. The crossover, the settling time and the run time are removed, and the fixture states its pole from its two values.
      - tests/test_fixture.py (VBN of 0.467 V at tt and 0.475 V at ss), and the Satlink README, section Cells, which names the run of every figure of the buffer.
+   * - Q4
+     - Pin capacitances taken at VBN = 0.60 V, not the bias cell's 0.47 V, read up to 32% high, inside sign-off's factor of 1.35.
+     - medium
+     - VBN sits at the extracted bias cell's operating point.
+     - Row pincap_liberty (5%) and fault pincap_held_vbn.
    * - W1
      - Settling counted from t = 0 passes a cell that has not moved. At ss fmax the 24th buffer shows 0 mV for two periods before the first edge arrives near 1.2 ns, so its chain counts as settled and stops before anything arrives. A divider that settles 2 output periods from t = 0 counts before its clock has crossed 24 buffers.
      - high

@@ -32,8 +32,8 @@ The table below gives every figure of the buffer that you need to place it and t
 | Delay | 22.0 ps | 25.7 ps | at most 30 ps | `make signoff` at commit 4c5877d |
 | fmax | 5.71 GHz | 3.22 GHz | at least 10 GHz, not met | `make signoff` at commit 4c5877d |
 | Swing and tail current with VSS 5 mV above the bias cell's | 347.9 mV, 247.8 uA | 268.2 mV, 199.1 uA | shown, not judged | `make signoff` at commit 4c5877d |
-| Pin capacitance of A and of A_N | 10.0 fF | 9.0 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 32ecd3d |
-| Pin capacitance of VBN | 101.7 fF | 91.2 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 32ecd3d |
+| Pin capacitance of A and of A_N | 7.6 fF | 7.2 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make views` at commit 34bda63 |
+| Pin capacitance of VBN | 81.7 fF | 75.8 fF | | as above |
 | Load resistance (R1 and R2, rppd w = 0.5 um, l = 2.6 um) | 1476 ohm | | | the rppd sheet and head resistance in satlink/circuit.py, 1.1% over the kit's model (signoff/pending) |
 
 The Satlink design notes (section satlink_buf_1) say how each figure is measured and why fmax is not met.
@@ -69,9 +69,9 @@ The table below gives the latch's figures after extraction, with VBN from the ex
 | D to Q, while transparent | 62.2 ps | 71.7 ps | at most 40 ps, not met | `make signoff` at commit 4c5877d |
 | CLK to Q | 147.0 to 152.7 ps | 164.1 to 170.4 ps | at most 45 ps, not met | `make signoff` at commit 4c5877d |
 | fmax, as a divide-by-2 | 4.42 GHz | 2.69 GHz | at least 5 GHz, not met | `make signoff` at commit 4c5877d |
-| Pin capacitance of D and D_N | 13.7 and 10.2 fF | 12.2 and 12.4 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 182da99 |
-| Pin capacitance of CLK and CLK_N | 9.3 and 9.3 fF | 8.6 and 8.8 fF | | as above |
-| Pin capacitance of VBN | 166.0 fF | 144.8 fF | | as above |
+| Pin capacitance of D and D_N | 10.7 and 10.6 fF | 11.0 and 10.5 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make views` at commit 34bda63 |
+| Pin capacitance of CLK and CLK_N | 7.0 and 7.2 fF | 6.6 and 6.8 fF | | as above |
+| Pin capacitance of VBN | 143.0 fF | 133.3 fF | | as above |
 
 ### satlink_mux2_1
 
@@ -105,10 +105,10 @@ The table below gives the multiplexer's figures after extraction, with VBN from 
 | Data delay, A or B to Y, the greatest | 51.0 ps | 58.7 ps | at most 40 ps, not met | as above |
 | Select delay, S to Y, the greatest | 146.2 ps | 170.8 ps | at most 45 ps, not met | as above |
 | fmax, the least over A, B and S (on S) | 1.43 GHz | 1.22 GHz | at least 8 GHz, not met | as above |
-| Pin capacitance of A and A_N | 13.9 and 12.8 fF | 13.0 and 12.3 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make characterise` at commit 88d4c39 |
-| Pin capacitance of B and B_N | 13.8 and 12.2 fF | 13.0 and 11.6 fF | | as above |
-| Pin capacitance of S and S_N | 9.2 and 9.3 fF | 8.6 and 8.8 fF | | as above |
-| Pin capacitance of VBN | 171.4 fF | 145.0 fF | | as above |
+| Pin capacitance of A and A_N | 11.4 and 11.8 fF | 11.0 and 11.3 fF | | lib/satlink_tt.lib and lib/satlink_ss.lib, written by `make views` at commit 34bda63 |
+| Pin capacitance of B and B_N | 11.4 and 11.8 fF | 10.9 and 11.2 fF | | as above |
+| Pin capacitance of S and S_N | 7.1 and 7.2 fF | 6.6 and 6.8 fF | | as above |
+| Pin capacitance of VBN | 141.1 fF | 129.3 fF | | as above |
 
 ### satlink_bias_1
 

@@ -122,7 +122,7 @@ The buffer's swing, tail current, steering, delay and fmax, with its pin capacit
 
 signoff/pending lists every sample outside a limit with its figures. On the bias cell the buffer misses more than with its own ideal replica, for two reasons. The bias cell's replica copies the latch's path, which steers about 99%, so at ss it gives the buffer, which steers less, a smaller swing at the fixed point, and the smaller swing steers less again (design review, row Y1). Its tail, with 14 fingers at a higher drain, also carries more than the replica's 13 at the latch's drain (row Y5). Both misses belong to the next revision of the gate. The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners, because the gate study found no point under every rule that is faster at ss (section Gate study). Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, with the ideal replica and listed in signoff/pending, stayed under 30 ps.
 
-The pin capacitances in the Liberty files come from `make characterise`, which runs satlink/char/pincap.py. It takes charge over swing on the extracted netlist. The arcs check of sign-off simulates the pin capacitances again and compares them within its factor of 1.35. The redrawn buffer's 24 um tail loads VBN with about 0.1 pF, five times the first buffer's, so the bias cell's rated load of 32 tails is about 3.3 pF.
+The pin capacitances in the Liberty files come from `make characterise`, which runs satlink/char/pincap.py on the extracted netlist. It first takes VBN from an operating point of the extracted `satlink_bias_1` (469.99 mV at tt and 468.77 mV at ss) and holds VBN there. Each input pair then toggles over a full CML swing, with its complement moving oppositely, once in every state of the other pairs, and its figure is the charge that it draws over that swing, the mean over those states, with the outputs open. VBN's own figure is the charge that it draws while it steps from 25 mV below to 25 mV above the bias cell's level. The project row pincap_liberty holds every Liberty figure within 5% of a second simulation, the bench pincap, in which the extracted bias cell itself drives VBN through 200 um of Metal3 and VBN's step comes from a source in series with it. The arcs check of sign-off compares the pin capacitances only within its factor of 1.35. In the pincap bench's runs at commit 34bda63 (`signoff sim signoff/satlink.toml pincap` at tt and ss) every figure lay within -0.34% to +2.04% at tt and -0.26% to +3.42% at ss, the widest being the latch's VBN at tt and its D_N at ss, where VBN moves with the latch's own switching when the bias cell drives it. The buffer's 24 um tail loads VBN with 81.7 fF at tt, and a latch's two tails with 143.0 fF, so the bias cell's rated load of 16 latches is about 2.3 pF besides its wiring.
 
 ### Second checks
 
@@ -279,7 +279,7 @@ The figures are in the table of the Satlink README, section satlink_latch_1, fro
 
 | Figure | Miss | Why |
 |---|---|---|
-| delay_ps | 62.2 ps at tt and 71.7 ps at ss against 40 | each output carries the drains of a tracking and a hold pair of 8 um, the gate of the other hold pair, a like latch's D pin (10.2 to 13.7 fF) and 11 to 13 fF of wiring |
+| delay_ps | 62.2 ps at tt and 71.7 ps at ss against 40 | each output carries the drains of a tracking and a hold pair of 8 um, the gate of the other hold pair, a like latch's D pin (10.5 to 11.0 fF in the Liberty files) and 11 to 13 fF of wiring |
 | clk_q_ps | 147.0 to 152.7 ps at tt and 164.1 to 170.4 ps at ss against 45 | the figure runs from CLK at the pins, through the pre-stage, to Q |
 | fmax_ghz | 4.42 GHz at tt and 2.69 GHz at ss against 5 | the same loads, and at ss a clock chain of buffers that reaches only 3.22 GHz on the bias cell (design review, row Y1); the scheme study's schematic reached 4.78 and 3.41 GHz with the ideal loop |
 
@@ -436,11 +436,11 @@ These figures come from an operating point of the schematic above, with the kit'
 | loop gain at DC | 70 | 46 |
 | amplifier output resistance | 124 kohm | 222 kohm |
 
-The design first had MCC alone, and the figures of this paragraph are for it. The capacitance on VBN is MCC's 0.48 pF, the replica tail's 5 fF and the load: one drive-1 tail with short wiring is 0.10 pF, and the rated load of 32 latch-sized tails (16 latches, whose VBN pin is 0.17 pF at tt) with 200 um of Metal3 is 2.7 pF. The dominant pole lies at VBN, at 1/(2 pi Ro C): 2.2 MHz at one tail and 0.40 MHz at the rated load at tt. The loop crosses unity at about the loop gain times that pole, 150 MHz at one tail and 28 MHz at the rated load. The next poles lie at the follower outputs, gm(MF1) over the pair's gate capacitance (about 550 MHz), and at the mirror node ma, gm(MN1) over about 30 fF (about 720 MHz); the replica's output rn, 9.6 kohm and about 5 fF, lies near 3 GHz. The phase margin is therefore about 60 degrees at one tail and 85 degrees at the rated load. Without MCC the one-tail crossover rises about five times and the margin falls under 30 degrees, which the bench must show.
+The design first had MCC alone, and the figures of this paragraph are for it. The capacitance on VBN is MCC's 0.48 pF, the replica tail's 5 fF and the load: one drive-1 tail with short wiring is 0.08 pF, and the rated load of 32 latch-sized tails (16 latches, whose VBN pin is 0.143 pF at tt) with 200 um of Metal3 is 2.3 pF. The dominant pole lies at VBN, at 1/(2 pi Ro C): 2.3 MHz at one tail and 0.46 MHz at the rated load at tt. The loop crosses unity at about the loop gain times that pole, 160 MHz at one tail and 32 MHz at the rated load. The next poles lie at the follower outputs, gm(MF1) over the pair's gate capacitance (about 550 MHz), and at the mirror node ma, gm(MN1) over about 30 fF (about 720 MHz); the replica's output rn, 9.6 kohm and about 5 fF, lies near 3 GHz. The phase margin is therefore about 60 degrees at one tail and 84 degrees at the rated load. Without MCC the one-tail crossover rises about six times and the margin falls under 30 degrees, which the bench must show.
 
-The extracted layout fell short of these figures at one tail: 49.7 degrees and an overshoot of 20.7% at tt, because the extracted wiring adds capacitance at the followers' outputs and at the mirror node and brings those poles down (design review, row X3). A second capacitor, MCB, fills the rest of the lower row and nearly doubles the capacitance on VBN, which moved the one-tail crossover at tt from 113 to 68 MHz and the margin to 65.5 degrees. At the rated load the tails' 2.7 pF still dominate, so the settling there grew only from 28.4 to 33.5 ns at tt.
+The extracted layout fell short of these figures at one tail: 49.7 degrees and an overshoot of 20.7% at tt, because the extracted wiring adds capacitance at the followers' outputs and at the mirror node and brings those poles down (design review, row X3). A second capacitor, MCB, fills the rest of the lower row and nearly doubles the capacitance on VBN, which moved the one-tail crossover at tt from 113 to 68 MHz and the margin to 65.5 degrees. At the rated load the tails' 2.3 pF still dominate, so the settling there grew only from 28.4 to 33.5 ns at tt.
 
-The amplifier's tail current sets the slew rate: 33 uA at tt and 16.5 uA at ss move the rated load's 3.2 pF by VBN's 0.47 V in about 45 ns and 90 ns, and the small-signal loop then settles within 2% in about four time constants of the rated crossover. A start from a 10 ns VDD ramp therefore settles within 2% in about 130 ns at ss, under the specification's 200 ns.
+The amplifier's tail current sets the slew rate: 33 uA at tt and 16.5 uA at ss move the 3.2 pF of the rated load and both capacitors by VBN's 0.47 V in about 45 ns and 90 ns, and the small-signal loop then settles within 2% in about four time constants of the rated crossover. A start from a 10 ns VDD ramp therefore settles within 2% in about 130 ns at ss, under the specification's 200 ns.
 
 
 ### Layout
