@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Z1 to Z6 are cases found while satlink_mux2_1 and its bench were built, each shown by a run or a test. Rows Q1 to Q4 are findings of reviews of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
+This table keeps the review of the Satlink architecture. Rows R1 to R10 are the findings of the Design review of the architecture. Rows S1 to S3 are the cases of a second review of the plan, and rows P1 to P6 are cases found while the buffer and its checks were built. Rows T1 to T6 are the findings of the second round of the Design review of the architecture, on the revised gate. Rows U1 to U5 are the findings of its third round, on the replica and the latch candidates. Rows V1 to V8 are the findings of the review of the chosen latch scheme, made by one reviewer with only the specification's limits and the changed plan, who simulated concrete cases with the plan's netlists. Rows W1 to W5 are the findings of the fourth round of the Design review of the architecture, on cheaper benches and the bias cell, and row W6 is the budget that those benches were measured against. Rows X1 to X3 are the findings on satlink_bias_1: X1 and X2 of the review of its design, made by one reviewer who saw only the requirements and the design and simulated its schematic at both corners (headroom, stability at both load ends, start-up from VBN = 0 V and from 14 all-off states, mismatch), and X3 of its bench on the first extracted layout. Rows Y1 to Y5 are cases found while every bench was moved onto the extracted satlink_bias_1, each shown by a bench run on the extracted cells. Rows Z1 to Z6 are cases found while satlink_mux2_1 and its bench were built, each shown by a run or a test. Rows Q1 to Q5 are findings of reviews of the project as landed, which ran CI on two cores, audited the checks and their tests, and read the claims of the documents against the runs that stand behind them. A row stays open until the test or run that covers it exists and passes, and each open row has an entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,11 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - medium
      - VBN sits at the extracted bias cell's operating point.
      - Row pincap_liberty (5%) and fault pincap_held_vbn.
+   * - Q5
+     - The README hid that delay figures assume 5 fF a net and that pin capacitances average other inputs' states.
+     - low
+     - The README states both and limits CML nets to 5 fF.
+     - Satlink README, sections Cells and Using Satlink in OpenROAD-flow-scripts.
    * - W1
      - Settling counted from t = 0 passes a cell that has not moved. At ss fmax the 24th buffer shows 0 mV for two periods before the first edge arrives near 1.2 ns, so its chain counts as settled and stops before anything arrives. A divider that settles 2 output periods from t = 0 counts before its clock has crossed 24 buffers.
      - high

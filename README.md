@@ -20,7 +20,7 @@ Five cells are built at present: the buffer `satlink_buf_1`, the D-latch `satlin
 | VDD | power | Metal1 | middle rail |
 | VSS | ground | Metal1 | bottom and top rails |
 
-The table below gives every figure of the buffer that you need to place it and to bias it. The electrical figures are taken after extraction, at the fixed point of a chain of 24 like cells, with VBN from the extracted `satlink_bias_1` (section Electrical levels). Each range covers the chain at the bias cell's VSS and with the buffers' VSS 2 mV above it, the most that a bias domain allows. The last column names the run that made each figure.
+The table below gives every figure of the buffer that you need to place it and to bias it. The electrical figures are taken after extraction, at the fixed point of a chain of 24 like cells, with 5 fF of wiring on every net between cells and VBN from the extracted `satlink_bias_1` (section Electrical levels). Each range covers the chain at the bias cell's VSS and with the buffers' VSS 2 mV above it, the most that a bias domain allows. Each pin capacitance is the charge that the pin draws over a full CML swing with its complement moving oppositely, divided by that swing, as the mean over every state of the other inputs with the outputs open and VBN at the bias cell's operating point (for VBN itself, over a 50 mV step about that point). The last column names the run that made each figure.
 
 | Figure | tt | ss | Limit | Run |
 |---|---|---|---|---|
@@ -266,7 +266,7 @@ Satlink cells can be placed beside the standard cells of the kit in an OpenROAD-
 | SYNTH_NETLIST_FILES | your structural netlist |
 | DONT_BUFFER_PORTS | 1 |
 
-The design must be given as a structural netlist of Satlink and kit cells, because CML nets must not be synthesised or buffered. For the same reason, timing repair must not act on CML nets.
+The design must be given as a structural netlist of Satlink and kit cells, because CML nets must not be synthesised or buffered. For the same reason, timing repair must not act on CML nets. Keep each CML net at 5 fF of wiring or less, because the delay figures of section Cells and their limits assume no more.
 
 Each Satlink row cell spans one R0 row of the kit and the MX row above it, so the first Satlink row must be placed on an R0 row. The rails lie on the row boundaries of the kit, where the platform draws its Metal1 follow-pin straps:
 
