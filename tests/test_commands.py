@@ -82,15 +82,28 @@ def test_lef_of_file_that_is_no_gds_fails(project):
                                            ("truncated.spice", "Error: Mismatch of .subckt ... .ends statements!")])
 def test_pincap_of_broken_netlist_quotes_ngspice(project, netlist, said):
     place(project, NETLISTS / netlist, EXTRACTED)
+    place(project, BIAS_SCHEMATIC, BIAS_EXTRACTED)
 
     _, line = failed(project, BUILD + ["pincap", "satlink_buf_1", "tt"], "python -m satlink.build: ")
 
-    assert line.startswith("python -m satlink.build: ngspice failed in build/char/runs/pincap.satlink_buf_1.tt: ")
+    # Fail in the transient, after the bias cell's operating point has run
+    assert line.startswith("python -m satlink.build: ngspice failed in build/char/runs/pincap.satlink_buf_1.tt/transient: ")
     assert line.endswith(said)
+    assert (project / "build/char/runs/pincap.satlink_buf_1.tt/bias/run.log").is_file()
+
+
+def test_pincap_without_the_bias_cells_netlist_fails_in_one_line(project):
+    place(project, NETLISTS / "buffer.spice", EXTRACTED)
+
+    status, line = failed(project, BUILD + ["pincap", "satlink_buf_1", "tt"], "python -m satlink.build: ")
+
+    assert status == 1
+    assert line == f"python -m satlink.build: no extracted netlist {BIAS_EXTRACTED} of satlink_bias_1"
 
 
 def test_pincap_without_kit_names_pdk_root(project):
     place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    place(project, BIAS_SCHEMATIC, BIAS_EXTRACTED)
 
     _, line = failed(project, BUILD + ["pincap", "satlink_buf_1", "tt"], "python -m satlink.build: ", kit=False)
 
@@ -113,6 +126,7 @@ def partial_kit(project, names):
 ])
 def test_pincap_with_partial_kit_fails_before_ngspice_starts(project, names, absent):
     place(project, NETLISTS / "buffer.spice", EXTRACTED)
+    place(project, BIAS_SCHEMATIC, BIAS_EXTRACTED)
     partial_kit(project, names)
     before = digest(project)
 
