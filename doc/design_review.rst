@@ -321,7 +321,7 @@ This table keeps the review of the Satlink architecture. Rows R1 to R10 are the 
      - A 24-cell chain of the extracted multiplexer at 1.5 GHz took 320 s at ss on one core with the 30 ns warm-up and each held input through 8 buffers, against the 100 s that the architecture plans for a whole two-level cell at both corners.
      - high
      - Each held input comes through one buffer, the delay chains hold 8 cells with their last two stages checked within 1%, and the multiplexer's chains warm up for 20 ns, where the replica was back within 0.41% of its operating point in a 24-cell chain at ss. The bench is still far over the plan, which is a fault of the plan.
-     - Open as a fault of the plan (todo:plan:bench_cost). The CI run of commit 88d4c39 on two cores: the mux2 bench took 1111 s at tt and 1170 s at ss, and CI 2717 s in all (Satlink design notes, section CI time).
+     - Open as a fault of the plan (todo:plan:bench_cost). The CI run of commit 88d4c39 on two cores: the mux2 bench took 1111 s at tt and 1170 s at ss, and CI 2717 s in all (Satlink design notes, section CI time), and the CI run of commit 9e180be: 1562 s and 1542 s, and CI 3838 s, over the limit of 3600 s.
    * - Z6
      - The select's delay, about 150 ps, leaves a 1.5 GHz half period unsettled. At 0.75 GHz the last two stages of an 8-cell chain through S still differed by 1.01% at ss.
      - medium

@@ -550,16 +550,18 @@ These rules come from a second review of the plan (the design review, rows S1 to
 
 The project's CI must finish within 60 minutes on a machine of 2 cores. Each make stage prints its time, and .ci/run prints the total. The times below come from runs of .ci/run on a clean clone, with an empty HOME, under `taskset -c 0,1`. Each run passed, and sign-off ended SIGNOFF OPEN with every open item on signoff/pending.
 
-| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) | Commit d30c8d4, every bench on the bias cell (s) | Commit 88d4c39, with the multiplexer (s) |
-|---|---|---|---|---|---|---|
-| install | 4 | 5 | 4 | 3 | 3 | 3 |
-| unit | 70 | 50 | 69 | 59 | 78 | 81 |
-| cells | 4 | 3 | 4 | 4 | 6 | 7 |
-| characterise | 3 | 2 | 6 | 6 | 6 | 19 |
-| taps | 5 | 4 | 4 | 7 | 8 | 11 |
-| signoff | 1470 | 170 | 313 | 352 | 1054 | 2084 |
-| crosscheck | 291 | 17 | 63 | 67 | 258 | 511 |
-| total | 1848 | 252 | 464 | 499 | 1415 | 2717 |
+| Stage | Commit a50273f, before the cheaper benches (s) | Commit eb1adb0, with the cheaper benches (s) | Commit 182da99, with the latch (s) | Commit 63187d3, with the bias cell (s) | Commit d30c8d4, every bench on the bias cell (s) | Commit 88d4c39, with the multiplexer (s) | Commit 9e180be, with the pincap bench (s) |
+|---|---|---|---|---|---|---|---|
+| install | 4 | 5 | 4 | 3 | 3 | 3 | 4 |
+| unit | 70 | 50 | 69 | 59 | 78 | 81 | 112 |
+| cells | 4 | 3 | 4 | 4 | 6 | 7 | 8 |
+| characterise | 3 | 2 | 6 | 6 | 6 | 19 | 19 |
+| taps | 5 | 4 | 4 | 7 | 8 | 11 | 16 |
+| signoff | 1470 | 170 | 313 | 352 | 1054 | 2084 | 3046 |
+| crosscheck | 291 | 17 | 63 | 67 | 258 | 511 | 632 |
+| total | 1848 | 252 | 464 | 499 | 1415 | 2717 | 3838 |
+
+The run of commit 9e180be took 3838 s, 64 minutes, over the limit of 60. Its pincap bench took 35 s at tt and 38 s at ss and the fault pincap_held_vbn ran within the faults check's 73 s, so the bench adds about 1.5 minutes. Most of the rise against commit 88d4c39 lies in decks that did not change: the mux2 bench took 1562 s at tt and 1542 s at ss against 1111 s and 1170 s, the latch bench 689 s and 701 s, and the unit tests 112 s against 81 s. The run before it, of commit 098b1fd with the same decks, failed because the mux2 bench at tt passed sign-off's time-out of 30 minutes while at ss it took 1763 s, so the bench is now allowed an hour. The benches' cost is listed in signoff/pending (todo:plan:bench_cost).
 
 At commit 88d4c39 the signoff stage took 1030 s and the crosscheck 253 s longer than at commit d30c8d4, almost all of it the multiplexer's bench and crosscheck, and the whole run ends in 45 minutes. In the run of commit 88d4c39 the mux2 bench took 1111 s at tt and 1170 s at ss, side by side with the other checks, and its 18 decks a corner took 2084 s and 1986 s of one core's time: 8 DC decks of about 7 s, 6 delay chains of about 120 s, and 2 searching and 2 confirming 24-cell chains of 280 to 340 s each. Alone on two cores the same decks took about half as long (section satlink_mux2_1, Cost). The architecture plans 100 s for a two-level cell at both corners and the table below 130 s, so the multiplexer's stage is far over its plan, which is a fault of the plan. A second run of .ci/run on a clean clone at commit 3344e52, whose decks are those of commit 88d4c39, took 3327 s (signoff 2680 s, crosscheck 508 s, unit 98 s) with the same count of decks, each about 30% slower on the same two cores, so the whole run now lies between 45 and 56 minutes, near the limit of 60. A multiplexer chain costs about three buffer chains, and every deck still runs its 20 ns warm-up, so the warm-up and the six delay chains a corner are the first places to look for time. The crosscheck's added time is the multiplexer's ring, its buffer chain into a multiplexer and its two 24-cell chains around fmax.
 
