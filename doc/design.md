@@ -122,7 +122,7 @@ The buffer's swing, tail current, steering, delay and fmax, with its pin capacit
 
 signoff/pending lists every sample outside a limit with its figures. On the bias cell the buffer misses more than with its own ideal replica, for two reasons. The bias cell's replica copies the latch's path, which steers about 99%, so at ss it gives the buffer, which steers less, a smaller swing at the fixed point, and the smaller swing steers less again (design review, row Y1). Its tail, with 14 fingers at a higher drain, also carries more than the replica's 13 at the latch's drain (row Y5). Both misses belong to the next revision of the gate. The delay stretch goal of 15 ps at tt is missed, and fmax is missed at both corners, because the gate study found no point under every rule that is faster at ss (section Gate study). Delay under mismatch has no row, because the transient bench with 30 samples would not fit the CI budget. A draw at review of 10 samples of the redrawn buffer at ss, with the ideal replica and listed in signoff/pending, stayed under 30 ps.
 
-The pin capacitances in the Liberty files come from `make characterise`, which runs satlink/char/pincap.py on the extracted netlist. It first takes VBN from an operating point of the extracted `satlink_bias_1` (469.99 mV at tt and 468.77 mV at ss) and holds VBN there. Each input pair then toggles over a full CML swing, with its complement moving oppositely, once in every state of the other pairs, and its figure is the charge that it draws over that swing, the mean over those states, with the outputs open. VBN's own figure is the charge that it draws while it steps from 25 mV below to 25 mV above the bias cell's level. The project row pincap_liberty holds every Liberty figure within 5% of a second simulation, the bench pincap, in which the extracted bias cell itself drives VBN through 200 um of Metal3 and VBN's step comes from a source in series with it. The arcs check of sign-off compares the pin capacitances only within its factor of 1.35. In the pincap bench's runs at commit 34bda63 (`signoff sim signoff/satlink.toml pincap` at tt and ss) every figure lay within -0.34% to +2.04% at tt and -0.26% to +3.42% at ss, the widest being the latch's VBN at tt and its D_N at ss, where VBN moves with the latch's own switching when the bias cell drives it. The buffer's 24 um tail loads VBN with 81.7 fF at tt, and a latch's two tails with 143.0 fF, so the bias cell's rated load of 16 latches is about 2.3 pF besides its wiring.
+The pin capacitances in the Liberty files come from `make characterise`, which runs satlink/char/pincap.py on the extracted netlist. It first takes VBN from an operating point of the extracted `satlink_bias_1` (469.99 mV at tt and 468.77 mV at ss in `make views` at commit 34bda63) and holds VBN there. Each input pair then toggles over a full CML swing, with its complement moving oppositely, once in every state of the other pairs, with the outputs open, and its figure is the charge that it draws over that swing divided by the swing, the mean over those states. VBN's own figure is the charge that it draws over a step from 25 mV below to 25 mV above the bias cell's level, divided by the step. The project row pincap_liberty holds every Liberty figure within 5% of a second simulation, the bench pincap, in which the extracted bias cell itself drives VBN through 200 um of Metal3 and VBN's step comes from a source in series with it. The arcs check of sign-off compares the pin capacitances only within its factor of 1.35. In the pincap bench's runs at commit 34bda63 (`signoff sim signoff/satlink.toml pincap` at tt and ss) every Liberty figure lay within -0.34% to +2.04% of the bench's at tt and -0.26% to +3.42% at ss, the widest being the latch's VBN at tt and its D_N at ss. The buffer's 24 um tail loads VBN with 81.7 fF at tt, and a latch's two tails with 143.0 fF, so the bias cell's rated load of 16 latches is about 2.3 pF besides its wiring.
 
 ### Second checks
 
